@@ -1,29 +1,39 @@
 # uxmal-drift: make drift, make test, make lib
 
-PYTHON ?= python3
-DRIFT ?= uxmal-drift
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+DRIFT := $(VENV)/bin/uxmal-drift
 JOBS ?= $(shell nproc)
 CORNERS ?= tt ss ff
+
+# signoff runs the bench commands of signoff/drift.toml, which name uxmal-drift
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all drift lib samples test pytest signoff clean lock
 
 all: lib
 
-lib:
+# Remade when missing or older than pyproject.toml
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -e '.[test]'
+	touch $@
+
+lib: $(VENV)/installed
 	$(DRIFT) --jobs $(JOBS) lib --corners $(CORNERS)
 
 drift: lib
-	$(DRIFT) table --corners $(CORNERS)
 	$(DRIFT) miller
+	$(DRIFT) table --corners $(CORNERS)
 
 samples: lib
 	mkdir -p lib
 	cp build/lib/uxmal_*.lib lib/
 
-pytest:
+pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/installed
 	signoff run signoff/drift.toml; status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

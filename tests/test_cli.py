@@ -114,3 +114,27 @@ def test_unknown_corner_fails(capsys):
 def test_unknown_kit_fails(capsys):
     assert cli.main(["--kit", "nokit", "table"]) == 1
     assert "nokit" in capsys.readouterr().err
+
+
+def test_table_ends_with_its_source(build, capsys):
+    assert cli.main(["table", "--cells", NAND3, "--corners", "tt"]) == 0
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert "kit_median_error_pct = 8.806" in lines
+    assert lines[-1] == f"pin table printed from {build / 'pincap.csv'}"
+
+
+def test_pincap_prints_a_line_as_each_job_ends(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+
+    def run_cell(kit, cell, corner, method, *paths):
+        if corner == "ss":
+            raise DriftError("ngspice exited 1")
+        return [], {"transients": 3, "seconds": 1.25, "log": "x.log"}
+
+    monkeypatch.setattr(pincap, "run_cell", run_cell)
+    failures = cli.do_pincap(Kit(), [NAND3], ["tt", "ss"], "trap", 1)
+    lines = capsys.readouterr().out.splitlines()
+    assert failures == {(NAND3, "ss"): "ngspice exited 1"}
+    assert len(lines) == 2
+    assert lines[0].startswith("[1/2 ") and lines[0].endswith(f"pincap {NAND3} tt-trap: 3 transients, 1.2 s")
+    assert lines[1].startswith("[2/2 ") and lines[1].endswith(f"pincap {NAND3} ss-trap: FAILED: ngspice exited 1")

@@ -25,6 +25,19 @@ def extracted_path(cell):
     return BUILD / "extracted" / f"{kits.full_name(cell)}.spice"
 
 
+class Progress:
+    """The [finished/total] prefix and the wall time of a progress line."""
+
+    def __init__(self, total):
+        self.total = total
+        self.finished = 0
+        self.start = time.monotonic()
+
+    def count(self):
+        self.finished += 1
+        return f"[{self.finished}/{self.total} {time.monotonic() - self.start:.0f} s] "
+
+
 # Extraction
 
 def do_extract(kit, cells, workers):
@@ -33,12 +46,13 @@ def do_extract(kit, cells, workers):
     def job(cell):
         return lambda: extract.extract_and_check(kit, cell, BUILD / "extracted", BUILD / "runs")
 
-    results, failures = jobs.run_all([(cell, job(cell)) for cell in cells], workers)
-    for cell in cells:
-        if cell in results:
-            print(f"extract {cell}: LVS clean, {results[cell]}")
-        else:
-            print(f"extract {cell}: FAILED: {failures[cell]}")
+    progress = Progress(len(cells))
+
+    def done(cell, result, error):
+        line = f"extract {cell}: LVS clean, {result}" if error is None else f"extract {cell}: FAILED: {error}"
+        print(progress.count() + line, flush=True)
+
+    results, failures = jobs.run_all([(cell, job(cell)) for cell in cells], workers, done)
     return [cell for cell in cells if cell in results], failures
 
 
@@ -51,7 +65,18 @@ def do_pincap(kit, cells, corners, method, workers):
                                        BUILD / "extracted", run_dir)
 
     keys = [(cell, corner) for corner in corners for cell in cells]
-    results, failures = jobs.run_all([(key, job(*key)) for key in keys], workers)
+    progress = Progress(len(keys))
+
+    def done(key, result, error):
+        cell, corner = key
+        if error is None:
+            facts = result[1]
+            line = f"{facts['transients']} transients, {facts['seconds']:.1f} s"
+        else:
+            line = f"FAILED: {error}"
+        print(progress.count() + f"pincap {cell} {corner}-{method}: {line}", flush=True)
+
+    results, failures = jobs.run_all([(key, job(*key)) for key in keys], workers, done)
 
     for corner in corners:
         folder = results_dir(corner, method)
@@ -63,11 +88,8 @@ def do_pincap(kit, cells, corners, method, workers):
                 rows += cell_rows
                 runs.append({"cell": cell, "transients": facts["transients"],
                              "seconds": f"{facts['seconds']:.1f}", "log": str(facts["log"])})
-                print(f"pincap {cell} {corner}-{method}: {facts['transients']} transients, "
-                      f"{facts['seconds']:.1f} s")
             else:
                 failed.append((cell, failures[key]))
-                print(f"pincap {cell} {corner}-{method}: FAILED: {failures[key]}")
         pincap.write_csv(folder / "pincap.csv", rows)
         with (folder / "pincap_runs.csv").open("w", newline="") as handle:
             writer = csv.DictWriter(handle, fieldnames=["cell", "transients", "seconds", "log"],
@@ -362,6 +384,9 @@ def main(argv=None):
                 print(f"\n{corner}-{args.method}")
                 print_comparison(comparison)
                 print(f"kit_median_error_pct = {median_error(comparison):.3f}")
+            if not args.rst:
+                sources = [str(results_dir(corner, args.method) / "pincap.csv") for corner in args.corners]
+                print(f"\npin table printed from {' '.join(sources)}")
         if args.command == "lib":
             print(f"make lib: {time.monotonic() - start:.0f} s")
         return 1 if failed else 0

@@ -1,7 +1,7 @@
 """A pool of workers sized by count; each job runs one tool process in its own folder."""
 
 import os
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 
 from . import DriftError
 
@@ -14,14 +14,20 @@ def pool_size(requested=None):
     return os.cpu_count() or 1
 
 
-def run_all(jobs, workers=None):
-    """Run (key, callable) pairs; returns {key: result} and {key: error text} for the failures."""
+def run_all(jobs, workers=None, done=None):
+    """Run (key, callable) pairs; returns {key: result} and {key: error text} for the failures.
+
+    done(key, result, error) is called in the calling thread as each job ends, in the order they end.
+    """
     results, failures = {}, {}
     with ThreadPoolExecutor(max_workers=pool_size(workers)) as executor:
-        futures = {key: executor.submit(job) for key, job in jobs}
-        for key, future in futures.items():
+        futures = {executor.submit(job): key for key, job in jobs}
+        for future in as_completed(futures):
+            key = futures[future]
             try:
                 results[key] = future.result()
             except DriftError as error:
                 failures[key] = str(error)
+            if done is not None:
+                done(key, results.get(key), failures.get(key))
     return results, failures
