@@ -14,6 +14,9 @@ Run     What was run
 6       ``bash .ci/run`` on a clean clone of commit 21c2ecc, pinned to two cores (``taskset -c 0,1``), with an empty HOME, alone on the session machine, 2026-12-22
 7       Scratch scripts on commit ba72e7b: ``pincap.measure`` and ``pincap.static_by_ac`` on nand3_1 A at tt (the case of ``test_static_part_against_ac``), and the hand sum of ``test_z_capacitance_by_hand`` with Z's group grown and with Z alone, on the session machine
 8       ``make drift JOBS=6`` on the tree of commit 9da9c12 before it was committed, pinned to six cores (``taskset -c 2-7``), 2026-12-22, then ``uxmal-drift table --rst`` and ``uxmal-drift miller`` on its results. It took 90 s for ``make lib``
+9       ``make drift`` as the first command in a fresh clone of commit 9af782e, pinned to two cores (``taskset -c 0,1``), with HOME an empty folder, 2026-12-22. A 7 s venv install ran on two other cores during it, and nothing else
+10      ``make test`` as the first command in a fresh clone of commit 9af782e, pinned to two cores, with HOME an empty folder, alone on the session machine, right after run 9
+11      ``bash .ci/run`` on a clean clone of commit 9af782e, pinned to two cores, with HOME an empty folder, alone on the session machine, right after run 10
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -620,3 +623,18 @@ venv, pip and signoff run signoff/drift.toml    51 s (the rest)
 CI's limit is 60 minutes on two cores. In run 2 the pincap processes ran two at a time and took 9 s (nand3_1) to 119 s (sdfxtp_1) each.
 
 Run 6 repeated the same job on the last commit of this landing (21c2ecc, whose changes since 6a2cd3d touch no measurement) with nothing else running on the machine. It took 5 min 12 s and also ended with SIGNOFF OPEN and the same medians (5.476% at tt, 8.388% at ss, 4.017% at ff). Its pytest step took 77 s (291 passed and the same 3 listed misses), ``make lib`` 209 s, and its pincap processes 5 s (clkinv_8) to 45 s (sdfxtp_1) each. We take run 2 as the bound to plan by, since CI may share its host as run 2 did.
+
+Fresh clone
+-----------
+
+``make drift`` and ``make test`` each create the virtual environment on first use, so each can be the first command in a new clone. Runs 9 and 10 were each the first command in their clone, on two cores with an empty HOME, and run 11 took CI's path, which installs the system packages and calls ``make test``:
+
+=== =================== ============ ===========================================================================
+Run Command             Wall time    Result
+=== =================== ============ ===========================================================================
+9   ``make drift``      3 min 43 s   exit 0, the pin table of the three corners, medians 5.476%, 8.388%, 4.017%
+10  ``make test``       5 min 31 s   exit 0, pytest 299 passed and 3 listed misses, SIGNOFF OPEN
+11  ``bash .ci/run``    5 min 34 s   exit 0, the same counts and verdict as run 10, lock PASS
+=== =================== ============ ===========================================================================
+
+``make lib`` took 212 s in run 9, 221 s in run 10 and 223 s in run 11. ``make drift`` prints a line as each extraction and pincap job ends and ends with the paths of the three pincap.csv files that its table was printed from. Its medians equal those of runs 6 and 8.
