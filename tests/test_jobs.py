@@ -6,21 +6,21 @@ from uxmal_drift import DriftError, jobs
 
 
 def test_done_follows_the_order_jobs_end_in():
-    second_ended = threading.Event()
+    second_reported = threading.Event()
     ended = []
 
     def first():
-        # Wait on the second job, so that the one submitted first ends last
-        if not second_ended.wait(30):
-            raise DriftError("second job never ended")
+        # Hold the job submitted first until the second has been reported, so that it ends last
+        if not second_reported.wait(30):
+            raise DriftError("second job never reported")
         return "first"
 
-    def second():
-        second_ended.set()
-        return "second"
+    def done(key, result, error):
+        ended.append((key, result, error))
+        if key == "b":
+            second_reported.set()
 
-    results, failures = jobs.run_all([("a", first), ("b", second)], 2,
-                                     lambda key, result, error: ended.append((key, result, error)))
+    results, failures = jobs.run_all([("a", first), ("b", lambda: "second")], 2, done)
     assert ended == [("b", "second", None), ("a", "first", None)]
     assert results == {"a": "first", "b": "second"} and failures == {}
 
