@@ -22,8 +22,11 @@ $(VENV)/installed: pyproject.toml
 lib: $(VENV)/installed
 	$(DRIFT) --jobs $(JOBS) lib --corners $(CORNERS)
 
+# The kit ships ccsn_first_stage data at ss and ff only
+NOISE_CORNERS := $(filter ss ff,$(CORNERS))
+
 drift: lib
-	$(DRIFT) miller
+	$(if $(NOISE_CORNERS),$(DRIFT) miller --corners $(NOISE_CORNERS))
 	$(DRIFT) table --corners $(CORNERS)
 
 samples: lib

@@ -581,7 +581,7 @@ Checks of the method
      - ``test_pincap.py::test_clamp_current_resolved_behind_edge_charge``
      - 0.2%
 
-Each of these except the last ran in the pytest step of runs 2 and 6, and the ebufn_4 and sdfxtp_1 checks also in run 5, whose printed values are given below. In runs 2 and 6 the static part against AC compared values in farads under pytest's default absolute tolerance of 1e-12, so it could not fail. Run 7 gave -0.13% on the rise and +0.06% on the fall, and the test now compares in fF. The clamp-current check came with commit 9da9c12 and has not run in a CI run named here. Three cases are listed misses (strict xfail), which runs 2, 5 and 6 reported as expected:
+Each of these except the last ran in the pytest step of runs 2 and 6, and the ebufn_4 and sdfxtp_1 checks also in run 5, whose printed values are given below. In runs 2 and 6 the static part against AC compared values in farads under pytest's default absolute tolerance of 1e-12, so it could not fail. Run 7 gave -0.13% on the rise and +0.06% on the fall, and the test now compares in fF. All of them, the clamp-current check and the static part in fF included, passed in the pytest step of runs 10 and 11 (299 passed and 3 xfailed in each). Three cases are listed misses (strict xfail), which runs 2, 5 and 6 reported as expected:
 
 * ``test_flop.py::test_d_miller_part_with_clock_low[fall]``: the Miller part of the D fall is 0.0084 fF, below the test's 0.05 fF floor (the rise is 0.0611 fF). The scan mux output has moved little when D reaches the end of its fall window.
 * ``test_threestate.py::test_z_gap_without_preconditioning[A0TE_B1-False]``: with A low, Z shows no settled gap without preconditioning either (0.028% against 0.030% with it). With A high the gap is 7.8% without preconditioning, and that case passes.

@@ -138,3 +138,13 @@ def test_pincap_prints_a_line_as_each_job_ends(tmp_path, monkeypatch, capsys):
     assert len(lines) == 2
     assert lines[0].startswith("[1/2 ") and lines[0].endswith(f"pincap {NAND3} tt-trap: 3 transients, 1.5 s")
     assert lines[1].startswith("[2/2 ") and lines[1].endswith(f"pincap {NAND3} ss-trap: FAILED: ngspice exited 1")
+
+
+def test_miller_takes_only_the_cells_given(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    folder = cli.results_dir("ss", "trap")
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "kitnoise_rows.csv", folder / "pincap.csv")
+    assert cli.main(["miller", "--corners", "ss", "--cells", NAND3]) == 0
+    rows = [line for line in capsys.readouterr().out.splitlines() if line.startswith("   * - ")]
+    assert rows == ["   * - Cell", "   * - nand3_1"]

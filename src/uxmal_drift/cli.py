@@ -354,6 +354,7 @@ def main(argv=None):
 
             for corner in args.corners:
                 rows = pincap.read_csv(results_dir(corner, args.method) / "pincap.csv")
+                rows = [row for row in rows if row["cell"] in cells]
                 comparison = kitnoise.miller_comparison(kit, corner, rows)
                 kitnoise.print_rst(comparison, f"{corner} ({kits.corner(corner).liberty}_ccsnoise, {args.method})")
             return 0

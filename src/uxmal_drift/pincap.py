@@ -482,8 +482,8 @@ def cell_setup(kit, cell, corner_name, method, extracted, derived_dir):
     kit_lib = kit.liberty(corner_name)
     header = liberty.read_header(kit_lib)
     kit_cell = liberty.read_cell(kit_lib, cell)
-    inputs, output, function = logic.FUNCTIONS[cell] if cell in logic.FUNCTIONS else (None, None, None)
     pins = logic.measured_pins(cell)
+    inputs, output, function = logic.FUNCTIONS[cell]
     flop = logic.SEQUENTIAL.get(cell)
     outputs = [flop.pin] if flop else [output]
 

@@ -19,12 +19,12 @@ The gear method, timing arcs, the VIVO noise tables, the victim-net solver, the 
 
 | Command | What it does |
 |---|---|
-| `make drift` | builds the models for the built-in cell list (extraction, LVS, pin capacitance, Liberty) with a line for each finished job, prints the Miller parts against the kit's ccsn_first_stage values at ss and ff, then the per-pin capacitance table with its kit comparison, and ends with the paths of the results it printed from |
+| `make drift` | builds the models for the built-in cell list (extraction, LVS, pin capacitance, Liberty) with a line for each finished job, prints the Miller parts against the kit's ccsn_first_stage values at ss and ff where CORNERS holds them, then the per-pin capacitance table with its kit comparison, and ends with the paths of the results it printed from |
 | `make test` | runs pytest, then `make lib`, then `signoff run signoff/drift.toml`, prints signoff/pending, and fails when sign-off fails |
 | `make lib` | extraction, LVS, the pin-capacitance bench and the Liberty writer, into build/ |
 | `make samples` | copies build/lib/*.lib to lib/, the committed samples |
 
-Both commands work as the first command in a fresh clone. Make creates the virtual environment `.venv` (`python3 -m venv`, then `pip install -e '.[test]'`) when it is missing or older than pyproject.toml, and runs the `uxmal-drift` command (`.venv/bin/uxmal-drift --help`) and pytest from it. The kit is read from `$PDK_ROOT/sky130A`. `.ci/run` installs the system packages it needs and calls `make test`, the same path a user takes.
+Both commands work as the first command in a fresh clone (runs 9 and 10 in doc/results.rst). Make creates the virtual environment `.venv` (`python3 -m venv`, then `pip install -e '.[test]'`) when it is missing or older than pyproject.toml, and runs the `uxmal-drift` command (`.venv/bin/uxmal-drift --help`) and pytest from it. The kit is read from `$PDK_ROOT/sky130A`. `.ci/run` installs the system packages it needs and calls `make test`, the same path a user takes.
 
 | Path | Contents |
 |---|---|
