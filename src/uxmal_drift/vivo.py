@@ -183,14 +183,15 @@ def worst_response(responses):
     return best
 
 
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, scale="time"):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, whose
+    first column is the scale vector (time for a transient, v-sweep for a DC sweep)."""
     path = Path(path)
     if not path.is_file():
         raise DriftError(f"waveform file not found: {path}")
     with path.open() as handle:
         header = handle.readline().split()
-        if not header or header[0] != "time":
+        if not header or header[0] != scale:
             raise DriftError(f"{path}: first line is not a vector name header")
         names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in header]
         columns = [[] for _ in names]
@@ -207,7 +208,7 @@ def read_wrdata(path):
             for column, number in zip(columns, numbers):
                 column.append(number)
     if not columns[0]:
-        raise DriftError(f"{path}: no time points")
+        raise DriftError(f"{path}: no {scale} points")
     for name, column in zip(names, columns):
         if not all(math.isfinite(number) for number in column):
             raise DriftError(f"{path}: vector {name} is not finite")

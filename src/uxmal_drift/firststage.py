@@ -1,0 +1,345 @@
+"""First-stage model of a receiver pin, in the form of the kit's ccsn_first_stage.
+
+For each input pin and sense, in the side state of its VIVO table:
+- the quiet level of every first-stage output, with the pin at its quiet rail;
+- the pin's static charge curve q_s(v), from a slow ramp of the pin across the span with
+  every first-stage output clamped at its quiet level, with the Miller part taken out;
+- the Miller capacitance of each first-stage output, from its clamp source's charge over
+  the same ramp;
+- each output's own capacitance, from the imaginary part of its admittance at its quiet
+  level with the pin held, and the reference load where the output is the cell's;
+- each output's DC current I(v, vo), from DC sweeps with the output forced.
+"""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import DriftError, spice, victim, vivo
+
+# Spans in parts of VDD. The pin's span reaches past both rails, because the victim may
+# move a little past its quiet rail; the outputs' span reaches further, because the
+# Miller coupling lifts an output past its rail before the stage answers.
+PIN_SPAN = (-0.1, 1.1)
+PIN_POINTS = 25
+OUTPUT_SPAN = (-0.25, 1.25)
+OUTPUT_POINTS = 31
+# The Miller capacitance is the mean small-signal capacitance from the pin to the clamped
+# output over this span from the quiet rail, which holds every gated point (at or below
+# 0.4 VDD). The clamp's charge over the ramp cannot give it: once the pin passes the
+# stage's threshold, the stage's DC current into the clamp outweighs the Miller charge.
+MILLER_SPAN = 0.5
+MILLER_POINTS = 11
+
+RAMP_START = 1e-9
+RAMP_TIME = 10e-9
+RAMP_STEP = 10e-12
+AC_FREQUENCY = 1e6
+
+
+@dataclass(frozen=True)
+class Request:
+    """One pin and sense in the side state of its VIVO table, and its first-stage outputs."""
+
+    pin: str
+    sense: str
+    state: tuple
+    nodes: tuple
+
+    @property
+    def state_name(self):
+        return "".join(f"{port}{level}" for port, level in self.state) or "-"
+
+    def label(self):
+        return f"{self.pin} {self.sense} state {self.state_name}"
+
+
+def requests(cell, corner, grids):
+    """A Request for every pin and sense of the cell's committed VIVO grids at the corner."""
+    found = []
+    for (grid_corner, grid_cell, pin, sense), row in sorted(grids.items()):
+        if grid_corner != corner or grid_cell != cell.cell:
+            continue
+        state = vivo._parse_state(row["state"], set(cell.subckt.ports), f"{cell.cell} {pin} {sense}")
+        found.append(Request(pin, sense, state, tuple(cell.first_stage(pin))))
+    if not found:
+        raise DriftError(f"{cell.cell}: no VIVO grid at {corner} names a pin")
+    return found
+
+
+def pin_axis(vdd):
+    low, high = PIN_SPAN
+    return [round((low + (high - low) * k / (PIN_POINTS - 1)) * vdd, 9) for k in range(PIN_POINTS)]
+
+
+def output_axis(vdd):
+    low, high = OUTPUT_SPAN
+    return [round((low + (high - low) * k / (OUTPUT_POINTS - 1)) * vdd, 9) for k in range(OUTPUT_POINTS)]
+
+
+def rail(cell, sense):
+    return 0.0 if sense == "VL" else cell.vdd
+
+
+class Deck:
+    """Every pin and sense of one cell in one deck, as the l, q, a and d DUTs of the template."""
+
+    def __init__(self, cell, requests, load):
+        self.cell = cell
+        self.requests = list(requests)
+        self.load = load
+        self.includes = {Path(cell.netlist).resolve()}
+        self.instances = []
+        self.levels = []      # (request index, node, level net)
+        self.clamps = []      # (request index, node, clamp source)
+        self.ac = []          # (request index, node, source)
+        self.forced = []      # (request index, node, source)
+        self.miller = []      # (request index, node, clamp source of the m DUT)
+        self._build()
+
+    def _subckt(self, request):
+        name, internal, path = self.cell.exposed(f"stage_{request.pin}", list(request.nodes))
+        if path is not None:
+            self.includes.add(path.resolve())
+        return name, internal
+
+    def _dut(self, dut, request, pin_net):
+        """Instance lines and {first-stage node: its net} of one DUT."""
+        cell = self.cell
+        name, internal = self._subckt(request)
+        extra = [f"{dut}_n{k}" for k in range(len(internal))]
+        nets = cell.port_nets(dut, request.pin, pin_net, dict(request.state), extra)
+        lines = [f"x{dut} {' '.join(nets)} {name}"]
+        for port in cell.outputs:
+            lines.append(f"cl_{dut}_{port.lower()} {cell.net(dut, port)} 0 {spice.number(self.load)}")
+        nodes = {node: extra[internal.index(node)] if node in internal else cell.net(dut, node)
+                 for node in request.nodes}
+        return lines, nodes
+
+    @staticmethod
+    def _integrator(name, source):
+        """v(q_name) integrates the current of `source` from zero at the start of the run."""
+        return [f"fq_{name} 0 q_{name} {source} 1", f"cq_{name} q_{name} 0 1", f"rq_{name} q_{name} 0 1e15",
+                f".ic v(q_{name})=0"]
+
+    def ramp(self, request):
+        low, high = (value * self.cell.vdd for value in PIN_SPAN)
+        begin, end = (low, high) if request.sense == "VL" else (high, low)
+        times = [0.0, RAMP_START, RAMP_START + RAMP_TIME]
+        return begin, end, " ".join(f"{spice.number(time)} {spice.number(level)}"
+                                    for time, level in zip(times, [begin, begin, end]))
+
+    def _build(self):
+        cell = self.cell
+        for index, request in enumerate(self.requests):
+            quiet = "vdd" if request.sense == "VH" else "0"
+            self.instances.append(f"* {index}: {request.label()}")
+
+            lines, nodes = self._dut(f"l{index}", request, quiet)
+            self.instances += lines
+            self.levels += [(index, node, net) for node, net in nodes.items()]
+
+            dut = f"q{index}"
+            _, _, pwl = self.ramp(request)
+            self.instances.append(f"vin_{dut} in_{dut} 0 pwl({pwl})")
+            self.instances += self._integrator(dut, f"vin_{dut}")
+            lines, nodes = self._dut(dut, request, f"in_{dut}")
+            self.instances += lines
+            for k, (node, net) in enumerate(nodes.items()):
+                source = f"vcl_{dut}_{k}"
+                self.instances.append(f"{source} {net} 0 dc 0")
+                self.clamps.append((index, node, source))
+
+            dut = f"m{index}"
+            self.instances.append(f"vin_{dut} in_{dut} 0 dc 0 ac 1")
+            lines, nodes = self._dut(dut, request, f"in_{dut}")
+            self.instances += lines
+            for k, (node, net) in enumerate(nodes.items()):
+                source = f"vcm_{dut}_{k}"
+                self.instances.append(f"{source} {net} 0 dc 0")
+                self.clamps.append((index, node, source))
+                self.miller.append((index, node, source))
+
+            for k, node in enumerate(request.nodes):
+                dut = f"a{index}_{k}"
+                lines, nodes = self._dut(dut, request, quiet)
+                self.instances += lines
+                self.instances.append(f"vac_{dut} {nodes[node]} 0 dc 0 ac 1")
+                self.ac.append((index, node, f"vac_{dut}"))
+
+                dut = f"d{index}_{k}"
+                lines, nodes = self._dut(dut, request, "sv")
+                self.instances += lines
+                self.instances.append(f"vf_{dut} {nodes[node]} so dc 0")
+                self.forced.append((index, node, f"vf_{dut}"))
+            self.instances.append("")
+
+    def level_name(self, index, node):
+        return f"lev_{index}_{self.requests[index].nodes.index(node)}"
+
+    def miller_name(self, index, node, point):
+        return f"cm_{index}_{self.requests[index].nodes.index(node)}_{point}"
+
+    def capacitance_name(self, index, node):
+        return f"cap_{index}_{self.requests[index].nodes.index(node)}"
+
+    def control(self):
+        lines = ["op"]
+        for index, node, net in self.levels:
+            name = self.level_name(index, node)
+            lines += [f"let {name} = v({net})", f"print {name}"]
+        for index, node, source in self.clamps + self.ac:
+            lines.append(f"alter {source} dc = $&{self.level_name(index, node)}")
+        omega = 2 * math.pi * AC_FREQUENCY
+        for point, fraction in enumerate(miller_biases()):
+            for index, request in enumerate(self.requests):
+                bias = rail(self.cell, request.sense) + (fraction if request.sense == "VL" else -fraction) * self.cell.vdd
+                lines.append(f"alter vin_m{index} dc = {spice.number(bias)}")
+            lines.append(f"ac lin 1 {spice.number(AC_FREQUENCY)} {spice.number(AC_FREQUENCY)}")
+            if point == 0:
+                for index, node, source in self.ac:
+                    name = self.capacitance_name(index, node)
+                    lines += [f"let {name} = -imag(i({source})) / {spice.number(omega)}", f"print {name}"]
+            for index, node, source in self.miller:
+                name = self.miller_name(index, node, point)
+                lines += [f"let {name} = imag(i({source})) / {spice.number(omega)}", f"print {name}"]
+        step = spice.number(RAMP_STEP)
+        lines.append(f"tran {step} {spice.number(RAMP_START + RAMP_TIME)} 0 {step}")
+        vectors = []
+        for index in range(len(self.requests)):
+            vectors += [f"v(in_q{index})", f"v(q_q{index})"]
+        lines += self._wrdata("charge", vectors)
+        pins = pin_axis(self.cell.vdd)
+        step = spice.number((pins[-1] - pins[0]) / (PIN_POINTS - 1))
+        for column, level in enumerate(output_axis(self.cell.vdd)):
+            lines += [f"alter vso dc = {spice.number(level)}",
+                      f"dc vsv {spice.number(pins[0])} {spice.number(pins[-1] + 1e-6)} {step}"]
+            lines += self._wrdata(f"dc{column}", [f"i({source})" for _, _, source in self.forced])
+        return "\n".join(lines)
+
+    @staticmethod
+    def _wrdata(stem, vectors):
+        return [f"wrdata {stem}_{group}.dat {' '.join(vectors[start:start + vivo.WRDATA_VECTORS])}"
+                for group, start in enumerate(range(0, len(vectors), vivo.WRDATA_VECTORS))]
+
+    def text(self):
+        cell = self.cell
+        return spice.render(template_path(), {
+            "title": f"{cell.cell} ({cell.method}), {len(self.requests)} pins and senses",
+            "models": cell.models,
+            "includes": "\n".join(f'.include "{path}"' for path in sorted(self.includes)),
+            "temp": cell.temp,
+            "method": cell.method,
+            "options": cell.options,
+            "vdd": spice.number(cell.vdd),
+            "instances": "\n".join(self.instances),
+            "control": self.control(),
+        })
+
+
+def template_path():
+    return spice.repo_root() / "decks" / "firststage.sp"
+
+
+def _columns(run_dir, stem, count, scale):
+    columns = {}
+    for group in range(max(1, math.ceil(count / vivo.WRDATA_VECTORS))):
+        columns.update(vivo.read_wrdata(run_dir / f"{stem}_{group}.dat", scale))
+    return columns
+
+
+def _sample(times, values, moments):
+    return [vivo._at(times, values, moment) for moment in moments]
+
+
+def receivers(cell, requests, load, run_dir):
+    """Measure every request in one ngspice process; returns {(pin, sense): victim.Receiver}."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck = Deck(cell, requests, load)
+    expected = [deck.level_name(index, node) for index, node, _ in deck.levels]
+    expected += [deck.capacitance_name(index, node) for index, node, _ in deck.ac]
+    expected += [deck.miller_name(index, node, point) for index, node, _ in deck.miller
+                 for point in range(MILLER_POINTS)]
+    try:
+        output = spice.run(deck.text(), run_dir, name="firststage")
+        values = spice.parse_values(output, expected, source=str(output.log))
+        charge = _columns(run_dir, "charge", 2 * len(deck.requests), "time")
+        currents = [_columns(run_dir, f"dc{column}", len(deck.forced), "v-sweep")
+                    for column in range(OUTPUT_POINTS)]
+    finally:
+        for stale in list(run_dir.glob("charge_*.dat")) + list(run_dir.glob("dc*_*.dat")):
+            stale.unlink()
+
+    pins, outputs = pin_axis(cell.vdd), output_axis(cell.vdd)
+    found = {}
+    for index, request in enumerate(deck.requests):
+        item = f"{cell.cell} {request.label()}"
+        begin, end, _ = deck.ramp(request)
+        quiet_rail = rail(cell, request.sense)
+        # the ramp is linear, so each pin voltage has its time
+        moments = [RAMP_START + RAMP_TIME * (v - begin) / (end - begin) for v in pins]
+        times = charge["time"]
+        pin_charge = [-value for value in _sample(times, charge[f"q_q{index}"], moments)]
+        stages = []
+        miller_total = []
+        for k, node in enumerate(request.nodes):
+            miller = miller_capacitance([values[deck.miller_name(index, node, point)]
+                                         for point in range(MILLER_POINTS)], f"{item} {node}")
+            # The AC source sees the node's own capacitance, the reference load where the node
+            # is the cell output, and the Miller capacitance to the held pin
+            own = values[deck.capacitance_name(index, node)] - miller
+            if own <= 0:
+                raise DriftError(f"{item} {node}: own capacitance {own:.4g} F is not positive")
+            source = next(source for number, name, source in deck.forced if number == index and name == node)
+            surface = current_surface(pins, outputs, currents, f"i({source})", f"{item} {node} I(v, vo)")
+            stages.append(victim.Stage(node, miller, surface, own, values[deck.level_name(index, node)]))
+            miller_total.append(miller)
+        static = [q - sum(miller_total) * (v - quiet_rail) for v, q in zip(pins, pin_charge)]
+        curve = static_curve(pins, static, quiet_rail, f"{item} q_s")
+        found[request.pin, request.sense] = victim.Receiver(cell.cell, request.pin, request.sense, cell.vdd, curve,
+                                                            tuple(stages))
+    return found
+
+
+def current_surface(pins, outputs, columns, vector, item):
+    """I(v, vo) from one DC sweep of the pin per output level; every sweep must hold the pin axis."""
+    table = []
+    for column, level in zip(columns, outputs):
+        sweep = column.get("v-sweep")
+        if sweep is None or len(sweep) != len(pins) or any(abs(a - b) > 1e-6 for a, b in zip(sweep, pins)):
+            raise DriftError(f"{item}: the DC sweep at vo {level:.4g} V does not hold the {len(pins)} pin points")
+        if vector not in column:
+            raise DriftError(f"{item}: {vector} was not written at vo {level:.4g} V")
+        table.append(column[vector])
+    return victim.Surface(tuple(pins), tuple(outputs),
+                          tuple(tuple(table[j][i] for j in range(len(outputs))) for i in range(len(pins))), item=item)
+
+
+def miller_biases():
+    """Bias points of the Miller capacitance, in parts of VDD from the quiet rail."""
+    return [MILLER_SPAN * k / (MILLER_POINTS - 1) for k in range(MILLER_POINTS)]
+
+
+def miller_capacitance(curve, item):
+    """The mean of the small-signal Miller capacitance over its even bias points (trapezoidal rule)."""
+    if len(curve) < 2 or not all(math.isfinite(value) for value in curve):
+        raise DriftError(f"{item}: Miller capacitance needs two or more finite bias points")
+    miller = sum((left + right) / 2 for left, right in zip(curve, curve[1:])) / (len(curve) - 1)
+    if miller <= 0:
+        raise DriftError(f"{item}: Miller capacitance {miller:.4g} F is not positive")
+    return miller
+
+
+def static_curve(pins, charge, quiet_rail, item):
+    """q_s(v) from zero at the quiet rail; a static charge must rise with the pin voltage."""
+    if len(pins) != len(charge):
+        raise DriftError(f"{item}: {len(charge)} charges for {len(pins)} pin points")
+    if not all(math.isfinite(value) for value in charge):
+        raise DriftError(f"{item}: a charge is not finite")
+    reference = vivo._at(pins, charge, quiet_rail)
+    values = [value - reference for value in charge]
+    for low, high, v in zip(values, values[1:], pins[1:]):
+        if high <= low:
+            raise DriftError(f"{item}: the charge does not rise with the pin voltage at {v:.4g} V")
+    return victim.Curve(tuple(pins), tuple(values), item=item)
