@@ -295,8 +295,7 @@ def receivers(cell, requests, load, run_dir):
             surface = current_surface(pins, outputs, currents, f"i({source})", f"{item} {node} I(v, vo)")
             stages.append(victim.Stage(node, miller, surface, own, values[deck.level_name(index, node)]))
             miller_total.append(miller)
-        static = [q - sum(miller_total) * (v - quiet_rail) for v, q in zip(pins, pin_charge)]
-        curve = static_curve(pins, static, quiet_rail, f"{item} q_s")
+        curve = static_curve(pins, pin_charge, sum(miller_total), quiet_rail, f"{item} q_s")
         found[request.pin, request.sense] = victim.Receiver(cell.cell, request.pin, request.sense, cell.vdd, curve,
                                                             tuple(stages))
     return found
@@ -331,15 +330,22 @@ def miller_capacitance(curve, item):
     return miller
 
 
-def static_curve(pins, charge, quiet_rail, item):
-    """q_s(v) from zero at the quiet rail; a static charge must rise with the pin voltage."""
+def static_curve(pins, charge, miller, quiet_rail, item):
+    """q_s(v) from the pin's charge with its outputs clamped, zero at the quiet rail.
+
+    The clamped charge must rise with the pin voltage. The Miller part, miller times the
+    pin's step from its rail, is then taken out, so that the solver counts it once. What is
+    left need not rise everywhere: where the Miller capacitance is smaller than its mean,
+    less is left than was taken out, and the sum that the solver integrates is still the
+    clamped charge.
+    """
     if len(pins) != len(charge):
         raise DriftError(f"{item}: {len(charge)} charges for {len(pins)} pin points")
     if not all(math.isfinite(value) for value in charge):
         raise DriftError(f"{item}: a charge is not finite")
-    reference = vivo._at(pins, charge, quiet_rail)
-    values = [value - reference for value in charge]
-    for low, high, v in zip(values, values[1:], pins[1:]):
+    for low, high, v in zip(charge, charge[1:], pins[1:]):
         if high <= low:
-            raise DriftError(f"{item}: the charge does not rise with the pin voltage at {v:.4g} V")
+            raise DriftError(f"{item}: the clamped charge does not rise with the pin voltage at {v:.4g} V")
+    reference = vivo._at(pins, charge, quiet_rail)
+    values = [value - reference - miller * (v - quiet_rail) for v, value in zip(pins, charge)]
     return victim.Curve(tuple(pins), tuple(values), item=item)

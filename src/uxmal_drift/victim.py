@@ -13,8 +13,9 @@ count of steps, so that the charge on each node is conserved from step to step.
 import bisect
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
-from . import DriftError
+from . import DriftError, spice
 
 SENSES = ("VL", "VH")
 
@@ -238,7 +239,28 @@ def _integrate(system, state, start, stop, steps):
 
 
 def quiet_state(receiver):
-    return [receiver.rail] + [stage.quiet for stage in receiver.stages]
+    """The victim at its rail and each stage output where its own current is zero there."""
+    return [receiver.rail] + [dc_level(receiver, stage) for stage in receiver.stages]
+
+
+def dc_level(receiver, stage):
+    """The output level, nearest the measured quiet level, at which the stage's table gives
+    no current with the pin at its rail. The table is linear in the output level between its
+    points, so the root of the interval that holds it is exact."""
+    outputs = stage.current.y
+    currents = [stage.current(receiver.rail, level)[0] for level in outputs]
+    roots = []
+    for low, high, i_low, i_high in zip(outputs, outputs[1:], currents, currents[1:]):
+        if i_low == 0:
+            roots.append(low)
+        elif i_low * i_high < 0:
+            roots.append(low + (high - low) * i_low / (i_low - i_high))
+    if currents[-1] == 0:
+        roots.append(outputs[-1])
+    if not roots:
+        raise DriftError(f"{receiver.cell} {receiver.pin} {receiver.sense} {stage.node}: the stage's current "
+                         "does not cross zero with the pin at its rail")
+    return min(roots, key=lambda root: abs(root - stage.quiet))
 
 
 def tail_time(receiver, attack):
@@ -263,18 +285,22 @@ def solve(receiver, attack):
                                          TAIL_STEPS)
     times += tail_times[1:]
     states += tail_states[1:]
+    top = _top(receiver, states)
+    if top == len(states) - 1:
+        raise DriftError(f"{receiver.cell} {receiver.pin} {receiver.sense} {attack.label()}: the victim "
+                         "is still moving at the end of the run")
     for _ in range(PEAK_REFINEMENTS):
-        top = _top(receiver, states)
-        if top == len(states) - 1:
-            raise DriftError(f"{receiver.cell} {receiver.pin} {receiver.sense} {attack.label()}: the victim "
-                             "is still moving at the end of the run")
         if top == 0:
             break
+        # the steps on either side of the peak sample, again in PEAK_STEPS steps each; at
+        # the end of a refined stretch only the step before it is there
         before = _integrate(system, states[top - 1], times[top - 1], times[top], PEAK_STEPS)
-        after = _integrate(system, before[1][-1], times[top], times[top + 1], PEAK_STEPS)
-        times = before[0] + after[0][1:]
-        states = before[1] + after[1][1:]
-    top = _top(receiver, states)
+        if top + 1 < len(states):
+            after = _integrate(system, before[1][-1], times[top], times[top + 1], PEAK_STEPS)
+            times, states = before[0] + after[0][1:], before[1] + after[1][1:]
+        else:
+            times, states = before
+        top = _top(receiver, states)
     return Peak(abs(states[top][0] - receiver.rail), times[top])
 
 
@@ -287,3 +313,171 @@ def closed_form_peak(vdd, resistance, coupling, capacitance, ramp):
     at the ramp's end, R Cc VDD / tr (1 - exp(-tr / tau)) with tau = R (Cc + C)."""
     tau = resistance * (coupling + capacitance)
     return resistance * coupling * vdd / ramp * (1 - math.exp(-ramp / tau))
+
+
+# Comparison with ngspice
+
+RESISTANCES = (1e3, 3e3, 10e3)
+COUPLINGS = (1e-15, 3e-15, 10e-15)
+RAMPS = (20e-12, 100e-12, 400e-12)
+GATE_LIMIT = 0.4
+ATTACK_START = 100e-12
+SETTLE = 1e-9
+RAMP_SAMPLES = 20
+SLOTS = 48
+
+
+def attacks():
+    return [Attack(resistance, coupling, ramp) for resistance in RESISTANCES for coupling in COUPLINGS
+            for ramp in RAMPS]
+
+
+@dataclass(frozen=True)
+class Case:
+    """One pin and sense in its side state under one attack."""
+
+    pin: str
+    sense: str
+    state: tuple
+    attack: Attack
+
+    @property
+    def state_name(self):
+        return "".join(f"{port}{level}" for port, level in self.state) or "-"
+
+    def label(self):
+        return f"{self.pin} {self.sense} state {self.state_name} {self.attack.label()}"
+
+
+class Deck:
+    """DUT slots, each wired for a pin, sense and side state, that take their cases in turn.
+
+    Each slot's pin is the victim net: R to the quiet rail, Cc to its attacker's ramp. The
+    cell output carries the reference load. Between rounds alter changes R, Cc and the ramp,
+    so the subcircuits are expanded once per process. Rounds hold cases of one ramp time.
+    """
+
+    def __init__(self, cell, cases, load, slots=SLOTS):
+        from . import vivo
+
+        self.cell = cell
+        self.load = load
+        self.cases = list(cases)
+        families = {}
+        for case in sorted(self.cases, key=lambda case: (case.attack.ramp, case.attack.resistance,
+                                                         case.attack.coupling)):
+            families.setdefault((case.pin, case.sense, case.state), []).append(case)
+        self.slots = [(family, replica) for family, count in vivo.share_slots(families, slots).items()
+                      for replica in range(count)]
+        queues = {family: list(items) for family, items in families.items()}
+        self.rounds = []
+        while any(queues.values()):
+            assignment = {}
+            for index, (family, _) in enumerate(self.slots):
+                if queues[family]:
+                    assignment[index] = queues[family].pop(0)
+            self.rounds.append(assignment)
+        self.includes = {Path(cell.netlist).resolve()}
+        self.instances = []
+        self._build()
+
+    def _pwl(self, case):
+        vdd = self.cell.vdd
+        start, end = (0.0, vdd) if case.sense == "VL" else (vdd, 0.0)
+        times = [0.0, ATTACK_START, ATTACK_START + case.attack.ramp]
+        return " ".join(f"{spice.number(time)} {spice.number(level)}" for time, level in
+                        zip(times, (start, start, end)))
+
+    @staticmethod
+    def window_end(case):
+        return ATTACK_START + case.attack.ramp + SETTLE
+
+    def _build(self):
+        cell = self.cell
+        first = self.rounds[0]
+        for index, ((pin, sense, state), _) in enumerate(self.slots):
+            dut, case = f"s{index}", first[index]
+            self.instances += [
+                f"* slot {index}: {pin} {sense} state {case.state_name}",
+                f"va_{dut} att_{dut} 0 pwl({self._pwl(case)})",
+                f"cc_{dut} att_{dut} in_{dut} {spice.number(case.attack.coupling)}",
+                f"rv_{dut} in_{dut} {'vdd' if sense == 'VH' else '0'} {spice.number(case.attack.resistance)}",
+                f"x{dut} {' '.join(cell.port_nets(dut, pin, f'in_{dut}', dict(state)))} {cell.subckt.name}"]
+            for port in cell.outputs:
+                self.instances.append(f"cl_{dut}_{port.lower()} {cell.net(dut, port)} 0 {spice.number(self.load)}")
+            self.instances.append("")
+
+    def waveform(self, round_index, group):
+        return f"victim_{round_index}_{group}.dat"
+
+    def control(self):
+        from . import vivo
+
+        lines = []
+        current = dict(self.rounds[0])
+        for round_index, assignment in enumerate(self.rounds):
+            lines.append(f"* round {round_index}")
+            for index, case in assignment.items():
+                before = current[index]
+                if self._pwl(case) != self._pwl(before):
+                    lines.append(f"alter @va_s{index}[pwl] = [ {self._pwl(case)} ]")
+                if case.attack.coupling != before.attack.coupling:
+                    lines.append(f"alter cc_s{index} = {spice.number(case.attack.coupling)}")
+                if case.attack.resistance != before.attack.resistance:
+                    lines.append(f"alter rv_s{index} = {spice.number(case.attack.resistance)}")
+                current[index] = case
+            ramp = min(case.attack.ramp for case in assignment.values())
+            step = ramp / RAMP_SAMPLES
+            # a few steps past the last window, so that the run covers it whatever rounding
+            stop = max(self.window_end(case) for case in assignment.values()) + 4 * step
+            lines.append(f"tran {spice.number(step)} {spice.number(stop)} 0 {spice.number(step)}")
+            nets = [f"v(in_s{index})" for index in assignment]
+            for group, start in enumerate(range(0, len(nets), vivo.WRDATA_VECTORS)):
+                lines.append(f"wrdata {self.waveform(round_index, group)} {' '.join(nets[start:start + vivo.WRDATA_VECTORS])}")
+            lines.append("destroy all")
+        return "\n".join(lines)
+
+    def text(self):
+        cell = self.cell
+        return spice.render(spice.repo_root() / "decks" / "victim.sp", {
+            "title": f"{cell.cell} ({cell.method}), {len(self.cases)} cases in {len(self.slots)} slots and "
+                     f"{len(self.rounds)} rounds",
+            "models": cell.models,
+            "includes": "\n".join(f'.include "{path}"' for path in sorted(self.includes)),
+            "temp": cell.temp,
+            "method": cell.method,
+            "options": cell.options,
+            "vdd": spice.number(cell.vdd),
+            "instances": "\n".join(self.instances),
+            "control": self.control(),
+        })
+
+
+def simulate(cell, cases, load, run_dir, name="victim"):
+    """ngspice peak of each case, in one process: {case: Peak}."""
+    from . import vivo
+
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck = Deck(cell, cases, load)
+    found = {}
+    try:
+        output = spice.run(deck.text(), run_dir, name=name)
+        for round_index, assignment in enumerate(deck.rounds):
+            columns = {}
+            for group in range(max(1, math.ceil(len(assignment) / vivo.WRDATA_VECTORS))):
+                columns.update(vivo.read_wrdata(run_dir / deck.waveform(round_index, group)))
+            for index, case in assignment.items():
+                net = f"in_s{index}"
+                if net not in columns:
+                    raise DriftError(f"{cell.cell} {case.label()}: {net} was not written (log {output.log})")
+                try:
+                    seen = vivo.response(case.pin, columns["time"], columns[net], ATTACK_START,
+                                         deck.window_end(case))
+                except DriftError as error:
+                    raise DriftError(f"{cell.cell} {case.label()}: no peak: {error}") from None
+                found[case] = Peak(seen.rop, seen.peak_time)
+    finally:
+        for stale in run_dir.glob("victim_*.dat"):
+            stale.unlink()
+    return found, {"cases": len(deck.cases), "transients": len(deck.rounds), "seconds": output.seconds}
