@@ -124,7 +124,8 @@ def linear_stage(miller, conductance, gain, capacitance, quiet=VDD):
     """I = g (quiet - vo) - gain g v: a linear first stage whose output sits at `quiet`."""
     axis = (-0.5, VDD + 0.5)
     values = tuple(tuple(conductance * (quiet - vo) - gain * conductance * v for vo in axis) for v in axis)
-    return victim.Stage("y", miller, victim.Surface(axis, axis, values), capacitance, quiet)
+    return victim.Stage("y", victim.Curve(axis, (miller, miller)), victim.Surface(axis, axis, values), capacitance,
+                        quiet)
 
 
 def test_a_stage_with_no_miller_part_and_no_gain_changes_nothing():

@@ -24,12 +24,11 @@ PIN_SPAN = (-0.1, 1.1)
 PIN_POINTS = 25
 OUTPUT_SPAN = (-0.25, 1.25)
 OUTPUT_POINTS = 31
-# The Miller capacitance is the mean small-signal capacitance from the pin to the clamped
-# output over this span from the quiet rail, which holds every gated point (at or below
-# 0.4 VDD). The clamp's charge over the ramp cannot give it: once the pin passes the
-# stage's threshold, the stage's DC current into the clamp outweighs the Miller charge.
-MILLER_SPAN = 0.5
-MILLER_POINTS = 11
+# The Miller capacitance is the small-signal capacitance from the pin to the clamped
+# output, at every point of the pin's span. The clamp's charge over the ramp cannot give it:
+# once the pin passes the stage's threshold, the stage's DC current into the clamp outweighs
+# the Miller charge. Nor can one mean value: it grows from 0.85 fF at the rail to 4.5 fF at
+# 0.5 VDD on a221oi_1 A1 VH at ff, and its mean drags the output along with the pin.
 
 RAMP_START = 1e-9
 RAMP_TIME = 10e-9
@@ -191,9 +190,8 @@ class Deck:
         for index, node, source in self.clamps + self.ac:
             lines.append(f"alter {source} dc = $&{self.level_name(index, node)}")
         omega = 2 * math.pi * AC_FREQUENCY
-        for point, fraction in enumerate(miller_biases()):
-            for index, request in enumerate(self.requests):
-                bias = rail(self.cell, request.sense) + (fraction if request.sense == "VL" else -fraction) * self.cell.vdd
+        for point, bias in enumerate(pin_axis(self.cell.vdd)):
+            for index in range(len(self.requests)):
                 lines.append(f"alter vin_m{index} dc = {spice.number(bias)}")
             lines.append(f"ac lin 1 {spice.number(AC_FREQUENCY)} {spice.number(AC_FREQUENCY)}")
             if point == 0:
@@ -260,7 +258,7 @@ def receivers(cell, requests, load, run_dir):
     expected = [deck.level_name(index, node) for index, node, _ in deck.levels]
     expected += [deck.capacitance_name(index, node) for index, node, _ in deck.ac]
     expected += [deck.miller_name(index, node, point) for index, node, _ in deck.miller
-                 for point in range(MILLER_POINTS)]
+                 for point in range(PIN_POINTS)]
     try:
         output = spice.run(deck.text(), run_dir, name="firststage")
         values = spice.parse_values(output, expected, source=str(output.log))
@@ -282,20 +280,20 @@ def receivers(cell, requests, load, run_dir):
         times = charge["time"]
         pin_charge = [-value for value in _sample(times, charge[f"q_q{index}"], moments)]
         stages = []
-        miller_total = []
+        miller_charge = [0.0] * PIN_POINTS
         for k, node in enumerate(request.nodes):
-            miller = miller_capacitance([values[deck.miller_name(index, node, point)]
-                                         for point in range(MILLER_POINTS)], f"{item} {node}")
+            miller = miller_curve(pins, [values[deck.miller_name(index, node, point)] for point in range(PIN_POINTS)],
+                                  quiet_rail, f"{item} {node} Cm(v)")
+            miller_charge = [total + part for total, part in zip(miller_charge, charge_of(miller, quiet_rail))]
             # The AC source sees the node's own capacitance, the reference load where the node
             # is the cell output, and the Miller capacitance to the held pin
-            own = values[deck.capacitance_name(index, node)] - miller
+            own = values[deck.capacitance_name(index, node)] - miller(quiet_rail)[0]
             if own <= 0:
                 raise DriftError(f"{item} {node}: own capacitance {own:.4g} F is not positive")
             source = next(source for number, name, source in deck.forced if number == index and name == node)
             surface = current_surface(pins, outputs, currents, f"i({source})", f"{item} {node} I(v, vo)")
             stages.append(victim.Stage(node, miller, surface, own, values[deck.level_name(index, node)]))
-            miller_total.append(miller)
-        curve = static_curve(pins, pin_charge, sum(miller_total), quiet_rail, f"{item} q_s")
+        curve = static_curve(pins, pin_charge, miller_charge, quiet_rail, f"{item} q_s")
         found[request.pin, request.sense] = victim.Receiver(cell.cell, request.pin, request.sense, cell.vdd, curve,
                                                             tuple(stages))
     return found
@@ -315,29 +313,37 @@ def current_surface(pins, outputs, columns, vector, item):
                           tuple(tuple(table[j][i] for j in range(len(outputs))) for i in range(len(pins))), item=item)
 
 
-def miller_biases():
-    """Bias points of the Miller capacitance, in parts of VDD from the quiet rail."""
-    return [MILLER_SPAN * k / (MILLER_POINTS - 1) for k in range(MILLER_POINTS)]
+def miller_curve(pins, values, quiet_rail, item):
+    """Cm(v) at the pin points. Every value must be finite and the one at the quiet rail,
+    where the gate overlaps the output, positive. Far past a rail the transcapacitance of a
+    transistor in accumulation may be slightly negative (-0.52 fF at -0.1 VDD on a221oi_1
+    C1 VH at ff), and that is kept as measured."""
+    for v, value in zip(pins, values):
+        if not math.isfinite(value):
+            raise DriftError(f"{item}: Miller capacitance at {v:.4g} V is not finite")
+    curve = victim.Curve(tuple(pins), tuple(values), item=item)
+    at_rail, _ = curve(quiet_rail)
+    if at_rail <= 0:
+        raise DriftError(f"{item}: Miller capacitance {at_rail:.4g} F at the quiet rail is not positive")
+    return curve
 
 
-def miller_capacitance(curve, item):
-    """The mean of the small-signal Miller capacitance over its even bias points (trapezoidal rule)."""
-    if len(curve) < 2 or not all(math.isfinite(value) for value in curve):
-        raise DriftError(f"{item}: Miller capacitance needs two or more finite bias points")
-    miller = sum((left + right) / 2 for left, right in zip(curve, curve[1:])) / (len(curve) - 1)
-    if miller <= 0:
-        raise DriftError(f"{item}: Miller capacitance {miller:.4g} F is not positive")
-    return miller
+def charge_of(miller, quiet_rail):
+    """The Miller charge, the integral of Cm(v) from the quiet rail, at each point of its curve.
+    Cm is linear between points, so the trapezoidal rule is exact."""
+    pins, values = miller.x, miller.y
+    running = [0.0]
+    for low, high, c_low, c_high in zip(pins, pins[1:], values, values[1:]):
+        running.append(running[-1] + (high - low) * (c_low + c_high) / 2)
+    at_rail = vivo._at(list(pins), running, quiet_rail)
+    return [value - at_rail for value in running]
 
 
-def static_curve(pins, charge, miller, quiet_rail, item):
+def static_curve(pins, charge, miller_charge, quiet_rail, item):
     """q_s(v) from the pin's charge with its outputs clamped, zero at the quiet rail.
 
-    The clamped charge must rise with the pin voltage. The Miller part, miller times the
-    pin's step from its rail, is then taken out, so that the solver counts it once. What is
-    left need not rise everywhere: where the Miller capacitance is smaller than its mean,
-    less is left than was taken out, and the sum that the solver integrates is still the
-    clamped charge.
+    The clamped charge must rise with the pin voltage. The Miller charge of every stage,
+    integrated from the rail, is then taken out, so that the solver counts it once.
     """
     if len(pins) != len(charge):
         raise DriftError(f"{item}: {len(charge)} charges for {len(pins)} pin points")
@@ -347,5 +353,5 @@ def static_curve(pins, charge, miller, quiet_rail, item):
         if high <= low:
             raise DriftError(f"{item}: the clamped charge does not rise with the pin voltage at {v:.4g} V")
     reference = vivo._at(pins, charge, quiet_rail)
-    values = [value - reference - miller * (v - quiet_rail) for v, value in zip(pins, charge)]
+    values = [value - reference - miller for value, miller in zip(charge, miller_charge)]
     return victim.Curve(tuple(pins), tuple(values), item=item)

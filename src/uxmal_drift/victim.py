@@ -100,12 +100,12 @@ class Surface:
 
 @dataclass(frozen=True)
 class Stage:
-    """One first-stage output of the receiver pin: Miller capacitance to the pin, the DC
-    current into the node as a table of pin and node voltage, its own capacitance with
-    whatever load it carries, and its quiet level."""
+    """One first-stage output of the receiver pin: its Miller capacitance to the pin as a
+    curve of the pin voltage, the DC current into the node as a table of pin and node
+    voltage, its own capacitance with whatever load it carries, and its quiet level."""
 
     node: str
-    miller: float
+    miller: Curve
     current: Surface
     capacitance: float
     quiet: float
@@ -158,7 +158,7 @@ class Peak:
 
 
 class _System:
-    """The charges and currents of the equations at one attack, in absolute voltages."""
+    """The attacker and the victim's rail at one attack, in absolute voltages."""
 
     def __init__(self, receiver, attack):
         self.receiver, self.attack = receiver, attack
@@ -170,62 +170,57 @@ class _System:
     def attacker(self, time):
         return self.start + self.swing * min(max(time / self.attack.ramp, 0.0), 1.0)
 
-    def charges(self, state, time):
-        """Node charges and their slopes against the victim and each stage output."""
-        v, outputs = state[0], state[1:]
-        q_static, c_static = self.receiver.charge(v)
-        pin = self.attack.coupling * (v - self.attacker(time)) + q_static
-        pin_slope = self.attack.coupling + c_static
-        nodes = []
-        for stage, vo in zip(self.stages, outputs):
-            pin += stage.miller * (v - vo)
-            pin_slope += stage.miller
-            nodes.append(stage.capacitance * vo + stage.miller * (vo - v))
-        return pin, pin_slope, nodes
-
-    def currents(self, state):
-        """Currents into each node and their slopes against the victim and its own output."""
-        v, outputs = state[0], state[1:]
-        pin = -(v - self.receiver.rail) / self.attack.resistance
-        nodes = []
-        for stage, vo in zip(self.stages, outputs):
-            nodes.append(stage.current(v, vo))
-        return pin, -1 / self.attack.resistance, nodes
-
 
 def _step(system, state, time, step):
-    """One trapezoidal step of charge; Newton on the victim and the stage outputs."""
-    q_pin, _, q_nodes = system.charges(state, time)
-    i_pin, _, i_nodes = system.currents(state)
-    after = time + step
+    """One trapezoidal step of charge; Newton on the victim and the stage outputs.
+
+    The Miller capacitance follows the pin voltage, so its charge is taken step by step: it
+    moves Cm(v) times the step of (v - vo), with Cm at the mean pin voltage of the step, in
+    equal and opposite parts on the pin and the output, so that no charge is lost between
+    them. Each stage row couples only to the victim and itself, so the Jacobian is an arrow
+    and is solved by elimination.
+    """
+    receiver, attack = system.receiver, system.attack
+    v0, outputs0 = state[0], state[1:]
+    va0, va1 = system.attacker(time), system.attacker(time + step)
+    q0, _ = receiver.charge(v0)
+    g0 = -(v0 - receiver.rail) / attack.resistance
+    i0 = [stage.current(v0, vo)[0] for stage, vo in zip(system.stages, outputs0)]
     new = list(state)
     for _ in range(NEWTON_ITERATIONS):
-        q1_pin, dq_pin, q1_nodes = system.charges(new, after)
-        i1_pin, di_pin, i1_nodes = system.currents(new)
-        residual = q1_pin - q_pin - step / 2 * (i1_pin + i_pin)
-        diagonal = dq_pin - step / 2 * di_pin
-        # Arrow-shaped Jacobian: each stage row couples only to the victim and itself
+        v1, outputs1 = new[0], new[1:]
+        q1, c1 = receiver.charge(v1)
+        g1 = -(v1 - receiver.rail) / attack.resistance
+        residual = attack.coupling * ((v1 - va1) - (v0 - va0)) + q1 - q0 - step / 2 * (g1 + g0)
+        diagonal = attack.coupling + c1 + step / (2 * attack.resistance)
         reduced_residual, reduced_diagonal = residual, diagonal
         rows = []
-        for stage, q1, q0, (i1, di_v, di_o), (i0, _, _) in zip(system.stages, q1_nodes, q_nodes, i1_nodes,
-                                                                 i_nodes):
-            r = q1 - q0 - step / 2 * (i1 + i0)
-            d_victim = -stage.miller - step / 2 * di_v
-            d_own = stage.capacitance + stage.miller - step / 2 * di_o
+        for stage, vo0, vo1, current0 in zip(system.stages, outputs0, outputs1, i0):
+            miller, miller_slope = stage.miller((v0 + v1) / 2)
+            across = (v1 - vo1) - (v0 - vo0)
+            residual_pin = miller * across
+            reduced_residual += residual_pin
+            # d(Cm(mean) * across)/dv1 and /dvo1
+            pin_by_v = miller + miller_slope / 2 * across
+            pin_by_o = -miller
+            current1, current_by_v, current_by_o = stage.current(v1, vo1)
+            r = stage.capacitance * (vo1 - vo0) - miller * across - step / 2 * (current1 + current0)
+            d_victim = -pin_by_v - step / 2 * current_by_v
+            d_own = stage.capacitance + miller - step / 2 * current_by_o
             if d_own <= 0:
-                raise DriftError(f"{system.receiver.cell} {system.receiver.pin} {stage.node}: the step of "
-                                 f"{step:.3g} s is too long for the stage's own current")
+                raise DriftError(f"{receiver.cell} {receiver.pin} {stage.node}: the step of {step:.3g} s is "
+                                 "too long for the stage's own current")
+            reduced_diagonal += pin_by_v
             rows.append((r, d_victim, d_own))
-            # victim row: d(pin residual)/d(vo) = -Cm
-            reduced_residual -= -stage.miller * r / d_own
-            reduced_diagonal -= -stage.miller * d_victim / d_own
+            reduced_residual -= pin_by_o * r / d_own
+            reduced_diagonal -= pin_by_o * d_victim / d_own
         delta_v = -reduced_residual / reduced_diagonal
         deltas = [delta_v] + [-(r + d_victim * delta_v) / d_own for r, d_victim, d_own in rows]
         new = [value + delta for value, delta in zip(new, deltas)]
         if max(abs(delta) for delta in deltas) < NEWTON_TOLERANCE:
             return new
-    raise DriftError(f"{system.receiver.cell} {system.receiver.pin} {system.receiver.sense} "
-                     f"{system.attack.label()}: Newton did not converge at {after:.4g} s")
+    raise DriftError(f"{receiver.cell} {receiver.pin} {receiver.sense} {attack.label()}: Newton did not "
+                     f"converge at {time + step:.4g} s")
 
 
 def _integrate(system, state, start, stop, steps):
@@ -267,7 +262,7 @@ def tail_time(receiver, attack):
     """How long the solver runs after the ramp: TAIL_TIME_CONSTANTS of R times the coupling
     and the receiver's static capacitance at its rail, and at least the ramp time."""
     _, static = receiver.charge(receiver.rail)
-    total = attack.coupling + static + sum(stage.miller for stage in receiver.stages)
+    total = attack.coupling + static + sum(stage.miller(receiver.rail)[0] for stage in receiver.stages)
     return max(TAIL_TIME_CONSTANTS * attack.resistance * total, attack.ramp)
 
 
@@ -426,8 +421,10 @@ class Deck:
                 if case.attack.resistance != before.attack.resistance:
                     lines.append(f"alter rv_s{index} = {spice.number(case.attack.resistance)}")
                 current[index] = case
-            ramp = min(case.attack.ramp for case in assignment.values())
-            step = ramp / RAMP_SAMPLES
+            # The step resolves the ramp and the victim's time constant, which is at least R Cc:
+            # 20 steps of the ramp alone put the plateau of a slow ramp 4% high at R 10 kOhm
+            step = min(min(case.attack.ramp, case.attack.resistance * case.attack.coupling)
+                       for case in assignment.values()) / RAMP_SAMPLES
             # a few steps past the last window, so that the run covers it whatever rounding
             stop = max(self.window_end(case) for case in assignment.values()) + 4 * step
             lines.append(f"tran {spice.number(step)} {spice.number(stop)} 0 {spice.number(step)}")
