@@ -16,6 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import DriftError, spice, victim, vivo
+from . import results as files
 
 # Spans in parts of VDD. The pin's span reaches past both rails, because the victim may
 # move a little past its quiet rail; the outputs' span reaches further, because the
@@ -250,8 +251,8 @@ def _sample(times, values, moments):
     return [vivo._at(times, values, moment) for moment in moments]
 
 
-def receivers(cell, requests, load, run_dir):
-    """Measure every request in one ngspice process; returns {(pin, sense): victim.Receiver}."""
+def measure(cell, requests, load, run_dir):
+    """Measure every request in one ngspice process; returns result rows (see result_rows)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     deck = Deck(cell, requests, load)
@@ -270,35 +271,44 @@ def receivers(cell, requests, load, run_dir):
             stale.unlink()
 
     pins, outputs = pin_axis(cell.vdd), output_axis(cell.vdd)
-    found = {}
+    rows = []
     for index, request in enumerate(deck.requests):
         item = f"{cell.cell} {request.label()}"
         begin, end, _ = deck.ramp(request)
-        quiet_rail = rail(cell, request.sense)
         # the ramp is linear, so each pin voltage has its time
         moments = [RAMP_START + RAMP_TIME * (v - begin) / (end - begin) for v in pins]
-        times = charge["time"]
-        pin_charge = [-value for value in _sample(times, charge[f"q_q{index}"], moments)]
-        stages = []
-        miller_charge = [0.0] * PIN_POINTS
-        for k, node in enumerate(request.nodes):
-            miller = miller_curve(pins, [values[deck.miller_name(index, node, point)] for point in range(PIN_POINTS)],
-                                  quiet_rail, f"{item} {node} Cm(v)")
-            miller_charge = [total + part for total, part in zip(miller_charge, charge_of(miller, quiet_rail))]
+        pin_charge = [-value for value in _sample(charge["time"], charge[f"q_q{index}"], moments)]
+        check_clamped(pins, pin_charge, f"{item} clamped charge")
+        base = {"cell": cell.cell, "pin": request.pin, "sense": request.sense}
+
+        def add(quantity, value, unit, **where):
+            fields = {"state": request.state_name, **where}
+            rows.append(dict(base, quantity=quantity, value=f"{value:.9g}", unit=unit,
+                             conditions=";".join(f"{key}={text}" for key, text in fields.items())))
+
+        for v, value in zip(pins, pin_charge):
+            add("clamped_charge", value * 1e15, "fC", v=f"{v:.6g}")
+        for node in request.nodes:
+            add("quiet_level", values[deck.level_name(index, node)], "V", node=node)
             # The AC source sees the node's own capacitance, the reference load where the node
-            # is the cell output, and the Miller capacitance to the held pin
-            own = values[deck.capacitance_name(index, node)] - miller(quiet_rail)[0]
-            if own <= 0:
-                raise DriftError(f"{item} {node}: own capacitance {own:.4g} F is not positive")
+            # is the cell output, and the Miller capacitance to the held pin; the last is taken
+            # out when the model is read
+            add("node_capacitance", values[deck.capacitance_name(index, node)] * 1e15, "fF", node=node)
+            for point, v in enumerate(pins):
+                add("miller_capacitance", values[deck.miller_name(index, node, point)] * 1e15, "fF", node=node,
+                    v=f"{v:.6g}")
             source = next(source for number, name, source in deck.forced if number == index and name == node)
             surface = current_surface(pins, outputs, currents, f"i({source})", f"{item} {node} I(v, vo)")
-            stages.append(victim.Stage(node, miller, surface, own, values[deck.level_name(index, node)]))
-        curve = static_curve(pins, pin_charge, miller_charge, quiet_rail, f"{item} q_s")
-        found[request.pin, request.sense] = victim.Receiver(cell.cell, request.pin, request.sense, cell.vdd, curve,
-                                                            tuple(stages))
-    return found
+            for row, v in enumerate(pins):
+                for column, vo in enumerate(outputs):
+                    add("dc_current", surface.z[row][column] * 1e6, "uA", node=node, v=f"{v:.6g}",
+                        vo=f"{vo:.6g}")
+    return rows
 
 
+def receivers(cell, requests, load, run_dir):
+    """Measure every request and read the rows back: {(pin, sense): victim.Receiver}."""
+    return receivers_from_rows(measure(cell, requests, load, run_dir), cell.vdd, cell.cell, cell.subckt.ports)
 def current_surface(pins, outputs, columns, vector, item):
     """I(v, vo) from one DC sweep of the pin per output level; every sweep must hold the pin axis."""
     table = []
@@ -339,12 +349,8 @@ def charge_of(miller, quiet_rail):
     return [value - at_rail for value in running]
 
 
-def static_curve(pins, charge, miller_charge, quiet_rail, item):
-    """q_s(v) from the pin's charge with its outputs clamped, zero at the quiet rail.
-
-    The clamped charge must rise with the pin voltage. The Miller charge of every stage,
-    integrated from the rail, is then taken out, so that the solver counts it once.
-    """
+def check_clamped(pins, charge, item):
+    """The pin's charge with its outputs clamped must be finite and rise with the pin voltage."""
     if len(pins) != len(charge):
         raise DriftError(f"{item}: {len(charge)} charges for {len(pins)} pin points")
     if not all(math.isfinite(value) for value in charge):
@@ -352,6 +358,103 @@ def static_curve(pins, charge, miller_charge, quiet_rail, item):
     for low, high, v in zip(charge, charge[1:], pins[1:]):
         if high <= low:
             raise DriftError(f"{item}: the clamped charge does not rise with the pin voltage at {v:.4g} V")
+
+
+def static_curve(pins, charge, miller_charge, quiet_rail, item):
+    """q_s(v) from the pin's charge with its outputs clamped, zero at the quiet rail: the Miller
+    charge of every stage, integrated from the rail, is taken out, so that the solver counts
+    it once."""
+    check_clamped(pins, charge, item)
     reference = vivo._at(pins, charge, quiet_rail)
     values = [value - reference - miller for value, miller in zip(charge, miller_charge)]
     return victim.Curve(tuple(pins), tuple(values), item=item)
+
+
+# Result rows
+
+FIELDS = ("cell", "pin", "quantity", "sense", "conditions", "value", "unit")
+QUANTITIES = {"clamped_charge": ("fC", 1e-15), "quiet_level": ("V", 1.0), "node_capacitance": ("fF", 1e-15),
+              "miller_capacitance": ("fF", 1e-15), "dc_current": ("uA", 1e-6)}
+
+
+def write_csv(path, rows):
+    return files.write_csv(path, FIELDS, rows)
+
+
+def read_csv(path):
+    return files.read_csv(path, FIELDS)
+
+
+def receivers_from_rows(rows, vdd, cell=None, ports=None):
+    """{(pin, sense): victim.Receiver} from firststage.csv rows of one cell.
+
+    Every pin and sense must hold its clamped charge at each of the PIN_POINTS pin points,
+    and each of its nodes a quiet level, a node capacitance, a Miller capacitance at each pin
+    point and a DC current at each pin and output point. Anything missing, doubled or
+    garbled fails with the item named. With the cell's ports given, the side state is read.
+    """
+    pins, outputs = pin_axis(vdd), output_axis(vdd)
+    pin_keys, output_keys = [f"{v:.6g}" for v in pins], [f"{vo:.6g}" for vo in outputs]
+    grouped = {}
+    for row in rows:
+        if cell is not None and row["cell"] != cell:
+            continue
+        item = f"{row['cell']} {row['pin']} {row['sense']}"
+        quantity = row["quantity"]
+        if quantity not in QUANTITIES:
+            raise DriftError(f"{item}: unknown quantity {quantity!r}")
+        unit, scale = QUANTITIES[quantity]
+        if row["unit"] != unit:
+            raise DriftError(f"{item} {quantity}: unit {row['unit']!r} is not {unit}")
+        where = vivo.conditions(row, item)
+        entry = grouped.setdefault((row["cell"], row["pin"], row["sense"]), {"state": where.get("state"), "values": {}})
+        if where.get("state") != entry["state"]:
+            raise DriftError(f"{item}: more than one side state")
+        key = (quantity, where.get("node"), where.get("v"), where.get("vo"))
+        if key in entry["values"]:
+            raise DriftError(f"{item} {quantity} {row['conditions']}: given twice")
+        value = row["value"]
+        if isinstance(value, str):
+            try:
+                value = files.number(value)
+            except ValueError as error:
+                raise DriftError(f"{item} {quantity} {row['conditions']}: {error}") from None
+        entry["values"][key] = value * scale
+    if not grouped:
+        raise DriftError(f"no first-stage rows{' for ' + cell if cell else ''}")
+
+    found = {}
+    for (cell_name, pin, sense), entry in sorted(grouped.items()):
+        item = f"{cell_name} {pin} {sense}"
+        values = entry["values"]
+
+        def get(quantity, node=None, v=None, vo=None):
+            key = (quantity, node, v, vo)
+            if key not in values:
+                where = " ".join(f"{name} {text}" for name, text in (("node", node), ("v", v), ("vo", vo)) if text)
+                raise DriftError(f"{item}: no {quantity}{' at ' + where if where else ''}")
+            return values[key]
+
+        quiet_rail = 0.0 if sense == "VL" else vdd
+        nodes = sorted({node for (quantity, node, _, _) in values if node is not None})
+        if not nodes:
+            raise DriftError(f"{item}: no first-stage output")
+        stages, miller_charge = [], [0.0] * len(pins)
+        for node in nodes:
+            miller = miller_curve(pins, [get("miller_capacitance", node, v) for v in pin_keys], quiet_rail,
+                                  f"{item} {node} Cm(v)")
+            miller_charge = [total + part for total, part in zip(miller_charge, charge_of(miller, quiet_rail))]
+            own = get("node_capacitance", node) - miller(quiet_rail)[0]
+            if own <= 0:
+                raise DriftError(f"{item} {node}: own capacitance {own:.4g} F is not positive")
+            table = tuple(tuple(get("dc_current", node, v, vo) for vo in output_keys) for v in pin_keys)
+            surface = victim.Surface(tuple(pins), tuple(outputs), table, item=f"{item} {node} I(v, vo)")
+            stages.append(victim.Stage(node, miller, surface, own, get("quiet_level", node)))
+        charge = [get("clamped_charge", None, v) for v in pin_keys]
+        curve = static_curve(pins, charge, miller_charge, quiet_rail, f"{item} q_s")
+        expected = len(pins) * (1 + len(nodes) * (1 + len(outputs))) + 2 * len(nodes)
+        if len(values) != expected:
+            raise DriftError(f"{item}: {len(values)} rows where the fixed counts give {expected}")
+        state = vivo._parse_state(entry["state"], set(ports), item) if ports is not None else ()
+        found[pin, sense] = victim.Receiver(cell_name, pin, sense, vdd, curve, tuple(stages), state)
+    return found

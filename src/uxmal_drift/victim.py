@@ -122,6 +122,7 @@ class Receiver:
     vdd: float
     charge: Curve
     stages: tuple = ()
+    state: tuple = ()
 
     def __post_init__(self):
         if self.sense not in SENSES:
@@ -317,9 +318,9 @@ COUPLINGS = (1e-15, 3e-15, 10e-15)
 RAMPS = (20e-12, 100e-12, 400e-12)
 GATE_LIMIT = 0.4
 ATTACK_START = 100e-12
-SETTLE = 1e-9
-RAMP_SAMPLES = 20
-SLOTS = 48
+SETTLE_TIME_CONSTANTS = 20
+SETTLE_LOAD = 10e-15
+STEPS_PER_TIME = 10
 
 
 def attacks():
@@ -345,33 +346,25 @@ class Case:
 
 
 class Deck:
-    """DUT slots, each wired for a pin, sense and side state, that take their cases in turn.
+    """One DUT slot for each pin, sense and side state, one round for each attack.
 
     Each slot's pin is the victim net: R to the quiet rail, Cc to its attacker's ramp. The
     cell output carries the reference load. Between rounds alter changes R, Cc and the ramp,
-    so the subcircuits are expanded once per process. Rounds hold cases of one ramp time.
+    so the subcircuits are expanded once per process. A round holds one attack, so that its
+    time step and stop time are that attack's own.
     """
 
-    def __init__(self, cell, cases, load, slots=SLOTS):
-        from . import vivo
-
+    def __init__(self, cell, cases, load):
         self.cell = cell
         self.load = load
         self.cases = list(cases)
-        families = {}
-        for case in sorted(self.cases, key=lambda case: (case.attack.ramp, case.attack.resistance,
-                                                         case.attack.coupling)):
-            families.setdefault((case.pin, case.sense, case.state), []).append(case)
-        self.slots = [(family, replica) for family, count in vivo.share_slots(families, slots).items()
-                      for replica in range(count)]
-        queues = {family: list(items) for family, items in families.items()}
-        self.rounds = []
-        while any(queues.values()):
-            assignment = {}
-            for index, (family, _) in enumerate(self.slots):
-                if queues[family]:
-                    assignment[index] = queues[family].pop(0)
-            self.rounds.append(assignment)
+        families = sorted({(case.pin, case.sense, case.state) for case in self.cases})
+        self.slots = [(family, 0) for family in families]
+        by_attack = {}
+        for case in self.cases:
+            by_attack.setdefault(case.attack, {})[families.index((case.pin, case.sense, case.state))] = case
+        self.rounds = [by_attack[attack] for attack in sorted(by_attack, key=lambda attack: (
+            min(attack.ramp, attack.resistance * attack.coupling), attack.ramp, attack.resistance, attack.coupling))]
         self.includes = {Path(cell.netlist).resolve()}
         self.instances = []
         self._build()
@@ -385,7 +378,10 @@ class Deck:
 
     @staticmethod
     def window_end(case):
-        return ATTACK_START + case.attack.ramp + SETTLE
+        """The ramp, then SETTLE_TIME_CONSTANTS of R (Cc + SETTLE_LOAD), SETTLE_LOAD being more
+        than any input pin of these cells holds, so that the victim is back at its rail."""
+        attack = case.attack
+        return ATTACK_START + attack.ramp + SETTLE_TIME_CONSTANTS * attack.resistance * (attack.coupling + SETTLE_LOAD)
 
     def _build(self):
         cell = self.cell
@@ -424,7 +420,7 @@ class Deck:
             # The step resolves the ramp and the victim's time constant, which is at least R Cc:
             # 20 steps of the ramp alone put the plateau of a slow ramp 4% high at R 10 kOhm
             step = min(min(case.attack.ramp, case.attack.resistance * case.attack.coupling)
-                       for case in assignment.values()) / RAMP_SAMPLES
+                       for case in assignment.values()) / STEPS_PER_TIME
             # a few steps past the last window, so that the run covers it whatever rounding
             stop = max(self.window_end(case) for case in assignment.values()) + 4 * step
             lines.append(f"tran {spice.number(step)} {spice.number(stop)} 0 {spice.number(step)}")
