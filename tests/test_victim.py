@@ -148,3 +148,65 @@ def test_a_stage_that_leaves_its_table_fails():
     stage = linear_stage(5e-15, -1e-3, 0.0, 1e-15, quiet=0.9)
     with pytest.raises(DriftError, match="lies outside the second index"):
         victim.solve(linear_receiver(2e-15, stages=[stage]), victim.Attack(10e3, 1e-15, 20e-12))
+
+
+def test_the_victim_moves_toward_the_other_rail():
+    attack = victim.Attack(10e3, 1e-15, 20e-12)
+    low = victim.solve(linear_receiver(2e-15, "VL"), attack)
+    high = victim.solve(linear_receiver(2e-15, "VH"), attack)
+    assert low.level == pytest.approx(low.height)
+    assert high.level == pytest.approx(VDD - high.height)
+
+
+def test_an_uneven_charge_curve_tells_the_senses_apart():
+    # 1 fF below VDD/2, 4 fF above: VL sees the small capacitance, VH the large one
+    charge = victim.Curve((0.0, VDD / 2, VDD), (0.0, 1e-15 * VDD / 2, 1e-15 * VDD / 2 + 4e-15 * VDD / 2))
+    attack = victim.Attack(10e3, 1e-15, 20e-12)
+    low = victim.solve(victim.Receiver("nokit_cell", "A", "VL", VDD, charge), attack)
+    high = victim.solve(victim.Receiver("nokit_cell", "A", "VH", VDD, charge), attack)
+    assert low.height == pytest.approx(victim.closed_form_peak(VDD, 10e3, 1e-15, 1e-15, 20e-12), rel=1e-3)
+    assert high.height == pytest.approx(victim.closed_form_peak(VDD, 10e3, 1e-15, 4e-15, 20e-12), rel=1e-3)
+
+
+# The gate
+
+def comparison(predicted, simulated, pin="A", sense="VL", cell="nokit_cell"):
+    case = victim.Case(pin, sense, (), victim.Attack(10e3, 1e-15, 20e-12))
+    return victim.Comparison(cell, case, predicted, simulated)
+
+
+def test_overpredicted_point_with_a_low_ngspice_peak_stays_gated():
+    # the solver says 0.8 VDD, ngspice 0.35 VDD: gated by ngspice's peak, and it misses
+    item = comparison(0.8 * VDD, 0.35 * VDD)
+    verdict = victim.judge([item], VDD)
+    assert verdict.gated == [item] and verdict.worst is item and verdict.worst.ratio > 1
+
+
+def test_underpredicted_point_is_gated_by_the_solver():
+    item = comparison(0.35 * VDD, 0.8 * VDD)
+    assert victim.judge([item], VDD).gated == [item]
+
+
+def test_a_pin_with_no_gated_point_is_named():
+    verdict = victim.judge([comparison(0.5, 0.5, pin="A"), comparison(0.9 * VDD, 0.95 * VDD, pin="B")], VDD)
+    assert verdict.empty == [("nokit_cell", "B", "VL")]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_unequal_errors_in_both_orders(order):
+    small, large = comparison(0.5, 0.51), comparison(0.5, 0.53)
+    verdict = victim.judge([small, large][::order], VDD)
+    assert verdict.worst is large
+
+
+@pytest.mark.parametrize("predicted, simulated, over", [
+    (0.5 * 1.0501, 0.5, True), (0.5 * 1.0499, 0.5, False),
+    (0.05 + 0.0101, 0.05, True), (0.05 + 0.0099, 0.05, False),
+])
+def test_bound_just_past_and_inside(predicted, simulated, over):
+    assert (comparison(predicted, simulated).ratio > 1) is over
+
+
+def test_no_comparison_fails():
+    with pytest.raises(DriftError, match="no victim comparison"):
+        victim.judge([], VDD)

@@ -218,6 +218,44 @@ def do_vivo(kit, cells, corners, method, workers):
     return failed
 
 
+def do_firststage(kit, cells, corners, method, workers):
+    """First-stage models of every input pin and sense, in the side states of the committed
+    VIVO grids; one ngspice process a cell and corner."""
+    from . import firststage, vivo
+
+    grids = vivo.read_grids(GRIDS)
+
+    def job(cell, corner):
+        run_dir = BUILD / "runs" / f"firststage-{corner}-{method}-{kits.short_name(cell)}"
+
+        def work():
+            start = time.monotonic()
+            cell_view = vivo_cell_view(kit, cell, corner, method, run_dir)
+            requests = firststage.requests(cell_view, corner, grids)
+            rows = firststage.measure(cell_view, requests, firststage.reference_load(cell_view), run_dir)
+            # read back at once, so that a model the bench cannot read fails the build
+            firststage.receivers_from_rows(rows, cell_view.vdd, cell, cell_view.subckt.ports)
+            return rows, len(requests), time.monotonic() - start
+        return work
+
+    keys = [(cell, corner) for corner in corners for cell in cells]
+    progress = Progress(len(keys))
+
+    def done(key, result, error):
+        cell, corner = key
+        line = f"FAILED: {error}" if error is not None else f"{result[1]} pins and senses, {result[2]:.1f} s"
+        print(progress.count() + f"firststage {cell} {corner}-{method}: {line}", flush=True)
+
+    results, failures = jobs.run_all([(key, job(*key)) for key in keys], workers, done)
+    for corner in corners:
+        rows = [row for cell in cells if (cell, corner) in results for row in results[cell, corner][0]]
+        path = firststage.write_csv(results_dir(corner, method) / "firststage.csv", rows)
+        print(f"firststage {corner}-{method}: {path}")
+    for key, reason in failures.items():
+        print(f"firststage FAILED {' '.join(key)}: {reason}", file=sys.stderr)
+    return failures
+
+
 def vivo_summary(corner, method, cells=None):
     """One line per table: state, worst rop_at_rip_limit, least noise immunity and the check."""
     from . import vivo
@@ -633,13 +671,6 @@ def bench_vivo(kit, corner, method, cells, workers=None):
     if not cells:
         raise DriftError(f"no cell has VIVO tables at {corner}-{method}")
 
-    header = os.environ.get("SIGNOFF_HEADER")
-    corner_view = kits.corner(corner)
-    if header:
-        for name, ours in (("SIGNOFF_VDD", corner_view.vdd), ("SIGNOFF_TEMP", corner_view.temp)):
-            given = os.environ.get(name)
-            if given is None or not math.isclose(float(given), ours, rel_tol=1e-9, abs_tol=1e-9):
-                raise DriftError(f"{name}={given} does not match corner {corner} ({ours})")
     runs = Path(os.environ.get("SIGNOFF_DIR") or BUILD / "runs")
 
     work = {}
@@ -660,8 +691,7 @@ def bench_vivo(kit, corner, method, cells, workers=None):
         def run():
             run_dir = runs / f"vivo-playback-{corner}-{kits.short_name(cell)}"
             cell_view = vivo_cell_view(kit, cell, corner, method, run_dir)
-            if header:
-                cell_view.models = f'.include "{header}"'
+            signoff_models(cell_view, corner)
             runner = vivo.Runner(cell_view, run_dir)
             records = []
             for key in work[cell]:
@@ -673,7 +703,7 @@ def bench_vivo(kit, corner, method, cells, workers=None):
     if failures:
         raise DriftError("; ".join(f"{cell}: {error}" for cell, error in failures.items()))
 
-    source = "$SIGNOFF_HEADER" if header else "the kit's model library"
+    source = "$SIGNOFF_HEADER" if os.environ.get("SIGNOFF_HEADER") else "the kit's model library"
     print(f"VIVO playback at {corner}-{method}: tables from {folder / 'vivo.csv'}, points from {PLAYBACK}, "
           f"models from {source}")
     print(f"{'cell':<26} {'pin':<4} {'sense':<5} {'h VDD':>6} {'w ps':>6} {'C fF':>6} {'direct V':>9} "
@@ -695,6 +725,82 @@ def bench_vivo(kit, corner, method, cells, workers=None):
     print(f"worst_error_ratio = {worst['ratio']:.4f}")
 
 
+def signoff_models(cell_view, corner):
+    """Point a cell at $SIGNOFF_HEADER where signoff gives one, after checking its corner."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        return "the kit's model library"
+    corner_view = kits.corner(corner)
+    for name, ours in (("SIGNOFF_VDD", corner_view.vdd), ("SIGNOFF_TEMP", corner_view.temp)):
+        given = os.environ.get(name)
+        if given is None or not math.isclose(float(given), ours, rel_tol=1e-9, abs_tol=1e-9):
+            raise DriftError(f"{name}={given} does not match corner {corner} ({ours})")
+    cell_view.models = f'.include "{header}"'
+    return "$SIGNOFF_HEADER"
+
+
+def bench_victim(kit, corner, method, cells, workers=None):
+    """Signoff bench: the victim solver on the built first-stage models against ngspice on the
+    extracted receivers, over the fixed grid of attacks."""
+    from . import firststage, victim
+
+    path = results_dir(corner, method) / "firststage.csv"
+    rows = firststage.read_csv(path)
+    runs = Path(os.environ.get("SIGNOFF_DIR") or BUILD / "runs")
+
+    def job(cell):
+        def run():
+            run_dir = runs / f"victim-{corner}-{method}-{kits.short_name(cell)}"
+            cell_view = vivo_cell_view(kit, cell, corner, method, run_dir)
+            source = signoff_models(cell_view, corner)
+            receivers = firststage.receivers_from_rows(rows, cell_view.vdd, cell, cell_view.subckt.ports)
+            missing = [f"{pin} {sense}" for pin in logic.FUNCTIONS[cell].inputs for sense in victim.SENSES
+                       if (pin, sense) not in receivers]
+            if missing:
+                raise DriftError(f"no first-stage model in {path} for {', '.join(missing)}")
+            cases = [victim.Case(pin, sense, receiver.state, attack)
+                     for (pin, sense), receiver in sorted(receivers.items()) for attack in victim.attacks()]
+            simulated, facts = victim.simulate(cell_view, cases, firststage.reference_load(cell_view), run_dir)
+            comparisons = [victim.Comparison(cell, case, victim.solve(receivers[case.pin, case.sense], case.attack).height,
+                                             simulated[case].height) for case in cases]
+            return comparisons, facts, source
+        return run
+
+    results, failures = jobs.run_all([(cell, job(cell)) for cell in cells], workers)
+    if failures:
+        raise DriftError("; ".join(f"{cell}: {error}" for cell, error in failures.items()))
+
+    vdd = kits.corner(corner).vdd
+    comparisons = []
+    print(f"victim peaks at {corner}-{method}: models from {path}, ngspice on the extracted receivers with "
+          f"{results[cells[0]][2]}; gated where either peak is at or below {victim.GATE_LIMIT} VDD "
+          f"({victim.GATE_LIMIT * vdd:.3f} V)")
+    for cell in cells:
+        cell_comparisons, facts, _ = results[cell]
+        comparisons += cell_comparisons
+        print(f"run {cell}: {facts['cases']} cases in {facts['transients']} transients, {facts['seconds']:.1f} s")
+    verdict = victim.judge(comparisons, vdd)
+    for title, items in (("gated", verdict.gated), ("not gated (the receiver begins to switch)", verdict.ungated)):
+        print(f"\n{title}: worst ratio per pin and sense")
+        print(f"{'cell':<10} {'pin':<4} {'sense':<5} {'points':>6} {'ratio':>6}  worst case, solver V, ngspice V")
+        families = {}
+        for item in items:
+            families.setdefault((item.cell, item.case.pin, item.case.sense), []).append(item)
+        for (cell, pin, sense), family in sorted(families.items()):
+            worst = max(family, key=lambda item: item.ratio)
+            print(f"{kits.short_name(cell):<10} {pin:<4} {sense:<5} {len(family):>6} {worst.ratio:>6.3f}  "
+                  f"{worst.case.attack.label()}, {worst.predicted:.4f}, {worst.simulated:.4f}")
+    if verdict.empty:
+        raise DriftError("no gated point for " + ", ".join(" ".join((kits.short_name(cell), pin, sense))
+                                                        for cell, pin, sense in verdict.empty))
+    worst = verdict.worst
+    print(f"\nworst gated point: {kits.short_name(worst.cell)} {worst.case.label()}: solver {worst.predicted:.4f} V, "
+          f"ngspice {worst.simulated:.4f} V")
+    print(f"gated = {len(verdict.gated)}")
+    print(f"ungated = {len(verdict.ungated)}")
+    print(f"worst_error_ratio = {worst.ratio:.4f}")
+
+
 # Command line
 
 def main(argv=None):
@@ -703,7 +809,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=None, help="worker count (default: cores)")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    for name in ("extract", "pincap", "liberty", "lib", "table", "grids", "vivo", "vivo-table"):
+    for name in ("extract", "pincap", "liberty", "lib", "table", "grids", "vivo", "vivo-table", "firststage"):
         command = commands.add_parser(name)
         command.add_argument("--cells", nargs="+", default=kits.CELLS)
         command.add_argument("--corners", nargs="+", default=list(kits.CORNERS))
@@ -721,7 +827,7 @@ def main(argv=None):
     kitvivo.add_argument("--cells", nargs="+", default=kits.CELLS)
     kitvivo.add_argument("--rst", action="store_true", help="print RST tables for doc/results.rst")
     bench = commands.add_parser("bench")
-    bench.add_argument("name", choices=["pincap", "vivo"])
+    bench.add_argument("name", choices=["pincap", "vivo", "victim"])
     bench.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     bench.add_argument("--method", default="trap", choices=kits.METHODS)
     bench.add_argument("--cells", nargs="+", default=kits.CELLS)
@@ -748,6 +854,8 @@ def main(argv=None):
             kits.corner(args.corner)
             if args.name == "vivo":
                 bench_vivo(kit, args.corner, args.method, cells, args.jobs)
+            elif args.name == "victim":
+                bench_victim(kit, args.corner, args.method, cells, args.jobs)
             else:
                 bench_pincap(kit, args.corner, args.method, cells)
             return 0
@@ -786,6 +894,8 @@ def main(argv=None):
             print_vivo_cost(args.corners, args.method)
         if args.command == "grids":
             failed |= bool(do_grids(kit, cells, args.corners, args.jobs))
+        if args.command == "firststage":
+            failed |= bool(do_firststage(kit, cells, args.corners, args.method, args.jobs))
         if args.command == "lib":
             print(f"make lib: {time.monotonic() - start:.0f} s")
         return 1 if failed else 0

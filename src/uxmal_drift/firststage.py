@@ -77,6 +77,14 @@ def output_axis(vdd):
     return [round((low + (high - low) * k / (OUTPUT_POINTS - 1)) * vdd, 9) for k in range(OUTPUT_POINTS)]
 
 
+def reference_load(cell):
+    """The load of the cell output: the middle of the kit's load index, as in the pin-capacitance bench."""
+    loads = cell.kit_cell["load_index"]
+    if not loads:
+        raise DriftError(f"{cell.cell}: kit load index is empty")
+    return loads[(len(loads) - 1) // 2] * 1e-12
+
+
 def rail(cell, sense):
     return 0.0 if sense == "VL" else cell.vdd
 

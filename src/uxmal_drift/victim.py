@@ -152,10 +152,12 @@ class Attack:
 
 @dataclass(frozen=True)
 class Peak:
-    """The victim's largest deviation from its rail, in volts, and its time."""
+    """The victim's largest deviation from its rail, in volts, its time and the victim's
+    voltage there."""
 
     height: float
     time: float
+    level: float = None
 
 
 class _System:
@@ -297,7 +299,7 @@ def solve(receiver, attack):
         else:
             times, states = before
         top = _top(receiver, states)
-    return Peak(abs(states[top][0] - receiver.rail), times[top])
+    return Peak(abs(states[top][0] - receiver.rail), times[top], states[top][0])
 
 
 def _top(receiver, states):
@@ -469,8 +471,52 @@ def simulate(cell, cases, load, run_dir, name="victim"):
                                          deck.window_end(case))
                 except DriftError as error:
                     raise DriftError(f"{cell.cell} {case.label()}: no peak: {error}") from None
-                found[case] = Peak(seen.rop, seen.peak_time)
+                found[case] = Peak(seen.rop, seen.peak_time, seen.quiet + seen.direction * seen.rop)
     finally:
         for stale in run_dir.glob("victim_*.dat"):
             stale.unlink()
     return found, {"cases": len(deck.cases), "transients": len(deck.rounds), "seconds": output.seconds}
+
+
+# The gate
+
+@dataclass(frozen=True)
+class Comparison:
+    """The solver's peak against ngspice's at one case."""
+
+    cell: str
+    case: Case
+    predicted: float
+    simulated: float
+
+    def gated(self, vdd):
+        """Gated where either peak is at or below GATE_LIMIT of VDD. Either, so that a solver
+        that overpredicts cannot empty its own gate."""
+        return min(self.predicted, self.simulated) <= GATE_LIMIT * vdd
+
+    @property
+    def ratio(self):
+        from . import vivo
+
+        return vivo.error_ratio(self.simulated, self.predicted)
+
+
+@dataclass
+class Verdict:
+    gated: list
+    ungated: list
+    worst: Comparison
+    empty: list
+
+
+def judge(comparisons, vdd):
+    """Split the comparisons at the gate and find the worst gated one. Every pin and sense must
+    have a gated comparison; those without one are listed in `empty`."""
+    if not comparisons:
+        raise DriftError("no victim comparison to judge")
+    gated = [item for item in comparisons if item.gated(vdd)]
+    ungated = [item for item in comparisons if not item.gated(vdd)]
+    families = {(item.cell, item.case.pin, item.case.sense) for item in comparisons}
+    covered = {(item.cell, item.case.pin, item.case.sense) for item in gated}
+    worst = max(gated, key=lambda item: item.ratio) if gated else None
+    return Verdict(gated, ungated, worst, sorted(families - covered))

@@ -1,0 +1,160 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from uxmal_drift import DriftError, cells, firststage, spice, victim, vivo
+from uxmal_drift.extract import extract_and_check
+from uxmal_drift.kit import Kit
+
+GRIDS = Path(__file__).parents[1] / "grids" / "vivo.csv"
+
+
+# Solver against ngspice on a linear first stage
+
+LINEAR_DECK = """* victim on a linear receiver: pin capacitance, Miller capacitance, linear output stage
+vvdd vdd 0 {vdd}
+va att 0 pwl(0 0 100p 0 {end} {vdd})
+cc att in {cc}
+rv in 0 {r}
+cs in 0 {cs}
+cm in o {cm}
+co o 0 {co}
+* I into o = g (quiet - vo) - gain g v
+vq q 0 {quiet}
+rg q o {rg}
+gm o 0 in 0 {gm}
+.ic v(o)={quiet} v(in)=0
+.control
+set num_threads=1
+option numdgt=9
+tran 0.01p 600p 0 0.01p uic
+meas tran peak max v(in)
+.endc
+.end
+"""
+
+
+def test_solver_with_miller_and_a_linear_stage_matches_ngspice(tmp_path):
+    vdd, r, cc, cs, cm, co, g, gain, quiet, ramp = 1.8, 10e3, 3e-15, 1.5e-15, 0.8e-15, 6e-15, 2e-4, 3.0, 1.8, 20e-12
+    deck = LINEAR_DECK.format(vdd=vdd, end=spice.number(100e-12 + ramp), cc=cc, r=r, cs=cs, cm=cm, co=co,
+                              quiet=quiet, rg=1 / g, gm=gain * g)
+    output = spice.run(deck, tmp_path, name="linear")
+    simulated = spice.parse_values(output, ["peak"])["peak"]
+
+    axis = (-0.5, vdd + 0.5)
+    current = victim.Surface(axis, axis, tuple(tuple(g * (quiet - vo) - gain * g * v for vo in axis) for v in axis))
+    stage = victim.Stage("o", victim.Curve(axis, (cm, cm)), current, co, quiet)
+    receiver = victim.Receiver("nokit_cell", "A", "VL", vdd, victim.Curve(axis, (cs * axis[0], cs * axis[1])), (stage,))
+    predicted = victim.solve(receiver, victim.Attack(r, cc, ramp)).height
+    assert predicted == pytest.approx(simulated, rel=2e-3)
+    # the Miller part counts: without it the peak is clearly higher
+    bare = victim.Receiver("nokit_cell", "A", "VL", vdd, victim.Curve(axis, (cs * axis[0], cs * axis[1])))
+    assert victim.solve(bare, victim.Attack(r, cc, ramp)).height > 1.05 * simulated
+
+
+# Reading the rows
+
+def linear_rows(vdd=1.8, sense="VL", drop=None, change=None):
+    """Rows of a made-up receiver: 2 fF clamped, Miller 0.5 fF, node 10 fF, a linear stage."""
+    rows = []
+
+    def add(quantity, value, unit, **where):
+        conditions = ";".join(f"{key}={text}" for key, text in {"state": "B1", **where}.items())
+        rows.append({"cell": "nokit_cell", "pin": "A", "quantity": quantity, "sense": sense,
+                     "conditions": conditions, "value": f"{value:.9g}", "unit": unit})
+
+    pins, outputs = firststage.pin_axis(vdd), firststage.output_axis(vdd)
+    for v in pins:
+        add("clamped_charge", 2.0 * v, "fC", v=f"{v:.6g}")
+    add("quiet_level", vdd, "V", node="Y")
+    add("node_capacitance", 10.5, "fF", node="Y")
+    for v in pins:
+        add("miller_capacitance", 0.5, "fF", node="Y", v=f"{v:.6g}")
+    for v in pins:
+        for vo in outputs:
+            add("dc_current", 100.0 * (vdd - vo) - 300.0 * v, "uA", node="Y", v=f"{v:.6g}", vo=f"{vo:.6g}")
+    if drop is not None:
+        rows = [row for row in rows if not (row["quantity"] == drop[0] and row["conditions"].endswith(drop[1]))]
+    if change is not None:
+        quantity, where, value = change
+        for row in rows:
+            if row["quantity"] == quantity and row["conditions"].endswith(where):
+                row["value"] = value
+    return rows
+
+
+def test_rows_give_the_receiver_back():
+    receiver = firststage.receivers_from_rows(linear_rows(), 1.8, ports=["A", "B", "Y"])["A", "VL"]
+    assert receiver.state == (("B", 1),)
+    (stage,) = receiver.stages
+    assert stage.capacitance == pytest.approx(10e-15)
+    assert stage.miller(0.7)[0] == pytest.approx(0.5e-15)
+    # the Miller charge is taken out of the clamped charge: 2 fF - 0.5 fF
+    assert receiver.charge(0.9)[0] == pytest.approx(1.5e-15 * 0.9)
+    assert stage.current(0.0, 1.8)[0] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("drop, change, message", [
+    (("clamped_charge", "v=0.9"), None, "no clamped_charge at v 0.9"),
+    (("dc_current", "v=0.9;vo=0.45"), None, "no dc_current at node Y v 0.9 vo 0.45"),
+    (("quiet_level", "node=Y"), None, "no quiet_level at node Y"),
+    (None, ("clamped_charge", "v=0.9", "garbled"), "is not a number"),
+    (None, ("clamped_charge", "v=0.9", "1.0"), "clamped charge does not rise with the pin voltage at 0.9 V"),
+    (None, ("node_capacitance", "node=Y", "0.4"), "own capacitance"),
+    (None, ("miller_capacitance", "v=0", "nan"), "not finite"),
+])
+def test_missing_or_garbled_rows_fail_with_the_item(drop, change, message):
+    with pytest.raises(DriftError, match=message):
+        firststage.receivers_from_rows(linear_rows(drop=drop, change=change), 1.8)
+
+
+def test_a_row_given_twice_fails():
+    rows = linear_rows()
+    with pytest.raises(DriftError, match="given twice"):
+        firststage.receivers_from_rows(rows + rows[:1], 1.8)
+
+
+def test_a_missing_results_file_fails(tmp_path):
+    with pytest.raises(DriftError, match="results file not found"):
+        firststage.read_csv(tmp_path / "firststage.csv")
+
+
+def test_no_rows_for_the_cell_fails():
+    with pytest.raises(DriftError, match="no first-stage rows for nokit_other"):
+        firststage.receivers_from_rows(linear_rows(), 1.8, "nokit_other")
+
+
+def test_miller_charge_is_the_integral_from_the_rail():
+    curve = victim.Curve((0.0, 1.0, 2.0), (1.0, 3.0, 3.0))
+    # from 0 V: 0, (1 + 3) / 2 = 2, 2 + 3 = 5; from 2 V: each less 5
+    assert firststage.charge_of(curve, 0.0) == pytest.approx([0.0, 2.0, 5.0])
+    assert firststage.charge_of(curve, 2.0) == pytest.approx([-5.0, -3.0, 0.0])
+
+
+# The two points of the plan, on the extracted cells
+
+@pytest.fixture(scope="session")
+def extracted(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("firststage")
+    return {cell: extract_and_check(Kit(), cell, folder / "extracted", folder / "runs")
+            for cell in ("sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__mux2i_2")}
+
+
+@pytest.mark.parametrize("cell, corner, pin, attack", [
+    # a constant 1.946 fF load misses here by 0.95 of the bound
+    ("sky130_fd_sc_hd__nand3_1", "tt", "A", victim.Attack(10e3, 1e-15, 20e-12)),
+    # a quasi-static q(v) with the output free misses here by about 1.09 (review V4)
+    ("sky130_fd_sc_hd__mux2i_2", "ff", "A1", victim.Attack(10e3, 3e-15, 20e-12)),
+])
+def test_solver_agrees_with_ngspice_at_the_points_of_the_plan(extracted, tmp_path, cell, corner, pin, attack):
+    view = cells.setup(Kit(), cell, corner, "trap", extracted[cell], tmp_path)
+    requests = [item for item in firststage.requests(view, corner, vivo.read_grids(GRIDS))
+                if item.pin == pin and item.sense == "VL"]
+    load = firststage.reference_load(view)
+    receiver = firststage.receivers(view, requests, load, tmp_path / "model")[pin, "VL"]
+    case = victim.Case(pin, "VL", receiver.state, attack)
+    simulated, _ = victim.simulate(view, [case], load, tmp_path / "victim")
+    comparison = victim.Comparison(cell, case, victim.solve(receiver, attack).height, simulated[case].height)
+    assert comparison.gated(view.vdd)
+    assert comparison.ratio <= 1
