@@ -9,7 +9,7 @@ CORNERS ?= tt ss ff
 # signoff runs the bench commands of signoff/drift.toml, which name uxmal-drift
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all drift lib vivo vivo-sample grids samples test pytest signoff clean lock
+.PHONY: all drift lib vivo vivo-sample firststage grids samples test pytest signoff clean lock
 
 all: lib
 
@@ -25,7 +25,7 @@ lib: $(VENV)/installed
 # The kit ships ccsn_first_stage data at ss and ff only
 NOISE_CORNERS := $(filter ss ff,$(CORNERS))
 
-drift: lib vivo
+drift: lib vivo firststage
 	$(if $(NOISE_CORNERS),$(DRIFT) miller --corners $(NOISE_CORNERS))
 	$(if $(NOISE_CORNERS),$(DRIFT) --jobs $(JOBS) kitvivo --corners $(NOISE_CORNERS))
 	$(DRIFT) vivo-table --corners $(CORNERS)
@@ -38,6 +38,10 @@ vivo: lib
 # The fixed sample of ci/sample.toml, which CI builds in place of make vivo
 vivo-sample: lib
 	$(DRIFT) --jobs $(JOBS) vivo --sample ci/sample.toml
+
+# First-stage models of every input pin for the victim solver, in the states of the committed grids
+firststage: lib
+	$(DRIFT) --jobs $(JOBS) firststage --corners $(CORNERS)
 
 # Refines the VIVO grids at midpoints and rewrites grids/; CI never runs it
 grids: $(VENV)/installed
@@ -56,7 +60,7 @@ signoff: $(VENV)/installed
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: pytest lib vivo-sample signoff
+test: pytest lib vivo-sample firststage signoff
 
 clean:
 	rm -rf build

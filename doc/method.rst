@@ -250,10 +250,63 @@ The width is read as the full base of the kit's triangle, so our width at half h
 
 Near the kit's points the output peak is steep in height, so the comparison is also made in the height domain: 16 heights from 0.5 to 1.3 times the kit's (at most VDD) are run, and the first height at which our deviation reaches the kit's is found by linear interpolation and set against the kit's height. Where the kit's group has a ``when``, the first of our sensitizing states that satisfies it is used. Otherwise the state with the largest ROP at the vector's point is used. A group with no sensitizing state that satisfies its ``when``, or whose output node rests at the other rail from ours, is listed as not compared. The figures are reported, not gated.
 
+Victim solver
+-------------
+
+A quiet victim net is held to its rail by a driver of resistance R and coupled by Cc to an attacker that ramps across VDD in tr. The receiver pin is the net's load. victim.py predicts the bump on that net from a model of the receiver's first stage, in the form of the kit's ccsn_first_stage:
+
+.. code-block:: text
+
+   Cc d(v - va)/dt + dq_s(v)/dt + Cm(v) d(v - vo)/dt = -(v - rail) / R
+   C_o dvo/dt + Cm(v) d(vo - v)/dt = I(v, vo)
+
+There is one output equation for each first-stage output of the pin. VL holds the victim at ground with the attacker rising, VH at VDD with the attacker falling. The equations are integrated in charge form with the trapezoidal rule, 400 steps over the ramp and 800 over the decay after it, eight time constants of R times the coupling and the pin's capacitance at its rail. The ramp's end is a step, where a linear victim peaks. The Miller charge moves Cm times the step of (v - vo), with Cm at the mean pin voltage of the step, in equal and opposite parts on the two nodes. Newton's method solves each step, and since each output couples only to the victim and itself, the Jacobian is an arrow and is solved by elimination. The peak sample is refined four times, by integrating the steps on either side of it again in 16 steps each. A victim still moving at the end of the run, a Newton step that does not converge, and a voltage outside a table all fail with the case named.
+
+The stage outputs start where the stage's own table gives no current with the pin at its rail, the root nearest the measured quiet level. The measured level lies between table points, and starting there would let the output drift during the run.
+
+First-stage model
+~~~~~~~~~~~~~~~~~
+
+``uxmal-drift firststage`` (``make firststage``) measures the model of every input pin and sense in one ngspice process per cell and corner, in the side state of that pin's committed VIVO grid, with the cell output on the reference load (the middle of the kit's load index, as in the pin-capacitance bench). The deck is decks/firststage.sp.
+
+============= ====================================================================================================
+DUT           Gives
+============= ====================================================================================================
+l             quiet level of each first-stage output, pin at its rail (``op``)
+q             clamped charge of the pin over a 10 ns ramp from -0.1 to 1.1 VDD (VL) or back (VH), every first-stage output clamped at its quiet level
+m             Cm(v), the imaginary part of the clamp's current at 1 MHz, at each of the 25 pin points
+a             the output's capacitance at its quiet level (AC source on the node, pin at its rail)
+d             I(v, vo), the current into the forced output, 25 pin points by 31 output points from -0.25 to 1.25 VDD
+============= ====================================================================================================
+
+The clamped charge must rise with the pin voltage. The Miller charge, Cm(v) integrated from the rail, is taken out of it to give q_s, so that the solver counts it once, and Cm at the rail is taken out of the node's AC capacitance to give C_o. The output span reaches past both rails because the Miller coupling lifts an output past its rail before the stage answers.
+
+Two points differ from the plan. The Miller capacitance is not taken from the clamp's charge over the ramp: once the pin passes the stage's threshold, the stage's DC current into the clamp outweighs the Miller charge (nand3_1 A VH at tt gave -0.45 fF that way). It is not one number either. On a221oi_1 A1 VH at ff it grows from 0.85 fF at the rail to 4.5 fF at 0.5 VDD, and the mean over that span drags the output along with the pin in the solver, which put the peak at R 10 kOhm, Cc 1 fF and tr 20 ps 1.15 of the bound above ngspice. With Cm(v) the same point is at 0.06. Far past a rail the measured Cm can be slightly negative (-0.52 fF at -0.1 VDD on a221oi_1 C1 VH at ff), which is a transcapacitance of a transistor in accumulation and is kept. Only the value at the quiet rail must be positive. C_o is taken from the AC admittance, whose real part carries the stage's conductance, rather than from the charge of a stepped source, which would hold the stage's DC current.
+
+firststage.csv holds the rows in the long format:
+
+==================== ===================================================== =====
+quantity             conditions                                            unit
+==================== ===================================================== =====
+clamped_charge       state, v                                              fC
+quiet_level          state, node                                           V
+node_capacitance     state, node (C_o plus Cm at the rail)                 fF
+miller_capacitance   state, node, v                                        fF
+dc_current           state, node, v, vo                                    uA
+==================== ===================================================== =====
+
+A pin and sense whose rows are missing, doubled, garbled or off their fixed counts fails with the item named when the model is read.
+
+Comparison with ngspice
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The signoff bench ``victim`` (``uxmal-drift bench victim``) runs decks/victim.sp on the extracted receivers with the models of ``$SIGNOFF_HEADER``: one DUT per pin and sense, its pin on the victim net with the same R, Cc and ramp, its side inputs in the model's state and its output on the reference load. Each attack is one round of the deck, and ``alter`` changes R, Cc and the ramp between rounds. The time step is a tenth of the ramp or of R Cc, whichever is shorter, because 20 steps of the ramp alone put the plateau of a 400 ps ramp at R 10 kOhm 4% high. A round stops 20 time constants of R (Cc + 10 fF) after the ramp.
+
+The grid is R of 1, 3 and 10 kOhm, Cc of 1, 3 and 10 fF and tr of 20, 100 and 400 ps for every input pin and sense. A point is gated where either the solver's or ngspice's peak is at or below 0.4 VDD, so that a solver that overpredicts cannot empty its own gate, and every gated point must agree within 5% of the ngspice peak or 10 mV, whichever is larger. The bench prints ``worst_error_ratio`` with the point that set it, and the worst ratio of every pin and sense, gated and not gated, in two tables. It fails when a pin and sense has no gated point. The solver matches the closed form R Cc VDD / tr (1 - exp(-tr / tau)), tau = R (Cc + C), within 0.1% on a linear pin, and ngspice within 0.2% on a linear circuit with a Miller capacitance and a linear output stage (``test_victim.py``, ``test_firststage.py``).
+
 Rules for parts not built yet
 -----------------------------
 
 These rules come from the second review of the plan and hold when the parts are built:
 
-* The victim solver's gated domain holds every point where either the predicted or the ngspice peak is at or below 0.4 VDD, and the bench fails when a pin and sense has no gated point.
 * CI runs every corner with both methods, and the drift bench fails when a corner-method pair is absent. Each bench's transient window is costed by cell and shortened until the whole run fits CI's time.
