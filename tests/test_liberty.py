@@ -8,7 +8,7 @@ import pytest
 
 from uxmal_drift import DriftError
 from uxmal_drift.kit import Kit
-from uxmal_drift.liberty import parse, read_cell, read_header, write_library
+from uxmal_drift.liberty import parse, read_cell, read_dc_current, read_header, write_library
 
 CASES = Path(__file__).parent / "cases"
 NAND3 = "sky130_fd_sc_hd__nand3_1"
@@ -201,6 +201,61 @@ def test_cell_on_two_transition_grids():
     with pytest.raises(DriftError, match="liberty_transition_grids.lib: cell two_out has cell_rise tables "
                                          "on different transition grids"):
         read_cell(CASES / "liberty_transition_grids.lib", "two_out")
+
+
+# dc_current of ccsn_first_stage
+
+def line_of(path, text):
+    lines = Path(path).read_text().splitlines()
+    return next(number for number, line in enumerate(lines, start=1) if text in line)
+
+
+def test_dc_current_small_file_in_volts_and_amperes():
+    path = CASES / "kitdc_small.lib"
+    inner, outer = read_dc_current(path, "inv")
+    assert inner["pin"] == "A" and inner["when"] == "B" and inner["stage_output"] is None
+    assert inner["dc_current"] is None
+    assert (outer["pin"], outer["output"], outer["stage_output"]) == ("A", "Y", "Y")
+    table = outer["dc_current"]
+    assert table["input_voltage"] == [0.0, 0.6, 1.2]
+    assert table["output_voltage"] == [-0.5, 1.5]
+    # one row per input voltage, in mA in the file
+    expected = [[40e-6, -10e-6], [20e-6, -30e-6], [1e-6, -50e-6]]
+    for row, values in zip(table["current"], expected, strict=True):
+        assert row == pytest.approx(values)
+    assert table["line"] == line_of(path, 'dc_current ("ccsn_dc")')
+
+
+def test_dc_current_of_the_kit(kit):
+    groups = read_dc_current(kit.liberty("ss", "_ccsnoise"), NAND3)
+    assert [group["pin"] for group in groups] == ["A", "B", "C"]
+    table = groups[0]["dc_current"]
+    assert len(table["input_voltage"]) == len(table["output_voltage"]) == 29
+    assert table["input_voltage"][0] == -1.6 and table["output_voltage"][-1] == 3.2
+    assert table["current"][4][10] == pytest.approx(0.0553505e-3)
+
+
+GARBLED_DC = CASES / "kitdc_garbled.lib"
+
+
+@pytest.mark.parametrize("cell, text, message", [
+    ("bad_number", '"0.0x2, -0.03");', "row 2 of values of dc_current of bad_number pin A is not a number: '0.0x2'"),
+    ("short_row", '"0.02");', "row 2 of values of dc_current of short_row pin A holds 1 numbers for 2 output "
+                              "voltages in index_2"),
+    ("missing_row", 'values("0.05, -0.01"', "values of dc_current of missing_row pin A holds 2 rows for 3 input "
+                                             "voltages in index_1"),
+    ("falling_index", 'index_1("1.2, 0.0");', "index_1 of dc_current of falling_index pin A does not rise"),
+    ("swapped_template", 'lu_table_template ("ccsn_swapped")', "has variables output_voltage, input_voltage, "
+                                                               "expected input_voltage, output_voltage"),
+    ("unknown_template", 'dc_current ("ccsn_none")', "uses lu_table_template ccsn_none, which the library "
+                                                     "does not define"),
+])
+def test_garbled_dc_current_names_its_line(cell, text, message):
+    line = line_of(GARBLED_DC, text)
+    with pytest.raises(DriftError) as caught:
+        read_dc_current(GARBLED_DC, cell)
+    assert f"kitdc_garbled.lib:{line}: " in str(caught.value)
+    assert message in str(caught.value)
 
 
 # Writer

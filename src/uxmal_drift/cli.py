@@ -416,6 +416,37 @@ def do_kitvivo(kit, cells, corners, workers):
         print()
 
 
+def do_kitdc(kit, cells, corners, method, rst):
+    """Our first-stage DC current tables against the kit's dc_current, a reported figure per corner."""
+    from . import firststage, kitdc
+
+    for corner in corners:
+        path = results_dir(corner, method) / "firststage.csv"
+        tables, skipped = kitdc.dc_comparison(kit, corner, firststage.read_csv(path), cells)
+        per_cell, overall, counted = kitdc.summary(tables, cells)
+        title = f"{corner} ({kits.corner(corner).liberty}_ccsnoise, {method})"
+        if rst:
+            kitdc.print_rst(per_cell, title)
+        else:
+            kitdc.print_text(per_cell, title)
+        print()
+        print(f"Ours from {path}. We compare at the kit's index points inside our table, where the kit's "
+              f"|current| is above {kitdc.FLOOR:.0%} of the largest among the table's points inside ours; "
+              f"errors are (ours - kit) / kit.")
+        print()
+        print("Tables:")
+        print()
+        kitdc.print_tables(tables)
+        print()
+        print("Not compared:")
+        print()
+        kitdc.print_skipped(skipped)
+        print()
+        overall_text = "-" if overall is None else f"{overall:.3g} %"
+        print(f"{corner}: median over {counted} cells of their median |error| = {overall_text}")
+        print()
+
+
 def _grid_rows(path):
     import csv
 
@@ -826,6 +857,11 @@ def main(argv=None):
     kitvivo.add_argument("--corners", nargs="+", default=["ss", "ff"])
     kitvivo.add_argument("--cells", nargs="+", default=kits.CELLS)
     kitvivo.add_argument("--rst", action="store_true", help="print RST tables for doc/results.rst")
+    kitdc = commands.add_parser("kitdc", help="our first-stage DC tables against the kit's dc_current (ss, ff)")
+    kitdc.add_argument("--corners", nargs="+", default=["ss", "ff"])
+    kitdc.add_argument("--method", default="trap", choices=kits.METHODS)
+    kitdc.add_argument("--cells", nargs="+", default=kits.CELLS)
+    kitdc.add_argument("--rst", action="store_true", help="print RST tables for doc/results.rst")
     bench = commands.add_parser("bench")
     bench.add_argument("name", choices=["pincap", "vivo", "victim"])
     bench.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
@@ -847,6 +883,9 @@ def main(argv=None):
             return 0
         if args.command == "kitvivo":
             do_kitvivo(kit, cells, args.corners, args.jobs)
+            return 0
+        if args.command == "kitdc":
+            do_kitdc(kit, cells, args.corners, args.method, args.rst)
             return 0
         if args.command == "bench":
             if not args.corner:

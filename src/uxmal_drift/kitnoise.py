@@ -99,6 +99,23 @@ def kit_attribute(group, edge, item):
     return f"miller_cap_{output_edge}"
 
 
+def state_names(groups, pins=()):
+    """Pin names a state of the cell may hold: the groups' pins, the names in their `when`s and
+    the given pins."""
+    names = {entry["pin"] for entry in groups} | set(pins)
+    for entry in groups:
+        names.update(_NAME.findall(entry["when"] or ""))
+    return names
+
+
+def when_candidates(entries, state, item, group_of=lambda entry: entry):
+    """The entries whose group's `when` our state implies, and the candidates: those if there
+    are any, else all entries."""
+    matching = [entry for entry in entries if group_of(entry)["when"]
+                and when_matches(group_of(entry)["when"], state, item)]
+    return matching, matching or list(entries)
+
+
 def pick_group(groups, state, edge, item):
     """The kit group and value to set against our edge in our state.
 
@@ -116,8 +133,7 @@ def pick_group(groups, state, edge, item):
             raise DriftError(f"{item}: ccsn_first_stage at line {group['line']} has no {attribute}")
         values.append((group, attribute, value))
 
-    matching = [entry for entry in values if entry[0]["when"] and when_matches(entry[0]["when"], state, item)]
-    candidates = matching or values
+    matching, candidates = when_candidates(values, state, item, lambda entry: entry[0])
     group, attribute, value = min(candidates, key=lambda entry: (-entry[2], entry[0]["line"]))
 
     where = f"line {group['line']}"
@@ -209,9 +225,7 @@ def miller_comparison(kit, corner, rows):
     for cell, pin in pins:
         if cell not in groups:
             groups[cell] = liberty.read_first_stage(path, cell)
-            names[cell] = {entry["pin"] for entry in groups[cell]}
-            for entry in groups[cell]:
-                names[cell].update(_NAME.findall(entry["when"] or ""))
+            names[cell] = state_names(groups[cell])
         names[cell].add(pin)
 
     comparison = []

@@ -120,7 +120,11 @@ class Group:
         return value.lower() == "true"
 
     def complex_values(self, name):
-        return [(args, position) for attribute, args, position in self.complex if attribute == name]
+        return [(args, position) for attribute, args, position, _ in self.complex if attribute == name]
+
+    def argument_positions(self, name):
+        """Where each argument of each `name(...)` starts, for errors in one row of a table."""
+        return [positions for attribute, _, _, positions in self.complex if attribute == name]
 
 
 def _number(text, source, position, what):
@@ -193,13 +197,17 @@ class _Parser:
         self.index += 1
         return token
 
-    def arguments(self, name):
+    def arguments(self, name, positions=None):
         args = []
         if self.peek()[0] != ")":
-            args.append(self.take("word", "string", what=f"an argument of {name}")[1])
-            while self.peek()[0] == ",":
+            while True:
+                token = self.take("word", "string", what=f"an argument of {name}")
+                args.append(token[1])
+                if positions is not None:
+                    positions.append(token[2])
+                if self.peek()[0] != ",":
+                    break
                 self.index += 1
-                args.append(self.take("word", "string", what=f"an argument of {name}")[1])
         self.take(")", what=f"')' closing {name}(")
         return args
 
@@ -216,10 +224,11 @@ class _Parser:
             group.attributes[name] = (value[1], value[2])
             return
 
-        args = self.arguments(name)
+        positions = []
+        args = self.arguments(name, positions)
         ending = self.take(";", "{", what=f"';' or '{{' after {name}(...)")
         if ending[0] == ";":
-            group.complex.append((name, args, position))
+            group.complex.append((name, args, position, positions))
             return
         child = Group(name, args, self.source, position)
         self.body(child)
@@ -598,6 +607,25 @@ def read_first_stage(path, cell):
     return stages
 
 
+_UNITS = {"time_unit": {"ps": 1e-12, "ns": 1e-9, "us": 1e-6},
+          "voltage_unit": {"mv": 1e-3, "v": 1.0},
+          "current_unit": {"na": 1e-9, "ua": 1e-6, "ma": 1e-3, "a": 1.0}}
+
+
+def _unit_scales(library, names):
+    """Factor from each named library unit to seconds, volts or amperes."""
+    scales = {}
+    for name in names:
+        known = _UNITS[name]
+        text = library.text(name)
+        match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)?\s*([A-Za-z]+)\s*", text)
+        if match is None or match.group(2).lower() not in known:
+            raise library.source.error(library.attributes[name][1],
+                                       f"{name} {text!r} is not a number and one of {', '.join(known)}")
+        scales[name] = float(match.group(1) or 1) * known[match.group(2).lower()]
+    return scales
+
+
 def read_propagated_noise(path, cell):
     """The propagated noise vectors of every ccsn_first_stage group of one cell, in file order.
 
@@ -606,16 +634,7 @@ def read_propagated_noise(path, cell):
     times (s). A group without propagated noise has no vectors.
     """
     path = Path(path)
-    library = _library_group(path)
-    units = {"time_unit": {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}, "voltage_unit": {"mv": 1e-3, "v": 1.0}}
-    scales = {}
-    for name, known in units.items():
-        text = library.text(name)
-        match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)?\s*([A-Za-z]+)\s*", text)
-        if match is None or match.group(2).lower() not in known:
-            raise library.source.error(library.attributes[name][1],
-                                       f"{name} {text!r} is not a number and one of {', '.join(known)}")
-        scales[name] = float(match.group(1) or 1) * known[match.group(2).lower()]
+    scales = _unit_scales(_library_group(path), ("time_unit", "voltage_unit"))
     seconds, volts = scales["time_unit"], scales["voltage_unit"]
     farads = _picofarad_scale(path) * 1e-12
 
@@ -656,6 +675,95 @@ def read_propagated_noise(path, cell):
                         "values": [value * volts for value in axes["values"]],
                         "line": vector.line,
                     })
+        stages.append(found)
+    return stages
+
+
+DC_VARIABLES = ("input_voltage", "output_voltage")
+
+
+def _ascending_axis(values, source, position, what):
+    if any(high <= low for low, high in zip(values, values[1:])):
+        raise source.error(position, f"{what} does not rise from one number to the next")
+    return values
+
+
+def _dc_table(table, templates, where, volts, amperes):
+    """Indices and values of one dc_current group, checked against its template."""
+    name = _single_name(table)
+    template = templates.get(name)
+    if template is None:
+        raise table.source.error(table.position, f"{where} uses lu_table_template {name}, which the library "
+                                                 f"does not define")
+    variables = (template.text("variable_1"), template.text("variable_2"))
+    if variables != DC_VARIABLES:
+        raise template.source.error(template.position, f"{template.label} used by {where} has variables "
+                                                       f"{', '.join(variables)}, expected {', '.join(DC_VARIABLES)}")
+
+    axes = {}
+    for axis in ("index_1", "index_2"):
+        given = table.complex_values(axis)
+        if len(given) != 1 or len(given[0][0]) != 1:
+            raise table.source.error(table.position, f"{where} needs exactly one {axis}(\"...\")")
+        args, position = given[0]
+        numbers = _numbers(args[0], table.source, position, f"{axis} of {where}")
+        axes[axis] = _ascending_axis(numbers, table.source, position, f"{axis} of {where}")
+
+    given = table.complex_values("values")
+    if len(given) != 1:
+        raise table.source.error(table.position, f"{where} needs exactly one values(...)")
+    rows, position = given[0]
+    if len(rows) != len(axes["index_1"]):
+        raise table.source.error(position, f"values of {where} holds {len(rows)} rows for "
+                                           f"{len(axes['index_1'])} input voltages in index_1")
+    current = []
+    for number, (row, row_position) in enumerate(zip(rows, table.argument_positions("values")[0]), start=1):
+        what = f"row {number} of values of {where}"
+        numbers = _numbers(row, table.source, row_position, what)
+        if len(numbers) != len(axes["index_2"]):
+            raise table.source.error(row_position, f"{what} holds {len(numbers)} numbers for "
+                                                   f"{len(axes['index_2'])} output voltages in index_2")
+        current.append([value * amperes for value in numbers])
+    return {"input_voltage": [value * volts for value in axes["index_1"]],
+            "output_voltage": [value * volts for value in axes["index_2"]],
+            "current": current, "line": table.line}
+
+
+def read_dc_current(path, cell):
+    """The dc_current table of every ccsn_first_stage group of one cell, in file order.
+
+    Pin, output and when follow read_first_stage. The Liberty Reference Manual (Version
+    R-2020.09, ccsn_first_stage group, dc_current group) puts the stage's input voltage on
+    index_1 and its output voltage on index_2, and the values are the DC current measured at
+    the stage's output node. We also require the table's lu_table_template to name its
+    variables so. The manual's text states no sign, and kitdc settles it on the kit's own table.
+
+    Each table holds input_voltage and output_voltage (V), current (A) as one row per input
+    voltage, and the line of its dc_current group. A group without dc_current has None.
+    stage_output is the cell pin the stage drives, or None where it drives an internal node.
+    """
+    path = Path(path)
+    library = _library_group(path)
+    scales = _unit_scales(library, ("voltage_unit", "current_unit"))
+    templates = {_single_name(template): template for template in library.children("lu_table_template")}
+
+    first = {entry["line"]: entry for entry in read_first_stage(path, cell)}
+    stages = []
+    for stage, _, timing in _stages(_named_cell(path, cell)):
+        entry = first[stage.line]
+        found = {key: entry[key] for key in ("pin", "output", "when", "is_inverting", "stage_type", "line")}
+        # A timing group that also holds a ccsn_last_stage describes an arc of two stages,
+        # so its first stage drives an internal node, not the timing's pin
+        single = timing is not None and not timing.children("ccsn_last_stage")
+        found["stage_output"] = entry["output"] if single else None
+        found["dc_current"] = None
+        tables = stage.children("dc_current")
+        where = f"dc_current of {cell} pin {entry['pin']}"
+        if len(tables) > 1:
+            raise tables[1].source.error(tables[1].position, f"{where} given twice in one ccsn_first_stage")
+        if tables:
+            found["dc_current"] = _dc_table(tables[0], templates, where, scales["voltage_unit"],
+                                            scales["current_unit"])
         stages.append(found)
     return stages
 
