@@ -140,13 +140,15 @@ def test_summary_per_cell_and_over_cells(order):
 # Group choice
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_closest_of_two_groups_both_orders(order):
+def test_first_of_two_groups_in_the_file_whatever_ours(order):
+    # the group at line 300 matches ours exactly, the one at line 200 is twice as large:
+    # the first in the file is taken all the same, in either order of the list
     exact = [[50e-6 - 10 * 0.2e-6, 50e-6 - 10 * 0.9e-6]]
     groups = [made_up_group(200, [0.0], [0.2, 0.9], [[2 * value for value in exact[0]]]),
               made_up_group(300, [0.0], [0.2, 0.9], exact)]
     (table,) = compare_cell("nokit_cell", receivers(made_up_rows()), groups[::order], {"Y"}, VDD)[0]
     lines = "200, 300" if order == 1 else "300, 200"
-    assert (table["line"], table["note"]) == (300, f"2 groups, closest of 2 (lines {lines})")
+    assert (table["line"], table["note"]) == (200, f"2 groups, first of 2 (lines {lines})")
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -129,8 +129,8 @@ def compare_cell(cell, receivers, groups, outputs, vdd):
 
     receivers is {(pin, sense): victim.Receiver} with its state read; groups are the cell's
     read_dc_current entries. Where several kit groups remain (the kit names no node of its
-    own), we take the one closest to ours by median |relative error|, the first line on a tie,
-    and the note says so.
+    own), we take the first in the file, and the note says so. The choice never looks at our
+    values, so that it cannot lean towards agreement.
 
     The DC table does not depend on the sense, so where both senses of a pin share the side
     state they give the same table. We count it once, with both senses named, so that such a
@@ -148,14 +148,11 @@ def compare_cell(cell, receivers, groups, outputs, vdd):
             if facing is None:
                 skipped.append({"cell": cell, "item": label, "reason": note})
                 continue
-            results = []
-            for group in facing:
-                found = compare_table(stage.current, group["dc_current"])
-                closeness = median_error(found["points"]) if found["points"] else math.inf
-                results.append((closeness, group["line"], group, found))
-            closeness, _, group, found = min(results, key=lambda entry: entry[:2])
+            group = min(facing, key=lambda entry: entry["line"])
+            found = compare_table(stage.current, group["dc_current"])
+            closeness = median_error(found["points"]) if found["points"] else math.inf
             if len(facing) > 1:
-                note += f", closest of {len(facing)} (lines {_lines(facing)})"
+                note += f", first of {len(facing)} (lines {_lines(facing)})"
             if not found["points"]:
                 skipped.append({"cell": cell, "item": label,
                                 "reason": f"no kit point above the floor inside our table ({note})"})
