@@ -33,8 +33,8 @@ First review
    * - R4
      - A victim solver with a constant static load overpredicts the peak near 0.4 VDD.
      - high
-     - The solver uses the pin's measured charge curve q(v).
-     - Not built yet (pending row ``drift:spec:victim_peak``).
+     - The solver models the receiver as its first stage: the clamped static charge q_s(v), the Miller capacitance Cm(v) to each first-stage output, that output's DC current I(v, vo) and its own capacitance (doc/method.rst, Victim solver). At the review's point the solver gives 419.3 mV against 420.2 mV from ngspice on our extraction, 0.04 of the bound (doc/results.rst, Victim solver).
+     - ``test_firststage.py::test_solver_agrees_with_ngspice_at_the_points_of_the_plan`` (nand3_1 A at tt); the bench ``victim`` in CI
    * - R5
      - VIVO tables with one reference load cannot serve a stage loaded by clkinv_8 A and one loaded by nand3_1 A.
      - medium
@@ -78,8 +78,8 @@ The second review read the plan and the specification without simulating. Each c
      - pending row ``drift:spec:pin_drift``
    * - S4
      - A victim solver that decides its gated domain from its own prediction drops a point it overpredicts from the gate.
-     - Not built yet. The rule (gate a point when either peak is at or below 0.4 VDD, and fail a pin and sense without a gated point) is in doc/method.rst.
-     - pending row ``drift:spec:victim_peak``
+     - Fixed. A point is gated when either peak is at or below 0.4 VDD, and the bench fails on a pin and sense without a gated point.
+     - ``test_victim.py::test_overpredicted_point_with_a_low_ngspice_peak_stays_gated`` and ``::test_a_pin_with_no_gated_point_is_named``
 
 Findings while building
 -----------------------
@@ -100,7 +100,7 @@ Findings while building
 Review of the VIVO tables and the victim solver
 -----------------------------------------------
 
-The third review read the plan and the built method and estimated its cases from the kit's ccsn_first_stage tables. V4 belongs to the victim solver and is not built yet.
+The third review read the plan and the built method and estimated its cases from the kit's ccsn_first_stage tables.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,10 @@ The third review read the plan and the built method and estimated its cases from
      - With midpoints in all three axes a table grows from 90 points to about 300, and CI would take about 90 minutes on two cores.
      - Fixed. Many DUT copies share a process and ``alter`` moves their bumps between transients. The full build still does not fit CI, so CI builds the fixed sample of ci/sample.toml and ``make vivo`` builds every cell.
      - the CI time of the landing (doc/results.rst, VIVO cost and CI time)
+   * - V4
+     - At ff the first stage of mux2i_2 A1 switches below 0.4 VDD, so a quasi-static q(v) with the output free holds the DC Miller charge, and at R 10 kOhm, Cc 3 fF, tr 20 ps it puts the peak about 1.09 of the bound low.
+     - Fixed. q_s is measured with the first-stage outputs clamped, and the output's motion comes from its own DC current table and capacitance. A Miller capacitance taken as one mean value dragged the output along with the pin and missed on a221oi_1 A1 VH (1.15 of the bound at ff), so Cm is a curve of the pin voltage.
+     - ``test_firststage.py::test_solver_agrees_with_ngspice_at_the_points_of_the_plan`` (mux2i_2 A1 at ff); the bench ``victim`` in CI
    * - V5
      - A column whose ROP never reaches the limit inside the grid gets the last height as its noise immunity, so its drift check cannot fail.
      - Fixed. Such a column is written as the state "above 1.0 VDD", and a crossing is interpolated only inside the first interval that crosses.
