@@ -28,6 +28,7 @@ NOISE_CORNERS := $(filter ss ff,$(CORNERS))
 drift: lib vivo firststage
 	$(if $(NOISE_CORNERS),$(DRIFT) miller --corners $(NOISE_CORNERS))
 	$(if $(NOISE_CORNERS),$(DRIFT) --jobs $(JOBS) kitvivo --corners $(NOISE_CORNERS))
+	$(if $(NOISE_CORNERS),$(DRIFT) kitdc --corners $(NOISE_CORNERS))
 	$(DRIFT) vivo-table --corners $(CORNERS)
 	$(DRIFT) table --corners $(CORNERS)
 

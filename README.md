@@ -1,6 +1,6 @@
 # uxmal-drift
 
-uxmal-drift is a regression bench for the input side of standard cells. It re-extracts cells of sky130_fd_sc_hd from the kit's layout with Magic, checks each extraction against the kit's netlist with netgen, measures the static and Miller pin capacitance of every input pin in ngspice at the corners tt, ss and ff, and writes the results as Liberty. It also builds VIVO noise tables, the receiver output peak that a triangle bump on a quiet input leaves, for every input pin and both senses, judges them against the ROP limits and plays them back against ngspice. The numbers are kept in long-format CSV files so that a model drop, an ngspice option change or a corner swap shows up on the pin that moved.
+uxmal-drift is a regression bench for the input side of standard cells. It re-extracts cells of sky130_fd_sc_hd from the kit's layout with Magic, checks each extraction against the kit's netlist with netgen, measures the static and Miller pin capacitance of every input pin in ngspice at the corners tt, ss and ff, and writes the results as Liberty. It also builds VIVO noise tables, the receiver output peak that a triangle bump on a quiet input leaves, for every input pin and both senses, judges them against the ROP limits and plays them back against ngspice. A victim-net solver predicts the bump that a coupled attacker leaves on a quiet net from a first-stage model of the receiver pin, measured in ngspice, and is checked against ngspice on the extracted cells. The numbers are kept in long-format CSV files so that a model drop, an ngspice option change or a corner swap shows up on the pin that moved.
 
 This release characterises six cells with the trap method:
 
@@ -13,17 +13,18 @@ This release characterises six cells with the trap method:
 | sky130_fd_sc_hd__ebufn_4 | three-state buffer | A, TE_B, and the output Z with the driver off |
 | sky130_fd_sc_hd__sdfxtp_1 | scan flop | CLK, D, SCD, SCE |
 
-The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv and are not written into the Liberty yet, because OpenSTA warns on a timing group that holds only noise tables, and they come with the timing arcs. The tables of multi-stage pins (mux2i_2 S, ebufn_4 A and TE_B, the four sdfxtp_1 pins) are judged on the first-stage outputs and will stay in vivo.csv only. The gear method, timing arcs, the victim-net solver, the ring oscillator and the baseline comparison are not built yet, and each stands as a row of signoff/pending.
+The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv and are not written into the Liberty yet, because OpenSTA warns on a timing group that holds only noise tables, and they come with the timing arcs. The tables of multi-stage pins (mux2i_2 S, ebufn_4 A and TE_B, the four sdfxtp_1 pins) are judged on the first-stage outputs and will stay in vivo.csv only. The gear method, timing arcs, the ring oscillator and the baseline comparison are not built yet, and each stands as a row of signoff/pending.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make drift` | builds the models for the built-in cell list (extraction, LVS, pin capacitance, Liberty, and the VIVO tables of every cell) with a line for each finished job, prints the Miller parts and the VIVO tables against the kit's ccsn_first_stage data at ss and ff where CORNERS holds them, the VIVO judgement of every table, then the per-pin capacitance table with its kit comparison, and ends with the paths of the results it printed from |
-| `make test` | runs pytest, then `make lib` and `make vivo-sample`, then `signoff run signoff/drift.toml`, prints signoff/pending, and fails when sign-off fails |
+| `make drift` | builds the models for the built-in cell list (extraction, LVS, pin capacitance, Liberty, the VIVO tables and the first-stage models of every cell) with a line for each finished job, prints the Miller parts, the VIVO tables and the first-stage DC currents against the kit's ccsn_first_stage data at ss and ff where CORNERS holds them, the VIVO judgement of every table, then the per-pin capacitance table with its kit comparison, and ends with the paths of the results it printed from |
+| `make test` | runs pytest, then `make lib`, `make vivo-sample` and `make firststage`, then `signoff run signoff/drift.toml`, prints signoff/pending, and fails when sign-off fails |
 | `make lib` | extraction, LVS, the pin-capacitance bench and the Liberty writer, into build/ |
 | `make vivo` | the VIVO tables of every cell on the committed grids, after `make lib` |
 | `make vivo-sample` | the VIVO tables of the fixed sample in ci/sample.toml (nand3_1 and sdfxtp_1 at tt, ss and ff), which is what `make test` and CI build |
+| `make firststage` | the first-stage models of every input pin and sense for the victim solver, after `make lib` |
 | `make grids` | refines the VIVO grids at midpoints against direct runs and rewrites grids/vivo.csv and grids/vivo_playback.csv (about 2 CPU hours; CI never runs it) |
 | `make samples` | copies build/lib/*.lib to lib/, the committed samples |
 
@@ -34,6 +35,7 @@ Both commands ran as the first command in a fresh clone (runs 9 and 10 in doc/re
 | build/extracted/ | extracted netlists, LVS reports and the derived netlists with clamp ports |
 | build/results/CORNER-METHOD/pincap.csv | every measured number: cell, pin, quantity, edge, conditions, value, unit |
 | build/results/CORNER-METHOD/vivo.csv | the VIVO tables and their judgement: cell, pin, quantity, sense, conditions, value, unit |
+| build/results/CORNER-METHOD/firststage.csv | the first-stage model of each input pin and sense, in the same long format |
 | grids/vivo.csv, grids/vivo_playback.csv | the refined VIVO axes of each pin, sense and corner, and the playback points off the grid, both written by `make grids` |
 | ci/sample.toml | the cells and corners of the VIVO build that CI runs |
 | build/lib/uxmal_CORNER.lib | the written Liberty, one file per corner |
@@ -42,6 +44,6 @@ Both commands ran as the first command in a fresh clone (runs 9 and 10 in doc/re
 
 ## Sign-off
 
-The project needs the `signoff` tool of the machine. `signoff run signoff/drift.toml` reads the Liberty we write, simulates the cells again, runs our own benches and compares the locked files with the lock. Its last line is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints. Its bench `vivo` plays back the VIVO tables that were built. In CI those are the tables of the sample, and the bench names the cells it did not play back; after `make vivo` it plays back every cell. With every cell built it misses its bound at one point at ff (mux2i_2 A1, VL, 1.08 of the bound), which doc/results.rst (VIVO playback) describes, so only the sample passes today.
+The project needs the `signoff` tool of the machine. `signoff run signoff/drift.toml` reads the Liberty we write, simulates the cells again, runs our own benches and compares the locked files with the lock. Its last line is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints. Its bench `vivo` plays back the VIVO tables that were built. In CI those are the tables of the sample, and the bench names the cells it did not play back; after `make vivo` it plays back every cell. With every cell built it misses its bound at one point at ff (mux2i_2 A1, VL, 1.08 of the bound), which doc/results.rst (VIVO playback) describes, so only the sample passes today. Its bench `victim` runs the victim solver on the first-stage models of `make firststage` against ngspice on the extracted receivers, for every input pin and sense of the six cells.
 
 The method is described in doc/method.rst, the measured results in doc/results.rst, and the findings of the design review with the tests that cover them in doc/design_review.rst.
