@@ -27,6 +27,7 @@ Run     What was run
 19      ``ngspice -b`` with ``rusage`` on the first, uncommitted form of the VIVO deck (one DUT copy per point, all in one transient) with 216 points of nand3_1 at tt, on the session machine before commit b13e953
 20      ``uxmal-drift --jobs 6 vivo`` on commit 2c5f8bf, every cell at tt, ss and ff, pinned to six cores; stopped after 17 of its 18 jobs when the slot sharing of a8edb9b replaced its plan
 21      ``python -m pytest --runxfail tests/test_vivo.py -k mux2i_2`` on commit a2462bf, on the session machine
+22      ``make grids JOBS=7`` on a clean clone of commit 153f2a9 (branch centre-checks), seven workers on the 8-core session machine, 2026-12-23, 2 h 1 min of wall time. Its grids/vivo.csv is committed on that branch as 4d5bde2
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -716,7 +717,7 @@ ss     0.8597            a221oi_1 B2, VL, h 0.67 VDD, w 263 ps, C 5.3 fF
 ff     1.0798            mux2i_2 A1, VL, h 0.52 VDD, w 171 ps, C 21.2 fF (direct 0.1689 V, table 0.1797 V)
 ====== ================= =========================================================================
 
-The full build does not pass vivo_playback at ff, so run 15 ended with SIGNOFF FAIL. One point of 540 misses. The refinement checks the midpoint of every grid edge, but not the inside of a grid cell, where all three coordinates lie between grid values. The point lies in the cell between 0.5 and 0.55 VDD, 150 and 200 ps and 16.5 and 25 fF, where the table bends in height and load at once. ``test_vivo.py::test_playback_inside_a_refined_cell_of_mux2i_2`` runs that cell's eight corners and the point and stays as a listed miss (1.03 of the bound in that test in run 21, where the point shares its transient with the corners only). Refining at the centres of grid cells is not built. In CI the bench plays back the sample of ci/sample.toml, nand3_1 and sdfxtp_1, and gave 0.8302 at tt, 0.7349 at ss and 0.8659 at ff (run 14).
+The full build does not pass vivo_playback at ff, so run 15 ended with SIGNOFF FAIL. One point of 540 misses. The refinement checks the midpoint of every grid edge, but not the inside of a grid cell, where all three coordinates lie between grid values. The point lies in the cell between 0.5 and 0.55 VDD, 150 and 200 ps and 16.5 and 25 fF, where the table bends in height and load at once. ``test_vivo.py::test_playback_inside_a_refined_cell_of_mux2i_2`` runs that cell's eight corners and the point and stays as a listed miss (1.03 of the bound in that test in run 21, where the point shares its transient with the corners only). Refining at the centres of grid cells is built on the branch centre-checks (commit 153f2a9) and not on main. There the centre of every cell is run against the mean of its eight corners, and a miss is traced by the cell's face centres to the axes it splits (run 22). 107 of the 108 tables fit, but clkinv_8 A VH at ss still misses by 1.0395 of the bound after four halvings. Its heights are refined to steps of 1/160 VDD between 0.70 and 0.81 VDD, where the table steepens, and its widths to 6.25 ps between 100 and 125 ps. That table would be left out of the build, and signoff/pending cannot hold a row for it (the lock admits no new key), so the branch is not merged. The refined tables hold about 2.5 times the points of the committed ones (52,499, 49,734 and 60,640 at tt, ss and ff), and the refinement ran 761,438 points. In CI the bench plays back the sample of ci/sample.toml, nand3_1 and sdfxtp_1, and gave 0.8302 at tt, 0.7349 at ss and 0.8659 at ff (run 14).
 
 The hand check of the deck on the linear receiver (run 17) gave a ROP of 0.242130 V against 0.242111 V by hand and an output width of 314.04 ps against 313.97 ps, for VL and VH alike. VL moved the output down from 0.9 V and VH up from 0 V, as the sense requires.
 

@@ -210,3 +210,32 @@ def test_bound_just_past_and_inside(predicted, simulated, over):
 def test_no_comparison_fails():
     with pytest.raises(DriftError, match="no victim comparison"):
         victim.judge([], VDD)
+
+
+# The stage's own DC level
+
+def two_root_stage(quiet):
+    # with the pin at 0 V the current crosses zero at 0.3 V and at 1.5 V
+    outputs = (-0.5, 0.3, 0.9, 1.5, 2.3)
+    currents = (2e-6, 0.0, -1e-6, 0.0, 3e-6)
+    table = victim.Surface((0.0, VDD), outputs, (currents, currents))
+    return victim.Stage("y", victim.Curve((0.0, VDD), (0.1e-15, 0.1e-15)), table, 5e-15, quiet)
+
+
+@pytest.mark.parametrize("quiet, level", [(0.35, 0.3), (1.4, 1.5)])
+def test_stage_starts_at_the_root_nearest_its_quiet_level(quiet, level):
+    receiver = linear_receiver(2e-15)
+    assert victim.dc_level(receiver, two_root_stage(quiet)) == pytest.approx(level)
+
+
+def test_root_between_table_points():
+    table = victim.Surface((0.0, VDD), (0.0, 2.0), ((1e-6, -3e-6), (1e-6, -3e-6)))
+    stage = victim.Stage("y", victim.Curve((0.0, VDD), (0.1e-15, 0.1e-15)), table, 5e-15, 0.4)
+    assert victim.dc_level(linear_receiver(2e-15), stage) == pytest.approx(0.5)
+
+
+def test_a_stage_without_a_dc_level_fails():
+    table = victim.Surface((0.0, VDD), (0.0, 2.0), ((1e-6, 2e-6), (1e-6, 2e-6)))
+    stage = victim.Stage("y", victim.Curve((0.0, VDD), (0.1e-15, 0.1e-15)), table, 5e-15, 0.4)
+    with pytest.raises(DriftError, match="nokit_cell A VL y: the stage's current does not cross zero"):
+        victim.dc_level(linear_receiver(2e-15), stage)
