@@ -28,6 +28,9 @@ Run     What was run
 20      ``uxmal-drift --jobs 6 vivo`` on commit 2c5f8bf, every cell at tt, ss and ff, pinned to six cores; stopped after 17 of its 18 jobs when the slot sharing of a8edb9b replaced its plan
 21      ``python -m pytest --runxfail tests/test_vivo.py -k mux2i_2`` on commit a2462bf, on the session machine
 22      ``make grids JOBS=7`` on a clean clone of commit 153f2a9 (branch centre-checks), seven workers on the 8-core session machine, 2026-12-23, 2 h 1 min of wall time. Its grids/vivo.csv is committed on that branch as 4d5bde2
+23      Scratch scripts during the build of the victim solver, 2026-12-23, one ngspice process at a time per corner, with the kit's model library: ``firststage.receivers``, ``victim.simulate`` and ``victim.solve`` at the 27 attacks of every pin and sense. a221oi_1 at tt and ff ran on the tree of commit 62ba6f9 (one mean Miller capacitance, 20 deck steps per ramp); every cell at tt, ss and ff ran on the tree of commit 5d07a13. The step study ran ``victim.simulate`` on a221oi_1 A1 VH at ff with 20 and 200 steps per ramp, on the tree of 62ba6f9
+24      ``bash .ci/run`` with CI=true on a clean clone of commit eeee287, pinned to two cores (``taskset -c 0,1``), with HOME an empty folder, while ``make vivo`` of branch centre-checks used the other six cores
+25      ``uxmal-drift firststage --corners ss ff`` (two workers) on the tree of commit 7cda757 and ``uxmal-drift kitdc --corners ss ff --rst`` on its results with the tree of commit b04ab6f, on the session machine
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -798,6 +801,45 @@ Each of these except the last ran in the pytest step of runs 2 and 6, and the eb
 
 The VIVO checks above ran in the pytest step of run 14 (384 passed and 3 xfailed). The listed miss ``test_vivo.py::test_playback_inside_a_refined_cell_of_mux2i_2`` was added after it (section VIVO playback).
 
+Victim solver
+-------------
+
+The signoff bench ``victim`` in run 24 compared the solver with ngspice at the 27 attacks of all 36 pins and senses at each corner (972 cases per corner), with the first-stage models that ``make firststage`` built in the same run. Every gated point agrees within its bound:
+
+====== ===== ======= =========== ===================================================================================
+Corner Gated Ungated Worst ratio Worst gated point (solver, ngspice)
+====== ===== ======= =========== ===================================================================================
+tt     820   152     0.5622      a221oi_1 A1 VH, R 3 kOhm, Cc 3 fF, tr 20 ps (0.6221 V, 0.6051 V)
+ss     820   152     0.5911      mux2i_2 S VL, R 10 kOhm, Cc 3 fF, tr 20 ps (0.4794 V, 0.4940 V)
+ff     822   150     0.3357      a221oi_1 B1 VL, R 10 kOhm, Cc 1 fF, tr 20 ps (0.4477 V, 0.4554 V)
+====== ===== ======= =========== ===================================================================================
+
+Every pin and sense has gated points, 22 to 27 of its 27. The ungated points are those where both peaks pass 0.4 VDD, mostly R 10 kOhm with Cc 3 or 10 fF at 20 ps. There the receiver begins to switch and the solver is reported only. The largest ungated errors are on a221oi_1 A1 and A2 VH at tt (2.110 and 1.850 of the bound, at R 10 kOhm, Cc 3 fF, tr 20 ps, where the solver gives 0.987 V against 0.893 V from ngspice) and 0.819 and 0.776 at ss. Elsewhere the ungated worst is at most 0.442 (mux2i_2 S VL at tt). The bench prints the worst ratio of every pin and sense in both tables, in build/signoff/drift/spec/victim/CORNER/command.log.
+
+The two points of the plan sit well inside the bound: nand3_1 A VL at tt, R 10 kOhm, Cc 1 fF, tr 20 ps, gives 419.3 mV from the solver against 420.2 mV from ngspice (0.04 of the bound), and mux2i_2 A1 VL at ff, R 10 kOhm, Cc 3 fF, tr 20 ps, is held by ``test_firststage.py`` (run 23 put every gated point of mux2i_2 at ff within 0.17).
+
+Two findings of run 23 shaped the method. With one mean Miller capacitance (over the rail to 0.5 VDD) the solver overpredicted a221oi_1 A1 VH at R 10 kOhm, Cc 1 fF, tr 20 ps by 1.88 of the bound at tt and 1.15 at ff, because the mean (2.27 fF at ff, against 0.85 fF at the rail) dragged the output along with the pin. With Cm(v) the same point is at 0.32 and 0.06. And 20 deck steps per ramp put ngspice's plateau of a221oi_1 A1 VH at ff, R 10 kOhm, Cc 3 fF, tr 400 ps, at 0.1520 V, 4% above the largest a linear victim can reach (R Cc VDD / tr = 0.1463 V), where the solver gave 0.1462 V. With 200 steps ngspice gave 0.1468 V, so the deck's step now also resolves R Cc.
+
+First-stage DC currents against the kit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Our DC current tables against the kit's ccsn_first_stage dc_current at ss and ff, from run 25. Each kit index point inside our table is compared, where the kit's current is above 1% of the largest in that table. Where several kit groups of a pin remain after the pin, output node, ``when`` and output side are matched, the first in the file is taken. Errors are (ours - kit) / kit:
+
+======== ============ =========== ============ ===========
+Cell     ss, compared ss, median  ff, compared ff, median
+======== ============ =========== ============ ===========
+nand3_1  1456         21.0%       1659         23.8%
+a221oi_1 4166         24.9%       4947         22.8%
+mux2i_2  2790         33.2%       3300         11.1%
+ebufn_4  1365         30.0%       1650         18.1%
+sdfxtp_1 2796         38.2%       3308         13.9%
+clkinv_8 462          36.6%       552          15.1%
+======== ============ =========== ============ ===========
+
+Compared counts the kit's points above the floor and inside our table, and median is the median of |error| over them. ``uxmal-drift kitdc`` also prints the points below the floor and outside our table (our pin axis spans -0.1 to 1.1 VDD, the kit's reaches further).
+
+The median over the six cells is 31.6% at ss and 16.6% at ff. The worst points lie at mid-swing (0.88 V of 1.6 V at ss, 0.78 V of 1.95 V at ff), where the current changes sign and a small shift of threshold is a large relative error. Away from it the errors differ by cell and have not been traced. The kit has no S group of mux2i_2 on Y at ss and no TE_B group of ebufn_4 on Z, and those stages are not compared. The figures are reported, not gated. ``test_kitdc.py`` works one point through, so that a swapped sign or swapped indices fail.
+
 Run cost
 --------
 
@@ -871,6 +913,22 @@ venv, pip and signoff run signoff/drift.toml    41 s (the rest)
 =============================================== ============
 
 CI must stay within 30 minutes on two cores after the VIVO tables, so that the gear half and the later benches fit in its 60.
+
+Run 24 took the same job on commit eeee287, with the first-stage models and the bench ``victim``, in 34 min 33 s of wall time on two cores, while the other six cores built VIVO tables. It ended with exit status 0, SIGNOFF OPEN and lock PASS, vivo_playback at 0.8659 and victim_peak at 0.5911:
+
+=============================================== ============
+Step                                            Time
+=============================================== ============
+pytest, 473 passed and 4 listed misses          178 s
+make lib (extraction, LVS, pincap, Liberty)     291 s
+make vivo-sample (nand3_1 and sdfxtp_1)         605 s
+make firststage (every cell at tt, ss and ff)   580 s
+signoff checks other than spec                  355 s
+signoff spec (pincap, vivo and victim benches)  403 s
+venv, pip and the rest                          61 s
+=============================================== ============
+
+sdfxtp_1 takes most of make firststage (149 s at tt, 126 s at ss and 280 s at ff), and the bench ``victim`` takes 44 to 250 s per cell and corner. CI must stay within 40 minutes on two cores after the victim solver.
 
 Fresh clone
 -----------
