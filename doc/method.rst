@@ -281,7 +281,7 @@ d             I(v, vo), the current into the forced output, 25 pin points by 31 
 
 The clamped charge must rise with the pin voltage. The Miller charge, Cm(v) integrated from the rail, is taken out of it to give q_s, so that the solver counts it once, and Cm at the rail is taken out of the node's AC capacitance to give C_o. The output span reaches past both rails because the Miller coupling lifts an output past its rail before the stage answers.
 
-Two points differ from the plan. The Miller capacitance is not taken from the clamp's charge over the ramp: once the pin passes the stage's threshold, the stage's DC current into the clamp outweighs the Miller charge (nand3_1 A VH at tt gave -0.45 fF that way). It is not one number either. On a221oi_1 A1 VH at ff it grows from 0.85 fF at the rail to 4.5 fF at 0.5 VDD, and the mean over that span drags the output along with the pin in the solver, which put the peak at R 10 kOhm, Cc 1 fF and tr 20 ps 1.15 of the bound above ngspice. With Cm(v) the same point is at 0.06. Far past a rail the measured Cm can be slightly negative (-0.52 fF at -0.1 VDD on a221oi_1 C1 VH at ff), which is a transcapacitance of a transistor in accumulation and is kept. Only the value at the quiet rail must be positive. C_o is taken from the AC admittance, whose real part carries the stage's conductance, rather than from the charge of a stepped source, which would hold the stage's DC current.
+Two points differ from the plan. The Miller capacitance is not taken from the clamp's charge over the ramp: once the pin passes the stage's threshold, the stage's DC current into the clamp outweighs the Miller charge (nand3_1 A VH at tt gave -0.45 fF that way, doc/results.rst run 23). It is not one number either. On a221oi_1 A1 VH at ff it grows from 0.85 fF at the rail to 4.5 fF at 0.5 VDD, and the mean over that span drags the output along with the pin in the solver, which put the peak at R 10 kOhm, Cc 1 fF and tr 20 ps 1.15 of the bound above ngspice. With Cm(v) the same point is at 0.06 (doc/results.rst, Victim solver). Far past a rail the measured Cm can be slightly negative (-0.52 fF at -0.1 VDD on a221oi_1 C1 VH at ff), which is a transcapacitance of a transistor in accumulation and is kept. Only the value at the quiet rail must be positive. C_o is taken from the AC admittance, whose real part carries the stage's conductance, rather than from the charge of a stepped source, which would hold the stage's DC current.
 
 firststage.csv holds the rows in the long format:
 

@@ -28,7 +28,7 @@ Run     What was run
 20      ``uxmal-drift --jobs 6 vivo`` on commit 2c5f8bf, every cell at tt, ss and ff, pinned to six cores; stopped after 17 of its 18 jobs when the slot sharing of a8edb9b replaced its plan
 21      ``python -m pytest --runxfail tests/test_vivo.py -k mux2i_2`` on commit a2462bf, on the session machine
 22      ``make grids JOBS=7`` on a clean clone of commit 153f2a9 (branch centre-checks), seven workers on the 8-core session machine, 2026-12-23, 2 h 1 min of wall time. Its grids/vivo.csv is committed on that branch as 4d5bde2
-23      Scratch scripts during the build of the victim solver, 2026-12-23, one ngspice process at a time per corner, with the kit's model library: ``firststage.receivers``, ``victim.simulate`` and ``victim.solve`` at the 27 attacks of every pin and sense. a221oi_1 at tt and ff ran on the tree of commit 62ba6f9 (one mean Miller capacitance, 20 deck steps per ramp); every cell at tt, ss and ff ran on the tree of commit 5d07a13. The step study ran ``victim.simulate`` on a221oi_1 A1 VH at ff with 20 and 200 steps per ramp, on the tree of 62ba6f9
+23      Scratch scripts during the build of the victim solver, 2026-12-23, one ngspice process at a time per corner, with the kit's model library: ``firststage.receivers``, ``victim.simulate`` and ``victim.solve`` at the 27 attacks of every pin and sense. a221oi_1 at tt and ff ran on the tree of commit 62ba6f9 (one mean Miller capacitance, 20 deck steps per ramp); every cell at tt, ss and ff ran on the tree of commit 5d07a13. An earlier form, which took the Miller capacitance from the clamp's charge over the ramp, ran nand3_1 at tt. The step study ran ``victim.simulate`` on a221oi_1 A1 VH at ff with 20 and 200 steps per ramp, on the tree of 62ba6f9
 24      ``bash .ci/run`` with CI=true on a clean clone of commit eeee287, pinned to two cores (``taskset -c 0,1``), with HOME an empty folder, while ``make vivo`` of branch centre-checks used the other six cores
 25      ``uxmal-drift firststage --corners ss ff`` (two workers) on the tree of commit 7cda757 and ``uxmal-drift kitdc --corners ss ff --rst`` on its results with the tree of commit b04ab6f, on the session machine
 ======= ==========================================================================================================================================
@@ -814,7 +814,7 @@ ss     820   152     0.5911      mux2i_2 S VL, R 10 kOhm, Cc 3 fF, tr 20 ps (0.4
 ff     822   150     0.3357      a221oi_1 B1 VL, R 10 kOhm, Cc 1 fF, tr 20 ps (0.4477 V, 0.4554 V)
 ====== ===== ======= =========== ===================================================================================
 
-Every pin and sense has gated points, 22 to 27 of its 27. The ungated points are those where both peaks pass 0.4 VDD, mostly R 10 kOhm with Cc 3 or 10 fF at 20 ps. There the receiver begins to switch and the solver is reported only. The largest ungated errors are on a221oi_1 A1 and A2 VH at tt (2.110 and 1.850 of the bound, at R 10 kOhm, Cc 3 fF, tr 20 ps, where the solver gives 0.987 V against 0.893 V from ngspice) and 0.819 and 0.776 at ss. Elsewhere the ungated worst is at most 0.442 (mux2i_2 S VL at tt). The bench prints the worst ratio of every pin and sense in both tables, in build/signoff/drift/spec/victim/CORNER/command.log.
+Every pin and sense has gated points, 22 to 27 of its 27. The ungated points are those where both peaks pass 0.4 VDD, the strongest and fastest attacks (Cc 10 fF at 20 ps, and R 10 kOhm with Cc 3 fF at 20 ps). There the receiver begins to switch and the solver is reported only. The largest ungated errors are on a221oi_1 A1 and A2 VH at tt (2.110 and 1.850 of the bound, at R 10 kOhm, Cc 3 fF, tr 20 ps, where the solver gives 0.987 V against 0.893 V from ngspice) 1.381 and 1.189 at ff, and 0.819 and 0.776 at ss. Elsewhere the ungated worst is at most 0.442 (mux2i_2 S VL at tt). The bench prints the worst ratio of every pin and sense in both tables, in build/signoff/drift/spec/victim/CORNER/command.log.
 
 The two points of the plan sit well inside the bound: nand3_1 A VL at tt, R 10 kOhm, Cc 1 fF, tr 20 ps, gives 419.3 mV from the solver against 420.2 mV from ngspice (0.04 of the bound), and mux2i_2 A1 VL at ff, R 10 kOhm, Cc 3 fF, tr 20 ps, is held by ``test_firststage.py`` (run 23 put every gated point of mux2i_2 at ff within 0.17).
 
