@@ -70,6 +70,23 @@ class Cell:
                 raise DriftError(f"{self.cell}: port {port} has no role in state {name}")
         return nets + list(extra_nets)
 
+    def deck(self, template, title, includes, instances, control, **more):
+        """A deck of this cell from a template: the run's models, corner and method filled in."""
+        from . import spice
+
+        return spice.render(template, {
+            "title": title,
+            "models": self.models,
+            "includes": "\n".join(f'.include "{path}"' for path in sorted(includes)),
+            "temp": self.temp,
+            "method": self.method,
+            "options": self.options,
+            "vdd": spice.number(self.vdd),
+            "instances": "\n".join(instances),
+            "control": control,
+            **more,
+        })
+
     def first_stage(self, pin):
         nodes = netlist.first_stage_outputs(self.subckt, pin)
         if not nodes:

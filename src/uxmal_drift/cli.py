@@ -792,8 +792,10 @@ def bench_victim(kit, corner, method, cells, workers=None):
             cases = [victim.Case(pin, sense, receiver.state, attack)
                      for (pin, sense), receiver in sorted(receivers.items()) for attack in victim.attacks()]
             simulated, facts = victim.simulate(cell_view, cases, firststage.reference_load(cell_view), run_dir)
-            comparisons = [victim.Comparison(cell, case, victim.solve(receivers[case.pin, case.sense], case.attack).height,
-                                             simulated[case].height) for case in cases]
+            comparisons = []
+            for case in cases:
+                predicted = victim.solve(receivers[case.pin, case.sense], case.attack).height
+                comparisons.append(victim.Comparison(cell, case, predicted, simulated[case].height))
             return comparisons, facts, source
         return run
 

@@ -46,12 +46,8 @@ class Request:
     state: tuple
     nodes: tuple
 
-    @property
-    def state_name(self):
-        return "".join(f"{port}{level}" for port, level in self.state) or "-"
-
     def label(self):
-        return f"{self.pin} {self.sense} state {self.state_name}"
+        return f"{self.pin} {self.sense} state {vivo.state_name(self.state)}"
 
 
 def requests(cell, corner, grids):
@@ -130,6 +126,17 @@ class Deck:
         return [f"fq_{name} 0 q_{name} {source} 1", f"cq_{name} q_{name} 0 1", f"rq_{name} q_{name} 0 1e15",
                 f".ic v(q_{name})=0"]
 
+    def _clamped(self, index, dut, request):
+        """A DUT with its pin on in_DUT and a source clamping each first-stage output."""
+        lines, nodes = self._dut(dut, request, f"in_{dut}")
+        self.instances += lines
+        clamps = []
+        for k, (node, net) in enumerate(nodes.items()):
+            self.instances.append(f"vcl_{dut}_{k} {net} 0 dc 0")
+            clamps.append((index, node, f"vcl_{dut}_{k}"))
+        self.clamps += clamps
+        return clamps
+
     def ramp(self, request):
         low, high = (value * self.cell.vdd for value in PIN_SPAN)
         begin, end = (low, high) if request.sense == "VL" else (high, low)
@@ -151,22 +158,11 @@ class Deck:
             _, _, pwl = self.ramp(request)
             self.instances.append(f"vin_{dut} in_{dut} 0 pwl({pwl})")
             self.instances += self._integrator(dut, f"vin_{dut}")
-            lines, nodes = self._dut(dut, request, f"in_{dut}")
-            self.instances += lines
-            for k, (node, net) in enumerate(nodes.items()):
-                source = f"vcl_{dut}_{k}"
-                self.instances.append(f"{source} {net} 0 dc 0")
-                self.clamps.append((index, node, source))
+            self._clamped(index, dut, request)
 
             dut = f"m{index}"
             self.instances.append(f"vin_{dut} in_{dut} 0 dc 0 ac 1")
-            lines, nodes = self._dut(dut, request, f"in_{dut}")
-            self.instances += lines
-            for k, (node, net) in enumerate(nodes.items()):
-                source = f"vcm_{dut}_{k}"
-                self.instances.append(f"{source} {net} 0 dc 0")
-                self.clamps.append((index, node, source))
-                self.miller.append((index, node, source))
+            self.miller += self._clamped(index, dut, request)
 
             for k, node in enumerate(request.nodes):
                 dut = f"a{index}_{k}"
@@ -231,17 +227,8 @@ class Deck:
 
     def text(self):
         cell = self.cell
-        return spice.render(template_path(), {
-            "title": f"{cell.cell} ({cell.method}), {len(self.requests)} pins and senses",
-            "models": cell.models,
-            "includes": "\n".join(f'.include "{path}"' for path in sorted(self.includes)),
-            "temp": cell.temp,
-            "method": cell.method,
-            "options": cell.options,
-            "vdd": spice.number(cell.vdd),
-            "instances": "\n".join(self.instances),
-            "control": self.control(),
-        })
+        return cell.deck(template_path(), f"{cell.cell} ({cell.method}), {len(self.requests)} pins and senses",
+                         self.includes, self.instances, self.control())
 
 
 def template_path():
@@ -290,7 +277,7 @@ def measure(cell, requests, load, run_dir):
         base = {"cell": cell.cell, "pin": request.pin, "sense": request.sense}
 
         def add(quantity, value, unit, **where):
-            fields = {"state": request.state_name, **where}
+            fields = {"state": vivo.state_name(request.state), **where}
             rows.append(dict(base, quantity=quantity, value=f"{value:.9g}", unit=unit,
                              conditions=";".join(f"{key}={text}" for key, text in fields.items())))
 

@@ -3,7 +3,7 @@
 import math
 import statistics
 
-from . import DriftError, firststage, liberty, logic
+from . import DriftError, firststage, liberty, logic, vivo
 from .kit import corner as kit_corner, short_name
 from .kitnoise import state_names, when_candidates
 from .kitvivo import noise_path
@@ -158,7 +158,7 @@ def compare_cell(cell, receivers, groups, outputs, vdd):
                                 "reason": f"no kit point above the floor inside our table ({note})"})
                 continue
             used.add(group["line"])
-            state_name = "".join(f"{name}{level}" for name, level in receiver.state) or "-"
+            state_name = vivo.state_name(receiver.state)
             key = (pin, stage.node, state_name, group["line"])
             twin = seen.get(key)
             if twin is not None and twin["points"] == found["points"]:

@@ -15,7 +15,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import DriftError, spice
+from . import DriftError, spice, vivo
 
 SENSES = ("VL", "VH")
 
@@ -339,12 +339,8 @@ class Case:
     state: tuple
     attack: Attack
 
-    @property
-    def state_name(self):
-        return "".join(f"{port}{level}" for port, level in self.state) or "-"
-
     def label(self):
-        return f"{self.pin} {self.sense} state {self.state_name} {self.attack.label()}"
+        return f"{self.pin} {self.sense} state {vivo.state_name(self.state)} {self.attack.label()}"
 
 
 class Deck:
@@ -391,7 +387,7 @@ class Deck:
         for index, ((pin, sense, state), _) in enumerate(self.slots):
             dut, case = f"s{index}", first[index]
             self.instances += [
-                f"* slot {index}: {pin} {sense} state {case.state_name}",
+                f"* slot {index}: {pin} {sense} state {vivo.state_name(state)}",
                 f"va_{dut} att_{dut} 0 pwl({self._pwl(case)})",
                 f"cc_{dut} att_{dut} in_{dut} {spice.number(case.attack.coupling)}",
                 f"rv_{dut} in_{dut} {'vdd' if sense == 'VH' else '0'} {spice.number(case.attack.resistance)}",
@@ -404,8 +400,6 @@ class Deck:
         return f"victim_{round_index}_{group}.dat"
 
     def control(self):
-        from . import vivo
-
         lines = []
         current = dict(self.rounds[0])
         for round_index, assignment in enumerate(self.rounds):
@@ -428,30 +422,21 @@ class Deck:
             lines.append(f"tran {spice.number(step)} {spice.number(stop)} 0 {spice.number(step)}")
             nets = [f"v(in_s{index})" for index in assignment]
             for group, start in enumerate(range(0, len(nets), vivo.WRDATA_VECTORS)):
-                lines.append(f"wrdata {self.waveform(round_index, group)} {' '.join(nets[start:start + vivo.WRDATA_VECTORS])}")
+                vectors = " ".join(nets[start:start + vivo.WRDATA_VECTORS])
+                lines.append(f"wrdata {self.waveform(round_index, group)} {vectors}")
             lines.append("destroy all")
         return "\n".join(lines)
 
     def text(self):
         cell = self.cell
-        return spice.render(spice.repo_root() / "decks" / "victim.sp", {
-            "title": f"{cell.cell} ({cell.method}), {len(self.cases)} cases in {len(self.slots)} slots and "
-                     f"{len(self.rounds)} rounds",
-            "models": cell.models,
-            "includes": "\n".join(f'.include "{path}"' for path in sorted(self.includes)),
-            "temp": cell.temp,
-            "method": cell.method,
-            "options": cell.options,
-            "vdd": spice.number(cell.vdd),
-            "instances": "\n".join(self.instances),
-            "control": self.control(),
-        })
+        title = (f"{cell.cell} ({cell.method}), {len(self.cases)} cases in {len(self.slots)} slots and "
+                 f"{len(self.rounds)} rounds")
+        return cell.deck(spice.repo_root() / "decks" / "victim.sp", title, self.includes, self.instances,
+                         self.control())
 
 
 def simulate(cell, cases, load, run_dir, name="victim"):
     """ngspice peak of each case, in one process: {case: Peak}."""
-    from . import vivo
-
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     deck = Deck(cell, cases, load)
@@ -496,8 +481,6 @@ class Comparison:
 
     @property
     def ratio(self):
-        from . import vivo
-
         return vivo.error_ratio(self.simulated, self.predicted)
 
 

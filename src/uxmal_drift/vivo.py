@@ -376,19 +376,10 @@ class Deck:
 
     def text(self, template=None, title=None):
         cell = self.cell
-        return spice.render(template or template_path(), {
-            "title": title or f"{cell.cell} ({cell.method}), {len(self.points)} points in "
-                              f"{len(self.slots)} slots and {len(self.rounds)} rounds",
-            "models": cell.models,
-            "includes": "\n".join(f'.include "{path}"' for path in sorted(self.includes)),
-            "temp": cell.temp,
-            "method": cell.method,
-            "options": cell.options,
-            "vdd": spice.number(cell.vdd),
-            "start": spice.number(BUMP_START),
-            "instances": "\n".join(self.instances),
-            "control": self.control(),
-        })
+        title = title or (f"{cell.cell} ({cell.method}), {len(self.points)} points in {len(self.slots)} slots and "
+                          f"{len(self.rounds)} rounds")
+        return cell.deck(template or template_path(), title, self.includes, self.instances, self.control(),
+                         start=spice.number(BUMP_START))
 
 
 def template_path():
