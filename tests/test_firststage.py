@@ -158,3 +158,24 @@ def test_solver_agrees_with_ngspice_at_the_points_of_the_plan(extracted, tmp_pat
     comparison = victim.Comparison(cell, case, victim.solve(receiver, attack).height, simulated[case].height)
     assert comparison.gated(view.vdd)
     assert comparison.ratio <= 1
+
+
+def test_a_victim_that_never_moves_fails_with_the_case(extracted, tmp_path, monkeypatch):
+    view = cells.setup(Kit(), "sky130_fd_sc_hd__nand3_1", "tt", "trap", extracted["sky130_fd_sc_hd__nand3_1"],
+                       tmp_path)
+    case = victim.Case("A", "VL", (("B", 1), ("C", 1)), victim.Attack(10e3, 1e-15, 20e-12))
+
+    def flat_run(deck, run_dir, name="deck", timeout=None):
+        # every victim net written as a flat line, as if the attacker never reached it
+        for line in deck.splitlines():
+            if line.startswith("wrdata "):
+                _, path, *vectors = line.split()
+                names = " ".join(["time"] + vectors)
+                rows = "\n".join(f"{time:.6e} " + " ".join("0" for _ in vectors) for time in
+                                 (0.0, 1e-10, 2e-10, 3e-10, 1e-9, 3e-9))
+                (Path(run_dir) / path).write_text(f"{names}\n{rows}\n")
+        return spice.Output("", 0.0, Path(run_dir) / f"{name}.log")
+
+    monkeypatch.setattr(victim.spice, "run", flat_run)
+    with pytest.raises(DriftError, match="sky130_fd_sc_hd__nand3_1 A VL state B1C1 R 10 kOhm, Cc 1 fF, tr 20 ps: no peak"):
+        victim.simulate(view, [case], firststage.reference_load(view), tmp_path / "victim")
