@@ -814,7 +814,17 @@ ss     820   152     0.5911      mux2i_2 S VL, R 10 kOhm, Cc 3 fF, tr 20 ps (0.4
 ff     822   150     0.3357      a221oi_1 B1 VL, R 10 kOhm, Cc 1 fF, tr 20 ps (0.4477 V, 0.4554 V)
 ====== ===== ======= =========== ===================================================================================
 
-Every pin and sense has gated points, 22 to 27 of its 27. The ungated points are those where both peaks pass 0.4 VDD, the strongest and fastest attacks (Cc 10 fF at 20 ps, and R 10 kOhm with Cc 3 fF at 20 ps). There the receiver begins to switch and the solver is reported only. The largest ungated errors are on a221oi_1 A1 and A2 VH at tt (2.110 and 1.850 of the bound, at R 10 kOhm, Cc 3 fF, tr 20 ps, where the solver gives 0.987 V against 0.893 V from ngspice) 1.381 and 1.189 at ff, and 0.819 and 0.776 at ss. Elsewhere the ungated worst is at most 0.442 (mux2i_2 S VL at tt). The bench prints the worst ratio of every pin and sense in both tables, in build/signoff/drift/spec/victim/CORNER/command.log.
+Every pin and sense has gated points, 22 to 27 of its 27. The ungated points are those where both peaks pass 0.4 VDD, the strongest and fastest attacks (Cc 10 fF at 20 ps, and R 10 kOhm with Cc 3 fF at 20 ps). There the receiver begins to switch and the solver is reported only:
+
+====== ======= =========== ===================================================================================
+Corner Ungated Worst ratio Worst ungated point (solver, ngspice)
+====== ======= =========== ===================================================================================
+tt     152     2.110       a221oi_1 A1 VH, R 10 kOhm, Cc 3 fF, tr 20 ps (0.9874 V, 0.8932 V)
+ss     152     0.819       a221oi_1 A1 VH, R 10 kOhm, Cc 10 fF, tr 20 ps (1.2883 V, 1.2376 V)
+ff     150     1.381       a221oi_1 A1 VH, R 10 kOhm, Cc 3 fF, tr 20 ps (1.0278 V, 0.9614 V)
+====== ======= =========== ===================================================================================
+
+a221oi_1 A2 VH follows A1 (1.850 at tt, 0.776 at ss, 1.189 at ff). Elsewhere the ungated worst is at most 0.442 (mux2i_2 S VL at tt). The bench prints the worst ratio of every pin and sense in both tables, in build/signoff/drift/spec/victim/CORNER/command.log.
 
 The two points of the plan sit well inside the bound: nand3_1 A VL at tt, R 10 kOhm, Cc 1 fF, tr 20 ps, gives 419.3 mV from the solver against 420.2 mV from ngspice (0.04 of the bound), and mux2i_2 A1 VL at ff, R 10 kOhm, Cc 3 fF, tr 20 ps, is held by ``test_firststage.py`` (run 23 put every gated point of mux2i_2 at ff within 0.17).
 
