@@ -28,7 +28,7 @@ Run     What was run
 20      ``uxmal-drift --jobs 6 vivo`` on commit 2c5f8bf, every cell at tt, ss and ff, pinned to six cores; stopped after 17 of its 18 jobs when the slot sharing of a8edb9b replaced its plan
 21      ``python -m pytest --runxfail tests/test_vivo.py -k mux2i_2`` on commit a2462bf, on the session machine
 22      ``make grids JOBS=7`` on a clean clone of commit 153f2a9 (branch centre-checks), seven workers on the 8-core session machine, 2026-12-23, 2 h 1 min of wall time. Its grids/vivo.csv is committed on that branch as 4d5bde2
-23      Scratch scripts during the build of the victim solver, 2026-12-23, one ngspice process at a time per corner, with the kit's model library: ``firststage.receivers``, ``victim.simulate`` and ``victim.solve`` at the 27 attacks of every pin and sense. a221oi_1 at tt and ff ran on the tree of commit 62ba6f9 (one mean Miller capacitance, 20 deck steps per ramp); every cell at tt, ss and ff ran on the tree of commit 5d07a13. An earlier form, which took the Miller capacitance from the clamp's charge over the ramp, ran nand3_1 at tt. The step study ran ``victim.simulate`` on a221oi_1 A1 VH at ff with 20 and 200 steps per ramp, on the tree of 62ba6f9
+23      Scratch scripts during the build of the victim solver, 2026-12-23, one ngspice process at a time per corner, with the kit's model library: ``firststage.receivers``, ``victim.simulate`` and ``victim.solve`` at the 27 attacks of every pin and sense. a221oi_1 at tt and ff ran on the tree of commit 62ba6f9 (one mean Miller capacitance, 20 deck steps per ramp); every cell at tt, ss and ff ran on the tree of commit 5d07a13. The Miller curves of a221oi_1 A1 VH and C1 VH at ff were printed from ``firststage.measure`` on the tree of 6727867. An earlier form, which took the Miller capacitance from the clamp's charge over the ramp, ran nand3_1 at tt. The step study ran ``victim.simulate`` on a221oi_1 A1 VH at ff with 20 and 200 steps per ramp, on the tree of 62ba6f9
 24      ``bash .ci/run`` with CI=true on a clean clone of commit eeee287, pinned to two cores (``taskset -c 0,1``), with HOME an empty folder, while ``make vivo`` of branch centre-checks used the other six cores
 25      ``uxmal-drift firststage --corners ss ff`` (two workers) on the tree of commit 7cda757 and ``uxmal-drift kitdc --corners ss ff --rst`` on its results with the tree of commit b04ab6f, on the session machine
 ======= ==========================================================================================================================================
@@ -826,7 +826,7 @@ ff     150     1.381       a221oi_1 A1 VH, R 10 kOhm, Cc 3 fF, tr 20 ps (1.0278 
 
 a221oi_1 A2 VH follows A1 (1.850 at tt, 0.776 at ss, 1.189 at ff). Elsewhere the ungated worst is at most 0.442 (mux2i_2 S VL at tt). The bench prints the worst ratio of every pin and sense in both tables, in build/signoff/drift/spec/victim/CORNER/command.log.
 
-The two points of the plan sit well inside the bound: nand3_1 A VL at tt, R 10 kOhm, Cc 1 fF, tr 20 ps, gives 419.3 mV from the solver against 420.2 mV from ngspice (0.04 of the bound), and mux2i_2 A1 VL at ff, R 10 kOhm, Cc 3 fF, tr 20 ps, is held by ``test_firststage.py`` (run 23 put every gated point of mux2i_2 at ff within 0.17).
+The two points of the plan sit well inside the bound in run 23: nand3_1 A VL at tt, R 10 kOhm, Cc 1 fF, tr 20 ps, gives 419.3 mV from the solver against 420.2 mV from ngspice (0.04 of the bound), and mux2i_2 A1 VL at ff, R 10 kOhm, Cc 3 fF, tr 20 ps, 0.7200 V against 0.7230 V (0.08). ``test_firststage.py`` holds both.
 
 Two findings of run 23 shaped the method. With one mean Miller capacitance (over the rail to 0.5 VDD) the solver overpredicted a221oi_1 A1 VH at R 10 kOhm, Cc 1 fF, tr 20 ps by 1.88 of the bound at tt and 1.15 at ff, because the mean (2.27 fF at ff, against 0.85 fF at the rail) dragged the output along with the pin. With Cm(v) the same point is at 0.32 and 0.06. And 20 deck steps per ramp put ngspice's plateau of a221oi_1 A1 VH at ff, R 10 kOhm, Cc 3 fF, tr 400 ps, at 0.1520 V, 4% above the largest a linear victim can reach (R Cc VDD / tr = 0.1463 V), where the solver gave 0.1462 V. With 200 steps ngspice gave 0.1468 V, so the deck's step now also resolves R Cc.
 

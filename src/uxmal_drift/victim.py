@@ -376,8 +376,9 @@ class Deck:
 
     @staticmethod
     def window_end(case):
-        """The ramp, then SETTLE_TIME_CONSTANTS of R (Cc + SETTLE_LOAD), SETTLE_LOAD being more
-        than any input pin of these cells holds, so that the victim is back at its rail."""
+        """The ramp, then SETTLE_TIME_CONSTANTS of R (Cc + SETTLE_LOAD). The peak comes at the
+        ramp's end or soon after, so it lies well inside even on clkinv_8 A, whose pin holds
+        about 20 fF, twice SETTLE_LOAD."""
         attack = case.attack
         return ATTACK_START + attack.ramp + SETTLE_TIME_CONSTANTS * attack.resistance * (attack.coupling + SETTLE_LOAD)
 
