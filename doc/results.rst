@@ -28,7 +28,7 @@ Run     What was run
 20      ``uxmal-drift --jobs 6 vivo`` on commit 2c5f8bf, every cell at tt, ss and ff, pinned to six cores; stopped after 17 of its 18 jobs when the slot sharing of a8edb9b replaced its plan
 21      ``python -m pytest --runxfail tests/test_vivo.py -k mux2i_2`` on commit a2462bf, on the session machine
 22      ``make grids JOBS=7`` on a clean clone of commit 153f2a9 (branch centre-checks), seven workers on the 8-core session machine, 2026-12-23, 2 h 1 min of wall time. Its grids/vivo.csv is committed on that branch as 4d5bde2
-23      Scratch scripts during the build of the victim solver, 2026-12-23, one ngspice process at a time per corner, with the kit's model library: ``firststage.receivers``, ``victim.simulate`` and ``victim.solve`` at the 27 attacks of every pin and sense. a221oi_1 at tt and ff ran on the tree of commit 62ba6f9 (one mean Miller capacitance, 20 deck steps per ramp); every cell at tt, ss and ff ran on the tree of commit 5d07a13. The Miller curves of a221oi_1 A1 VH and C1 VH at ff were printed from ``firststage.measure`` on the tree of 6727867. An earlier form, which took the Miller capacitance from the clamp's charge over the ramp, ran nand3_1 at tt. The step study ran ``victim.simulate`` on a221oi_1 A1 VH at ff with 20 and 200 steps per ramp, on the tree of 62ba6f9
+23      Scratch scripts during the build of the victim solver, 2026-12-23, one ngspice process at a time per corner, with the kit's model library: ``firststage.receivers``, ``victim.simulate`` and ``victim.solve`` at the 27 attacks of every pin and sense. a221oi_1 at tt and ff ran on the tree of commit 62ba6f9 (one mean Miller capacitance, 20 deck steps per ramp); every cell at tt, ss and ff ran on the tree of commit 5d07a13. The Miller curve of a221oi_1 A1 VH at ff (eleven bias points from the rail to 0.5 VDD) was printed on the tree of 62ba6f9, and the negative Miller capacitance of C1 VH at ff at -0.1 VDD stopped the first run of Cm(v), on the working tree just before 6727867. An earlier form, which took the Miller capacitance from the clamp's charge over the ramp, ran nand3_1 at tt. The step study ran ``victim.simulate`` on a221oi_1 A1 VH at ff with 20 and 200 steps per ramp, on the tree of 62ba6f9
 24      ``bash .ci/run`` with CI=true on a clean clone of commit eeee287, pinned to two cores (``taskset -c 0,1``), with HOME an empty folder, while ``make vivo`` of branch centre-checks used the other six cores
 25      ``uxmal-drift firststage --corners ss ff`` (two workers) on the tree of commit 7cda757 and ``uxmal-drift kitdc --corners ss ff --rst`` on its results with the tree of commit b04ab6f, on the session machine
 ======= ==========================================================================================================================================
