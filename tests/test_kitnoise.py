@@ -8,7 +8,8 @@ import pytest
 
 from uxmal_drift import DriftError
 from uxmal_drift.kit import Kit
-from uxmal_drift.kitnoise import miller_comparison, parse_state, pick_group, print_rst
+from uxmal_drift.kitnoise import miller_comparison, pick_group, print_rst
+from uxmal_drift.states import parse_state
 from uxmal_drift.liberty import read_first_stage
 from uxmal_drift.pincap import read_csv
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from uxmal_drift import DriftError, cells, netlist, vivo
+from uxmal_drift import DriftError, cells, netlist, vivo, waveform
 from uxmal_drift.extract import extract_and_check
 from uxmal_drift.kit import Kit
 
@@ -47,7 +47,7 @@ def grid_table(value, heights=(0.1, 0.4, 1.0), widths=(100e-12, 400e-12), loads=
     table = vivo.Table(cell, pin, "VL", (), list(heights), list(widths), list(loads), {})
     for item in table.points():
         grid = (item.height, item.width, item.load)
-        table.results[item] = vivo.Response("Y", 0.0, value(*grid), -1, 0.0, None if grid in latched else 1e-10,
+        table.results[item] = waveform.Response("Y", 0.0, value(*grid), -1, 0.0, None if grid in latched else 1e-10,
                                             grid in latched)
     return table
 
@@ -87,7 +87,7 @@ def test_rounds_alter_the_bump(tmp_path):
 def test_response_latched():
     times = [step * 1e-11 for step in range(100)]
     values = [1.8 if t < 2e-10 else 0.2 for t in times]
-    found = vivo.response("Z", times, values, 1e-10, 9e-10)
+    found = waveform.response("Z", times, values, 1e-10, 9e-10)
     assert found.latched and found.width is None
     assert found.rop == pytest.approx(1.6)
 
@@ -95,26 +95,26 @@ def test_response_latched():
 def test_response_needs_its_window():
     times = [step * 1e-11 for step in range(50)]
     with pytest.raises(DriftError, match="does not cover"):
-        vivo.response("Y", times, [0.0] * 50, 1e-10, 9e-10)
+        waveform.response("Y", times, [0.0] * 50, 1e-10, 9e-10)
 
 
 def test_response_of_a_still_node_fails():
     times = [step * 1e-11 for step in range(100)]
     with pytest.raises(DriftError, match="Y: the node did not move"):
-        vivo.response("Y", times, [0.9] * 100, 1e-10, 9e-10)
+        waveform.response("Y", times, [0.9] * 100, 1e-10, 9e-10)
 
 
 @pytest.mark.parametrize("name", ["vivo_wrdata_garbled.dat", "vivo_wrdata_short_row.dat", "missing.dat"])
 def test_bad_waveform_file_fails(name):
     with pytest.raises(DriftError, match=name):
-        vivo.read_wrdata(CASES / name)
+        waveform.read_wrdata(CASES / name)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_node_in_both_orders(order):
-    responses = [vivo.Response("a_27_47#", 0, 0.31, 1, 0, 1e-10, False),
-                 vivo.Response("Y", 1.8, 0.29, -1, 0, 1e-10, False)][::order]
-    assert vivo.worst_response(responses).node == "a_27_47#"
+    responses = [waveform.Response("a_27_47#", 0, 0.31, 1, 0, 1e-10, False),
+                 waveform.Response("Y", 1.8, 0.29, -1, 0, 1e-10, False)][::order]
+    assert waveform.worst_response(responses).node == "a_27_47#"
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -217,7 +217,7 @@ def test_a_latched_point_fails_the_noise_check():
     (0.05, 0.0601, True), (0.05, 0.0599, False),
 ])
 def test_bound_just_past_and_inside(direct, interpolated, over):
-    assert (vivo.error_ratio(direct, interpolated) > 1) is over
+    assert (waveform.error_ratio(direct, interpolated) > 1) is over
 
 
 # Refinement
@@ -232,7 +232,7 @@ class Analytic:
 
     def __call__(self, points, name="vivo"):
         self.runs += 1
-        return {item: vivo.Response("Y", 0.0, self.formula(item), -1, 0.0, 1e-10, False) for item in points}
+        return {item: waveform.Response("Y", 0.0, self.formula(item), -1, 0.0, 1e-10, False) for item in points}
 
 
 def test_refinement_adds_heights_where_the_table_bends():
@@ -302,21 +302,38 @@ def fake_run_points(failing_pin):
             if item.pin == failing_pin and item.height == 1.0:
                 errors[item] = f"{cell.cell} {item.label()}: no leading half-height crossing"
             else:
-                results[item] = vivo.Response("Y", 1.8, 0.1 * item.height, -1, 0.0, 1e-10, False)
+                results[item] = waveform.Response("Y", 1.8, 0.1 * item.height, -1, 0.0, 1e-10, False)
         return results, errors, {"points": len(points), "transients": 1, "seconds": 0.0, "log": None}
     return run
+
+
+def nand3_grid(pin, state=None):
+    # the fake runs give every state the same ROP, so the choice falls on the first in sorted order
+    others = "".join(f"{other}1" for other in "ABC" if other != pin)
+    return {"state": state or others, "status": "fits", "worst_ratio": 0.5, "heights": [0.1, 0.4, 1.0],
+            "widths": [100e-12, 400e-12], "loads": [2e-15, 25e-15]}
 
 
 def test_a_failed_measurement_takes_only_its_table(monkeypatch, tmp_path):
     monkeypatch.setattr(vivo, "run_points", fake_run_points("B"))
     cell = cells.setup(Kit(), NAND3, "tt", "trap", Kit().cell_netlist, tmp_path)
-    base = {"status": "fits", "worst_ratio": 0.5, "heights": [0.1, 0.4, 1.0], "widths": [100e-12, 400e-12],
-            "loads": [2e-15, 25e-15]}
-    grids = {("tt", NAND3, pin, sense): base for pin in "ABC" for sense in vivo.SENSES}
+    grids = {("tt", NAND3, pin, sense): nand3_grid(pin) for pin in "ABC" for sense in vivo.SENSES}
     build = vivo.build_cell(cell, "tt", grids, tmp_path)
     assert sorted(build.failures) == [("B", "VH"), ("B", "VL")]
     assert sorted(build.tables) == [(pin, sense) for pin in "AC" for sense in ("VH", "VL")]
     assert "no leading half-height crossing" in build.failures["B", "VL"]
+
+
+def test_a_table_built_in_another_state_than_its_grid_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(vivo, "run_points", fake_run_points(None))
+    cell = cells.setup(Kit(), NAND3, "tt", "trap", Kit().cell_netlist, tmp_path)
+    grids = {("tt", NAND3, pin, sense): nand3_grid(pin) for pin in "ABC" for sense in vivo.SENSES}
+    grids["tt", NAND3, "C", "VH"] = nand3_grid("C", state="A0B1")
+    build = vivo.build_cell(cell, "tt", grids, tmp_path)
+    assert sorted(build.failures) == [("C", "VH")]
+    assert build.failures["C", "VH"] == (f"{NAND3} C VH at tt: the state choice gives A1B1, but the committed grid "
+                                         f"was refined in A0B1")
+    assert ("C", "VH") not in build.tables and len(build.tables) == 5
 
 
 @pytest.fixture(scope="session")
@@ -329,7 +346,8 @@ def test_te_b_latches_and_a_is_still_written(ebufn4, tmp_path):
     cell = cells.setup(Kit(), EBUFN4, "ss", "trap", ebufn4, tmp_path)
     base = {"status": "fits", "worst_ratio": 0.5, "heights": [0.4, 1.0], "widths": [100e-12, 400e-12],
             "loads": [2e-15, 8e-15]}
-    grids = {("ss", EBUFN4, pin, sense): base for pin in ("A", "TE_B") for sense in vivo.SENSES}
+    committed = vivo.read_grids(Path(__file__).parents[1] / "grids" / "vivo.csv")
+    grids = {key: dict(base, state=row["state"]) for key, row in committed.items() if key[:2] == ("ss", EBUFN4)}
     build = vivo.build_cell(cell, "ss", grids, tmp_path / "run")
     assert not build.failures
     table = build.tables["TE_B", "VH"]
@@ -350,7 +368,7 @@ def test_peak_refinement_is_bounded_by_its_samples():
     # three, and the refined peak may rise above the top sample by the larger drop at most
     times = [0.0, 1e-10, 2e-10, 2.01e-10, 3e-10, 9e-10, 1.5e-9]
     values = [0.0, 0.0, 0.004, 0.0062, 0.0061, 0.0, 0.0]
-    found = vivo.response("Y", times, values, 1e-10, 1.4e-9)
+    found = waveform.response("Y", times, values, 1e-10, 1.4e-9)
     assert 0.0062 <= found.rop <= 0.0062 + 0.0062
     assert found.width is not None
 
@@ -392,4 +410,4 @@ def test_playback_inside_a_refined_cell_of_mux2i_2(mux2i2, tmp_path):
     assert not errors
     table = vivo.Table(cell.cell, "A1", "VL", points[0].state, [0.5, 0.55], [150e-12, 200e-12],
                        [16.5e-15, 25e-15], {item: results[item] for item in points[:-1]})
-    assert vivo.error_ratio(results[points[-1]].rop, table.rop(*target)) <= 1
+    assert waveform.error_ratio(results[points[-1]].rop, table.rop(*target)) <= 1

@@ -257,18 +257,22 @@ def do_firststage(kit, cells, corners, method, workers):
 
 
 def vivo_summary(corner, method, cells=None):
-    """One line per table: state, worst rop_at_rip_limit, least noise immunity and the check."""
-    from . import vivo
+    """One line per table: state, worst rop_at_rip_limit, least noise immunity and the check.
 
-    rows = vivo.read_csv(results_dir(corner, method) / "vivo.csv")
+    A column whose immunity is a state counts as above 1.0 VDD or below the lowest height,
+    never as a number, and the least immunity of a table with a column below is that state.
+    """
+    from . import results, vivo
+
+    path = results_dir(corner, method) / "vivo.csv"
     tables = {}
-    for row in rows:
+    for row in vivo.read_csv(path):
         if cells is not None and row["cell"] not in cells:
             continue
         key = (row["cell"], row["pin"], row["sense"])
         entry = tables.setdefault(key, {"rop_at_rip_limit": [], "noise_immunity": [], "check": None,
                                         "state": None, "limit": None, "latched": None, "points": 0})
-        fields = vivo.conditions(row, " ".join(key))
+        fields = results.conditions(row, " ".join(key))
         if row["quantity"] == "rop":
             entry["points"] += 1
         elif row["quantity"] == "rop_at_rip_limit":
@@ -280,15 +284,23 @@ def vivo_summary(corner, method, cells=None):
                          latched=int(fields["latched_points"]))
     summary = []
     for key, entry in sorted(tables.items()):
+        item = f"{' '.join(key)} at {corner}-{method} in {path}"
         if entry["check"] is None:
-            continue
+            raise DriftError(f"{item}: no noise_check row")
+        if not entry["rop_at_rip_limit"] or not entry["noise_immunity"]:
+            raise DriftError(f"{item}: no rop_at_rip_limit or noise_immunity row")
+        if any(isinstance(value, str) for value in entry["rop_at_rip_limit"]):
+            raise DriftError(f"{item}: a rop_at_rip_limit value is not a number")
         numbers = [value for value in entry["noise_immunity"] if not isinstance(value, str)]
-        states = sorted({value for value in entry["noise_immunity"] if isinstance(value, str)})
-        least = min(numbers) if numbers else None
+        above = [value for value in entry["noise_immunity"] if value == vivo.ABOVE]
+        below = [value for value in entry["noise_immunity"] if isinstance(value, str) and value.startswith("below ")]
+        if len(numbers) + len(above) + len(below) != len(entry["noise_immunity"]):
+            raise DriftError(f"{item}: a noise_immunity state is neither {vivo.ABOVE!r} nor 'below ...'")
+        least = below[0] if below else min(numbers) if numbers else vivo.ABOVE
         summary.append({"cell": key[0], "pin": key[1], "sense": key[2], "state": entry["state"],
                         "points": entry["points"], "limit": entry["limit"],
                         "worst_rop": max(entry["rop_at_rip_limit"]), "least_immunity": least,
-                        "immunity_states": states, "columns_above": len(entry["noise_immunity"]) - len(numbers),
+                        "columns_above": len(above), "columns_below": len(below),
                         "columns": len(entry["noise_immunity"]), "latched": entry["latched"],
                         "check": entry["check"]})
     return summary
@@ -296,13 +308,15 @@ def vivo_summary(corner, method, cells=None):
 
 def print_vivo_summary(summary, title, rst=False, out=sys.stdout):
     header = ["Cell", "Pin", "Sense", "State", "Points", "ROP limit V", "Worst ROP at 0.4 VDD V",
-              "Least immunity V", "Columns above 1.0 VDD", "Latched", "Noise check"]
+              "Least immunity V", "Columns below 0.1 VDD", "Columns above 1.0 VDD", "Latched", "Noise check"]
     rows = []
     for item in summary:
-        least = "-" if item["least_immunity"] is None else f"{item['least_immunity']:.3f}"
+        least = item["least_immunity"]
         rows.append([kits.short_name(item["cell"]), item["pin"], item["sense"], item["state"], str(item["points"]),
-                     f"{item['limit']:.3f}", f"{item['worst_rop']:.3f}", least,
-                     f"{item['columns_above']} of {item['columns']}", str(item["latched"]), item["check"]])
+                     f"{item['limit']:.3f}", f"{item['worst_rop']:.3f}",
+                     least if isinstance(least, str) else f"{least:.3f}",
+                     f"{item['columns_below']} of {item['columns']}", f"{item['columns_above']} of {item['columns']}",
+                     str(item["latched"]), item["check"]])
     widths = [max(len(text) for text in column) for column in zip(header, *rows)]
     rule = " ".join("=" * width for width in widths) if rst else None
     print(title, file=out)

@@ -15,8 +15,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import DriftError, spice, victim, vivo
+from . import DriftError, spice, victim, waveform
 from . import results as files
+from .states import state_name, state_tuple
 
 # Spans in parts of VDD. The pin's span reaches past both rails, because the victim may
 # move a little past its quiet rail; the outputs' span reaches further, because the
@@ -47,7 +48,7 @@ class Request:
     nodes: tuple
 
     def label(self):
-        return f"{self.pin} {self.sense} state {vivo.state_name(self.state)}"
+        return f"{self.pin} {self.sense} state {state_name(self.state)}"
 
 
 def requests(cell, corner, grids):
@@ -56,7 +57,7 @@ def requests(cell, corner, grids):
     for (grid_corner, grid_cell, pin, sense), row in sorted(grids.items()):
         if grid_corner != corner or grid_cell != cell.cell:
             continue
-        state = vivo._parse_state(row["state"], set(cell.subckt.ports), f"{cell.cell} {pin} {sense}")
+        state = state_tuple(row["state"], set(cell.subckt.ports), f"{cell.cell} {pin} {sense}")
         found.append(Request(pin, sense, state, tuple(cell.first_stage(pin))))
     if not found:
         raise DriftError(f"{cell.cell}: no VIVO grid at {corner} names a pin")
@@ -222,8 +223,8 @@ class Deck:
 
     @staticmethod
     def _wrdata(stem, vectors):
-        return [f"wrdata {stem}_{group}.dat {' '.join(vectors[start:start + vivo.WRDATA_VECTORS])}"
-                for group, start in enumerate(range(0, len(vectors), vivo.WRDATA_VECTORS))]
+        return [f"wrdata {stem}_{group}.dat {' '.join(group_vectors)}"
+                for group, group_vectors in enumerate(waveform.groups(vectors))]
 
     def text(self):
         cell = self.cell
@@ -237,13 +238,13 @@ def template_path():
 
 def _columns(run_dir, stem, count, scale):
     columns = {}
-    for group in range(max(1, math.ceil(count / vivo.WRDATA_VECTORS))):
-        columns.update(vivo.read_wrdata(run_dir / f"{stem}_{group}.dat", scale))
+    for group in range(waveform.group_count(count)):
+        columns.update(waveform.read_wrdata(run_dir / f"{stem}_{group}.dat", scale))
     return columns
 
 
 def _sample(times, values, moments):
-    return [vivo._at(times, values, moment) for moment in moments]
+    return [waveform.at(times, values, moment) for moment in moments]
 
 
 def measure(cell, requests, load, run_dir):
@@ -277,7 +278,7 @@ def measure(cell, requests, load, run_dir):
         base = {"cell": cell.cell, "pin": request.pin, "sense": request.sense}
 
         def add(quantity, value, unit, **where):
-            fields = {"state": vivo.state_name(request.state), **where}
+            fields = {"state": state_name(request.state), **where}
             rows.append(dict(base, quantity=quantity, value=f"{value:.9g}", unit=unit,
                              conditions=";".join(f"{key}={text}" for key, text in fields.items())))
 
@@ -340,7 +341,7 @@ def charge_of(miller, quiet_rail):
     running = [0.0]
     for low, high, c_low, c_high in zip(pins, pins[1:], values, values[1:]):
         running.append(running[-1] + (high - low) * (c_low + c_high) / 2)
-    at_rail = vivo._at(list(pins), running, quiet_rail)
+    at_rail = waveform.at(list(pins), running, quiet_rail)
     return [value - at_rail for value in running]
 
 
@@ -360,7 +361,7 @@ def static_curve(pins, charge, miller_charge, quiet_rail, item):
     charge of every stage, integrated from the rail, is taken out, so that the solver counts
     it once."""
     check_clamped(pins, charge, item)
-    reference = vivo._at(pins, charge, quiet_rail)
+    reference = waveform.at(pins, charge, quiet_rail)
     values = [value - reference - miller for value, miller in zip(charge, miller_charge)]
     return victim.Curve(tuple(pins), tuple(values), item=item)
 
@@ -401,7 +402,7 @@ def receivers_from_rows(rows, vdd, cell=None, ports=None):
         unit, scale = QUANTITIES[quantity]
         if row["unit"] != unit:
             raise DriftError(f"{item} {quantity}: unit {row['unit']!r} is not {unit}")
-        where = vivo.conditions(row, item)
+        where = files.conditions(row, item)
         entry = grouped.setdefault((row["cell"], row["pin"], row["sense"]), {"state": where.get("state"), "values": {}})
         if where.get("state") != entry["state"]:
             raise DriftError(f"{item}: more than one side state")
@@ -450,6 +451,6 @@ def receivers_from_rows(rows, vdd, cell=None, ports=None):
         expected = len(pins) * (1 + len(nodes) * (1 + len(outputs))) + 2 * len(nodes)
         if len(values) != expected:
             raise DriftError(f"{item}: {len(values)} rows where the fixed counts give {expected}")
-        state = vivo._parse_state(entry["state"], set(ports), item) if ports is not None else ()
+        state = state_tuple(entry["state"], set(ports), item) if ports is not None else ()
         found[pin, sense] = victim.Receiver(cell_name, pin, sense, vdd, curve, tuple(stages), state)
     return found

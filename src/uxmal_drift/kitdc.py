@@ -3,10 +3,11 @@
 import math
 import statistics
 
-from . import DriftError, firststage, liberty, logic, vivo
+from . import DriftError, firststage, liberty, logic
 from .kit import corner as kit_corner, short_name
 from .kitnoise import state_names, when_candidates
 from .kitvivo import noise_path
+from .states import state_name
 
 # Kit points whose |current| is at or below this part of the largest |current| among the
 # table's points inside ours are counted, not compared, so that relative errors near a
@@ -158,13 +159,13 @@ def compare_cell(cell, receivers, groups, outputs, vdd):
                                 "reason": f"no kit point above the floor inside our table ({note})"})
                 continue
             used.add(group["line"])
-            state_name = vivo.state_name(receiver.state)
-            key = (pin, stage.node, state_name, group["line"])
+            state = state_name(receiver.state)
+            key = (pin, stage.node, state, group["line"])
             twin = seen.get(key)
             if twin is not None and twin["points"] == found["points"]:
                 twin["sense"] += f" {sense}"
                 continue
-            seen[key] = {"cell": cell, "pin": pin, "sense": sense, "node": stage.node, "state": state_name,
+            seen[key] = {"cell": cell, "pin": pin, "sense": sense, "node": stage.node, "state": state,
                          "line": group["line"], "when": group["when"] or "-", "note": note,
                          "median_abs": closeness, "worst": worst_point(found["points"]), **found}
             tables.append(seen[key])

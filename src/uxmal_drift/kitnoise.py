@@ -5,6 +5,7 @@ import re
 
 from . import DriftError, liberty, logic
 from .kit import short_name
+from .states import parse_state
 
 NOISE_CORNERS = ("ss", "ff")
 EDGES = ("rise", "fall")
@@ -33,33 +34,6 @@ def conditions(row):
     if not math.isfinite(fields["slew_ns"]) or fields["slew_ns"] <= 0:
         raise DriftError(f"{item}: slew_ns {fields['slew_ns']!r} is not a positive number")
     return fields
-
-
-def parse_state(state, names, item):
-    """{pin: level} of a state name such as B1C1, read against the cell's known pin names.
-
-    Pin names may end in digits (A1), so we try every split and accept only a single reading.
-    """
-    if state == "-":
-        return {}
-
-    def readings(position):
-        if position == len(state):
-            return [{}]
-        found = []
-        for name in names:
-            end = position + len(name)
-            if state.startswith(name, position) and end < len(state) and state[end] in "01":
-                for rest in readings(end + 1):
-                    if name not in rest:
-                        found.append({name: int(state[end]), **rest})
-        return found
-
-    found = readings(0)
-    if len(found) != 1:
-        what = "cannot be read" if not found else "reads in more than one way"
-        raise DriftError(f"{item}: state {state!r} {what} with pins {', '.join(sorted(names))}")
-    return found[0]
 
 
 def when_literals(when, item):

@@ -12,6 +12,7 @@ from pathlib import Path
 from . import DriftError, cells, liberty, vivo
 from .kit import CELLS, Kit, corner as kit_corner, full_name, short_name
 from .kitnoise import NOISE_CORNERS, when_matches
+from .states import state_name
 
 KINDS = ("high", "low")
 
@@ -162,7 +163,7 @@ def candidate_states(view, group, item):
         return states, None
     matching = [state for state in states if when_matches(group["when"], dict(state), item)]
     if not matching:
-        ours = ", ".join(vivo.state_name(state) for state in states)
+        ours = ", ".join(state_name(state) for state in states)
         return None, f"none of our states ({ours}) satisfies when {group['when']}"
     return matching[:1], None
 
@@ -211,7 +212,7 @@ def row(plan, state, runner, failure=None):
     return {
         "corner": plan.corner, "cell": plan.cell, "pin": plan.group["pin"], "line": plan.vector["line"],
         "when": plan.group["when"] or "-", "kind": plan.vector["kind"], "sense": plan.sense,
-        "state": vivo.state_name(state), "node": ours.node, "latched": ours.latched,
+        "state": state_name(state), "node": ours.node, "latched": ours.latched,
         "kit_height_v": height, "kit_width_ns": plan.vector["width"] * 1e9, "our_width_ps": plan.width * 1e12,
         "load_ff": plan.vector["load"] * 1e15, "kit_deviation_v": plan.deviation, "our_rop_v": ours.rop,
         "error_pct": 100 * (ours.rop - plan.deviation) / plan.deviation,

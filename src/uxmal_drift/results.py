@@ -53,3 +53,14 @@ def read_csv(path, fields, states=()):
                 raise DriftError(f"{path} line {line}: {error}") from None
             rows.append(row)
     return rows
+
+
+def conditions(row, item):
+    """The key=value fields of a row's conditions; a field without =, or given twice, fails."""
+    fields = {}
+    for part in row["conditions"].split(";"):
+        key, separator, value = part.partition("=")
+        if not separator or not key or key in fields:
+            raise DriftError(f"{item}: conditions {row['conditions']!r} are not key=value fields")
+        fields[key] = value
+    return fields

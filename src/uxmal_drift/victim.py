@@ -15,7 +15,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import DriftError, spice, vivo
+from . import DriftError, spice, waveform
+from .states import state_name
 
 SENSES = ("VL", "VH")
 
@@ -340,7 +341,7 @@ class Case:
     attack: Attack
 
     def label(self):
-        return f"{self.pin} {self.sense} state {vivo.state_name(self.state)} {self.attack.label()}"
+        return f"{self.pin} {self.sense} state {state_name(self.state)} {self.attack.label()}"
 
 
 class Deck:
@@ -388,7 +389,7 @@ class Deck:
         for index, ((pin, sense, state), _) in enumerate(self.slots):
             dut, case = f"s{index}", first[index]
             self.instances += [
-                f"* slot {index}: {pin} {sense} state {vivo.state_name(state)}",
+                f"* slot {index}: {pin} {sense} state {state_name(state)}",
                 f"va_{dut} att_{dut} 0 pwl({self._pwl(case)})",
                 f"cc_{dut} att_{dut} in_{dut} {spice.number(case.attack.coupling)}",
                 f"rv_{dut} in_{dut} {'vdd' if sense == 'VH' else '0'} {spice.number(case.attack.resistance)}",
@@ -422,9 +423,8 @@ class Deck:
             stop = max(self.window_end(case) for case in assignment.values()) + 4 * step
             lines.append(f"tran {spice.number(step)} {spice.number(stop)} 0 {spice.number(step)}")
             nets = [f"v(in_s{index})" for index in assignment]
-            for group, start in enumerate(range(0, len(nets), vivo.WRDATA_VECTORS)):
-                vectors = " ".join(nets[start:start + vivo.WRDATA_VECTORS])
-                lines.append(f"wrdata {self.waveform(round_index, group)} {vectors}")
+            for group, vectors in enumerate(waveform.groups(nets)):
+                lines.append(f"wrdata {self.waveform(round_index, group)} {' '.join(vectors)}")
             lines.append("destroy all")
         return "\n".join(lines)
 
@@ -446,14 +446,14 @@ def simulate(cell, cases, load, run_dir, name="victim"):
         output = spice.run(deck.text(), run_dir, name=name)
         for round_index, assignment in enumerate(deck.rounds):
             columns = {}
-            for group in range(max(1, math.ceil(len(assignment) / vivo.WRDATA_VECTORS))):
-                columns.update(vivo.read_wrdata(run_dir / deck.waveform(round_index, group)))
+            for group in range(waveform.group_count(len(assignment))):
+                columns.update(waveform.read_wrdata(run_dir / deck.waveform(round_index, group)))
             for index, case in assignment.items():
                 net = f"in_s{index}"
                 if net not in columns:
                     raise DriftError(f"{cell.cell} {case.label()}: {net} was not written (log {output.log})")
                 try:
-                    seen = vivo.response(case.pin, columns["time"], columns[net], ATTACK_START,
+                    seen = waveform.response(case.pin, columns["time"], columns[net], ATTACK_START,
                                          deck.window_end(case))
                 except DriftError as error:
                     raise DriftError(f"{cell.cell} {case.label()}: no peak: {error}") from None
@@ -482,7 +482,7 @@ class Comparison:
 
     @property
     def ratio(self):
-        return vivo.error_ratio(self.simulated, self.predicted)
+        return waveform.error_ratio(self.simulated, self.predicted)
 
 
 @dataclass

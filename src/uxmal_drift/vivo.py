@@ -5,8 +5,10 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import DriftError, spice
+from . import DriftError, spice, waveform
 from . import results as files
+from .states import state_name, state_tuple
+from .waveform import Response, error_ratio
 
 SENSES = ("VL", "VH")
 
@@ -20,8 +22,6 @@ ROP_LIMIT = 0.3
 CLOCK_ROP_LIMIT = 0.2
 STATE_POINT = (RIP_LIMIT, 200e-12, 8e-15)
 
-BOUND_RELATIVE = 0.05
-BOUND_ABSOLUTE = 0.010
 HALVINGS = 4
 
 BUMP_START = 100e-12
@@ -29,19 +29,9 @@ PRECHARGE_LEAD = 50e-12
 MAX_STEP = 10e-12
 RETURN_WINDOW = 1e-9
 SLOTS = 48
-WRDATA_VECTORS = 16
 
 ABOVE = "above 1.0 VDD"
 LATCHED = "latched"
-
-
-def bound(reference):
-    """The playback and refinement bound: 5% of the direct value or 10 mV, whichever is larger."""
-    return max(BOUND_RELATIVE * abs(reference), BOUND_ABSOLUTE)
-
-
-def error_ratio(direct, interpolated):
-    return abs(interpolated - direct) / bound(direct)
 
 
 def rop_limit(cell, pin):
@@ -65,7 +55,7 @@ class Point:
 
     @property
     def state_name(self):
-        return "".join(f"{port}{level}" for port, level in self.state) or "-"
+        return state_name(self.state)
 
     def label(self):
         return (f"{self.pin} {self.sense} state {self.state_name} h {self.height:.6g} VDD "
@@ -77,142 +67,6 @@ def point(pin, sense, state, height, width, load):
         raise DriftError(f"{pin}: sense {sense!r} is not VL or VH")
     return Point(pin, sense, tuple(sorted(dict(state).items())), round(float(height), 9),
                  float(f"{width:.9g}"), float(f"{load:.9g}"))
-
-
-@dataclass(frozen=True)
-class Response:
-    """What a bump left on one node: quiet level, ROP, its direction and the output width."""
-
-    node: str
-    quiet: float
-    rop: float
-    direction: int
-    peak_time: float
-    width: float
-    latched: bool
-
-
-# Waveform reading
-
-def _crossing(t0, v0, t1, v1, level):
-    if v1 == v0:
-        return t1
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def _at(times, values, moment):
-    index = bisect.bisect_left(times, moment)
-    if index == 0:
-        return values[0]
-    if index >= len(times):
-        return values[-1]
-    return values[index - 1] + (values[index] - values[index - 1]) * \
-        (moment - times[index - 1]) / (times[index] - times[index - 1])
-
-
-def response(node, times, values, start, end):
-    """Read one node's bump between the bump start and the end of its return window.
-
-    The quiet level is the node's value at the bump start. The peak is the sample furthest from
-    it, refined by a parabola through its neighbours. The width is taken between the crossings
-    of half the ROP, and a node that has not crossed back by `end` has latched.
-    """
-    if len(times) != len(values) or len(times) < 3:
-        raise DriftError(f"{node}: waveform has {len(times)} time points and {len(values)} values")
-    if not times[0] <= start < end <= times[-1]:
-        raise DriftError(f"{node}: waveform from {times[0]:.4g} s to {times[-1]:.4g} s does not cover "
-                         f"the window {start:.4g} s to {end:.4g} s")
-    quiet = _at(times, values, start)
-    first = bisect.bisect_right(times, start)
-    last = bisect.bisect_right(times, end)
-    window = range(first, last)
-    if len(window) < 3:
-        raise DriftError(f"{node}: fewer than 3 time points in the window")
-
-    peak = max(window, key=lambda index: abs(values[index] - quiet))
-    deviation = values[peak] - quiet
-    if deviation == 0:
-        raise DriftError(f"{node}: the node did not move")
-    direction = 1 if deviation > 0 else -1
-    rop, peak_time = abs(deviation), times[peak]
-    # Only a strict local extreme is refined; a step or a plateau keeps its sample
-    neighbours = [abs(values[index] - quiet) for index in (peak - 1, peak + 1)] if first < peak < last - 1 else []
-    if neighbours and max(neighbours) < rop:
-        (t0, t1, t2), (v0, v1, v2) = times[peak - 1:peak + 2], values[peak - 1:peak + 2]
-        slope = (v1 - v0) / (t1 - t0)
-        curvature = ((v2 - v1) / (t2 - t1) - slope) / (t2 - t0)
-        if curvature != 0:
-            vertex = (t0 + t1) / 2 - slope / (2 * curvature)
-            if t0 < vertex < t2:
-                fitted = v0 + slope * (vertex - t0) + curvature * (vertex - t0) * (vertex - t1)
-                # Uneven steps can throw the vertex far above the samples; it may rise above the
-                # top sample by no more than the larger drop to a neighbour
-                fitted_rop = min(direction * (fitted - quiet), 2 * rop - min(neighbours))
-                if fitted_rop > rop:
-                    rop, peak_time = fitted_rop, vertex
-
-    half = quiet + direction * rop / 2
-    rising = None
-    for index in range(first, peak + 1):
-        if direction * (values[index] - half) >= 0:
-            before = max(index - 1, 0)
-            rising = _crossing(times[before], values[before], times[index], values[index], half) \
-                if index > first else times[index]
-            break
-    falling = None
-    for index in range(peak + 1, last):
-        if direction * (values[index] - half) < 0:
-            falling = _crossing(times[index - 1], values[index - 1], times[index], values[index], half)
-            break
-    if rising is None:
-        raise DriftError(f"{node}: no leading half-height crossing")
-    latched = falling is None
-    return Response(node, quiet, rop, direction, peak_time, None if latched else falling - rising, latched)
-
-
-def worst_response(responses):
-    """The response with the largest ROP; ties go to the first node in sorted order."""
-    if not responses:
-        raise DriftError("no judged node")
-    best = None
-    for item in sorted(responses, key=lambda response: response.node):
-        if not math.isfinite(item.rop):
-            raise DriftError(f"{item.node}: ROP is not finite")
-        if best is None or item.rop > best.rop:
-            best = item
-    return best
-
-
-def read_wrdata(path, scale="time"):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, whose
-    first column is the scale vector (time for a transient, v-sweep for a DC sweep)."""
-    path = Path(path)
-    if not path.is_file():
-        raise DriftError(f"waveform file not found: {path}")
-    with path.open() as handle:
-        header = handle.readline().split()
-        if not header or header[0] != scale:
-            raise DriftError(f"{path}: first line is not a vector name header")
-        names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in header]
-        columns = [[] for _ in names]
-        for line_number, line in enumerate(handle, start=2):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != len(names):
-                raise DriftError(f"{path} line {line_number}: {len(words)} values for {len(names)} vectors")
-            try:
-                numbers = [float(word) for word in words]
-            except ValueError:
-                raise DriftError(f"{path} line {line_number}: a value is not a number") from None
-            for column, number in zip(columns, numbers):
-                column.append(number)
-    if not columns[0]:
-        raise DriftError(f"{path}: no {scale} points")
-    for name, column in zip(names, columns):
-        if not all(math.isfinite(number) for number in column):
-            raise DriftError(f"{path}: vector {name} is not finite")
-    return {name.lower(): column for name, column in zip(names, columns)}
 
 
 # Deck
@@ -368,9 +222,8 @@ class Deck:
                 current[index] = item
             lines.append(f"tran {step} {spice.number(self.stop(assignment))} 0 {step}")
             nets = [net for index in assignment for net in self.slot_nets[index].values()]
-            for group, start in enumerate(range(0, len(nets), WRDATA_VECTORS)):
-                vectors = " ".join(f"v({net})" for net in nets[start:start + WRDATA_VECTORS])
-                lines.append(f"wrdata {self.waveform(round_index, group)} {vectors}")
+            for group, vectors in enumerate(waveform.groups([f"v({net})" for net in nets])):
+                lines.append(f"wrdata {self.waveform(round_index, group)} {' '.join(vectors)}")
             lines.append("destroy all")
         return "\n".join(lines)
 
@@ -407,8 +260,8 @@ def run_points(cell, points, run_dir, name="vivo", slots=None, judged=None):
         for round_index, assignment in enumerate(deck.rounds):
             nets = [net for index in assignment for net in deck.slot_nets[index].values()]
             columns = {}
-            for group in range(0, max(1, math.ceil(len(nets) / WRDATA_VECTORS))):
-                columns.update(read_wrdata(run_dir / deck.waveform(round_index, group)))
+            for group in range(waveform.group_count(len(nets))):
+                columns.update(waveform.read_wrdata(run_dir / deck.waveform(round_index, group)))
             times = columns["time"]
             for index, item in assignment.items():
                 try:
@@ -416,9 +269,9 @@ def run_points(cell, points, run_dir, name="vivo", slots=None, judged=None):
                     for node, net in deck.slot_nets[index].items():
                         if net.lower() not in columns:
                             raise DriftError(f"node {node} ({net}) was not written (log {output.log})")
-                        responses.append(response(node, times, columns[net.lower()], BUMP_START,
+                        responses.append(waveform.response(node, times, columns[net.lower()], BUMP_START,
                                                   deck.window_end(item)))
-                    results[item] = worst_response(responses)
+                    results[item] = waveform.worst_response(responses)
                 except DriftError as error:
                     errors[item] = f"{cell.cell} {item.label()}: {error}"
     finally:
@@ -771,10 +624,6 @@ def grid_row(corner, table, worst, points_run):
             "points_run": points_run, "worst_ratio": f"{worst:.4f}", "status": "fits" if worst <= 1 else "misses"}
 
 
-def state_name(state):
-    return "".join(f"{port}{level}" for port, level in state) or "-"
-
-
 def grid_cell(cell, corner, run_dir, halvings=HALVINGS):
     """make grids for one cell and corner: state choice, then refinement of every table."""
     runner = Runner(cell, run_dir)
@@ -810,7 +659,8 @@ def build_cell(cell, corner, grids, run_dir):
     """State choice, then every table on its committed grid, in as few processes as possible.
 
     A failed simulation is run again table by table, so that it costs only the tables whose
-    points fail. A table whose committed grid still misses is left out with its ratio.
+    points fail. A table whose committed grid still misses is left out with its ratio, and one
+    whose state choice differs from the state its grid was refined in fails.
     """
     runner = Runner(cell, run_dir)
     choice_points = state_points(cell)
@@ -832,6 +682,10 @@ def build_cell(cell, corner, grids, run_dir):
         grid = grids.get((corner, cell.cell, *key))
         if grid is None:
             failures[key] = f"{cell.cell} {' '.join(key)} at {corner}: no committed grid"
+            continue
+        if grid["state"] != state_name(state):
+            failures[key] = (f"{cell.cell} {' '.join(key)} at {corner}: the state choice gives {state_name(state)}, "
+                             f"but the committed grid was refined in {grid['state']}")
             continue
         if grid["status"] != "fits":
             left_out[key] = grid["worst_ratio"]
@@ -917,16 +771,6 @@ def read_csv(path):
     return files.read_csv(path, FIELDS, STATES + ("below ",))
 
 
-def conditions(row, item):
-    fields = {}
-    for part in row["conditions"].split(";"):
-        key, separator, value = part.partition("=")
-        if not separator or not key or key in fields:
-            raise DriftError(f"{item}: conditions {row['conditions']!r} are not key=value fields")
-        fields[key] = value
-    return fields
-
-
 def tables_from_rows(rows):
     """Tables rebuilt from the rop rows of a vivo.csv, with ROP only, keyed by (cell, pin, sense)."""
     from . import logic
@@ -936,7 +780,7 @@ def tables_from_rows(rows):
         if row["quantity"] != "rop":
             continue
         item = f"{row['cell']} {row['pin']} {row['sense']}"
-        fields = conditions(row, item)
+        fields = files.conditions(row, item)
         try:
             height = float(fields["height_vdd"])
             width = float(fields["width_ps"]) * 1e-12
@@ -946,7 +790,7 @@ def tables_from_rows(rows):
         if isinstance(row["value"], str):
             raise DriftError(f"{item}: rop value {row['value']!r} is not a number")
         names = logic.FUNCTIONS[row["cell"]].inputs if row["cell"] in logic.FUNCTIONS else []
-        state = _parse_state(fields.get("state", ""), names, item)
+        state = state_tuple(fields.get("state", ""), names, item)
         key = (row["cell"], row["pin"], row["sense"])
         entry = grouped.setdefault(key, {"state": state, "values": {}})
         if entry["state"] != state:
@@ -967,14 +811,6 @@ def tables_from_rows(rows):
             table.results[item] = Response(node, math.nan, rop, 0, math.nan, math.nan, False)
         tables[cell, pin, sense] = table
     return tables
-
-
-def _parse_state(text, names, item):
-    if text in ("", "-"):
-        return ()
-    from .kitnoise import parse_state
-
-    return tuple(sorted(parse_state(text, names, item).items()))
 
 
 # Playback
