@@ -56,12 +56,20 @@ samples: lib
 pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/installed
-	signoff run signoff/drift.toml; status=$$?; \
+# signoff/drift.toml plays back the VIVO sample; make signoff, after make vivo, every cell
+ALL_CELLS := nand3_1 a221oi_1 mux2i_2 ebufn_4 sdfxtp_1 clkinv_8
+VIVO_CELLS ?= $(ALL_CELLS)
+define run_signoff
+	signoff run signoff/drift.toml $(1); status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+endef
 
-test: pytest lib vivo-sample firststage signoff
+signoff: $(VENV)/installed
+	$(call run_signoff,-D vivo_cells="$(VIVO_CELLS)")
+
+test: pytest lib vivo-sample firststage
+	$(call run_signoff)
 
 clean:
 	rm -rf build

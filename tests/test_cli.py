@@ -1,9 +1,11 @@
+import io
 import shutil
 from pathlib import Path
 
 import pytest
 
-from uxmal_drift import DriftError, cli, pincap
+from uxmal_drift import DriftError, cli, pincap, vivo, waveform
+from uxmal_drift import kit as kits
 from uxmal_drift.kit import Kit
 
 CASES = Path(__file__).parent / "cases"
@@ -176,6 +178,184 @@ def test_committed_sample_names_cells_and_corners():
 
 def test_vivo_bench_fails_on_a_failed_table(build, capsys):
     shutil.copy(CASES / "vivo_results_missing_point.csv", build / "vivo.csv")
+    (build / "vivo_runs.csv").write_text(f"{RUNS_HEADER}\n{NAND3},5,40,1,1,2.0\n")
     (build / "vivo_failed.csv").write_text(f"cell,pin,sense,reason\n{NAND3},B,VL,ngspice exited 1\n")
     with pytest.raises(DriftError, match="VIVO build failed at tt-trap for sky130_fd_sc_hd__nand3_1 B VL"):
         cli.bench_vivo(Kit(), "tt", "trap", [NAND3])
+
+
+# The VIVO bench judges the cells it is given
+
+RUNS_HEADER = "cell,tables,points,transients,processes,seconds"
+SDFXTP1 = "sky130_fd_sc_hd__sdfxtp_1"
+
+
+def vivo_build(cell=NAND3, pins="ABC", skip=(), rop=lambda height, width, load: 0.2 * height):
+    """A vivo.Build of made-up tables on a small grid, every pin and sense but those in skip."""
+    tables = {}
+    for pin in pins:
+        for sense in vivo.SENSES:
+            if (pin, sense) in skip:
+                continue
+            table = vivo.Table(cell, pin, sense, (), [0.1, 0.4, 1.0], [100e-12, 400e-12], [2e-15, 25e-15], {})
+            for item in table.points():
+                table.results[item] = waveform.Response("Y", 0.0, rop(item.height, item.width, item.load), 1,
+                                                        0.0, 1e-10, False)
+            tables[pin, sense] = table
+    return vivo.Build(cell, "tt", {}, {}, {}, tables, {}, {}, {"points": 1, "transients": 1, "processes": 1,
+                                                             "seconds": 1.0})
+
+
+class FakeRunner:
+    """Stands in for the ngspice runner of the playback: ROP 1% above the made-up tables."""
+
+    def __init__(self, cell_view, run_dir):
+        self.cell = cell_view
+
+    def __call__(self, points, name="vivo"):
+        return {item: waveform.Response("Y", 0.0, 0.202 * item.height, 1, 0.0, 1e-10, False) for item in points}
+
+    def facts(self):
+        return {"points": 5, "transients": 1, "processes": 1, "seconds": 1.0}
+
+
+@pytest.fixture
+def vivo_folder(build, monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(cli, "vivo_cell_view", lambda *args: object())
+    monkeypatch.setattr(vivo, "Runner", FakeRunner)
+    vivo.write_csv(build / "vivo.csv", vivo.result_rows(vivo_build(skip=[("B", "VL")]), 1.8))
+    (build / "vivo_runs.csv").write_text(f"{RUNS_HEADER}\n{NAND3},5,40,1,1,2.0\n")
+    (build / "vivo_failed.csv").write_text(f"cell,pin,sense,reason\n{NAND3},B,VL,left out: the committed grid "
+                                           f"misses by 1.040 of the bound\n")
+    pending = tmp_path / "pending"
+    pending.write_text("missed:vivo:nand3_1/B/VL/tt     misses by 1.040 of the bound after four halvings\n")
+    return pending
+
+
+def test_vivo_bench_prints_a_listed_table_as_not_played_back(vivo_folder, capsys):
+    cli.bench_vivo(Kit(), "tt", "trap", [NAND3], pending_path=vivo_folder)
+    out = capsys.readouterr().out
+    assert "not played back: missed:vivo:nand3_1/B/VL/tt  misses by 1.040 of the bound after four halvings" in out
+    assert "tables = 5" in out and "points = 25" in out
+    # worst at h 0.955 VDD: 0.202 h direct against 0.2 h in the table, 1.91 mV over the 10 mV floor
+    assert "worst_error_ratio = 0.1910" in out
+
+
+def test_vivo_bench_fails_on_a_left_out_table_without_its_row(vivo_folder):
+    vivo_folder.write_text("unbuilt:yosys:map   not yet\n")
+    with pytest.raises(DriftError, match="signoff/pending has no row missed:vivo:nand3_1/B/VL/tt"):
+        cli.bench_vivo(Kit(), "tt", "trap", [NAND3], pending_path=vivo_folder)
+
+
+def test_vivo_bench_fails_on_a_row_for_a_built_table(vivo_folder):
+    vivo_folder.write_text(vivo_folder.read_text() + "missed:vivo:nand3_1/A/VH/tt   stale\n")
+    with pytest.raises(DriftError, match="missed:vivo:nand3_1/A/VH/tt stands in signoff/pending, but the table "
+                                         "was built"):
+        cli.bench_vivo(Kit(), "tt", "trap", [NAND3], pending_path=vivo_folder)
+
+
+def test_vivo_bench_fails_on_a_listed_cell_without_tables(vivo_folder):
+    with pytest.raises(DriftError, match="no VIVO tables at tt-trap for sdfxtp_1"):
+        cli.bench_vivo(Kit(), "tt", "trap", [NAND3, SDFXTP1], pending_path=vivo_folder)
+
+
+def test_vivo_bench_judges_only_the_cells_given(vivo_folder, capsys):
+    # a failed table of a cell that is not judged does not stop the bench
+    failed = vivo_folder.parent / "build" / "results" / "tt-trap" / "vivo_failed.csv"
+    failed.write_text(failed.read_text() + f"{SDFXTP1},D,VL,ngspice exited 1\n")
+    cli.bench_vivo(Kit(), "tt", "trap", [NAND3], pending_path=vivo_folder)
+    assert "worst_error_ratio" in capsys.readouterr().out
+
+
+def test_vivo_bench_command_needs_its_cells(build, capsys):
+    assert cli.main(["bench", "vivo", "--corner", "tt"]) == 1
+    assert "name them with --cells" in capsys.readouterr().err
+
+
+def test_vivo_bench_cells_of_the_configuration_are_the_sample():
+    import tomllib
+
+    root = Path(__file__).parents[1]
+    config = tomllib.loads((root / "signoff" / "drift.toml").read_text())
+    (vivo_bench,) = [bench for bench in config["bench"] if bench["name"] == "vivo"]
+    assert vivo_bench["command"].endswith("--cells $vivo_cells")
+    named = [kits.full_name(cell) for cell in config["vars"]["vivo_cells"].split()]
+    assert named == cli.read_sample(root / "ci" / "sample.toml")[0]
+
+
+# A VIVO build of some cells keeps the rows of the others
+
+def test_vivo_build_of_one_cell_keeps_the_others(build, monkeypatch):
+    def build_cell(cell_view, corner, grids, run_dir):
+        return vivo_build(rop=lambda height, width, load: 0.25 * height)
+
+    monkeypatch.setattr(cli, "vivo_cell_view", lambda *args: type("View", (), {"vdd": 1.8})())
+    monkeypatch.setattr(vivo, "build_cell", build_cell)
+    other = vivo.result_rows(vivo_build(SDFXTP1, pins=["D"]), 1.6)
+    vivo.write_csv(build / "vivo.csv", vivo.result_rows(vivo_build(), 1.8) + other)
+    (build / "vivo_runs.csv").write_text(f"{RUNS_HEADER}\n{NAND3},6,72,1,1,2.0\n{SDFXTP1},2,24,1,1,9.5\n")
+    (build / "vivo_failed.csv").write_text(f"cell,pin,sense,reason\n{SDFXTP1},CLK,VL,left out: x\n")
+    before = (build / "vivo.csv").read_text().splitlines()
+
+    assert cli.do_vivo(Kit(), [NAND3], ["tt"], "trap", 1) == {}
+    after = (build / "vivo.csv").read_text().splitlines()
+    assert [line for line in after if SDFXTP1 in line] == [line for line in before if SDFXTP1 in line]
+    rops = [row["value"] for row in vivo.read_csv(build / "vivo.csv") if row["cell"] == NAND3 and
+            row["quantity"] == "rop" and "height_vdd=1;" in row["conditions"]]
+    assert rops and set(rops) == {0.25}
+    runs = (build / "vivo_runs.csv").read_text().splitlines()
+    assert runs[1].startswith(f"{NAND3},6,1,1,1,1.0") and runs[2] == f"{SDFXTP1},2,24,1,1,9.5"
+    assert (build / "vivo_failed.csv").read_text().splitlines()[1:] == [f"{SDFXTP1},CLK,VL,left out: x"]
+
+
+def test_vivo_build_over_a_garbled_file_fails(build, monkeypatch):
+    monkeypatch.setattr(vivo, "build_cell", lambda *args: vivo_build())
+    monkeypatch.setattr(cli, "vivo_cell_view", lambda *args: type("View", (), {"vdd": 1.8})())
+    shutil.copy(CASES / "vivo_results_garbled.csv", build / "vivo.csv")
+    (build / "vivo_runs.csv").write_text(f"{RUNS_HEADER}\n")
+    (build / "vivo_failed.csv").write_text("cell,pin,sense,reason\n")
+    with pytest.raises(DriftError, match="line 3: value 'high' is neither"):
+        cli.do_vivo(Kit(), [NAND3], ["tt"], "trap", 1)
+
+
+# The VIVO summary
+
+def summary_of(build, rows):
+    vivo.write_csv(build / "vivo.csv", rows)
+    return {(item["pin"], item["sense"]): item for item in cli.vivo_summary("tt", "trap")}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_takes_the_worst_rop_and_the_least_immunity_in_both_orders(build, order):
+    # at 0.4 VDD the 100 ps columns give 0.40 and 0.44 V; the 400 ps ones cross 0.54 V at 1.2 and 1.0 V
+    def rop(height, width, load):
+        steep = 0.6 if (load > 1e-14) == (order == 1) else 0.55
+        return height * (steep if width < 2e-10 else 1.0) * (1.0 if load < 1e-14 else 1.1)
+
+    rows = vivo.result_rows(vivo_build(pins="A", rop=rop), 1.8)
+    item = summary_of(build, rows)["A", "VL"]
+    at_limit = [row["value"] for row in rows if row["quantity"] == "rop_at_rip_limit" and row["sense"] == "VL"]
+    immunity = [row["value"] for row in rows if row["quantity"] == "noise_immunity" and row["sense"] == "VL"]
+    assert len(set(at_limit)) == 4 and item["worst_rop"] == pytest.approx(float(max(at_limit)))
+    numbers = [float(value) for value in immunity if value != vivo.ABOVE]
+    assert len(set(numbers)) >= 2 and item["least_immunity"] == pytest.approx(min(numbers))
+
+
+def test_summary_counts_a_column_below_apart_from_one_above(build):
+    # 100 ps: over the limit already at 0.1 VDD; 400 ps: never over it
+    rows = vivo.result_rows(vivo_build(pins="A", rop=lambda height, width, load: 0.6 if width < 2e-10 else 0.01), 1.8)
+    item = summary_of(build, rows)["A", "VL"]
+    assert (item["columns_below"], item["columns_above"], item["columns"]) == (2, 2, 4)
+    assert item["least_immunity"] == "below 0.1 VDD" and item["check"] == "fail"
+    out = io.StringIO()
+    cli.print_vivo_summary(list(summary_of(build, rows).values()), "tt (trap)", out=out)
+    line = next(line for line in out.getvalue().splitlines() if line.split()[:3] == ["nand3_1", "A", "VL"])
+    assert "below 0.1 VDD" in line and line.count("2 of 4") == 2
+
+
+def test_summary_of_a_table_without_its_noise_check_fails(build):
+    rows = vivo.result_rows(vivo_build(pins="A"), 1.8)
+    rows = [row for row in rows if not (row["quantity"] == "noise_check" and row["sense"] == "VH")]
+    with pytest.raises(DriftError, match="nand3_1 A VH at tt-trap in .*vivo.csv: no noise_check row"):
+        summary_of(build, rows)

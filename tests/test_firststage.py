@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from uxmal_drift import DriftError, cells, firststage, spice, victim, vivo
+from uxmal_drift import DriftError, cells, cli, firststage, spice, victim, vivo
 from uxmal_drift.extract import extract_and_check
 from uxmal_drift.kit import Kit
 
@@ -55,25 +55,28 @@ def test_solver_with_miller_and_a_linear_stage_matches_ngspice(tmp_path):
 
 # Reading the rows
 
-def linear_rows(vdd=1.8, sense="VL", drop=None, change=None):
-    """Rows of a made-up receiver: 2 fF clamped, Miller 0.5 fF, node 10 fF, a linear stage."""
+def linear_rows(vdd=1.8, sense="VL", drop=None, change=None, cell="nokit_cell", pin="A", state="B1", charge=2.0):
+    """Rows of a made-up receiver: 2 fF clamped, Miller 0.5 fF, node 10 fF, and a linear
+    inverting stage whose output rests at the rail opposite to the pin's."""
     rows = []
 
     def add(quantity, value, unit, **where):
-        conditions = ";".join(f"{key}={text}" for key, text in {"state": "B1", **where}.items())
-        rows.append({"cell": "nokit_cell", "pin": "A", "quantity": quantity, "sense": sense,
+        conditions = ";".join(f"{key}={text}" for key, text in {"state": state, **where}.items())
+        rows.append({"cell": cell, "pin": pin, "quantity": quantity, "sense": sense,
                      "conditions": conditions, "value": f"{value:.9g}", "unit": unit})
 
     pins, outputs = firststage.pin_axis(vdd), firststage.output_axis(vdd)
     for v in pins:
-        add("clamped_charge", 2.0 * v, "fC", v=f"{v:.6g}")
-    add("quiet_level", vdd, "V", node="Y")
+        add("clamped_charge", charge * v, "fC", v=f"{v:.6g}")
+    rest = vdd if sense == "VL" else 0.0
+    add("quiet_level", rest, "V", node="Y")
     add("node_capacitance", 10.5, "fF", node="Y")
     for v in pins:
         add("miller_capacitance", 0.5, "fF", node="Y", v=f"{v:.6g}")
     for v in pins:
         for vo in outputs:
-            add("dc_current", 100.0 * (vdd - vo) - 300.0 * v, "uA", node="Y", v=f"{v:.6g}", vo=f"{vo:.6g}")
+            add("dc_current", 100.0 * (rest - vo) - 300.0 * (v - vdd + rest), "uA", node="Y", v=f"{v:.6g}",
+                vo=f"{vo:.6g}")
     if drop is not None:
         rows = [row for row in rows if not (row["quantity"] == drop[0] and row["conditions"].endswith(drop[1]))]
     if change is not None:
@@ -107,6 +110,18 @@ def test_rows_give_the_receiver_back():
 def test_missing_or_garbled_rows_fail_with_the_item(drop, change, message):
     with pytest.raises(DriftError, match=message):
         firststage.receivers_from_rows(linear_rows(drop=drop, change=change), 1.8)
+
+
+@pytest.mark.parametrize("at_rail, passes", [(1e-18, True), (0.0, False), (-1e-18, False)])
+def test_miller_curve_just_past_its_limit(at_rail, passes):
+    # Cm at the quiet rail of VL (0 V): positive passes; zero or a hair below fails
+    pins = firststage.pin_axis(1.8)
+    values = [at_rail if v == 0 else 0.5e-15 for v in pins]
+    if passes:
+        assert firststage.miller_curve(pins, values, 0.0, "nokit_cell A Y Cm(v)")(0.0)[0] == at_rail
+    else:
+        with pytest.raises(DriftError, match="nokit_cell A Y Cm\\(v\\): Miller capacitance .* at the quiet rail is not positive"):
+            firststage.miller_curve(pins, values, 0.0, "nokit_cell A Y Cm(v)")
 
 
 def test_a_row_given_twice_fails():
@@ -179,3 +194,85 @@ def test_a_victim_that_never_moves_fails_with_the_case(extracted, tmp_path, monk
     monkeypatch.setattr(victim.spice, "run", flat_run)
     with pytest.raises(DriftError, match="sky130_fd_sc_hd__nand3_1 A VL state B1C1 R 10 kOhm, Cc 1 fF, tr 20 ps: no peak"):
         victim.simulate(view, [case], firststage.reference_load(view), tmp_path / "victim")
+
+
+# The victim bench on made-up first-stage models
+
+NAND3 = "sky130_fd_sc_hd__nand3_1"
+NAND3_STATES = {"A": "B1C1", "B": "A1C1", "C": "A1B1"}
+
+
+class Nand3View:
+    vdd = 1.8
+    subckt = type("Subckt", (), {"ports": ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]})
+    kit_cell = {"load_index": [0.0005, 0.0013, 0.0035]}
+
+
+@pytest.fixture
+def victim_bench(tmp_path, monkeypatch):
+    """A firststage.csv of nand3_1 with a linear receiver on every pin and sense, and ngspice
+    standing in as the solver's own peak times a factor of each attack ({attack: factor})."""
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
+    monkeypatch.setattr(cli, "vivo_cell_view", lambda *args: Nand3View())
+    # B VH holds a small charge, so a strong attack lifts it past the gate and no other pin
+    rows = [row for pin, state in NAND3_STATES.items() for sense in victim.SENSES
+            for row in linear_rows(sense=sense, cell=NAND3, pin=pin, state=state,
+                                   charge=2.0 if (pin, sense) == ("B", "VH") else 30.0)]
+    path = firststage.write_csv(cli.results_dir("tt", "trap") / "firststage.csv", rows)
+    factors = {}
+
+    def simulate(cell, cases, load, run_dir):
+        receivers = firststage.receivers_from_rows(rows, 1.8, NAND3, Nand3View.subckt.ports)
+        found = {}
+        for case in cases:
+            height = victim.solve(receivers[case.pin, case.sense], case.attack).height * factors[case.attack]
+            found[case] = victim.Peak(height, 0.0, height)
+        return found, {"cases": len(cases), "transients": 1, "seconds": 1.0}
+
+    monkeypatch.setattr(victim, "simulate", simulate)
+    return path, factors
+
+
+SMALL, LARGE = victim.Attack(10e3, 1e-15, 20e-12), victim.Attack(3e3, 1e-15, 100e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_victim_bench_worst_per_pin_in_both_orders(victim_bench, monkeypatch, capsys, order):
+    _, factors = victim_bench
+    factors.update({SMALL: 1.01, LARGE: 0.97})
+    monkeypatch.setattr(victim, "attacks", lambda: [SMALL, LARGE][::order])
+    cli.bench_victim(Kit(), "tt", "trap", [NAND3])
+    out = capsys.readouterr().out
+    gated = out.split("gated: worst ratio per pin and sense")[1].split("not gated")[0]
+    line = next(line for line in gated.splitlines() if line.split()[:3] == ["nand3_1", "A", "VL"])
+    assert LARGE.label() in line and SMALL.label() not in line
+    assert "gated = 12" in out and "ungated = 0" in out
+
+
+def test_victim_bench_without_its_models_fails(victim_bench):
+    path, _ = victim_bench
+    path.unlink()
+    with pytest.raises(DriftError, match="results file not found: .*firststage.csv"):
+        cli.bench_victim(Kit(), "tt", "trap", [NAND3])
+
+
+def test_victim_bench_missing_a_pin_and_sense_fails(victim_bench):
+    path, _ = victim_bench
+    rows = [row for row in firststage.read_csv(path) if not (row["pin"] == "B" and row["sense"] == "VH")]
+    for row in rows:
+        row["value"] = f"{row['value']:.9g}"
+    firststage.write_csv(path, rows)
+    with pytest.raises(DriftError, match="no first-stage model in .* for B VH"):
+        cli.bench_victim(Kit(), "tt", "trap", [NAND3])
+
+
+def test_victim_bench_fails_on_a_pin_with_no_gated_point(victim_bench, monkeypatch):
+    # R 10 kOhm, Cc 10 fF, tr 20 ps lifts B VH past 0.4 VDD, and ngspice agrees
+    _, factors = victim_bench
+    strong = victim.Attack(10e3, 10e-15, 20e-12)
+    factors[strong] = 1.0
+    monkeypatch.setattr(victim, "attacks", lambda: [strong])
+    with pytest.raises(DriftError, match="no gated point for nand3_1 B VH$"):
+        cli.bench_victim(Kit(), "tt", "trap", [NAND3])

@@ -207,6 +207,18 @@ def test_bound_just_past_and_inside(predicted, simulated, over):
     assert (comparison(predicted, simulated).ratio > 1) is over
 
 
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("smaller, gated", [(0.8, True), (0.801, False)])
+def test_gate_at_its_limit(order, smaller, gated):
+    # VDD 2 V puts 0.4 VDD at 0.8 V exactly; the other peak lies above the gate
+    vdd = 2.0
+    peaks = [smaller, 0.9][::order]
+    item = comparison(*peaks)
+    assert item.gated(vdd) is gated
+    verdict = victim.judge([item], vdd)
+    assert (verdict.gated, verdict.ungated) == (([item], []) if gated else ([], [item]))
+
+
 def test_no_comparison_fails():
     with pytest.raises(DriftError, match="no victim comparison"):
         victim.judge([], VDD)

@@ -150,6 +150,30 @@ def test_interpolation_is_multilinear_between_corners():
     assert found == pytest.approx(expected)
 
 
+# ROP = h squared times an uneven factor of width and one of load: no axis is linear, so a
+# wrong bracket shows up anywhere on the table
+WIDTH_FACTORS = {100e-12: 1.0, 200e-12: 1.7, 400e-12: 2.1}
+LOAD_FACTORS = {2e-15: 1.0, 8e-15: 0.55, 25e-15: 0.3}
+
+
+def bent_table():
+    return grid_table(lambda height, width, load: height ** 2 * WIDTH_FACTORS[width] * LOAD_FACTORS[load],
+                      heights=(0.1, 0.4, 0.7, 1.0), widths=tuple(WIDTH_FACTORS), loads=tuple(LOAD_FACTORS))
+
+
+@pytest.mark.parametrize("target, hand", [
+    # last interval of every axis: h 0.85 halfway from 0.7 to 1.0 gives (0.49 + 1.0) / 2 = 0.745,
+    # w 300 ps halfway from 200 to 400 ps gives (1.7 + 2.1) / 2 = 1.9, C 20 fF at 12/17 of the
+    # way from 8 to 25 fF gives (5 * 0.55 + 12 * 0.3) / 17 = 6.35 / 17
+    ((0.85, 300e-12, 20e-15), 0.745 * 1.9 * 6.35 / 17),
+    # first interval of every axis: h 0.2 gives (2 * 0.01 + 0.16) / 3 = 0.06, w 150 ps gives 1.35,
+    # C 5 fF gives (1.0 + 0.55) / 2 = 0.775
+    ((0.2, 150e-12, 5e-15), 0.06 * 1.35 * 0.775),
+])
+def test_interpolation_of_a_table_bent_in_every_axis(target, hand):
+    assert bent_table().rop(*target) == pytest.approx(hand, rel=1e-12)
+
+
 def test_interpolation_never_extrapolates():
     with pytest.raises(DriftError, match="outside"):
         grid_table(corner_values).rop(1.05, 200e-12, 8e-15)

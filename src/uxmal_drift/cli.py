@@ -151,8 +151,40 @@ def do_grids(kit, cells, corners, workers):
     return failures
 
 
-def do_vivo(kit, cells, corners, method, workers):
+VIVO_RUN_FIELDS = ("cell", "tables", "points", "transients", "processes", "seconds")
+VIVO_FAILED_FIELDS = ("cell", "pin", "sense", "reason")
+
+
+def _raw_rows(path, fields):
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or tuple(reader.fieldnames) != fields:
+            raise DriftError(f"{path}: header is not {','.join(fields)}")
+        return list(reader)
+
+
+def kept_vivo_rows(folder, rebuilt):
+    """The rows of vivo.csv, vivo_runs.csv and vivo_failed.csv of the cells that are not rebuilt,
+    as written, so that a build of some cells keeps the others. The tables are read first, so
+    that a garbled file fails rather than being carried on."""
     from . import vivo
+
+    paths = [folder / name for name in ("vivo.csv", "vivo_runs.csv", "vivo_failed.csv")]
+    present = [path.is_file() for path in paths]
+    if not any(present):
+        return [], [], []
+    if not all(present):
+        missing = [str(path) for path, there in zip(paths, present) if not there]
+        raise DriftError(f"an earlier VIVO build in {folder} lacks {', '.join(missing)}; make clean, then build again")
+    vivo.read_csv(paths[0])
+    kept = []
+    for path, fields in zip(paths, (vivo.FIELDS, VIVO_RUN_FIELDS, VIVO_FAILED_FIELDS)):
+        kept.append([row for row in _raw_rows(path, fields) if row["cell"] not in rebuilt])
+    return kept
+
+
+def do_vivo(kit, cells, corners, method, workers):
+    from . import results as results_file, vivo
 
     grids = vivo.read_grids(GRIDS)
 
@@ -186,11 +218,11 @@ def do_vivo(kit, cells, corners, method, workers):
     failed = dict(failures)
     for corner in corners:
         folder = results_dir(corner, method)
-        rows, runs, lost = [], [], []
+        rows, runs, lost = kept_vivo_rows(folder, cells)
         for cell in cells:
             key = (cell, corner)
             if key not in results:
-                lost.append((cell, "-", "-", failures[key]))
+                lost.append({"cell": cell, "pin": "-", "sense": "-", "reason": failures[key]})
                 continue
             build, cell_rows = results[key]
             rows += cell_rows
@@ -198,20 +230,18 @@ def do_vivo(kit, cells, corners, method, workers):
                          "transients": build.facts["transients"], "processes": build.facts["processes"],
                          "seconds": f"{build.facts['seconds']:.1f}"})
             for (pin, sense), reason in sorted(build.failures.items()):
-                lost.append((cell, pin, sense, reason))
+                lost.append({"cell": cell, "pin": pin, "sense": sense, "reason": reason})
                 failed[cell, corner, pin, sense] = reason
             for (pin, sense), ratio in sorted(build.left_out.items()):
-                lost.append((cell, pin, sense, f"left out: the committed grid misses by {ratio:.3f} of the bound"))
-        vivo.write_csv(folder / "vivo.csv", rows)
-        with (folder / "vivo_runs.csv").open("w", newline="") as handle:
-            writer = csv.DictWriter(handle, fieldnames=["cell", "tables", "points", "transients", "processes",
-                                                        "seconds"], lineterminator="\n")
-            writer.writeheader()
-            writer.writerows(runs)
-        with (folder / "vivo_failed.csv").open("w", newline="") as handle:
-            writer = csv.writer(handle, lineterminator="\n")
-            writer.writerow(["cell", "pin", "sense", "reason"])
-            writer.writerows(lost)
+                lost.append({"cell": cell, "pin": pin, "sense": sense,
+                             "reason": f"left out: the committed grid misses by {ratio:.3f} of the bound"})
+
+        def in_cell_order(items):
+            return sorted(items, key=lambda row: kits.CELLS.index(row["cell"]))
+
+        vivo.write_csv(folder / "vivo.csv", in_cell_order(rows))
+        results_file.write_csv(folder / "vivo_runs.csv", VIVO_RUN_FIELDS, in_cell_order(runs))
+        results_file.write_csv(folder / "vivo_failed.csv", VIVO_FAILED_FIELDS, in_cell_order(lost))
         print(f"vivo {corner}-{method}: {folder / 'vivo.csv'}")
     for key, reason in failed.items():
         print(f"vivo FAILED {' '.join(key)}: {reason}", file=sys.stderr)
@@ -686,35 +716,36 @@ def bench_pincap(kit, corner, method, cells):
     print(f"kit_median_error_pct = {median_error(comparison):.3f}")
 
 
-def bench_vivo(kit, corner, method, cells, workers=None):
-    """Signoff bench: direct runs at the committed playback points against the built tables."""
-    from . import vivo
+def bench_vivo(kit, corner, method, cells, workers=None, pending_path=None):
+    """Signoff bench: direct runs at the committed playback points against the built tables.
+
+    Every cell given must have been built at the corner. A table left out of vivo.csv must
+    stand in signoff/pending under its missed:vivo key, and is printed as not played back.
+    """
+    from . import pending, vivo
 
     folder = results_dir(corner, method)
-    left_out = {}
+    runs_path = folder / "vivo_runs.csv"
     failed_path = folder / "vivo_failed.csv"
-    if not failed_path.is_file():
-        raise DriftError(f"run record not found: {failed_path}")
-    with failed_path.open(newline="") as handle:
-        for row in csv.DictReader(handle):
-            if not row["reason"].startswith("left out"):
-                raise DriftError(f"VIVO build failed at {corner}-{method} for {row['cell']} {row['pin']} "
-                                 f"{row['sense']}: {row['reason']}")
-            left_out[row["cell"], row["pin"], row["sense"]] = row["reason"]
+    for path in (runs_path, failed_path):
+        if not path.is_file():
+            raise DriftError(f"run record not found: {path}")
+    built = {row["cell"] for row in _raw_rows(runs_path, VIVO_RUN_FIELDS)}
+    absent = [kits.short_name(cell) for cell in cells if cell not in built]
+    if absent:
+        raise DriftError(f"no VIVO tables at {corner}-{method} for {', '.join(absent)} (make vivo builds every "
+                         f"cell, make vivo-sample the sample of {SAMPLE})")
+    left_out = {}
+    for row in _raw_rows(failed_path, VIVO_FAILED_FIELDS):
+        if row["cell"] not in cells:
+            continue
+        if not row["reason"].startswith("left out"):
+            raise DriftError(f"VIVO build failed at {corner}-{method} for {row['cell']} {row['pin']} "
+                             f"{row['sense']}: {row['reason']}")
+        left_out[row["cell"], row["pin"], row["sense"]] = row["reason"]
+    listed = pending.read_pending(pending_path or pending.PATH)
     tables = vivo.tables_from_rows(vivo.read_csv(folder / "vivo.csv"))
     plays = vivo.read_playback(PLAYBACK)
-    runs_path = folder / "vivo_runs.csv"
-    if not runs_path.is_file():
-        raise DriftError(f"run record not found: {runs_path}")
-    with runs_path.open(newline="") as handle:
-        built = {row["cell"] for row in csv.DictReader(handle)}
-    absent = [cell for cell in cells if cell not in built]
-    if absent:
-        print(f"not built at {corner}-{method}, so not played back: {', '.join(map(kits.short_name, absent))} "
-              f"(make vivo builds every cell; CI builds the sample of {SAMPLE})")
-    cells = [cell for cell in cells if cell in built]
-    if not cells:
-        raise DriftError(f"no cell has VIVO tables at {corner}-{method}")
 
     runs = Path(os.environ.get("SIGNOFF_DIR") or BUILD / "runs")
 
@@ -723,9 +754,16 @@ def bench_vivo(kit, corner, method, cells, workers=None):
         for pin in logic.FUNCTIONS[cell].inputs:
             for sense in vivo.SENSES:
                 key = (cell, pin, sense)
+                row = pending.missed_vivo(cell, pin, sense, corner)
                 if key in left_out:
-                    print(f"not played back: {' '.join(key)}, {left_out[key]}")
+                    if row not in listed:
+                        raise DriftError(f"{' '.join(key)} at {corner}-{method} is {left_out[key]}, and "
+                                         f"signoff/pending has no row {row}")
+                    print(f"not played back: {row}  {listed[row]}")
                     continue
+                if row in listed:
+                    raise DriftError(f"{row} stands in signoff/pending, but the table was built at "
+                                     f"{corner}-{method}; remove the row")
                 if key not in tables:
                     raise DriftError(f"no VIVO table at {corner}-{method} for {' '.join(key)}")
                 if not plays.get(key):
@@ -763,6 +801,8 @@ def bench_vivo(kit, corner, method, cells, workers=None):
         print(f"{kits.short_name(record['key'][0]):<26} {item.pin:<4} {item.sense:<5} {item.height:>6.3f} "
               f"{item.width * 1e12:>6.1f} {item.load * 1e15:>6.2f} {record['direct']:>9.4f} {record['table']:>9.4f} "
               f"{record['ratio']:>6.3f}  {record['node']}")
+    if not records:
+        raise DriftError(f"no VIVO table of {', '.join(map(kits.short_name, cells))} was played back at {corner}-{method}")
     worst = max(records, key=lambda record: record["ratio"])
     print(f"worst point: {kits.short_name(worst['key'][0])} {worst['point'].label()}")
     print(f"tables = {len({record['key'] for record in records})}")
@@ -882,12 +922,17 @@ def main(argv=None):
     bench.add_argument("name", choices=["pincap", "vivo", "victim"])
     bench.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     bench.add_argument("--method", default="trap", choices=kits.METHODS)
-    bench.add_argument("--cells", nargs="+", default=kits.CELLS)
+    bench.add_argument("--cells", nargs="+", help="the cells to judge; bench vivo needs them named")
 
     args = parser.parse_args(argv)
     try:
         kit = kits.Kit(args.kit)
-        cells = [kits.full_name(cell) for cell in args.cells]
+        if args.cells is None and args.command == "bench" and args.name == "vivo":
+            raise DriftError("bench vivo judges the cells it is given: name them with --cells")
+        cells = [kits.full_name(cell) for cell in args.cells or kits.CELLS]
+        unknown = [cell for cell in cells if cell not in kits.CELLS]
+        if unknown:
+            raise DriftError(f"{', '.join(unknown)} is not a cell of the bench")
         if args.command == "miller":
             from . import kitnoise
 
