@@ -1,0 +1,46 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parents[1]
+FAULTS = ROOT / "tests" / "faults"
+
+# Each deliberate test bug and the tests that must fail on it
+CAUGHT_BY = {
+    "interpolate_first_bracket": ["tests/test_vivo.py::test_interpolation_of_a_table_bent_in_every_axis"],
+    "victim_gate_strict": ["tests/test_victim.py::test_gate_at_its_limit"],
+    "victim_gate_limit": ["tests/test_victim.py::test_gate_at_its_limit"],
+    "miller_rail_zero": ["tests/test_firststage.py::test_miller_curve_just_past_its_limit"],
+    "summary_below_as_above": ["tests/test_cli.py::test_summary_counts_a_column_below_apart_from_one_above"],
+    "summary_drops_unchecked": ["tests/test_cli.py::test_summary_of_a_table_without_its_noise_check_fails"],
+    "bench_vivo_drops_absent": ["tests/test_cli.py::test_vivo_bench_fails_on_a_listed_cell_without_tables"],
+    "state_unchecked": ["tests/test_vivo.py::test_a_table_built_in_another_state_than_its_grid_fails"],
+}
+
+
+def test_every_patch_is_listed():
+    assert sorted(path.stem for path in FAULTS.glob("*.patch")) == sorted(CAUGHT_BY)
+
+
+@pytest.mark.parametrize("name", sorted(CAUGHT_BY))
+def test_fault_is_caught(tmp_path, name):
+    patch = FAULTS / f"{name}.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    copy = tmp_path / "copy"
+    for folder in ("src", "tests", "grids", "ci", "signoff", "decks"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    # the copy's package comes first on the path, ahead of the installed one
+    environment = dict(os.environ, PYTHONPATH=str(copy / "src"))
+    run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", *CAUGHT_BY[name]],
+                         cwd=copy, env=environment, capture_output=True, text=True)
+    assert run.returncode == 1 and " failed" in run.stdout, run.stdout[-2000:]
+    assert str(copy / "src") in subprocess.run(
+        [sys.executable, "-c", "import uxmal_drift; print(uxmal_drift.__file__)"], cwd=copy, env=environment,
+        capture_output=True, text=True).stdout

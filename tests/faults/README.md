@@ -1,1 +1,12 @@
-Deliberate test bugs: patches that a test or a signoff fault applies to a copy of the project. None yet; the first, the doubled-length fault on nand3_1 A, comes with the baseline comparison.
+Deliberate test bugs: patches that tests/test_faults.py applies to a copy of the project, one at a time, with `patch -p1`. Each must make the tests it names fail, which shows that those tests guard the line the patch breaks.
+
+| Patch | Breaks | Caught by |
+|---|---|---|
+| interpolate_first_bracket | VIVO interpolation always takes the first interval of each axis | test_vivo.py, a table bent in every axis |
+| victim_gate_strict | the victim gate leaves out a point exactly at 0.4 VDD | test_victim.py, the gate at its limit |
+| victim_gate_limit | the victim gate at 0.6 VDD | test_victim.py, the gate at its limit |
+| miller_rail_zero | a Miller capacitance of zero at the quiet rail passes | test_firststage.py, the Miller curve just past its limit |
+| summary_below_as_above | the VIVO summary counts a column below 0.1 VDD as above 1.0 VDD | test_cli.py, a column below apart from one above |
+| summary_drops_unchecked | the VIVO summary drops a table without its noise_check row | test_cli.py, a table without its noise check |
+| bench_vivo_drops_absent | the VIVO bench drops a listed cell that has no tables | test_cli.py, a listed cell without tables |
+| state_unchecked | a VIVO table is built whatever state its grid was refined in | test_vivo.py, a table built in another state |
