@@ -7,17 +7,15 @@
 
 vvdd vdd 0 {vdd}
 
-* Shared sweep nets of the DC DUTs: the pin on sv, the forced first-stage output on so
-vsv sv 0 dc 0
-vso so 0 dc 0
-
-* Per pin and sense:
-* l   pin at its quiet rail, outputs free: the quiet levels of the first-stage outputs
+* DUTs per pin and sense; each of the three decks holds only its own:
+* l   pin at its quiet rail, outputs free: the quiet levels of the first-stage outputs (ac, charge)
+* m   pin at each point of its span with an AC source on it, every first-stage output
+*     clamped at its quiet level: the Miller capacitance from each clamp's AC current (ac)
+* a   pin at its quiet rail, one first-stage output driven by an AC source 10 mV below its
+*     quiet level, and b 10 mV above: that node's own capacitance (ac)
 * q   pin ramped slowly across the span, every first-stage output clamped at its quiet
-*     level: the pin's static charge and each clamp source's charge
-* a   pin at its quiet rail, one first-stage output driven by an AC source at its quiet
-*     level: that node's own capacitance
-* d   pin on sv, one first-stage output forced from so: that node's DC current
+*     level: the pin's static charge (charge)
+* d   pin on sv, one first-stage output forced from so: that node's DC current (dc)
 {{instances}}
 
 .control

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from uxmal_drift import DriftError, cells, cli, firststage, spice, victim, vivo
+from uxmal_drift import DriftError, cells, cli, firststage, netlist, spice, victim, vivo
 from uxmal_drift.extract import extract_and_check
 from uxmal_drift.kit import Kit
 
@@ -194,6 +194,57 @@ def test_a_victim_that_never_moves_fails_with_the_case(extracted, tmp_path, monk
     monkeypatch.setattr(victim.spice, "run", flat_run)
     with pytest.raises(DriftError, match="sky130_fd_sc_hd__nand3_1 A VL state B1C1 R 10 kOhm, Cc 1 fF, tr 20 ps: no peak"):
         victim.simulate(view, [case], firststage.reference_load(view), tmp_path / "victim")
+
+
+# The node's own capacitance
+
+def test_readings_of_a_linear_receiver(tmp_path):
+    path = Path(__file__).parent / "cases" / "firststage_linear.spice"
+    cell = cells.Cell(cell="firststage_linear", subckt=netlist.read_subckt(path, "firststage_linear"), netlist=path,
+                      outputs=["OUT"], supplies={"VPWR": "vdd", "VGND": "0"}, vdd=1.8, temp=25.0,
+                      method="trap", derived_dir=tmp_path)
+    requests = [firststage.Request("IN", sense, (), ("OUT",)) for sense in victim.SENSES]
+    rows = firststage.measure(cell, requests, 5e-15, tmp_path / "run")
+    values = {(row["sense"], row["quantity"]): float(row["value"]) for row in rows
+              if row["quantity"] in ("node_capacitance", "quiet_level")}
+    # 10 fF, the 5 fF load and the 0.5 fF to the held pin; the output rests where 50 uS times
+    # the pin voltage meets the two 20 kohm resistors
+    for sense, level in (("VL", 0.9), ("VH", 0.9 - 50e-6 * 10e3 * 1.8)):
+        assert values[sense, "node_capacitance"] == pytest.approx(15.5, rel=1e-3)
+        assert values[sense, "quiet_level"] == pytest.approx(level, abs=1e-6)
+    receivers = firststage.receivers_from_rows(rows, 1.8)
+    for sense in victim.SENSES:
+        (stage,) = receivers["IN", sense].stages
+        assert stage.capacitance == pytest.approx(15e-15, rel=1e-3)
+        assert stage.miller(0.9)[0] == pytest.approx(0.5e-15, rel=1e-3)
+        # the clamped charge holds 2 fF and the Miller 0.5 fF, which the model takes out again
+        assert receivers["IN", sense].charge(0.9)[0] - receivers["IN", sense].charge(0.0)[0] == \
+            pytest.approx(2e-15 * 0.9, rel=2e-3)
+
+
+def node_capacitances(view, requests, tmp_path, name):
+    """{(pin, sense, node, side): capacitance} from the ac deck alone; side a is below the quiet level, b above."""
+    deck = firststage.Deck(view, requests, firststage.reference_load(view), "ac")
+    keys = {deck.capacitance_name(index, node, side): (deck.requests[index].pin, deck.requests[index].sense, node, side)
+            for index, node, *_ in deck.ac for side in "ab"}
+    values = spice.parse_values(spice.run(deck.text(), tmp_path, name=name), list(keys))
+    return {keys[name]: value for name, value in values.items()}
+
+
+def test_node_capacitance_alone_beside_the_others_and_with_klu(extracted, tmp_path):
+    # nand3_1 Y rests at VDD with A low: the off PMOS of B and C sit at Vds = 0, where BSIM4
+    # steps by about 0.4 fF, and a quiet level a hair above or below VDD picked either side
+    cell = "sky130_fd_sc_hd__nand3_1"
+    view = cells.setup(Kit(), cell, "ff", "trap", extracted[cell], tmp_path)
+    requests = firststage.requests(view, "ff", vivo.read_grids(GRIDS))
+    alone = [item for item in requests if (item.pin, item.sense) == ("A", "VL")]
+    found = node_capacitances(view, alone, tmp_path, "alone")
+    beside = {key: value for key, value in node_capacitances(view, requests, tmp_path, "all").items() if key in found}
+    view.options = f"{view.options} klu"
+    with_klu = node_capacitances(view, alone, tmp_path, "klu")
+    assert found["A", "VL", "Y", "a"] - found["A", "VL", "Y", "b"] > 0.3e-15
+    assert beside == pytest.approx(found, rel=1e-6)
+    assert with_klu == pytest.approx(found, rel=1e-6)
 
 
 # The victim bench on made-up first-stage models

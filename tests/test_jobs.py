@@ -2,7 +2,8 @@ import threading
 
 import pytest
 
-from uxmal_drift import DriftError, jobs
+from uxmal_drift import DriftError, cells, jobs
+from uxmal_drift import kit as kits
 
 
 def test_done_follows_the_order_jobs_end_in():
@@ -40,3 +41,19 @@ def test_a_failed_job_is_reported_and_the_rest_run():
 def test_pool_of_no_workers_fails():
     with pytest.raises(DriftError, match="at least 1"):
         jobs.pool_size(0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_jobs_start_largest_first(order):
+    started = []
+    jobs_list = [(name, lambda name=name: started.append(name)) for name in ("small", "large", "middle")][::order]
+    weights = {"small": 1, "middle": 5, "large": 9}
+    jobs.run_all(jobs_list, 1, cost=weights.get)
+    assert started == ["large", "middle", "small"]
+
+
+def test_cell_weight_ranks_the_flop_first_and_nand3_last():
+    ranked = sorted(kits.CELLS, key=lambda cell: -cells.job_weight((cell, "tt")))
+    assert ranked[0] == "sky130_fd_sc_hd__sdfxtp_1" and ranked[-1] == "sky130_fd_sc_hd__nand3_1"
+    with pytest.raises(DriftError, match="does not name one cell"):
+        cells.job_weight(("tt", "ff"))

@@ -1,5 +1,6 @@
 """The cell setup that every bench takes its cells from."""
 
+import functools
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -160,3 +161,22 @@ def setup(kit, cell, corner_name, method, extracted, derived_dir):
         outputs=[flop.pin] if flop else [output], supplies=dict(SUPPLIES), vdd=corner.vdd, temp=corner.temp,
         method=method, models=f'.lib "{kit.models}" {corner.process}', thresholds=thresholds,
         derived_dir=Path(derived_dir), kit_cell=kit_cell)
+
+
+@functools.cache
+def weight(cell):
+    """A cell's cost in any bench, as a count: the kit netlist's devices times the input pins.
+    It ranks sdfxtp_1 first and nand3_1 last, as their run times do."""
+    from . import kit as kits
+
+    return len(netlist.read_subckt(kits.Kit().cell_netlist, cell).devices) * len(logic.FUNCTIONS[cell].inputs)
+
+
+def job_weight(key):
+    """weight() of the cell in a job key: a cell name, or a tuple that holds one."""
+    from . import kit as kits
+
+    names = [key] if isinstance(key, str) else [part for part in key if part in kits.CELLS]
+    if len(names) != 1:
+        raise DriftError(f"job {key!r} does not name one cell")
+    return weight(names[0])

@@ -10,6 +10,7 @@ import time
 from pathlib import Path
 
 from . import DriftError, jobs, kit as kits, logic, pincap
+from .cells import job_weight
 
 BUILD = Path("build")
 
@@ -53,7 +54,7 @@ def do_extract(kit, cells, workers):
         line = f"extract {cell}: LVS clean, {result}" if error is None else f"extract {cell}: FAILED: {error}"
         print(progress.count() + line, flush=True)
 
-    results, failures = jobs.run_all([(cell, job(cell)) for cell in cells], workers, done)
+    results, failures = jobs.run_all([(cell, job(cell)) for cell in cells], workers, done, cost=job_weight)
     return [cell for cell in cells if cell in results], failures
 
 
@@ -77,7 +78,7 @@ def do_pincap(kit, cells, corners, method, workers):
             line = f"FAILED: {error}"
         print(progress.count() + f"pincap {cell} {corner}-{method}: {line}", flush=True)
 
-    results, failures = jobs.run_all([(key, job(*key)) for key in keys], workers, done)
+    results, failures = jobs.run_all([(key, job(*key)) for key in keys], workers, done, cost=job_weight)
 
     for corner in corners:
         folder = results_dir(corner, method)
@@ -138,7 +139,7 @@ def do_grids(kit, cells, corners, workers):
             line = f"FAILED: {error}"
         print(progress.count() + f"grids {cell} {corner}: {line}", flush=True)
 
-    results, failures = jobs.run_all([(key, job(*key)) for key in keys], workers, done)
+    results, failures = jobs.run_all([(key, job(*key)) for key in keys], workers, done, cost=job_weight)
     rows = []
     if GRIDS.is_file():
         rows = _grid_rows(GRIDS)
@@ -213,7 +214,7 @@ def do_vivo(kit, cells, corners, method, workers):
             line = f"FAILED: {error}"
         print(progress.count() + f"vivo {cell} {corner}-{method}: {line}", flush=True)
 
-    results, failures = jobs.run_all([(key, job(*key)) for key in keys], workers, done)
+    results, failures = jobs.run_all([(key, job(*key)) for key in keys], workers, done, cost=job_weight)
 
     failed = dict(failures)
     for corner in corners:
@@ -276,7 +277,7 @@ def do_firststage(kit, cells, corners, method, workers):
         line = f"FAILED: {error}" if error is not None else f"{result[1]} pins and senses, {result[2]:.1f} s"
         print(progress.count() + f"firststage {cell} {corner}-{method}: {line}", flush=True)
 
-    results, failures = jobs.run_all([(key, job(*key)) for key in keys], workers, done)
+    results, failures = jobs.run_all([(key, job(*key)) for key in keys], workers, done, cost=job_weight)
     for corner in corners:
         rows = [row for cell in cells if (cell, corner) in results for row in results[cell, corner][0]]
         path = firststage.write_csv(results_dir(corner, method) / "firststage.csv", rows)
@@ -438,7 +439,7 @@ def do_kitvivo(kit, cells, corners, workers):
         return lambda: kitvivo.compare(kit, corner, [cell], BUILD / "extracted", runs, reading=reading)
 
     keys = [(corner, cell) for corner in corners for cell in cells]
-    results, failures = jobs.run_all([(key, job(*key)) for key in keys], workers)
+    results, failures = jobs.run_all([(key, job(*key)) for key in keys], workers, cost=job_weight)
     if failures:
         raise DriftError("; ".join(f"{' '.join(key)}: {error}" for key, error in failures.items()))
     for corner in corners:
@@ -782,7 +783,7 @@ def bench_vivo(kit, corner, method, cells, workers=None, pending_path=None):
             return records, runner.facts()
         return run
 
-    results, failures = jobs.run_all([(cell, job(cell)) for cell in work], workers)
+    results, failures = jobs.run_all([(cell, job(cell)) for cell in work], workers, cost=job_weight)
     if failures:
         raise DriftError("; ".join(f"{cell}: {error}" for cell, error in failures.items()))
 
@@ -853,7 +854,7 @@ def bench_victim(kit, corner, method, cells, workers=None):
             return comparisons, facts, source
         return run
 
-    results, failures = jobs.run_all([(cell, job(cell)) for cell in cells], workers)
+    results, failures = jobs.run_all([(cell, job(cell)) for cell in cells], workers, cost=job_weight)
     if failures:
         raise DriftError("; ".join(f"{cell}: {error}" for cell, error in failures.items()))
 

@@ -4,10 +4,11 @@ For each input pin and sense, in the side state of its VIVO table:
 - the quiet level of every first-stage output, with the pin at its quiet rail;
 - the pin's static charge curve q_s(v), from a slow ramp of the pin across the span with
   every first-stage output clamped at its quiet level, with the Miller part taken out;
-- the Miller capacitance of each first-stage output, from its clamp source's charge over
-  the same ramp;
-- each output's own capacitance, from the imaginary part of its admittance at its quiet
-  level with the pin held, and the reference load where the output is the cell's;
+- the Miller capacitance of each first-stage output at each pin point, from the AC current
+  of a source clamping the output at its quiet level;
+- each output's own capacitance, from the imaginary part of its admittance just below and
+  just above its quiet level with the pin held, and the reference load where the output is
+  the cell's;
 - each output's DC current I(v, vo), from DC sweeps with the output forced.
 """
 
@@ -36,6 +37,8 @@ RAMP_START = 1e-9
 RAMP_TIME = 10e-9
 RAMP_STEP = 10e-12
 AC_FREQUENCY = 1e6
+# A node's own capacitance is read this far below and above its quiet level
+NODE_OFFSET = 0.01
 
 
 @dataclass(frozen=True)
@@ -86,18 +89,33 @@ def rail(cell, sense):
     return 0.0 if sense == "VL" else cell.vdd
 
 
-class Deck:
-    """Every pin and sense of one cell in one deck, as the l, q, a and d DUTs of the template."""
+PARTS = ("ac", "charge", "dc")
 
-    def __init__(self, cell, requests, load):
+
+class Deck:
+    """One of the three decks of a cell's first-stage models, each holding only its own DUTs:
+
+    ac      op and AC: the quiet levels (l), the Miller capacitance at each pin point (m) and
+            each output's own capacitance (a below its quiet level, b above)
+    charge  op and a slow ramp: the pin's clamped charge (q), clamped at the levels of l
+    dc      DC sweeps: each output's current (d)
+
+    A DUT sees only the others of its deck, so that no reading depends on which other pins
+    share the process.
+    """
+
+    def __init__(self, cell, requests, load, part):
+        if part not in PARTS:
+            raise DriftError(f"first-stage deck {part!r} is not one of {', '.join(PARTS)}")
         self.cell = cell
         self.requests = list(requests)
         self.load = load
+        self.part = part
         self.includes = {Path(cell.netlist).resolve()}
         self.instances = []
         self.levels = []      # (request index, node, level net)
         self.clamps = []      # (request index, node, clamp source)
-        self.ac = []          # (request index, node, source)
+        self.ac = []          # (request index, node, source below, source above)
         self.forced = []      # (request index, node, source)
         self.miller = []      # (request index, node, clamp source of the m DUT)
         self._build()
@@ -146,37 +164,45 @@ class Deck:
                                     for time, level in zip(times, [begin, begin, end]))
 
     def _build(self):
-        cell = self.cell
+        if self.part == "dc":
+            self.instances += ["vsv sv 0 dc 0", "vso so 0 dc 0", ""]
         for index, request in enumerate(self.requests):
             quiet = "vdd" if request.sense == "VH" else "0"
             self.instances.append(f"* {index}: {request.label()}")
 
-            lines, nodes = self._dut(f"l{index}", request, quiet)
-            self.instances += lines
-            self.levels += [(index, node, net) for node, net in nodes.items()]
+            if self.part in ("ac", "charge"):
+                lines, nodes = self._dut(f"l{index}", request, quiet)
+                self.instances += lines
+                self.levels += [(index, node, net) for node, net in nodes.items()]
 
-            dut = f"q{index}"
-            _, _, pwl = self.ramp(request)
-            self.instances.append(f"vin_{dut} in_{dut} 0 pwl({pwl})")
-            self.instances += self._integrator(dut, f"vin_{dut}")
-            self._clamped(index, dut, request)
+            if self.part == "charge":
+                dut = f"q{index}"
+                _, _, pwl = self.ramp(request)
+                self.instances.append(f"vin_{dut} in_{dut} 0 pwl({pwl})")
+                self.instances += self._integrator(dut, f"vin_{dut}")
+                self._clamped(index, dut, request)
 
-            dut = f"m{index}"
-            self.instances.append(f"vin_{dut} in_{dut} 0 dc 0 ac 1")
-            self.miller += self._clamped(index, dut, request)
+            if self.part == "ac":
+                dut = f"m{index}"
+                self.instances.append(f"vin_{dut} in_{dut} 0 dc 0 ac 1")
+                self.miller += self._clamped(index, dut, request)
 
             for k, node in enumerate(request.nodes):
-                dut = f"a{index}_{k}"
-                lines, nodes = self._dut(dut, request, quiet)
-                self.instances += lines
-                self.instances.append(f"vac_{dut} {nodes[node]} 0 dc 0 ac 1")
-                self.ac.append((index, node, f"vac_{dut}"))
-
-                dut = f"d{index}_{k}"
-                lines, nodes = self._dut(dut, request, "sv")
-                self.instances += lines
-                self.instances.append(f"vf_{dut} {nodes[node]} so dc 0")
-                self.forced.append((index, node, f"vf_{dut}"))
+                if self.part == "ac":
+                    sources = []
+                    for side in "ab":
+                        dut = f"{side}{index}_{k}"
+                        lines, nodes = self._dut(dut, request, quiet)
+                        self.instances += lines
+                        self.instances.append(f"vac_{dut} {nodes[node]} 0 dc 0 ac 1")
+                        sources.append(f"vac_{dut}")
+                    self.ac.append((index, node, *sources))
+                if self.part == "dc":
+                    dut = f"d{index}_{k}"
+                    lines, nodes = self._dut(dut, request, "sv")
+                    self.instances += lines
+                    self.instances.append(f"vf_{dut} {nodes[node]} so dc 0")
+                    self.forced.append((index, node, f"vf_{dut}"))
             self.instances.append("")
 
     def level_name(self, index, node):
@@ -185,41 +211,63 @@ class Deck:
     def miller_name(self, index, node, point):
         return f"cm_{index}_{self.requests[index].nodes.index(node)}_{point}"
 
-    def capacitance_name(self, index, node):
-        return f"cap_{index}_{self.requests[index].nodes.index(node)}"
+    def capacitance_name(self, index, node, side):
+        return f"cap{side}_{index}_{self.requests[index].nodes.index(node)}"
 
-    def control(self):
+    def _levels(self):
+        """op, the quiet levels printed, and every clamp and AC source set at its node's level.
+        A node's own capacitance is read NODE_OFFSET below and above its level."""
         lines = ["op"]
         for index, node, net in self.levels:
             name = self.level_name(index, node)
             lines += [f"let {name} = v({net})", f"print {name}"]
-        for index, node, source in self.clamps + self.ac:
+        for index, node, source in self.clamps:
             lines.append(f"alter {source} dc = $&{self.level_name(index, node)}")
+        offset = spice.number(NODE_OFFSET)
+        for index, node, below, above in self.ac:
+            name = self.level_name(index, node)
+            lines += [f"let {name}_a = {name} - {offset}", f"let {name}_b = {name} + {offset}",
+                      f"alter {below} dc = $&{name}_a", f"alter {above} dc = $&{name}_b"]
+        return lines
+
+    def control(self):
+        if self.part == "dc":
+            return "\n".join(self._sweeps())
+        lines = self._levels()
+        if self.part == "charge":
+            step = spice.number(RAMP_STEP)
+            lines.append(f"tran {step} {spice.number(RAMP_START + RAMP_TIME)} 0 {step}")
+            vectors = []
+            for index in range(len(self.requests)):
+                vectors += [f"v(in_q{index})", f"v(q_q{index})"]
+            return "\n".join(lines + self._wrdata("charge", vectors) + ["destroy all"])
+
         omega = 2 * math.pi * AC_FREQUENCY
         for point, bias in enumerate(pin_axis(self.cell.vdd)):
             for index in range(len(self.requests)):
                 lines.append(f"alter vin_m{index} dc = {spice.number(bias)}")
             lines.append(f"ac lin 1 {spice.number(AC_FREQUENCY)} {spice.number(AC_FREQUENCY)}")
             if point == 0:
-                for index, node, source in self.ac:
-                    name = self.capacitance_name(index, node)
-                    lines += [f"let {name} = -imag(i({source})) / {spice.number(omega)}", f"print {name}"]
+                for index, node, *sources in self.ac:
+                    for side, source in zip("ab", sources):
+                        name = self.capacitance_name(index, node, side)
+                        lines += [f"let {name} = -imag(i({source})) / {spice.number(omega)}", f"print {name}"]
             for index, node, source in self.miller:
                 name = self.miller_name(index, node, point)
                 lines += [f"let {name} = imag(i({source})) / {spice.number(omega)}", f"print {name}"]
-        step = spice.number(RAMP_STEP)
-        lines.append(f"tran {step} {spice.number(RAMP_START + RAMP_TIME)} 0 {step}")
-        vectors = []
-        for index in range(len(self.requests)):
-            vectors += [f"v(in_q{index})", f"v(q_q{index})"]
-        lines += self._wrdata("charge", vectors)
+            lines.append("destroy all")
+        return "\n".join(lines)
+
+    def _sweeps(self):
+        lines = []
         pins = pin_axis(self.cell.vdd)
         step = spice.number((pins[-1] - pins[0]) / (PIN_POINTS - 1))
         for column, level in enumerate(output_axis(self.cell.vdd)):
             lines += [f"alter vso dc = {spice.number(level)}",
                       f"dc vsv {spice.number(pins[0])} {spice.number(pins[-1] + 1e-6)} {step}"]
             lines += self._wrdata(f"dc{column}", [f"i({source})" for _, _, source in self.forced])
-        return "\n".join(lines)
+            lines.append("destroy all")
+        return lines
 
     @staticmethod
     def _wrdata(stem, vectors):
@@ -228,8 +276,8 @@ class Deck:
 
     def text(self):
         cell = self.cell
-        return cell.deck(template_path(), f"{cell.cell} ({cell.method}), {len(self.requests)} pins and senses",
-                         self.includes, self.instances, self.control())
+        title = f"{cell.cell} ({cell.method}), {self.part} deck, {len(self.requests)} pins and senses"
+        return cell.deck(template_path(), title, self.includes, self.instances, self.control())
 
 
 def template_path():
@@ -247,30 +295,41 @@ def _sample(times, values, moments):
     return [waveform.at(times, values, moment) for moment in moments]
 
 
-def measure(cell, requests, load, run_dir):
-    """Measure every request in one ngspice process; returns result rows (see result_rows)."""
+def run_decks(cell, requests, load, run_dir):
+    """The three decks of one cell, each in its own ngspice process in the run folder.
+
+    Returns the printed values of the ac deck, the charge columns and the DC sweeps.
+    """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    deck = Deck(cell, requests, load)
-    expected = [deck.level_name(index, node) for index, node, _ in deck.levels]
-    expected += [deck.capacitance_name(index, node) for index, node, _ in deck.ac]
-    expected += [deck.miller_name(index, node, point) for index, node, _ in deck.miller
-                 for point in range(PIN_POINTS)]
+    decks = {part: Deck(cell, requests, load, part) for part in PARTS}
+    ac = decks["ac"]
+    expected = [ac.level_name(index, node) for index, node, _ in ac.levels]
+    expected += [ac.capacitance_name(index, node, side) for index, node, *_ in ac.ac for side in "ab"]
+    expected += [ac.miller_name(index, node, point) for index, node, _ in ac.miller for point in range(PIN_POINTS)]
     try:
-        output = spice.run(deck.text(), run_dir, name="firststage")
+        output = spice.run(ac.text(), run_dir, name="firststage_ac")
         values = spice.parse_values(output, expected, source=str(output.log))
-        charge = _columns(run_dir, "charge", 2 * len(deck.requests), "time")
-        currents = [_columns(run_dir, f"dc{column}", len(deck.forced), "v-sweep")
+        spice.run(decks["charge"].text(), run_dir, name="firststage_charge")
+        charge = _columns(run_dir, "charge", 2 * len(requests), "time")
+        spice.run(decks["dc"].text(), run_dir, name="firststage_dc")
+        currents = [_columns(run_dir, f"dc{column}", len(decks["dc"].forced), "v-sweep")
                     for column in range(OUTPUT_POINTS)]
     finally:
         for stale in list(run_dir.glob("charge_*.dat")) + list(run_dir.glob("dc*_*.dat")):
             stale.unlink()
+    return decks, values, charge, currents
 
+
+def measure(cell, requests, load, run_dir):
+    """Measure every request in three ngspice processes; returns result rows (see result_rows)."""
+    decks, values, charge, currents = run_decks(cell, requests, load, run_dir)
+    ac, forced = decks["ac"], decks["dc"].forced
     pins, outputs = pin_axis(cell.vdd), output_axis(cell.vdd)
     rows = []
-    for index, request in enumerate(deck.requests):
+    for index, request in enumerate(ac.requests):
         item = f"{cell.cell} {request.label()}"
-        begin, end, _ = deck.ramp(request)
+        begin, end, _ = ac.ramp(request)
         # the ramp is linear, so each pin voltage has its time
         moments = [RAMP_START + RAMP_TIME * (v - begin) / (end - begin) for v in pins]
         pin_charge = [-value for value in _sample(charge["time"], charge[f"q_q{index}"], moments)]
@@ -285,15 +344,17 @@ def measure(cell, requests, load, run_dir):
         for v, value in zip(pins, pin_charge):
             add("clamped_charge", value * 1e15, "fC", v=f"{v:.6g}")
         for node in request.nodes:
-            add("quiet_level", values[deck.level_name(index, node)], "V", node=node)
-            # The AC source sees the node's own capacitance, the reference load where the node
+            add("quiet_level", values[ac.level_name(index, node)], "V", node=node)
+            # The AC sources see the node's own capacitance, the reference load where the node
             # is the cell output, and the Miller capacitance to the held pin; the last is taken
-            # out when the model is read
-            add("node_capacitance", values[deck.capacitance_name(index, node)] * 1e15, "fF", node=node)
+            # out when the model is read. At a rail BSIM4 steps by up to 0.4 fF across Vds = 0
+            # of the off devices, so the two sides are read and their mean is kept.
+            sides = [values[ac.capacitance_name(index, node, side)] for side in "ab"]
+            add("node_capacitance", sum(sides) / 2 * 1e15, "fF", node=node)
             for point, v in enumerate(pins):
-                add("miller_capacitance", values[deck.miller_name(index, node, point)] * 1e15, "fF", node=node,
+                add("miller_capacitance", values[ac.miller_name(index, node, point)] * 1e15, "fF", node=node,
                     v=f"{v:.6g}")
-            source = next(source for number, name, source in deck.forced if number == index and name == node)
+            source = next(source for number, name, source in forced if number == index and name == node)
             surface = current_surface(pins, outputs, currents, f"i({source})", f"{item} {node} I(v, vo)")
             for row, v in enumerate(pins):
                 for column, vo in enumerate(outputs):
@@ -305,6 +366,8 @@ def measure(cell, requests, load, run_dir):
 def receivers(cell, requests, load, run_dir):
     """Measure every request and read the rows back: {(pin, sense): victim.Receiver}."""
     return receivers_from_rows(measure(cell, requests, load, run_dir), cell.vdd, cell.cell, cell.subckt.ports)
+
+
 def current_surface(pins, outputs, columns, vector, item):
     """I(v, vo) from one DC sweep of the pin per output level; every sweep must hold the pin axis."""
     table = []

@@ -14,11 +14,15 @@ def pool_size(requested=None):
     return os.cpu_count() or 1
 
 
-def run_all(jobs, workers=None, done=None):
+def run_all(jobs, workers=None, done=None, cost=None):
     """Run (key, callable) pairs; returns {key: result} and {key: error text} for the failures.
 
-    done(key, result, error) is called in the calling thread as each job ends, in the order they end.
+    Jobs start in the order given, or by cost(key), largest first, so that a long job does not
+    start last and leave the other workers idle. done(key, result, error) is called in the
+    calling thread as each job ends, in the order they end.
     """
+    if cost is not None:
+        jobs = sorted(jobs, key=lambda pair: -cost(pair[0]))
     results, failures = {}, {}
     with ThreadPoolExecutor(max_workers=pool_size(workers)) as executor:
         futures = {executor.submit(job): key for key, job in jobs}
