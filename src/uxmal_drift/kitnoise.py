@@ -3,7 +3,7 @@
 import math
 import re
 
-from . import DriftError, liberty, logic
+from . import DriftError, liberty, logic, results
 from .kit import short_name
 from .states import parse_state
 
@@ -18,12 +18,7 @@ _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 def conditions(row):
     """The key=value fields of a results row's conditions, with slew_ns as a float."""
     item = f"{row['cell']} {row['pin']} {row['quantity']} {row['edge']}"
-    fields = {}
-    for part in row["conditions"].split(";"):
-        key, separator, value = part.partition("=")
-        if not separator or not key or key in fields:
-            raise DriftError(f"{item}: conditions {row['conditions']!r} are not key=value fields")
-        fields[key] = value
+    fields = results.conditions(row, item)
     for key in ("state", "slew_ns"):
         if key not in fields:
             raise DriftError(f"{item}: conditions {row['conditions']!r} have no {key}")
