@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own table of the findings of the design review of the plan (R1 to R7), of the cases of its second review (S1 to S4) and of the review of the VIVO tables and the victim solver (V1 to V5). Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it. Tests are named as ``file::test``. Where the part is not built yet, the row says so and names the row of signoff/pending that holds it open.
+This is the project's own table of the findings of the design review of the plan (R1 to R7), of the cases of its second review (S1 to S4), of the review of the VIVO tables and the victim solver (V1 to V5) and of a reading of the built VIVO and victim benches (B1 to B5). Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it. Tests are named as ``file::test``. Where the part is not built yet, the row says so and names the row of signoff/pending that holds it open.
 
 First review
 ------------
@@ -131,3 +131,37 @@ The third review read the plan and the built method and estimated its cases from
      - Fixed. Such a column is written as the state "above 1.0 VDD", and a crossing is interpolated only inside the first interval that crosses.
      - ``test_vivo.py::test_noise_immunity_never_crossing_is_a_state``, ``::test_noise_immunity_crossing_in_the_last_interval`` and ``::test_immunity_just_past_and_inside_the_limit``
 
+
+Reading of the VIVO and victim benches
+--------------------------------------
+
+A reading of the landed VIVO and victim code found faults that let a wrong result pass, and a probe found the first-stage node capacitance unstable. Each fault has a deliberate test bug in tests/faults/ that breaks the line it concerns, and ``test_faults.py`` applies each to a copy of the project and requires the tests named here to fail on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - Case
+     - Status
+     - Where it is held
+   * - B1
+     - The bench ``vivo`` printed "not built" for a listed cell without tables, dropped it and passed, and a VIVO build of one cell overwrote the rows of the others. After ``uxmal-drift vivo --cells nand3_1 --corners tt`` on a full build, the bench passed at tt on one cell.
+     - Fixed. The bench requires its cells (``--cells``; signoff/drift.toml names the CI sample, ``make signoff`` every cell) and fails on a listed cell without tables. A left-out table must stand in signoff/pending as ``missed:vivo:CELL/PIN/SENSE/CORNER`` and is printed as not played back with its row. A build of some cells keeps the rows of the others.
+     - ``test_cli.py::test_vivo_bench_fails_on_a_listed_cell_without_tables`` (test bug bench_vivo_drops_absent), ``::test_vivo_bench_prints_a_listed_table_as_not_played_back``, ``::test_vivo_bench_fails_on_a_left_out_table_without_its_row``, ``::test_vivo_bench_fails_on_a_row_for_a_built_table``, ``::test_vivo_bench_cells_of_the_configuration_are_the_sample`` and ``::test_vivo_build_of_one_cell_keeps_the_others``; run 29 of doc/results.rst
+   * - B2
+     - ``vivo-table`` counted a column whose immunity is "below 0.1 VDD" as "above 1.0 VDD", so a table that fails everywhere read as the safest, and it dropped a table with no noise_check row.
+     - Fixed. The two states are counted apart and shown in columns of their own, the least immunity of a table with a column below is that state, and a table without its noise_check row fails with its name.
+     - ``test_cli.py::test_summary_counts_a_column_below_apart_from_one_above`` (test bug summary_below_as_above), ``::test_summary_of_a_table_without_its_noise_check_fails`` (summary_drops_unchecked) and ``::test_summary_takes_the_worst_rop_and_the_least_immunity_in_both_orders``
+   * - B3
+     - build_cell never compared the state it chose with the state the committed grid was refined in.
+     - Fixed. A table whose chosen state differs from its grid's fails with both states named.
+     - ``test_vivo.py::test_a_table_built_in_another_state_than_its_grid_fails`` (test bug state_unchecked)
+   * - B4
+     - The tests could not fail on some faults. Interpolation was tested on h + w + c + h w, which any bracket reproduces, so forcing the upper index to 1 passed every test. ``<`` for ``<=`` in the victim gate, or a gate of 0.6 VDD, passed every test. The Miller curve's rule at the quiet rail had no case at its limit.
+     - Fixed. A table bent in every axis (h squared times uneven factors of width and load) with values worked by hand in the first and the last interval of each axis. The gate at exactly 0.4 VDD and 1 mV above, with the two peaks in both orders, at VDD 2 V where 0.4 VDD is exact in binary. Cm at the rail just above, at and just below zero. The bench ``victim`` on made-up models: a missing file, a missing pin and sense, a pin and sense with no gated point, and the worst per pin in both orders.
+     - ``test_vivo.py::test_interpolation_of_a_table_bent_in_every_axis`` (interpolate_first_bracket), ``test_victim.py::test_gate_at_its_limit`` (victim_gate_strict, victim_gate_limit), ``test_firststage.py::test_miller_curve_just_past_its_limit`` (miller_rail_zero), ``::test_victim_bench_worst_per_pin_in_both_orders``, ``::test_victim_bench_without_its_models_fails``, ``::test_victim_bench_missing_a_pin_and_sense_fails`` and ``::test_victim_bench_fails_on_a_pin_with_no_gated_point``
+   * - B5
+     - The AC reading of a first-stage output's own capacitance moved from 13.24 to 12.83 fF on nand3_1 A VL at ff when only the sparse solver changed, and by 3.2% when the deck was split. The output rests at VDD, at Vds = 0 of the devices to the rail, where BSIM4 steps by 0.42 fF, and the ``op`` put the level a hair to either side.
+     - Fixed. The node capacitance is the mean of the readings 10 mV below and above the quiet level, and each of the three first-stage decks holds only its own DUTs (doc/method.rst, First-stage model).
+     - ``test_firststage.py::test_node_capacitance_alone_beside_the_others_and_with_klu`` and ``::test_readings_of_a_linear_receiver``; runs 27 and 28 of doc/results.rst

@@ -232,12 +232,16 @@ noise_immunity    greatest RIP with ROP at or below the limit, or a recorded sta
 noise_check       pass or fail, with the limit and the counts behind it              \-
 ================= ================================================================== =====
 
-vivo_runs.csv holds each cell's point, transient and process counts and its ngspice time, and vivo_failed.csv each table that failed or was left out, with its reason.
+vivo_runs.csv holds each cell's point, transient and process counts and its ngspice time, and vivo_failed.csv each table that failed or was left out, with its reason. A build of some cells (``uxmal-drift vivo --cells nand3_1 --corners tt``) rewrites the rows of those cells and corners and keeps the others as they were written, so that a partial rebuild never leaves a full build short of cells. The three files are written in the order of the cell list whatever cells were rebuilt, and an earlier file that cannot be read stops the build.
+
+A table is built in the side state its grid was refined in. The state choice runs again in every build, and where it picks another state than the committed grid names (after a model change, say), that table fails with both states named rather than being built on a grid that was refined for another curve.
 
 Playback
 ~~~~~~~~
 
-No tool here reads the tables yet, so the signoff bench ``vivo`` (``uxmal-drift bench vivo``) plays them back. It reads the tables of the corner that signoff names, runs ngspice directly with the models of ``$SIGNOFF_HEADER`` at the points of grids/vivo_playback.csv, interpolates the table at each, and prints ``worst_error_ratio``, the largest error over the bound of 5% of the direct value or 10 mV. The list holds five points for every pin and sense. They lie off every refined grid in all three axes, and the first is in the last interval of each axis (h 0.955 VDD, w 317 ps, C 17.3 fF). A point that falls on a grid value fails the bench. A cell that was not built at that corner is named in the bench's output and not played back.
+No tool here reads the tables yet, so the signoff bench ``vivo`` (``uxmal-drift bench vivo``) plays them back. It reads the tables of the corner that signoff names, runs ngspice directly with the models of ``$SIGNOFF_HEADER`` at the points of grids/vivo_playback.csv, interpolates the table at each, and prints ``worst_error_ratio``, the largest error over the bound of 5% of the direct value or 10 mV. The list holds five points for every pin and sense. They lie off every refined grid in all three axes, and the first is in the last interval of each axis (h 0.955 VDD, w 317 ps, C 17.3 fF). A point that falls on a grid value fails the bench.
+
+The bench judges exactly the cells it is given (``--cells``, which it requires). signoff/drift.toml names the CI sample through its variable ``vivo_cells``, which ``test_cli.py`` holds equal to the cells of ci/sample.toml, and ``make signoff`` names every cell. A listed cell with no tables at the corner fails the bench, and so does a failed table of a listed cell. A table that the build left out because its grid still misses must stand in signoff/pending as ``missed:vivo:CELL/PIN/SENSE/CORNER`` with its measured error. The bench prints it as not played back with that row, and fails on a left-out table without its row and on a row whose table was built.
 
 VIVO tables against the kit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -267,17 +271,21 @@ The stage outputs start where the stage's own table gives no current with the pi
 First-stage model
 ~~~~~~~~~~~~~~~~~
 
-``uxmal-drift firststage`` (``make firststage``) measures the model of every input pin and sense in one ngspice process per cell and corner, in the side state of that pin's committed VIVO grid, with the cell output on the reference load (the middle of the kit's load index, as in the pin-capacitance bench). The deck is decks/firststage.sp.
+``uxmal-drift firststage`` (``make firststage``) measures the model of every input pin and sense of a cell at a corner, in the side state of that pin's committed VIVO grid, with the cell output on the reference load (the middle of the kit's load index, as in the pin-capacitance bench). Three decks from the template decks/firststage.sp run one after the other in the job's folder, each in its own ngspice process and each holding only its own DUTs:
 
-============= ====================================================================================================
-DUT           Gives
-============= ====================================================================================================
-l             quiet level of each first-stage output, pin at its rail (``op``)
-q             clamped charge of the pin over a 10 ns ramp from -0.1 to 1.1 VDD (VL) or back (VH), every first-stage output clamped at its quiet level
-m             Cm(v), the imaginary part of the clamp's current at 1 MHz, at each of the 25 pin points
-a             the output's capacitance at its quiet level (AC source on the node, pin at its rail)
-d             I(v, vo), the current into the forced output, 25 pin points by 31 output points from -0.25 to 1.25 VDD
-============= ====================================================================================================
+======= ===== ====================================================================================================
+Deck    DUT   Gives
+======= ===== ====================================================================================================
+ac      l     quiet level of each first-stage output, pin at its rail (``op``)
+ac      m     Cm(v), the imaginary part of the clamp's current at 1 MHz, at each of the 25 pin points
+ac      a, b  the output's capacitance 10 mV below (a) and above (b) its quiet level, AC source on the node, pin at its rail
+charge  l, q  the clamped charge of the pin over a 10 ns ramp from -0.1 to 1.1 VDD (VL) or back (VH), every first-stage output clamped at the quiet level of its own deck's ``op``
+dc      d     I(v, vo), the current into the forced output, 25 pin points by 31 output points from -0.25 to 1.25 VDD
+======= ===== ====================================================================================================
+
+Each deck frees its results (``destroy all``) once they are printed or written. Held in one deck, the 31 DC sweeps of sdfxtp_1 carried every other DUT in their matrix and the results of every analysis were kept: at ff the job took 181 s and 4.3 GB. Split, it takes 54 s with at most 0.96 GB for an ngspice process, and no value other than the node capacitance moves by more than 0.034% (doc/results.rst, run 27).
+
+A first-stage output that rests at a rail sits at Vds = 0 of the devices between it and that rail, where BSIM4's capacitances step as source and drain swap. On nand3_1 Y with A low at ff the AC reading is 13.24 fF 1 nV below VDD and 12.83 fF 1 nV above, so a single reading at the quiet level took whichever side the ``op`` landed on, and that moved with the sparse solver (KLU) and with the other DUTs of the deck. The node capacitance is the mean of the readings 10 mV below and above the quiet level (13.035 fF there). It agrees to 1e-6 alone, beside the cell's other DUTs and with KLU (``test_firststage.py::test_node_capacitance_alone_beside_the_others_and_with_klu``), moves by less than 0.003% between offsets of 1 and 10 mV, and gives 15.5 fF within 0.1% on tests/cases/firststage_linear.spice, a linear node of 10 fF with the 5 fF load and 0.5 fF to the pin (``::test_readings_of_a_linear_receiver``). The Miller capacitance has no such step (0.9377 fF with the clamp 1 nV either side of VDD), so it is read at the quiet level.
 
 The clamped charge must rise with the pin voltage. The Miller charge, Cm(v) integrated from the rail, is taken out of it to give q_s, so that the solver counts it once, and Cm at the rail is taken out of the node's AC capacitance to give C_o. The output span reaches past both rails because the Miller coupling lifts an output past its rail before the stage answers.
 

@@ -164,19 +164,28 @@ def setup(kit, cell, corner_name, method, extracted, derived_dir):
 
 
 @functools.cache
-def weight(cell):
-    """A cell's cost in any bench, as a count: the kit netlist's devices times the input pins.
-    It ranks sdfxtp_1 first and nand3_1 last, as their run times do."""
+def devices(cell):
+    """The device count of a cell in the kit netlist."""
     from . import kit as kits
 
-    return len(netlist.read_subckt(kits.Kit().cell_netlist, cell).devices) * len(logic.FUNCTIONS[cell].inputs)
+    return len(netlist.read_subckt(kits.Kit().cell_netlist, cell).devices)
 
 
-def job_weight(key):
-    """weight() of the cell in a job key: a cell name, or a tuple that holds one."""
+def weight(cell):
+    """A cell's cost in a bench, as a count: its devices times its input pins. It ranks
+    sdfxtp_1 first and nand3_1 last, as their run times do."""
+    return devices(cell) * len(logic.FUNCTIONS[cell].inputs)
+
+
+def job_cell(key):
+    """The cell of a job key: a cell name, or a tuple that holds one."""
     from . import kit as kits
 
     names = [key] if isinstance(key, str) else [part for part in key if part in kits.CELLS]
     if len(names) != 1:
         raise DriftError(f"job {key!r} does not name one cell")
-    return weight(names[0])
+    return names[0]
+
+
+def job_weight(key):
+    return weight(job_cell(key))

@@ -10,7 +10,7 @@ import time
 from pathlib import Path
 
 from . import DriftError, jobs, kit as kits, logic, pincap
-from .cells import job_weight
+from .cells import devices, job_weight
 
 BUILD = Path("build")
 
@@ -201,6 +201,14 @@ def do_vivo(kit, cells, corners, method, workers):
     keys = [(cell, corner) for corner in corners for cell in cells]
     progress = Progress(len(keys))
 
+    def cost(key):
+        # a point costs about as much as the cell has devices (12 ms on nand3_1, 100 ms on sdfxtp_1)
+        cell, corner = key
+        tables = [grid for (grid_corner, grid_cell, _, _), grid in grids.items()
+                  if (grid_corner, grid_cell) == (corner, cell)]
+        points = sum(len(grid["heights"]) * len(grid["widths"]) * len(grid["loads"]) for grid in tables)
+        return points * devices(cell)
+
     def done(key, result, error):
         cell, corner = key
         if error is None:
@@ -214,7 +222,7 @@ def do_vivo(kit, cells, corners, method, workers):
             line = f"FAILED: {error}"
         print(progress.count() + f"vivo {cell} {corner}-{method}: {line}", flush=True)
 
-    results, failures = jobs.run_all([(key, job(*key)) for key in keys], workers, done, cost=job_weight)
+    results, failures = jobs.run_all([(key, job(*key)) for key in keys], workers, done, cost=cost)
 
     failed = dict(failures)
     for corner in corners:

@@ -26,6 +26,7 @@ The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv and are not wri
 | `make vivo-sample` | the VIVO tables of the fixed sample in ci/sample.toml (nand3_1 and sdfxtp_1 at tt, ss and ff), which is what `make test` and CI build |
 | `make firststage` | the first-stage models of every input pin and sense for the victim solver, after `make lib` |
 | `make grids` | refines the VIVO grids at midpoints against direct runs and rewrites grids/vivo.csv and grids/vivo_playback.csv (about 2 CPU hours; CI never runs it) |
+| `make signoff` | `signoff run signoff/drift.toml` with every cell given to the bench `vivo` (`VIVO_CELLS` narrows it), then prints signoff/pending |
 | `make samples` | copies build/lib/*.lib to lib/, the committed samples |
 
 Both commands ran as the first command in a fresh clone (runs 9 and 10 in doc/results.rst) before the VIVO tables were added. Since then `make test` has run from a clean clone through `.ci/run` (run 14), and `make drift` with its VIVO and kit-comparison steps has not been run as one command from a fresh clone. Make creates the virtual environment `.venv` (`python3 -m venv`, then `pip install -e '.[test]'`) when it is missing or older than pyproject.toml, and runs the `uxmal-drift` command (`.venv/bin/uxmal-drift --help`) and pytest from it. The kit is read from `$PDK_ROOT/sky130A`. `.ci/run` installs the system packages it needs and calls `make test`, the same path a user takes.
@@ -44,6 +45,6 @@ Both commands ran as the first command in a fresh clone (runs 9 and 10 in doc/re
 
 ## Sign-off
 
-The project needs the `signoff` tool of the machine. `signoff run signoff/drift.toml` reads the Liberty we write, simulates the cells again, runs our own benches and compares the locked files with the lock. Its last line is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints. Its bench `vivo` plays back the VIVO tables that were built. In CI those are the tables of the sample, and the bench names the cells it did not play back; after `make vivo` it plays back every cell. With every cell built it misses its bound at one point at ff (mux2i_2 A1, VL, 1.08 of the bound), which doc/results.rst (VIVO playback) describes, so only the sample passes today. Its bench `victim` runs the victim solver on the first-stage models of `make firststage` against ngspice on the extracted receivers, for every input pin and sense of the six cells.
+The project needs the `signoff` tool of the machine. `signoff run signoff/drift.toml` reads the Liberty we write, simulates the cells again, runs our own benches and compares the locked files with the lock. Its last line is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints. Its bench `vivo` plays back the VIVO tables of exactly the cells it is given, and fails on a given cell that has no tables. signoff/drift.toml gives it the CI sample of ci/sample.toml through its variable `vivo_cells`, and `make signoff` gives it every cell, for use after `make vivo`. A table that the build leaves out because its grid still misses its bound must stand in signoff/pending as `missed:vivo:CELL/PIN/SENSE/CORNER`, and the bench prints it as not played back. With every cell built the bench misses its bound at one point at ff (mux2i_2 A1, VL, 1.08 of the bound), which doc/results.rst (VIVO playback) describes, so only the sample passes today. Its bench `victim` runs the victim solver on the first-stage models of `make firststage` against ngspice on the extracted receivers, for every input pin and sense of the six cells.
 
 The method is described in doc/method.rst, the measured results in doc/results.rst, and the findings of the design review with the tests that cover them in doc/design_review.rst.
