@@ -283,7 +283,7 @@ charge  l, q  the clamped charge of the pin over a 10 ns ramp from -0.1 to 1.1 V
 dc      d     I(v, vo), the current into the forced output, 25 pin points by 31 output points from -0.25 to 1.25 VDD
 ======= ===== ====================================================================================================
 
-Each deck frees its results (``destroy all``) once they are printed or written. Held in one deck, the 31 DC sweeps of sdfxtp_1 carried every other DUT in their matrix and the results of every analysis were kept: at ff the job took 181 s and 4.3 GB. Split, it takes 54 s with at most 0.96 GB for an ngspice process, and no value other than the node capacitance moves by more than 0.034% (doc/results.rst, run 27).
+Each deck frees its results (``destroy all``) once they are printed or written. Held in one deck, the 31 DC sweeps of sdfxtp_1 carried every other DUT in their matrix and the results of every analysis were kept: at ff that deck took 191 s and 4.23 GiB. The three decks take 59 s, the largest 0.94 GiB. Over every cell and corner no value other than the node capacitance moved by more than 0.10%, but for a Miller capacitance of 0.074 fF that moved by 1.1 aF (doc/results.rst, First-stage decks and node capacitance).
 
 A first-stage output that rests at a rail sits at Vds = 0 of the devices between it and that rail, where BSIM4's capacitances step as source and drain swap. On nand3_1 Y with A low at ff the AC reading is 13.24 fF 1 nV below VDD and 12.83 fF 1 nV above, so a single reading at the quiet level took whichever side the ``op`` landed on, and that moved with the sparse solver (KLU) and with the other DUTs of the deck. The node capacitance is the mean of the readings 10 mV below and above the quiet level (13.035 fF there). It agrees to 1e-6 alone, beside the cell's other DUTs and with KLU (``test_firststage.py::test_node_capacitance_alone_beside_the_others_and_with_klu``), moves by less than 0.003% between offsets of 1 and 10 mV, and gives 15.5 fF within 0.1% on tests/cases/firststage_linear.spice, a linear node of 10 fF with the 5 fF load and 0.5 fF to the pin (``::test_readings_of_a_linear_receiver``). The Miller capacitance has no such step (0.9377 fF with the clamp 1 nV either side of VDD), so it is read at the quiet level.
 

@@ -31,6 +31,11 @@ Run     What was run
 23      Scratch scripts during the build of the victim solver, 2026-12-23, one ngspice process at a time per corner, with the kit's model library: ``firststage.receivers``, ``victim.simulate`` and ``victim.solve`` at the 27 attacks of every pin and sense. a221oi_1 at tt and ff ran on the tree of commit 62ba6f9 (one mean Miller capacitance, 20 deck steps per ramp); every cell at tt, ss and ff ran on the tree of commit 5d07a13. The Miller curve of a221oi_1 A1 VH at ff (eleven bias points from the rail to 0.5 VDD) was printed on the tree of 62ba6f9, and the negative Miller capacitance of C1 VH at ff at -0.1 VDD stopped the first run of Cm(v), on the working tree just before 6727867. An earlier form, which took the Miller capacitance from the clamp's charge over the ramp, ran nand3_1 at tt. The step study ran ``victim.simulate`` on a221oi_1 A1 VH at ff with 20 and 200 steps per ramp, on the tree of 62ba6f9
 24      ``bash .ci/run`` with CI=true on a clean clone of commit eeee287, pinned to two cores (``taskset -c 0,1``), with HOME an empty folder, while ``make vivo`` of branch centre-checks used the other six cores
 25      ``uxmal-drift firststage --corners ss ff`` (two workers) on the tree of commit 7cda757 and ``uxmal-drift kitdc --corners ss ff --rst`` on its results with the tree of commit b04ab6f, on the session machine
+26      ``make lib vivo-sample firststage JOBS=6`` on a clean clone of commit 9ddc27d, then ``uxmal-drift --jobs 6 vivo --sample ci/sample.toml`` and ``uxmal-drift --jobs 6 firststage`` on a clone of commit 0f7ef5b given a copy of the first clone's build/extracted, build/lib and pincap results, on the session machine, 2026-12-23; then ``cmp`` of vivo.csv, vivo_failed.csv and firststage.csv at tt, ss and ff between the two clones. vivo_runs.csv, whose seconds column holds wall times, was not compared
+27      ``ngspice -b`` on probe decks of nand3_1 at ff on the extraction of run 26, on the session machine: the AC reading of Y with A low at its own quiet level and with the source set 1 nV to 20 mV either side of VDD, from 1 kHz to 100 GHz; the same reading in the ac part of the first-stage deck of run 26 with the default solver, ``.option sparse`` and ``.option klu``; and the Miller reading with the clamp 1 nV and 1 mV either side of VDD
+28      Scratch scripts on the tree of commit d474e63 before it was committed, with the extraction of run 26: ``firststage.measure`` on nand3_1 at ff with all its pins, with A VL alone and with ``.option klu``, and on sdfxtp_1 at ff, against the rows of run 26; then ``/usr/bin/time -v ngspice -b`` on the sdfxtp_1 ff deck of run 26 (one deck) and on the three decks of run 29, one process at a time
+29      ``uxmal-drift --jobs 6 vivo``, ``uxmal-drift --jobs 6 firststage`` and ``uxmal-drift --jobs 6 vivo --cells nand3_1 --corners tt`` on commit 8246054 in the clone of run 26 (same extraction), pinned to six cores (``taskset -c 2-7``) while run 30 used the other two, 12 min 20 s, then ``cmp`` of tt's vivo.csv before and after the one-cell build; then ``make signoff`` (every cell given to the bench ``vivo``) on its results with commit 9df004e, whose changes since 8246054 are the start order of VIVO jobs and documents
+30      ``bash .ci/run`` with CI=true on a clean clone of commit 8246054, pinned to two cores (``taskset -c 0,1``), with HOME empty, while run 29 used the other six cores
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -560,6 +565,8 @@ Shared cell setup
 
 The cell setup that every bench takes its cells from moved out of pincap.py into cells.py. On the same extracted netlists, the Liberty files and pincap.csv written before and after the move are equal byte for byte at tt, ss and ff (run 18). Two extractions of the same cell are not: Magic writes the coupling capacitors in a different order from run to run, which changes the order in which ngspice builds its matrix, and a221oi_1 C1's fall capacitance at tt read 1.99001 fF after one extraction and 1.99000 fF after another. signoff's rebuilt check allows Liberty figures 1% apart, so this does not reach it.
 
+The waveform reading, the peak bound and the state names moved out of vivo.py into waveform.py and states.py, and the key=value reading of a row's conditions into results.py, so that firststage.py and victim.py no longer import the VIVO bench. With those changes (commit 0f7ef5b) vivo.csv, vivo_failed.csv and firststage.csv are equal under ``cmp`` at tt, ss and ff to those of 9ddc27d on the same extraction (run 26).
+
 VIVO tables
 -----------
 
@@ -720,7 +727,9 @@ ss     0.8597            a221oi_1 B2, VL, h 0.67 VDD, w 263 ps, C 5.3 fF
 ff     1.0798            mux2i_2 A1, VL, h 0.52 VDD, w 171 ps, C 21.2 fF (direct 0.1689 V, table 0.1797 V)
 ====== ================= =========================================================================
 
-The full build does not pass vivo_playback at ff, so run 15 ended with SIGNOFF FAIL. One point of 540 misses. The refinement checks the midpoint of every grid edge, but not the inside of a grid cell, where all three coordinates lie between grid values. The point lies in the cell between 0.5 and 0.55 VDD, 150 and 200 ps and 16.5 and 25 fF, where the table bends in height and load at once. ``test_vivo.py::test_playback_inside_a_refined_cell_of_mux2i_2`` runs that cell's eight corners and the point and stays as a listed miss (1.03 of the bound in that test in run 21, where the point shares its transient with the corners only). Refining at the centres of grid cells is built on the branch centre-checks (commit 153f2a9) and not on main. There the centre of every cell is run against the mean of its eight corners, and a miss is traced by the cell's face centres to the axes it splits (run 22). 107 of the 108 tables fit, but clkinv_8 A VH at ss still misses by 1.0395 of the bound after four halvings. Its heights are refined to steps of 1/160 VDD between 0.70 and 0.81 VDD, where the table steepens, and its widths to 6.25 ps between 100 and 125 ps. That table would be left out of the build, and signoff/pending cannot hold a row for it (the lock admits no new key), so the branch is not merged. The refined tables hold about 2.5 times the points of the committed ones (52,499, 49,734 and 60,640 at tt, ss and ff), and the refinement ran 761,438 points. In CI the bench plays back the sample of ci/sample.toml, nand3_1 and sdfxtp_1, and gave 0.8302 at tt, 0.7349 at ss and 0.8659 at ff (run 14).
+The full build does not pass vivo_playback at ff, so run 15 ended with SIGNOFF FAIL. One point of 540 misses. The refinement checks the midpoint of every grid edge, but not the inside of a grid cell, where all three coordinates lie between grid values. The point lies in the cell between 0.5 and 0.55 VDD, 150 and 200 ps and 16.5 and 25 fF, where the table bends in height and load at once. ``test_vivo.py::test_playback_inside_a_refined_cell_of_mux2i_2`` runs that cell's eight corners and the point and stays as a listed miss (1.03 of the bound in that test in run 21, where the point shares its transient with the corners only). Refining at the centres of grid cells is built on the branch centre-checks (commit 153f2a9) and not on main. There the centre of every cell is run against the mean of its eight corners, and a miss is traced by the cell's face centres to the axes it splits (run 22). 107 of the 108 tables fit, but clkinv_8 A VH at ss still misses by 1.0395 of the bound after four halvings. Its heights are refined to steps of 1/160 VDD between 0.70 and 0.81 VDD, where the table steepens, and its widths to 6.25 ps between 100 and 125 ps. That table would be left out of the build, and signoff/pending cannot hold a row for it (the lock admits no new key), so the branch is not merged. The refined tables hold about 2.5 times the points of the committed ones (52,499, 49,734 and 60,640 at tt, ss and ff), and the refinement ran 761,438 points. In CI the bench plays back the sample of ci/sample.toml, nand3_1 and sdfxtp_1 (14 tables and 70 points a corner), and gave 0.7349 at tt, 0.8302 at ss and 0.8659 at ff in run 30. This text gave the first two the other way round until run 30 was read.
+
+Run 29 gave every cell to the bench through ``make signoff`` after a full build, and it played back all 36 tables at each corner with the same worst ratios and points as the table above (0.7416, 0.8597 and 1.0798), so it ended with SIGNOFF FAIL on vivo_playback at ff, as run 15 did. Building nand3_1 alone at tt again on that full build (``uxmal-drift vivo --cells nand3_1 --corners tt``) left tt's vivo.csv equal to the full build's under ``cmp``, so the rows of the other five cells were kept as written and nand3_1's own rows came out the same.
 
 The hand check of the deck on the linear receiver (run 17) gave a ROP of 0.242130 V against 0.242111 V by hand and an output width of 314.04 ps against 313.97 ps, for VL and VH alike. VL moved the output down from 0.9 V and VH up from 0 V, as the sense requires.
 
@@ -804,31 +813,64 @@ The VIVO checks above ran in the pytest step of run 14 (384 passed and 3 xfailed
 Victim solver
 -------------
 
-The signoff bench ``victim`` in run 24 compared the solver with ngspice at the 27 attacks of all 36 pins and senses at each corner (972 cases per corner), with the first-stage models that ``make firststage`` built in the same run. Every gated point agrees within its bound:
+The signoff bench ``victim`` in run 30 compared the solver with ngspice at the 27 attacks of all 36 pins and senses at each corner (972 cases per corner), with the first-stage models that ``make firststage`` built in the same run on commit 8246054. Every gated point agrees within its bound:
 
 ====== ===== ======= =========== ===================================================================================
 Corner Gated Ungated Worst ratio Worst gated point (solver, ngspice)
 ====== ===== ======= =========== ===================================================================================
-tt     820   152     0.5622      a221oi_1 A1 VH, R 3 kOhm, Cc 3 fF, tr 20 ps (0.6221 V, 0.6051 V)
-ss     820   152     0.5911      mux2i_2 S VL, R 10 kOhm, Cc 3 fF, tr 20 ps (0.4794 V, 0.4940 V)
-ff     822   150     0.3357      a221oi_1 B1 VL, R 10 kOhm, Cc 1 fF, tr 20 ps (0.4477 V, 0.4554 V)
+tt     820   152     0.5688      a221oi_1 A1 VH, R 3 kOhm, Cc 3 fF, tr 20 ps (0.6223 V, 0.6051 V)
+ss     820   152     0.5988      mux2i_2 S VL, R 10 kOhm, Cc 3 fF, tr 20 ps (0.4792 V, 0.4940 V)
+ff     822   150     0.3311      a221oi_1 B1 VL, R 10 kOhm, Cc 1 fF, tr 20 ps (0.4478 V, 0.4554 V)
 ====== ===== ======= =========== ===================================================================================
 
-Every pin and sense has gated points, 22 to 27 of its 27. The ungated points are those where both peaks pass 0.4 VDD, the strongest and fastest attacks (Cc 10 fF at 20 ps, and R 10 kOhm with Cc 3 fF at 20 ps). There the receiver begins to switch and the solver is reported only:
+Run 29 printed the same figures from its own models. Run 24, on commit eeee287 before the deck renderer and the victim reading changed (d1d548c, 340b01d) and before the first-stage decks were split, gave 0.5622, 0.5911 and 0.3357 at the same points. At those points ngspice's peaks are the same to the digits shown and the solver's moved by 0.2 mV or less, on models that now come from the split decks with the node capacitance read on both sides (section First-stage decks and node capacitance). Which of these changes moved them was not run apart.
+
+Every pin and sense has gated points, 22 to 27 of its 27. The ungated points are those where both peaks pass 0.4 VDD, the strongest and fastest attacks (Cc 10 fF at 20 ps, and R 10 kOhm with Cc 3 fF at 20 ps). There the receiver begins to switch and the solver is reported only (run 30):
 
 ====== ======= =========== ===================================================================================
 Corner Ungated Worst ratio Worst ungated point (solver, ngspice)
 ====== ======= =========== ===================================================================================
-tt     152     2.110       a221oi_1 A1 VH, R 10 kOhm, Cc 3 fF, tr 20 ps (0.9874 V, 0.8932 V)
-ss     152     0.819       a221oi_1 A1 VH, R 10 kOhm, Cc 10 fF, tr 20 ps (1.2883 V, 1.2376 V)
-ff     150     1.381       a221oi_1 A1 VH, R 10 kOhm, Cc 3 fF, tr 20 ps (1.0278 V, 0.9614 V)
+tt     152     2.137       a221oi_1 A1 VH, R 10 kOhm, Cc 3 fF, tr 20 ps (0.9886 V, 0.8932 V)
+ss     152     0.827       a221oi_1 A1 VH, R 10 kOhm, Cc 10 fF, tr 20 ps (1.2888 V, 1.2376 V)
+ff     150     1.394       a221oi_1 A1 VH, R 10 kOhm, Cc 3 fF, tr 20 ps (1.0284 V, 0.9614 V)
 ====== ======= =========== ===================================================================================
 
-a221oi_1 A2 VH follows A1 (1.850 at tt, 0.776 at ss, 1.189 at ff). Elsewhere the ungated worst is at most 0.442 (mux2i_2 S VL at tt). The bench prints the worst ratio of every pin and sense in both tables, in build/signoff/drift/spec/victim/CORNER/command.log.
+a221oi_1 A2 VH follows A1 (1.873 at tt, 0.783 at ss, 1.201 at ff). Elsewhere the ungated worst is at most 0.446 (mux2i_2 S VL at tt). The bench prints the worst ratio of every pin and sense in both tables, in build/signoff/drift/spec/victim/CORNER/command.log.
 
 The two points of the plan sit well inside the bound in run 23: nand3_1 A VL at tt, R 10 kOhm, Cc 1 fF, tr 20 ps, gives 419.3 mV from the solver against 420.2 mV from ngspice (0.04 of the bound), and mux2i_2 A1 VL at ff, R 10 kOhm, Cc 3 fF, tr 20 ps, 0.7200 V against 0.7230 V (0.08). ``test_firststage.py`` holds both.
 
 Two findings of run 23 shaped the method. With one mean Miller capacitance (over the rail to 0.5 VDD) the solver overpredicted a221oi_1 A1 VH at R 10 kOhm, Cc 1 fF, tr 20 ps by 1.88 of the bound at tt and 1.15 at ff, because the mean (2.27 fF at ff, against 0.85 fF at the rail) dragged the output along with the pin. With Cm(v) the same point is at 0.32 and 0.06. And 20 deck steps per ramp put ngspice's plateau of a221oi_1 A1 VH at ff, R 10 kOhm, Cc 3 fF, tr 400 ps, at 0.1520 V, 4% above the largest a linear victim can reach (R Cc VDD / tr = 0.1463 V), where the solver gave 0.1462 V. With 200 steps ngspice gave 0.1468 V, so the deck's step now also resolves R Cc.
+
+First-stage decks and node capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each cell's first-stage models come from three decks now, each holding only its own DUTs (doc/method.rst, First-stage model). On sdfxtp_1 at ff, one process at a time (run 28):
+
+============================== ========= ===================
+Deck                           Wall time Largest memory GiB
+============================== ========= ===================
+one deck, every DUT (9ddc27d)  191 s     4.23
+ac (l, m, a and b DUTs)        34 s      0.94
+charge (l and q DUTs)          10 s      0.42
+dc (d DUTs)                    15 s      0.27
+============================== ========= ===================
+
+``make firststage`` of every cell at three corners took 70 s of wall time on six workers in run 29, against 225 s in run 26, and 177 s on two cores in run 30. Against the rows of run 26 on the same extraction, the largest moves over every cell and corner of run 29 are 0.10% in a DC current (clkinv_8 A VH at tt, -531.4 against -530.9 uA), 0.09% in a clamped charge (ebufn_4 TE_B VH at ff) and 0.0001% in a quiet level. A Miller capacitance of ebufn_4 TE_B VH at ss, on Z at 1.04 V, moved from 0.0742 to 0.0731 fF, 1.5% of a value that small. The node capacitances moved by up to 4.1% (sdfxtp_1 SCE VL at tt, a_299_47#, 3.265 to 3.400 fF), since each is now the mean of its two sides.
+
+The AC reading of a node at its quiet level stepped with the side of VDD the ``op`` landed on (run 27). On nand3_1 Y with A low at ff, in a deck of that DUT alone:
+
+=================== ==============
+AC source at        Capacitance fF
+=================== ==============
+VDD - 20 mV         13.228
+VDD - 10 mV         13.236
+VDD - 1 nV          13.244
+VDD + 1 nV          12.826
+VDD + 10 mV         12.835
+VDD + 20 mV         12.843
+=================== ==============
+
+The reading at the quiet level was 13.242 fF in that small deck, whose ``op`` put Y 8 nV below VDD, and 12.827 fF in the first-stage deck of run 26, with the default solver and with ``.option sparse`` alike, and 12.826 fF with ``.option klu``. On C VL the same deck read 12.854 fF with the default solver and 13.269 fF with KLU. The reading is flat from 1 kHz to 1 GHz, so it is not a frequency effect. The mean of the two sides at 10 mV is 13.035 fF, and 13.035 fF at 1 and 5 mV as well. Run 28 measured nand3_1 at ff with every pin, with A VL alone and with KLU, and its node capacitances agree to all nine digits written. The Miller reading has no step: 0.93770 fF with the clamp 1 nV below or above VDD, and 0.93773 and 0.93768 fF at 1 mV below and above.
 
 First-stage DC currents against the kit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -846,7 +888,7 @@ sdfxtp_1 2796         38.2%       3308         13.9%
 clkinv_8 462          36.6%       552          15.1%
 ======== ============ =========== ============ ===========
 
-Compared counts the kit's points above the floor and inside our table, and median is the median of |error| over them. ``uxmal-drift kitdc`` also prints the points below the floor and outside our table (our pin axis spans -0.1 to 1.1 VDD, the kit's reaches further).
+Compared counts the kit's points above the floor and inside our table, and median is the median of the absolute error over them. ``uxmal-drift kitdc`` also prints the points below the floor and outside our table (our pin axis spans -0.1 to 1.1 VDD, the kit's reaches further).
 
 The median over the six cells is 31.6% at ss and 16.6% at ff. The worst points lie at mid-swing (0.88 V of 1.6 V at ss, 0.78 V of 1.95 V at ff), where the current changes sign and a small shift of threshold is a large relative error. Away from it the errors differ by cell and have not been traced. The kit has no S group of mux2i_2 on Y at ss and no TE_B group of ebufn_4 on Z, and those stages are not compared. The figures are reported, not gated. ``test_kitdc.py`` works one point through, so that a swapped sign or swapped indices fail.
 
@@ -939,6 +981,20 @@ venv, pip and the rest                          61 s
 =============================================== ============
 
 sdfxtp_1 takes most of make firststage (149 s at tt, 126 s at ss and 280 s at ff), and the bench ``victim`` takes 44 to 250 s per cell and corner. CI must stay within 40 minutes on two cores after the victim solver.
+
+Run 30 took the same job on commit 8246054, with the bench ``vivo`` given its cells, the three first-stage decks and every job pool started largest first, in 18 min 54 s of wall time on two cores, while run 29 kept the other six cores busy. It ended with exit status 0, SIGNOFF OPEN and lock PASS, vivo_playback at 0.8659 and victim_peak at 0.5988:
+
+=============================================== ============
+Step                                            Time
+=============================================== ============
+pytest, 520 passed and 4 listed misses          144 s
+make lib (extraction, LVS, pincap, Liberty)     192 s
+make vivo-sample (nand3_1 and sdfxtp_1)         320 s
+make firststage (every cell at tt, ss and ff)   177 s
+venv, pip and signoff run signoff/drift.toml    301 s (the rest)
+=============================================== ============
+
+signoff ran its checks side by side and printed 224 s for logic, 228 s for arcs and 292 s for spec (the benches pincap, vivo and victim). sdfxtp_1 started first in every pool, and its three first-stage jobs took 49 to 51 s against 126 to 280 s in run 24. CI must stay within 31 minutes on two cores after the repair of the VIVO and victim benches.
 
 Fresh clone
 -----------
