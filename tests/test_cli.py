@@ -190,14 +190,14 @@ RUNS_HEADER = "cell,tables,points,transients,processes,seconds"
 SDFXTP1 = "sky130_fd_sc_hd__sdfxtp_1"
 
 
-def vivo_build(cell=NAND3, pins="ABC", skip=(), rop=lambda height, width, load: 0.2 * height):
+def vivo_build(cell=NAND3, pins="ABC", skip=(), rop=lambda height, width, load: 0.2 * height, state=()):
     """A vivo.Build of made-up tables on a small grid, every pin and sense but those in skip."""
     tables = {}
     for pin in pins:
         for sense in vivo.SENSES:
             if (pin, sense) in skip:
                 continue
-            table = vivo.Table(cell, pin, sense, (), [0.1, 0.4, 1.0], [100e-12, 400e-12], [2e-15, 25e-15], {})
+            table = vivo.Table(cell, pin, sense, state, [0.1, 0.4, 1.0], [100e-12, 400e-12], [2e-15, 25e-15], {})
             for item in table.points():
                 table.results[item] = waveform.Response("Y", 0.0, rop(item.height, item.width, item.load), 1,
                                                         0.0, 1e-10, False)
@@ -292,7 +292,7 @@ def test_vivo_build_of_one_cell_keeps_the_others(build, monkeypatch):
 
     monkeypatch.setattr(cli, "vivo_cell_view", lambda *args: type("View", (), {"vdd": 1.8})())
     monkeypatch.setattr(vivo, "build_cell", build_cell)
-    other = vivo.result_rows(vivo_build(SDFXTP1, pins=["D"]), 1.6)
+    other = vivo.result_rows(vivo_build(SDFXTP1, pins=["D"], state=(("CLK", 0), ("SCD", 1), ("SCE", 0))), 1.6)
     vivo.write_csv(build / "vivo.csv", vivo.result_rows(vivo_build(), 1.8) + other)
     (build / "vivo_runs.csv").write_text(f"{RUNS_HEADER}\n{NAND3},6,72,1,1,2.0\n{SDFXTP1},2,24,1,1,9.5\n")
     (build / "vivo_failed.csv").write_text(f"cell,pin,sense,reason\n{SDFXTP1},CLK,VL,left out: x\n")

@@ -19,6 +19,8 @@ CAUGHT_BY = {
     "summary_drops_unchecked": ["tests/test_cli.py::test_summary_of_a_table_without_its_noise_check_fails"],
     "bench_vivo_drops_absent": ["tests/test_cli.py::test_vivo_bench_fails_on_a_listed_cell_without_tables"],
     "state_unchecked": ["tests/test_vivo.py::test_a_table_built_in_another_state_than_its_grid_fails"],
+    "no_centre_checks": ["tests/test_vivo.py::test_refinement_finds_a_bump_inside_a_grid_cell"],
+    "stored_state_free": ["tests/test_vivo.py::test_a_clk_dut_gives_the_same_rop_alone_and_in_the_full_deck"],
 }
 
 
@@ -31,7 +33,7 @@ def test_fault_is_caught(tmp_path, name):
     patch = FAULTS / f"{name}.patch"
     assert patch.read_text().startswith("Deliberate test bug")
     copy = tmp_path / "copy"
-    for folder in ("src", "tests", "grids", "ci", "signoff", "decks"):
+    for folder in ("src", "tests", "grids", "ci", "signoff", "decks", "tcl"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
     applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr

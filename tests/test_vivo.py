@@ -277,6 +277,85 @@ def test_refinement_stops_after_its_halvings():
     assert sorted(set(table.heights) - set(vivo.HEIGHTS)) == [0.425, 0.45]
 
 
+def test_a_table_that_still_misses_gets_one_halving_more():
+    runner = Analytic(lambda item: 1.8 if item.height > 0.43 else 0.0)
+    table = vivo.Table(NAND3, "A", "VL", (), list(vivo.HEIGHTS), list(vivo.WIDTHS), list(vivo.LOADS), {})
+    worst = vivo.refine_table(runner, ("A", "VL"), table, halvings=2)
+    assert worst > 1
+    assert sorted(set(table.heights) - set(vivo.HEIGHTS)) == [0.425, 0.4375, 0.45]
+
+
+def test_a_table_that_fits_is_not_refined_again():
+    runner = Analytic(lambda item: 0.1 * item.height)
+    table = vivo.Table(NAND3, "A", "VL", (), list(vivo.HEIGHTS), list(vivo.WIDTHS), list(vivo.LOADS), {})
+    assert vivo.refine_table(runner, ("A", "VL"), table, halvings=2) <= 1
+    assert table.heights == list(vivo.HEIGHTS)
+
+
+def test_a_table_whose_grid_misses_is_left_out_and_the_others_written(monkeypatch, tmp_path):
+    monkeypatch.setattr(vivo, "run_points", fake_run_points(None))
+    cell = cells.setup(Kit(), NAND3, "tt", "trap", Kit().cell_netlist, tmp_path)
+    grids = {("tt", NAND3, pin, sense): nand3_grid(pin) for pin in "ABC" for sense in vivo.SENSES}
+    grids["tt", NAND3, "B", "VH"] = dict(nand3_grid("B"), status="misses", worst_ratio=1.0395)
+    build = vivo.build_cell(cell, "tt", grids, tmp_path)
+    assert build.left_out == {("B", "VH"): 1.0395} and not build.failures
+    assert sorted(build.tables) == sorted((pin, sense) for pin in "ABC" for sense in vivo.SENSES
+                                          if (pin, sense) != ("B", "VH"))
+    assert {(row["pin"], row["sense"]) for row in vivo.result_rows(build, cell.vdd)
+            if row["quantity"] == "rop"} == set(build.tables)
+
+
+# A bump at the centre of the grid cell between 0.4 and 0.5 VDD, 100 and 200 ps and 2 and 8 fF,
+# in two axes at once; it is below 1e-7 V on every grid line of the base grid
+CENTRE = (0.45, 150e-12, 5e-15)
+SPREAD = (0.012, 12e-12, 0.7e-15)
+
+
+def bump(axes):
+    def rop(item):
+        coordinates = (item.height, item.width, item.load)
+        return 0.1 + 0.1 * math.exp(-sum(((coordinates[axis] - CENTRE[axis]) / SPREAD[axis]) ** 2 for axis in axes))
+    return rop
+
+
+def one_cell(formula):
+    table = vivo.Table(NAND3, "A", "VL", (), [0.4, 0.5], [100e-12, 200e-12], [2e-15, 8e-15], {})
+    runner = Analytic(formula)
+    return table, runner, runner(table.points())
+
+
+@pytest.mark.parametrize("axes", [(0, 1), (1, 0), (1, 2), (2, 0)])
+def test_centre_miss_splits_the_axes_it_bends_in(axes):
+    table, runner, found = one_cell(bump(axes))
+    ratio, split = vivo.centre_misses(runner, table, found)
+    assert ratio > 1
+    assert split == sorted((axis, tuple(table.axes[axis])) for axis in axes)
+
+
+def test_centre_miss_of_no_single_line_splits_all_three():
+    # zero on every line through the centre, one at every corner
+    def saddle(item):
+        return 0.5 * ((item.width - 150e-12) / 50e-12) ** 2 * ((item.load - 5e-15) / 3e-15) ** 2
+
+    table, runner, found = one_cell(saddle)
+    ratio, split = vivo.centre_misses(runner, table, found)
+    assert ratio > 1 and [axis for axis, _ in split] == [0, 1, 2]
+
+
+def test_centre_that_fits_splits_nothing():
+    table, runner, found = one_cell(lambda item: 0.1 + item.height * 1e10 * item.width)
+    assert vivo.centre_misses(runner, table, found) == (pytest.approx(0.0, abs=1e-9), [])
+
+
+@pytest.mark.parametrize("axes", [(0, 1), (1, 0)])
+def test_refinement_finds_a_bump_inside_a_grid_cell(axes):
+    table = vivo.Table(NAND3, "A", "VL", (), list(vivo.HEIGHTS), list(vivo.WIDTHS), list(vivo.LOADS), {})
+    worst = vivo.refine(Analytic(bump(axes)), {("A", "VL"): table}, halvings=4)
+    # edge midpoints alone never see the bump, which lies below 1e-7 V on every base grid line
+    assert 0.45 in table.heights and 150e-12 in table.widths
+    assert worst["A", "VL"] <= 1
+
+
 # Committed files
 
 @pytest.mark.parametrize("name, message", [
@@ -358,6 +437,52 @@ def test_a_table_built_in_another_state_than_its_grid_fails(monkeypatch, tmp_pat
     assert build.failures["C", "VH"] == (f"{NAND3} C VH at tt: the state choice gives A1B1, but the committed grid "
                                          f"was refined in A0B1")
     assert ("C", "VH") not in build.tables and len(build.tables) == 5
+
+
+def test_a_table_gives_the_same_rows_built_alone_and_beside_another(tmp_path):
+    cell = cells.setup(Kit(), NAND3, "tt", "trap", Kit().cell_netlist, tmp_path)
+    small = {"heights": [0.4, 1.0], "widths": [100e-12, 400e-12], "loads": [2e-15, 25e-15]}
+
+    def grids(built):
+        return {("tt", NAND3, pin, sense): dict(nand3_grid(pin), **small, **({} if (pin, sense) in built else
+                                                                            {"status": "misses", "worst_ratio": 1.2}))
+                for pin in "ABC" for sense in vivo.SENSES}
+
+    def rows(build):
+        return [row for row in vivo.result_rows(build, cell.vdd) if (row["pin"], row["sense"]) == ("A", "VL")]
+
+    beside = vivo.build_cell(cell, "tt", grids({("A", "VL"), ("B", "VL")}), tmp_path / "beside")
+    alone = vivo.build_cell(cell, "tt", grids({("A", "VL")}), tmp_path / "alone")
+    assert sorted(beside.tables) == [("A", "VL"), ("B", "VL")] and sorted(alone.tables) == [("A", "VL")]
+    assert rows(alone) == rows(beside)
+
+
+@pytest.fixture(scope="session")
+def sdfxtp1(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sdfxtp1_vivo")
+    return extract_and_check(Kit(), SDFXTP1, folder / "extracted", folder / "runs")
+
+
+def test_a_clk_dut_gives_the_same_rop_alone_and_in_the_full_deck(sdfxtp1, tmp_path):
+    # The operating point chose the flop's stored bit by the deck it was in, and this point
+    # moved by 72 mV between a deck of its own and one with every state point of the cell
+    cell = cells.setup(Kit(), SDFXTP1, "ff", "trap", sdfxtp1, tmp_path)
+    mine = vivo.point("CLK", "VH", {"D": 0, "SCD": 0, "SCE": 0}, 0.9, 400e-12, 8e-15)
+    others = [item for item in vivo.state_points(cell) if item.pin != "CLK"]
+    alone, _, _ = vivo.run_points(cell, [mine], tmp_path / "alone")
+    full, _, _ = vivo.run_points(cell, [mine] + others, tmp_path / "full")
+    assert full[mine].rop == pytest.approx(alone[mine].rop, abs=1e-4)
+
+
+def test_a_flop_row_gives_its_stored_bit():
+    state = (("CLK", 0), ("SCD", 1), ("SCE", 0))
+    table = grid_table(lambda *grid: 0.01, cell=SDFXTP1, pin="D")
+    table.state = state
+    table.results = {vivo.point("D", "VL", state, *(item.height, item.width, item.load)): result
+                     for item, result in table.results.items()}
+    rows = vivo.result_rows(vivo.Build(SDFXTP1, "tt", {}, {}, {}, {("D", "VL"): table}, {}, {}, {}), 1.8)
+    # D rests low with SCE low, so the last clock edge took D: 0
+    assert {row["conditions"].split(";")[1] for row in rows} == {"IQ=0"}
 
 
 @pytest.fixture(scope="session")

@@ -1,6 +1,7 @@
 """VIVO tables: the receiver output peak (ROP) that a triangle bump on a quiet input leaves."""
 
 import bisect
+import itertools
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -187,6 +188,7 @@ class Deck:
             self.instances.append(f"vin_{dut} in_{dut} 0 pwl({self._pwl(item)})")
             nets = cell.port_nets(dut, pin, f"in_{dut}", dict(state), extra)
             self.instances.append(f"x{dut} {' '.join(nets)} {name}")
+            self.instances += cell.hold_stored(dut, pin, 0 if sense == "VL" else 1, state, zip(internal, extra))
             for port in cell.outputs:
                 self.instances.append(f"cl_{dut}_{port.lower()} {cell.net(dut, port)} 0 "
                                       f"{spice.number(item.load)}")
@@ -472,24 +474,44 @@ class Runner:
                 "seconds": self.seconds}
 
 
+class TableRunner(Runner):
+    """A Runner for the points of one table, whose processes are named after it."""
+
+    def __init__(self, cell, run_dir, key, judged=None):
+        super().__init__(cell, run_dir, judged)
+        self.name = f"vivo_{key[0]}_{key[1]}"
+
+    def __call__(self, points, name=None):
+        return super().__call__(points, self.name)
+
+
+def total_facts(runners):
+    facts = [runner.facts() for runner in runners]
+    return {name: sum(item[name] for item in facts) for name in ("points", "transients", "processes", "seconds")}
+
+
 def _key(value):
     return float(f"{value:.9g}")
 
 
 def refine(runner, tables, halvings=HALVINGS):
     """Refine each table's axes by midpoints until a direct run at every interval's midpoint
-    agrees with interpolation, or the interval has been halved `halvings` times.
+    and at the centre of every grid cell agrees with interpolation, or the interval has been
+    halved `halvings` times.
 
     tables maps (pin, sense) to a Table with base axes and no results. The midpoint of an
-    interval is checked at every grid value of the other two axes. Returns, for each table,
-    the worst ratio of the last pass and the number of points run for it.
+    interval is checked at every grid value of the other two axes, and the centres as in
+    centre_misses. Returns, for each table, the worst ratio of the last pass.
     """
     depth = {key: [{(low, high): 0 for low, high in zip(axis, axis[1:])} for axis in table.axes]
              for key, table in tables.items()}
     while True:
         checks, needed = [], []
         for key, table in tables.items():
-            needed += table.points()
+            # the centres run with the grid, so that only the face centres of a miss take a process of their own
+            needed += table.points() + [point(table.pin, table.sense, table.state, *[_key((low + high) / 2)
+                                                                                    for low, high in cell])
+                                        for cell in _cells(table)]
             for number, axis in enumerate(table.axes):
                 others = [other for position, other in enumerate(table.axes) if position != number]
                 for low, high in zip(axis, axis[1:]):
@@ -518,6 +540,11 @@ def refine(runner, tables, halvings=HALVINGS):
             worst[key] = max(worst[key], ratio)
             if ratio > 1:
                 misses.setdefault((key, number), set()).add(interval)
+        for key, table in tables.items():
+            ratio, split = centre_misses(runner, table, found)
+            worst[key] = max(worst[key], ratio)
+            for number, interval in split:
+                misses.setdefault((key, number), set()).add(interval)
 
         inserted = False
         for (key, number), intervals in misses.items():
@@ -545,11 +572,80 @@ def refine(runner, tables, halvings=HALVINGS):
             return worst
 
 
+def refine_table(runner, key, table, halvings=HALVINGS):
+    """refine() of one table; a table that still misses after `halvings` is refined again
+    from its base axes with one halving more, on its own, before it is left out. The runner
+    keeps the points of the first try."""
+    base = [list(axis) for axis in table.axes]
+    worst = refine(runner, {key: table}, halvings)[key]
+    if worst > 1:
+        table.heights, table.widths, table.loads = base
+        worst = refine(runner, {key: table}, halvings + 1)[key]
+    return worst
+
+
+def _cells(table):
+    """The grid cells of a table as ((low, high) of each axis)."""
+    intervals = [list(zip(axis, axis[1:])) for axis in table.axes]
+    return [(first, second, third) for first in intervals[0] for second in intervals[1] for third in intervals[2]]
+
+
+def centre_misses(runner, table, found):
+    """The worst centre ratio of a table and the (axis, interval) pairs to split.
+
+    The centre of every grid cell, where all three coordinates lie between grid values, is run
+    against the mean of the cell's eight corners (found holds them). Where a centre misses, the
+    cell's six face centres are run, and each axis along which the line of three, face centre,
+    centre and face centre, misses at the centre is split. Where no line misses alone, the
+    miss comes from the axes together and all three are split.
+    """
+    def at(coordinates):
+        return point(table.pin, table.sense, table.state, *coordinates)
+
+    centres = {}
+    for cell in _cells(table):
+        centres[cell] = at([_key((low + high) / 2) for low, high in cell])
+    ran = runner(list(centres.values()))
+    worst, missed = 0.0, []
+    for cell, centre in centres.items():
+        if centre not in ran:
+            raise DriftError(runner.errors.get(centre, f"{centre.label()}: no result"))
+        corners = [found[at(corner)].rop for corner in itertools.product(*cell)]
+        ratio = error_ratio(ran[centre].rop, sum(corners) / 8)
+        worst = max(worst, ratio)
+        if ratio > 1:
+            missed.append(cell)
+    if not missed:
+        return worst, []
+
+    faces = {}
+    for cell in missed:
+        middle = [_key((low + high) / 2) for low, high in cell]
+        for number, interval in enumerate(cell):
+            for end in interval:
+                faces[cell, number, end] = at(middle[:number] + [end] + middle[number + 1:])
+    ran_faces = runner(list(faces.values()))
+    split = set()
+    for cell in missed:
+        lines = []
+        for number, (low, high) in enumerate(cell):
+            ends = [faces[cell, number, end] for end in (low, high)]
+            for item in ends:
+                if item not in ran_faces:
+                    raise DriftError(runner.errors.get(item, f"{item.label()}: no result"))
+            mean = (ran_faces[ends[0]].rop + ran_faces[ends[1]].rop) / 2
+            if error_ratio(ran[centres[cell]].rop, mean) > 1:
+                lines.append(number)
+        for number in lines or range(3):
+            split.add((number, cell[number]))
+    return worst, sorted(split)
+
+
 # Committed grids
 
 GRID_FIELDS = ("corner", "cell", "pin", "sense", "state", "heights_vdd", "widths_ps", "loads_ff",
                "points_run", "worst_ratio", "status")
-GRID_HEADER = ("# Generated by make grids (uxmal-drift grids): VIVO axes refined at midpoints against "
+GRID_HEADER = ("# Generated by make grids (uxmal-drift grids): VIVO axes refined at edge midpoints and cell centres against "
                "direct runs. Do not edit.")
 
 
@@ -625,17 +721,17 @@ def grid_row(corner, table, worst, points_run):
 
 
 def grid_cell(cell, corner, run_dir, halvings=HALVINGS):
-    """make grids for one cell and corner: state choice, then refinement of every table."""
+    """make grids for one cell and corner: state choice, then refinement of every table, each
+    in processes of its own."""
     runner = Runner(cell, run_dir)
     chosen, _ = choose_states(cell, runner(state_points(cell), "vivo_state"))
-    tables = {key: Table(cell.cell, key[0], key[1], state, list(HEIGHTS), list(WIDTHS), list(LOADS), {})
-              for key, state in chosen.items()}
-    worst = refine(runner, tables, halvings)
-    rows = []
-    for key, table in tables.items():
-        mine = [item for item in runner.cache if (item.pin, item.sense) == key]
-        rows.append(grid_row(corner, table, worst[key], len(mine)))
-    return rows, runner.facts()
+    rows, runners = [], [runner]
+    for key, state in chosen.items():
+        table = Table(cell.cell, key[0], key[1], state, list(HEIGHTS), list(WIDTHS), list(LOADS), {})
+        runners.append(TableRunner(cell, run_dir, key))
+        worst = refine_table(runners[-1], key, table, halvings)
+        rows.append(grid_row(corner, table, worst, len(runners[-1].cache)))
+    return rows, total_facts(runners)
 
 
 # Build
@@ -656,11 +752,13 @@ class Build:
 
 
 def build_cell(cell, corner, grids, run_dir):
-    """State choice, then every table on its committed grid, in as few processes as possible.
+    """State choice, then every table on its committed grid.
 
-    A failed simulation is run again table by table, so that it costs only the tables whose
-    points fail. A table whose committed grid still misses is left out with its ratio, and one
-    whose state choice differs from the state its grid was refined in fails.
+    Each table runs in processes of its own, because a DUT's time steps follow every other
+    DUT of its transient: so a table's numbers never depend on which other tables are built,
+    and a failed simulation costs only its own table. A table whose committed grid still
+    misses is left out with its ratio, and one whose state choice differs from the state its
+    grid was refined in fails.
     """
     runner = Runner(cell, run_dir)
     choice_points = state_points(cell)
@@ -692,25 +790,21 @@ def build_cell(cell, corner, grids, run_dir):
             continue
         tables[key] = Table(cell.cell, key[0], key[1], state, grid["heights"], grid["widths"], grid["loads"], {})
 
-    try:
-        runner([item for table in tables.values() for item in table.points()])
-    except DriftError:
-        for key, table in tables.items():
-            try:
-                runner(table.points(), f"vivo_{key[0]}_{key[1]}")
-            except DriftError as error:
-                failures[key] = str(error)
-    finished = {}
+    finished, runners = {}, [runner]
     for key, table in tables.items():
-        if key in failures:
+        runners.append(TableRunner(cell, run_dir, key))
+        try:
+            found = runners[-1](table.points())
+        except DriftError as error:
+            failures[key] = str(error)
             continue
-        missing = [item for item in table.points() if item not in runner.cache]
+        missing = [item for item in table.points() if item not in found]
         if missing:
-            failures[key] = runner.errors.get(missing[0], f"{missing[0].label()}: no result")
+            failures[key] = runners[-1].errors.get(missing[0], f"{missing[0].label()}: no result")
             continue
-        table.results = {item: runner.cache[item] for item in table.points()}
+        table.results = found
         finished[key] = table
-    return Build(cell.cell, corner, chosen, rops, nodes, finished, failures, left_out, runner.facts())
+    return Build(cell.cell, corner, chosen, rops, nodes, finished, failures, left_out, total_facts(runners))
 
 
 # Results
@@ -719,8 +813,8 @@ FIELDS = ("cell", "pin", "quantity", "sense", "conditions", "value", "unit")
 STATES = ("latched", ABOVE, "pass", "fail")
 
 
-def _where(state, height=None, width=None, load=None, **more):
-    parts = [f"state={state_name(state)}"]
+def _where(state, height=None, width=None, load=None, stored=None, **more):
+    parts = [f"state={state_name(state)}"] + ([] if stored is None else [f"IQ={stored}"])
     if height is not None:
         parts.append(f"height_vdd={height:.9g}")
     if width is not None:
@@ -732,6 +826,9 @@ def _where(state, height=None, width=None, load=None, **more):
 
 
 def result_rows(build, vdd):
+    """The rows of a cell's build; a flop's rows give the bit its latches held (IQ) after the state."""
+    from . import logic
+
     rows = []
 
     def add(pin, quantity, sense, where, value, unit):
@@ -739,25 +836,31 @@ def result_rows(build, vdd):
         rows.append({"cell": build.cell, "pin": pin, "quantity": quantity, "sense": sense,
                      "conditions": where, "value": text, "unit": unit})
 
+    def held(pin, sense, state):
+        return logic.stored_bit(build.cell, pin, 0 if sense == "VL" else 1, state)
+
     for (pin, sense), states in sorted(build.state_rops.items()):
         for state, rop in sorted(states.items()):
-            add(pin, "state_rop", sense, _where(state, *STATE_POINT, node=build.state_nodes[pin, sense, state]),
-                rop, "V")
+            add(pin, "state_rop", sense, _where(state, *STATE_POINT, held(pin, sense, state),
+                                                node=build.state_nodes[pin, sense, state]), rop, "V")
 
     for (pin, sense), table in sorted(build.tables.items()):
+        stored = held(pin, sense, table.state)
         for item in table.points():
             result = table.results[item]
-            where = _where(table.state, item.height, item.width, item.load, node=result.node)
+            where = _where(table.state, item.height, item.width, item.load, stored, node=result.node)
             add(pin, "rop", sense, where, result.rop, "V")
             add(pin, "output_width", sense, where, LATCHED if result.latched else result.width * 1e12, "ps")
         verdict = judge(table, vdd)
         limit = f"{verdict.limit:.6g}"
         for (width, load), value in sorted(verdict.rop_at_rip_limit.items()):
-            add(pin, "rop_at_rip_limit", sense, _where(table.state, RIP_LIMIT, width, load, limit_v=limit), value, "V")
+            add(pin, "rop_at_rip_limit", sense, _where(table.state, RIP_LIMIT, width, load, stored, limit_v=limit),
+                value, "V")
         for (width, load), value in sorted(verdict.immunity.items()):
-            add(pin, "noise_immunity", sense, _where(table.state, None, width, load, limit_v=limit), value, "V")
-        add(pin, "noise_check", sense, _where(table.state, limit_v=limit, latched_points=len(verdict.latched),
-                                              columns_over=len(verdict.over)),
+            add(pin, "noise_immunity", sense, _where(table.state, None, width, load, stored, limit_v=limit),
+                value, "V")
+        add(pin, "noise_check", sense, _where(table.state, stored=stored, limit_v=limit,
+                                              latched_points=len(verdict.latched), columns_over=len(verdict.over)),
             "pass" if verdict.passed else "fail", "-")
     return rows
 
