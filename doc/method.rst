@@ -191,19 +191,23 @@ Side state and three-state pins
 
 The side inputs are held at a sensitizing state. Every sensitizing state of the pin is run at RIP 0.4 VDD, w 200 ps and C 8 fF, and the state with the largest ROP is used for the whole table of that pin, sense and corner (ties go to the first state in sorted order). The ROP of every state is kept in the results. sdfxtp_1 D, SCD and SCE are taken with CLK low, as in the pin-capacitance bench, and ebufn_4 A with the driver on.
 
+sdfxtp_1 holds a bit in each latch, and a held clock leaves at least one of them to the operating point, which took whichever bit the rest of the deck led it to: a CLK VH DUT at ff (h 0.9 VDD, 400 ps, 8 fF) gave a ROP 72 mV higher beside the cell's other state points than in a deck of its own (doc/results.rst, run 32). Every deck that holds the flop (VIVO, first-stage and victim) now starts it holding the bit its last clock edge would have taken with the pin at its quiet level and the side state, (D&!SCE)|(SCD&SCE): ``.ic`` for a transient and ``.nodeset`` for an operating point, on the two storage nodes, a_933_413# (the master, holding the inverse) and a_1349_413# (the slave). A storage node is found in the netlist as a terminal of a pass device that gates a transistor and meets no rail through a single channel, and its sense to Q is the parity of the fewest gate steps to Q. The rows of the flop give the bit as ``IQ`` after the state, Liberty's name for the flop's internal state.
+
 An enable pin whose quiet level keeps the driver off can turn it on with its bump (ebufn_4 TE_B, VH). Z would then float at a leakage-set level before the bump and at A's level after it. A switch holds Z at the rail opposite to A's level until 50 ps before the bump and then opens. A deviation of Z that has not returned when the window ends is recorded as latched, which fails the noise check of the table. It is a result, and the tables of the cell's other pins are written as usual.
 
 Many points per process
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Each point is its own DUT copy, so no point sees another's bump. ngspice's expansion of the subcircuits grows faster than the number of copies (28 s for 216 copies of nand3_1 against 8 s of analysis, doc/results.rst run 19), so a deck holds at most 48 DUT slots, each wired for one pin, sense and side state. The points of a slot are run one per transient, and between transients ``alter`` changes the PWL source and the load without a ``reset``. Rounds hold points of similar width, so that each transient stops 1 ns after its widest bump. A failed simulation is run again table by table, so that it costs only the tables whose points fail, and a point whose waveform cannot be read fails its own table only.
+Each point is its own DUT copy, so no point sees another's bump. ngspice's expansion of the subcircuits grows faster than the number of copies (28 s for 216 copies of nand3_1 against 8 s of analysis, doc/results.rst run 19), so a deck holds at most 48 DUT slots, each wired for one pin, sense and side state. The points of a slot are run one per transient, and between transients ``alter`` changes the PWL source and the load without a ``reset``. Rounds hold points of similar width, so that each transient stops 1 ns after its widest bump.
+
+A DUT's time steps follow the breakpoints and the error control of every other DUT in its transient, so moving a point to another transient moves its ROP by up to a few millivolts. Each table therefore runs in processes of its own, apart from the state choice, which runs the state point of every pin and sense of the cell in one deck. A table's numbers then depend on its own grid alone, never on which other tables or cells are built or left out (``test_vivo.py::test_a_table_gives_the_same_rows_built_alone_and_beside_another``). A failed simulation costs its own table only, and so does a point whose waveform cannot be read. The signoff bench plays back each table's points in a process of their own as well.
 
 Refinement
 ~~~~~~~~~~
 
-``make grids`` refines the axes of every table. At each interval of each axis, the midpoint is run directly at every grid value of the other two axes and compared with the linear interpolation between the interval's ends. Where any such run misses by more than 5% of the direct value or 10 mV, whichever is larger, the midpoint is added to the axis. This is repeated until no midpoint misses or the interval has been halved 4 times. Linear interpolation is what a timing tool does between Liberty index points, so the table is refined for it and not for a smoother interpolation of our own. The load axis needs midpoints too, because a charge-limited peak goes roughly as 1/(C plus the cell's own capacitance) and a straight line between 8 and 25 fF lies above it.
+``make grids`` refines the axes of every table, each table in processes of its own. At each interval of each axis, the midpoint is run directly at every grid value of the other two axes and compared with the linear interpolation between the interval's ends. Where any such run misses by more than 5% of the direct value or 10 mV, whichever is larger, the midpoint is added to the axis. The centre of every grid cell, where all three coordinates lie between grid values, is run as well and compared with the mean of the cell's eight corners, because a table can bend in two axes at once inside a cell whose edges all fit (mux2i_2 A1 VL at ff, doc/results.rst, VIVO playback). A centre that misses is traced through the cell's six face centres. Along each axis, the two face centres on that axis and the centre form a line of three, and each axis whose line misses at the centre is split at the cell's interval. Where no line misses alone, all three axes are split. This is repeated until nothing misses or the interval has been halved 4 times. A table that still misses is refined once more from its base grid with 5 halvings, on its own, before it is marked as missing. Linear interpolation is what a timing tool does between Liberty index points, so the table is refined for it and not for a smoother interpolation of our own. The load axis needs midpoints too, because a charge-limited peak goes roughly as 1/(C plus the cell's own capacitance) and a straight line between 8 and 25 fF lies above it.
 
-The refined axes of each pin, sense and corner go to grids/vivo.csv with the state the refinement used, the number of points it ran and the worst ratio of its last pass. A table whose worst ratio is above 1 after the last halving is marked ``misses``, and the build leaves it out with that ratio. The grids are refined with trap and used for both methods. CI never refines.
+The refined axes of each pin, sense and corner go to grids/vivo.csv with the state the refinement used, the number of points it ran and the worst ratio of its last pass. A table whose worst ratio is above 1 after the last halving is marked ``misses``, and the build leaves it out with that ratio. The grids are refined with trap and used for both methods. CI never refines. The committed grids/vivo.csv comes from run 12, with the edge checks alone, one process per cell and the flop's bits left to the operating point. ``make grids`` has not been run since the centre checks, the fifth halving, the per-table processes and the held bits came in.
 
 Judgement
 ~~~~~~~~~

@@ -36,6 +36,8 @@ Run     What was run
 28      Scratch scripts on the tree of commit d474e63 before it was committed, with the extraction of run 26: ``firststage.measure`` on nand3_1 at ff with all its pins, with A VL alone and with ``.option klu``, and on sdfxtp_1 at ff, against the rows of run 26; then ``/usr/bin/time -v ngspice -b`` on the sdfxtp_1 ff deck of run 26 (one deck) and on the three decks of run 29, one process at a time
 29      ``uxmal-drift --jobs 6 vivo``, ``uxmal-drift --jobs 6 firststage`` and ``uxmal-drift --jobs 6 vivo --cells nand3_1 --corners tt`` on commit 8246054 in the clone of run 26 (same extraction), pinned to six cores (``taskset -c 2-7``) while run 30 used the other two, 12 min 20 s, then ``cmp`` of tt's vivo.csv before and after the one-cell build; then ``make signoff`` (every cell given to the bench ``vivo``) on its results with commit 9df004e, whose changes since 8246054 are the start order of VIVO jobs and documents
 30      ``bash .ci/run`` with CI=true on a clean clone of commit 8246054, pinned to two cores (``taskset -c 0,1``), with HOME empty, while run 29 used the other six cores
+31      ``bash .ci/run`` with CI=true on a clean clone of commit a5e5278, pinned to two cores (``taskset -c 0,1``), with HOME empty, alone on the machine but for scratch work on one core
+32      A scratch script with the extraction of run 26, on the working tree after commit a5e5278: ``vivo.run_points`` on sdfxtp_1 CLK VH (state D0SCD0SCE0) at ff at four points, in a deck of its own and beside the state points of the cell's other pins, once with the flop's storage nodes held and once with them left to the operating point
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -730,6 +732,19 @@ ff     1.0798            mux2i_2 A1, VL, h 0.52 VDD, w 171 ps, C 21.2 fF (direct
 The full build does not pass vivo_playback at ff, so run 15 ended with SIGNOFF FAIL. One point of 540 misses. The refinement checks the midpoint of every grid edge, but not the inside of a grid cell, where all three coordinates lie between grid values. The point lies in the cell between 0.5 and 0.55 VDD, 150 and 200 ps and 16.5 and 25 fF, where the table bends in height and load at once. ``test_vivo.py::test_playback_inside_a_refined_cell_of_mux2i_2`` runs that cell's eight corners and the point and stays as a listed miss (1.03 of the bound in that test in run 21, where the point shares its transient with the corners only). Refining at the centres of grid cells is built on the branch centre-checks (commit 153f2a9) and not on main. There the centre of every cell is run against the mean of its eight corners, and a miss is traced by the cell's face centres to the axes it splits (run 22). 107 of the 108 tables fit, but clkinv_8 A VH at ss still misses by 1.0395 of the bound after four halvings. Its heights are refined to steps of 1/160 VDD between 0.70 and 0.81 VDD, where the table steepens, and its widths to 6.25 ps between 100 and 125 ps. That table would be left out of the build, and signoff/pending cannot hold a row for it (the lock admits no new key), so the branch is not merged. The refined tables hold about 2.5 times the points of the committed ones (52,499, 49,734 and 60,640 at tt, ss and ff), and the refinement ran 761,438 points. In CI the bench plays back the sample of ci/sample.toml, nand3_1 and sdfxtp_1 (14 tables and 70 points a corner), and gave 0.7349 at tt, 0.8302 at ss and 0.8659 at ff in run 30. This text gave the first two the other way round until run 30 was read.
 
 Run 29 gave every cell to the bench through ``make signoff`` after a full build, and it played back all 36 tables at each corner with the same worst ratios and points as the table above (0.7416, 0.8597 and 1.0798), so it ended with SIGNOFF FAIL on vivo_playback at ff, as run 15 did. Building nand3_1 alone at tt again on that full build (``uxmal-drift vivo --cells nand3_1 --corners tt``) left tt's vivo.csv equal to the full build's under ``cmp``, so the rows of the other five cells were kept as written and nand3_1's own rows came out the same.
+
+The flop's stored bits were left to the operating point until run 32. CLK VH of sdfxtp_1 at ff, in a deck of its own and beside the state points of the cell's other pins:
+
+===================== ============== ============== ==============
+Point                 Alone V        Beside V       Held: alone, beside V
+===================== ============== ============== ==============
+h 0.4, 200 ps, 8 fF   0.007326       0.007323       0.007326, 0.007326
+h 0.7, 400 ps, 2 fF   0.635463       0.636230       0.635463, 0.635463
+h 1.0, 100 ps, 25 fF  0.824666       0.826971       0.824666, 0.824674
+h 0.9, 400 ps, 8 fF   1.606515       1.678727       1.606515, 1.606515
+===================== ============== ============== ==============
+
+With the storage nodes held at the bit the side state gives (0 here), the two decks agree within 0.01 mV, and without it they differ by up to 72.2 mV. The VIVO tables of sdfxtp_1 in CI are built with the bits held from commit a941ab8 on, on grids that were refined without it (section Refinement of doc/method.rst).
 
 The hand check of the deck on the linear receiver (run 17) gave a ROP of 0.242130 V against 0.242111 V by hand and an output width of 314.04 ps against 313.97 ps, for VL and VH alike. VL moved the output down from 0.9 V and VH up from 0 V, as the sense requires.
 
