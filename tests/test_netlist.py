@@ -317,3 +317,11 @@ def test_storage_nodes_of_the_flop():
                                           ("sky130_fd_sc_hd__mux2i_2", "Y")])
 def test_no_storage_node_without_a_latch(cell, output):
     assert storage_nodes(read_subckt(Kit().cell_netlist, cell), output) == {}
+
+
+@pytest.mark.parametrize("output, message", [("SCE", "storage node a_1349_413# does not reach SCE"),
+                                             ("QN", "no node QN")])
+def test_storage_nodes_toward_an_input_or_a_missing_node_fail(output, message):
+    subckt = read_subckt(Kit().cell_netlist, "sky130_fd_sc_hd__sdfxtp_1")
+    with pytest.raises(DriftError, match=message):
+        storage_nodes(subckt, output)

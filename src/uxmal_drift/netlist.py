@@ -319,10 +319,9 @@ def storage_nodes(subckt, output, rails=RAILS):
     for node in sorted(terminals):
         if node not in gates or node in subckt.ports or any(other in levels for _, other in neighbours.get(node, ())):
             continue
-        # breadth first in the number of inverting steps, with the senses seen at each count
+        # breadth first in the number of gate steps: channels first, then the gates they drive
         reached, frontier, steps = {node}, {node}, 0
-        senses = set()
-        while frontier and not senses:
+        while frontier:
             grown, stack = set(frontier), list(frontier)
             while stack:
                 current = stack.pop()
@@ -331,15 +330,14 @@ def storage_nodes(subckt, output, rails=RAILS):
                         grown.add(other)
                         stack.append(other)
             if output in grown:
-                senses.add(steps % 2 == 1)
+                found[node] = steps % 2 == 1
                 break
             reached |= grown
             frontier = {other for current in grown for device in subckt.devices if device.gate == current
                         for other in device.channel if other not in levels and other not in reached}
             steps += 1
-        if len(senses) != 1:
-            raise DriftError(f"{subckt.name}: storage node {node} has no single sense to {output}")
-        found[node] = senses.pop()
+        if node not in found:
+            raise DriftError(f"{subckt.name}: storage node {node} does not reach {output}")
     return found
 
 
