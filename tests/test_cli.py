@@ -359,3 +359,37 @@ def test_summary_of_a_table_without_its_noise_check_fails(build):
     rows = [row for row in rows if not (row["quantity"] == "noise_check" and row["sense"] == "VH")]
     with pytest.raises(DriftError, match="nand3_1 A VH at tt-trap in .*vivo.csv: no noise_check row"):
         summary_of(build, rows)
+
+
+# make grids
+
+def test_grids_rewrite_the_tables_they_ran_and_keep_the_others(tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(cli, "GRIDS", tmp_path / "vivo.csv")
+    monkeypatch.setattr(cli, "PLAYBACK", tmp_path / "vivo_playback.csv")
+    monkeypatch.setattr(cli, "vivo_cell_view", lambda *args: object())
+    committed = vivo.read_grids(Path(__file__).parents[1] / "grids" / "vivo.csv")
+    kept = [vivo.grid_row(corner, vivo.Table(cell, pin, sense, (), grid["heights"], grid["widths"], grid["loads"], {}),
+                          grid["worst_ratio"], grid["points_run"]) | {"state": grid["state"]}
+            for (corner, cell, pin, sense), grid in committed.items()]
+    vivo.write_grids(cli.GRIDS, kept)
+    facts = {"points": 1, "transients": 1, "processes": 1, "seconds": 1.0}
+
+    def grid_table(view, corner, key, state, run_dir):
+        table = vivo.Table(NAND3, key[0], key[1], state, list(vivo.HEIGHTS), list(vivo.WIDTHS), list(vivo.LOADS), {})
+        if key == ("C", "VH"):
+            raise DriftError("ngspice exited 1")
+        return vivo.grid_row(corner, table, 0.5, 99), facts
+
+    monkeypatch.setattr(vivo, "grid_states", lambda view, run_dir: ({(pin, sense): (("X", 1),) for pin in "ABC"
+                                                                      for sense in vivo.SENSES}, facts))
+    monkeypatch.setattr(vivo, "grid_table", grid_table)
+    failures = cli.do_grids(Kit(), [NAND3], ["tt"], 2)
+    assert list(failures) == [(NAND3, "tt", "C", "VH")]
+    written = vivo.read_grids(cli.GRIDS)
+    assert len(written) == len(committed)
+    for key, grid in written.items():
+        ran = key[:2] == ("tt", NAND3) and key[2:] != ("C", "VH")
+        assert (grid["points_run"] == 99) is ran, key
+        if not ran:
+            assert grid["heights"] == committed[key]["heights"] and grid["state"] == committed[key]["state"]

@@ -119,33 +119,46 @@ def vivo_cell_view(kit, cell, corner, method, run_dir):
 
 
 def do_grids(kit, cells, corners, workers):
+    """The state choice of every cell and corner, then each table's refinement as a job of its
+    own, so that the workers share out the tables of the large cells."""
     from . import vivo
 
-    def job(cell, corner):
-        run_dir = BUILD / "runs" / f"grids-{corner}-{kits.short_name(cell)}"
-        return lambda: vivo.grid_cell(vivo_cell_view(kit, cell, corner, "trap", run_dir), corner, run_dir)
+    def folder(*names):
+        return BUILD / "runs" / "-".join(("grids", *names))
+
+    def state_job(cell, corner):
+        run_dir = folder(corner, kits.short_name(cell))
+        return lambda: vivo.grid_states(vivo_cell_view(kit, cell, corner, "trap", run_dir), run_dir)
 
     keys = [(cell, corner) for corner in corners for cell in cells]
-    progress = Progress(len(keys))
+    chosen, failures = jobs.run_all([(key, state_job(*key)) for key in keys], workers, cost=job_weight)
+    for (cell, corner), error in failures.items():
+        print(f"grids {cell} {corner}: state choice FAILED: {error}", flush=True)
+
+    def table_job(cell, corner, pin, sense):
+        run_dir = folder(corner, kits.short_name(cell), pin, sense)
+        state = chosen[cell, corner][0][pin, sense]
+        return lambda: vivo.grid_table(vivo_cell_view(kit, cell, corner, "trap", run_dir), corner, (pin, sense),
+                                       state, run_dir)
+
+    tables = [(cell, corner, pin, sense) for (cell, corner), (states, _) in chosen.items() for pin, sense in states]
+    progress = Progress(len(tables))
 
     def done(key, result, error):
-        cell, corner = key
         if error is None:
-            rows, facts = result
-            fits = sum(row["status"] == "fits" for row in rows)
-            line = (f"{len(rows)} tables, {fits} fit, {facts['points']} points in {facts['transients']} "
+            row, facts = result
+            line = (f"{row['status']} at {row['worst_ratio']}, {facts['points']} points in {facts['transients']} "
                     f"transients, {facts['seconds']:.1f} s")
         else:
             line = f"FAILED: {error}"
-        print(progress.count() + f"grids {cell} {corner}: {line}", flush=True)
+        print(progress.count() + f"grids {' '.join(key)}: {line}", flush=True)
 
-    results, failures = jobs.run_all([(key, job(*key)) for key in keys], workers, done, cost=job_weight)
-    rows = []
-    if GRIDS.is_file():
-        rows = _grid_rows(GRIDS)
-    rows = [row for row in rows if (row["cell"], row["corner"]) not in results]
-    for key, (cell_rows, _) in results.items():
-        rows += cell_rows
+    results, table_failures = jobs.run_all([(key, table_job(*key)) for key in tables], workers, done,
+                                           cost=job_weight)
+    failures.update(table_failures)
+    rows = _grid_rows(GRIDS) if GRIDS.is_file() else []
+    rows = [row for row in rows if (row["cell"], row["corner"], row["pin"], row["sense"]) not in results]
+    rows += [row for row, _ in results.values()]
     vivo.write_grids(GRIDS, rows)
     vivo.write_playback(PLAYBACK, vivo.playback_rows(kits.CELLS))
     print(f"grids written to {GRIDS}, playback points to {PLAYBACK}")

@@ -720,18 +720,20 @@ def grid_row(corner, table, worst, points_run):
             "points_run": points_run, "worst_ratio": f"{worst:.4f}", "status": "fits" if worst <= 1 else "misses"}
 
 
-def grid_cell(cell, corner, run_dir, halvings=HALVINGS):
-    """make grids for one cell and corner: state choice, then refinement of every table, each
-    in processes of its own."""
+def grid_states(cell, run_dir):
+    """The state choice of make grids: {(pin, sense): state} from one deck of the cell's state
+    points, with the run facts."""
     runner = Runner(cell, run_dir)
     chosen, _ = choose_states(cell, runner(state_points(cell), "vivo_state"))
-    rows, runners = [], [runner]
-    for key, state in chosen.items():
-        table = Table(cell.cell, key[0], key[1], state, list(HEIGHTS), list(WIDTHS), list(LOADS), {})
-        runners.append(TableRunner(cell, run_dir, key))
-        worst = refine_table(runners[-1], key, table, halvings)
-        rows.append(grid_row(corner, table, worst, len(runners[-1].cache)))
-    return rows, total_facts(runners)
+    return chosen, runner.facts()
+
+
+def grid_table(cell, corner, key, state, run_dir, halvings=HALVINGS):
+    """make grids for one table in its chosen state: its grid row and the run facts."""
+    table = Table(cell.cell, key[0], key[1], state, list(HEIGHTS), list(WIDTHS), list(LOADS), {})
+    runner = TableRunner(cell, run_dir, key)
+    worst = refine_table(runner, key, table, halvings)
+    return grid_row(corner, table, worst, len(runner.cache)), runner.facts()
 
 
 # Build
