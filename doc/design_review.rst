@@ -166,14 +166,14 @@ A reading of the landed VIVO and victim code found faults that let a wrong resul
      - Fixed. The node capacitance is the mean of the readings 10 mV below and above the quiet level, and each of the three first-stage decks holds only its own DUTs (doc/method.rst, First-stage model).
      - ``test_firststage.py::test_node_capacitance_alone_beside_the_others_and_with_klu`` and ``::test_readings_of_a_linear_receiver``; runs 27 and 28 of doc/results.rst
    * - B6
-     - The operating point of a VIVO deck chose sdfxtp_1's stored bits: a CLK VH DUT at ff gave a ROP 72 mV higher beside the cell's other state points than alone (run 32 of doc/results.rst), so a table's numbers hung on what else the deck held.
-     - Fixed. Every deck that holds the flop starts its two storage nodes at the bit its last clock edge would have taken (``.ic`` and ``.nodeset``), and the rows give that bit as ``IQ``. The storage nodes and their sense to Q are found in the netlist.
-     - ``test_vivo.py::test_a_clk_dut_gives_the_same_rop_alone_and_in_the_full_deck`` (test bug stored_state_free), ``::test_a_flop_row_gives_its_stored_bit``; ``test_netlist.py::test_storage_nodes_of_the_flop`` and ``::test_no_storage_node_without_a_latch``
+     - The operating point of a VIVO deck chooses sdfxtp_1's stored bits: a CLK VH DUT at ff gave a ROP 72 mV higher beside the cell's other state points than alone (run 32 of doc/results.rst), so a table's numbers hang on what else the deck holds.
+     - Open. Holding the two storage nodes at the bit of the last clock edge (``.ic`` and ``.nodeset``, commit a941ab8) made the two decks agree within 0.01 mV, but it moves the state choice of CLK VL, so sdfxtp_1 needs its grids refined again, and refined with the centre checks they do not fit the CI budget (run 33). It was taken back out.
+     - run 32; the sample's own tables in CI are built per table (B7), so each keeps its bits from build to build
    * - B7
      - A table's points shared transients with the other tables of its cell, whose breakpoints set its time steps, so leaving one table out or building another moved its ROP by millivolts.
      - Fixed. Each table runs in processes of its own, and only the state choice shares one deck per cell.
      - ``test_vivo.py::test_a_table_gives_the_same_rows_built_alone_and_beside_another``, which fails on one deck per cell
    * - B8
      - Refinement at the midpoints of grid edges misses a table that bends in two axes at once inside a grid cell (mux2i_2 A1 VL at ff, 1.08 of the bound in the playback of the full build).
-     - Built, not yet run: the centre of every grid cell is checked and a miss traced through the face centres to the axes it splits, and a table that still misses gets a fifth halving on its own before it is left out and listed as ``missed:vivo:CELL/PIN/SENSE/CORNER``. The committed grids predate it, and the playback miss stands until ``make grids`` is run with it.
-     - ``test_vivo.py::test_centre_miss_splits_the_axes_it_bends_in`` (four axis pairs, one in both orders), ``::test_centre_miss_of_no_single_line_splits_all_three``, ``::test_centre_that_fits_splits_nothing``, ``::test_refinement_finds_a_bump_inside_a_grid_cell`` (test bug no_centre_checks), ``::test_a_table_that_still_misses_gets_one_halving_more`` and ``::test_a_table_whose_grid_misses_is_left_out_and_the_others_written``; the listed miss ``::test_playback_inside_a_refined_cell_of_mux2i_2``
+     - Fixed for mux2i_2, whose grids run 33 refined with the centre of every grid cell checked, a miss traced through the face centres to the axes it splits, and a fifth halving on its own for a table that still misses before it is left out and listed as ``missed:vivo:CELL/PIN/SENSE/CORNER``. All 18 of its tables fit. The other cells' grids predate the centre checks.
+     - ``test_vivo.py::test_centre_miss_splits_the_axes_it_bends_in`` (four axis pairs, one in both orders), ``::test_centre_miss_of_no_single_line_splits_all_three``, ``::test_centre_that_fits_splits_nothing``, ``::test_refinement_finds_a_bump_inside_a_grid_cell`` (test bug no_centre_checks), ``::test_a_table_that_still_misses_gets_one_halving_more`` and ``::test_a_table_whose_grid_misses_is_left_out_and_the_others_written``; ``test_cli.py::test_grids_rewrite_the_tables_they_ran_and_keep_the_others``; the listed miss ``::test_playback_inside_a_refined_cell_of_mux2i_2``; run 35

@@ -191,7 +191,7 @@ Side state and three-state pins
 
 The side inputs are held at a sensitizing state. Every sensitizing state of the pin is run at RIP 0.4 VDD, w 200 ps and C 8 fF, and the state with the largest ROP is used for the whole table of that pin, sense and corner (ties go to the first state in sorted order). The ROP of every state is kept in the results. sdfxtp_1 D, SCD and SCE are taken with CLK low, as in the pin-capacitance bench, and ebufn_4 A with the driver on.
 
-sdfxtp_1 holds a bit in each latch, and a held clock leaves at least one of them to the operating point, which took whichever bit the rest of the deck led it to: a CLK VH DUT at ff (h 0.9 VDD, 400 ps, 8 fF) gave a ROP 72 mV higher beside the cell's other state points than in a deck of its own (doc/results.rst, run 32). Every deck that holds the flop (VIVO, first-stage and victim) now starts it holding the bit its last clock edge would have taken with the pin at its quiet level and the side state, (D&!SCE)|(SCD&SCE): ``.ic`` for a transient and ``.nodeset`` for an operating point, on the two storage nodes, a_933_413# (the master, holding the inverse) and a_1349_413# (the slave). A storage node is found in the netlist as a terminal of a pass device that gates a transistor and meets no rail through a single channel, and its sense to Q is the parity of the fewest gate steps to Q. The rows of the flop give the bit as ``IQ`` after the state, Liberty's name for the flop's internal state.
+sdfxtp_1 holds a bit in each latch, and a held clock leaves at least one of them to the operating point, which takes whichever bit the rest of the deck leads it to: a CLK VH DUT at ff (h 0.9 VDD, 400 ps, 8 fF) gave a ROP 72 mV higher beside the cell's other state points than in a deck of its own (doc/results.rst, run 32). The bits are not set explicitly yet. Commit a941ab8 held the two storage nodes (a_933_413#, the master, and a_1349_413#, the slave) at the bit the last clock edge would have taken, with ``.ic`` and ``.nodeset``, and the two decks then agreed within 0.01 mV. With the bits held, the state choice of CLK VL picks D0SCD1SCE1 in place of the committed D0SCD0SCE0 (their ROPs at the state point are equal to 0.1 mV), so the build fails that table until sdfxtp_1's grids are refined again, and refined with the centre checks its tables grow to 16,362 points at ss, which the CI budget cannot hold. The change was taken back out (doc/results.rst, run 33).
 
 An enable pin whose quiet level keeps the driver off can turn it on with its bump (ebufn_4 TE_B, VH). Z would then float at a leakage-set level before the bump and at A's level after it. A switch holds Z at the rail opposite to A's level until 50 ps before the bump and then opens. A deviation of Z that has not returned when the window ends is recorded as latched, which fails the noise check of the table. It is a result, and the tables of the cell's other pins are written as usual.
 
@@ -205,9 +205,9 @@ A DUT's time steps follow the breakpoints and the error control of every other D
 Refinement
 ~~~~~~~~~~
 
-``make grids`` refines the axes of every table, each table in processes of its own. At each interval of each axis, the midpoint is run directly at every grid value of the other two axes and compared with the linear interpolation between the interval's ends. Where any such run misses by more than 5% of the direct value or 10 mV, whichever is larger, the midpoint is added to the axis. The centre of every grid cell, where all three coordinates lie between grid values, is run as well and compared with the mean of the cell's eight corners, because a table can bend in two axes at once inside a cell whose edges all fit (mux2i_2 A1 VL at ff, doc/results.rst, VIVO playback). A centre that misses is traced through the cell's six face centres. Along each axis, the two face centres on that axis and the centre form a line of three, and each axis whose line misses at the centre is split at the cell's interval. Where no line misses alone, all three axes are split. This is repeated until nothing misses or the interval has been halved 4 times. A table that still misses is refined once more from its base grid with 5 halvings, on its own, before it is marked as missing. Linear interpolation is what a timing tool does between Liberty index points, so the table is refined for it and not for a smoother interpolation of our own. The load axis needs midpoints too, because a charge-limited peak goes roughly as 1/(C plus the cell's own capacitance) and a straight line between 8 and 25 fF lies above it.
+``make grids`` chooses the state of every pin and sense of a cell at a corner in one deck, as the build does, and then refines each table as a job of its own, so that the workers share out the tables of the large cells. At each interval of each axis, the midpoint is run directly at every grid value of the other two axes and compared with the linear interpolation between the interval's ends. Where any such run misses by more than 5% of the direct value or 10 mV, whichever is larger, the midpoint is added to the axis. The centre of every grid cell, where all three coordinates lie between grid values, is run as well and compared with the mean of the cell's eight corners, because a table can bend in two axes at once inside a cell whose edges all fit (mux2i_2 A1 VL at ff, doc/results.rst, VIVO playback). A centre that misses is traced through the cell's six face centres. Along each axis, the two face centres on that axis and the centre form a line of three, and each axis whose line misses at the centre is split at the cell's interval. Where no line misses alone, all three axes are split. This is repeated until nothing misses or the interval has been halved 4 times. A table that still misses is refined once more from its base grid with 5 halvings, on its own, before it is marked as missing. Linear interpolation is what a timing tool does between Liberty index points, so the table is refined for it and not for a smoother interpolation of our own. The load axis needs midpoints too, because a charge-limited peak goes roughly as 1/(C plus the cell's own capacitance) and a straight line between 8 and 25 fF lies above it.
 
-The refined axes of each pin, sense and corner go to grids/vivo.csv with the state the refinement used, the number of points it ran and the worst ratio of its last pass. A table whose worst ratio is above 1 after the last halving is marked ``misses``, and the build leaves it out with that ratio. The grids are refined with trap and used for both methods. CI never refines. The committed grids/vivo.csv comes from run 12, with the edge checks alone, one process per cell and the flop's bits left to the operating point. ``make grids`` has not been run since the centre checks, the fifth halving, the per-table processes and the held bits came in.
+The refined axes of each pin, sense and corner go to grids/vivo.csv with the state the refinement used, the number of points it ran and the worst ratio of its last pass. A table whose worst ratio is above 1 after the last halving is marked ``misses``, and the build leaves it out with that ratio. The grids are refined with trap and used for both methods. CI never refines. The rows of mux2i_2 in the committed grids/vivo.csv come from run 33, with the centre checks, the fifth halving and a process for each table. The other cells' rows come from run 12, with the edge checks alone and one process per cell, and have not been refined again.
 
 Judgement
 ~~~~~~~~~

@@ -38,6 +38,9 @@ Run     What was run
 30      ``bash .ci/run`` with CI=true on a clean clone of commit 8246054, pinned to two cores (``taskset -c 0,1``), with HOME empty, while run 29 used the other six cores
 31      ``bash .ci/run`` with CI=true on a clean clone of commit a5e5278, pinned to two cores (``taskset -c 0,1``), with HOME empty, alone on the machine but for scratch work on one core
 32      A scratch script with the extraction of run 26, on the working tree after commit a5e5278: ``vivo.run_points`` on sdfxtp_1 CLK VH (state D0SCD0SCE0) at ff at four points, in a deck of its own and beside the state points of the cell's other pins, once with the flop's storage nodes held and once with them left to the operating point
+33      ``uxmal-drift --jobs 8 grids --cells sdfxtp_1 mux2i_2 --corners tt ss ff`` on commit 3d5f18d (flop's bits held) in a clone with the extraction of make grids, on the 8-core session machine, 101 min of wall time, most of it one table (below). Only its mux2i_2 rows are committed, in grids/vivo.csv of the commit after 3d5f18d: mux2i_2 has no latch, so the code that made them is the committed code
+34      ``uxmal-drift --jobs 6 vivo --sample ci/sample.toml`` and ``uxmal-drift bench vivo --cells nand3_1 sdfxtp_1`` at tt, ss and ff on commit 3d5f18d with tests/faults/stored_state_free.patch of that commit applied (the bits left to the operating point, as in the committed code), on the extraction of run 26, pinned to six cores
+35      ``uxmal-drift --jobs 6 vivo --cells mux2i_2`` and ``uxmal-drift bench vivo --cells mux2i_2`` at tt, ss and ff on the working tree of the commit after 3d5f18d (the grids of run 33), in the clone of run 34, pinned to six cores
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -744,7 +747,9 @@ h 1.0, 100 ps, 25 fF  0.824666       0.826971       0.824666, 0.824674
 h 0.9, 400 ps, 8 fF   1.606515       1.678727       1.606515, 1.606515
 ===================== ============== ============== ==============
 
-With the storage nodes held at the bit the side state gives (0 here), the two decks agree within 0.01 mV, and without it they differ by up to 72.2 mV. The VIVO tables of sdfxtp_1 in CI are built with the bits held from commit a941ab8 on, on grids that were refined without it (section Refinement of doc/method.rst).
+With the storage nodes held at the bit the side state gives (0 here), the two decks agree within 0.01 mV, and without it they differ by up to 72.2 mV. Holding the bits (commit a941ab8) moved the state choice of sdfxtp_1 CLK VL at ff from D0SCD0SCE0 to D0SCD1SCE1, whose ROPs at the state point agree to 0.1 mV, so the CI build failed that table against its committed grid, as it must.
+
+Run 33 refined sdfxtp_1 and mux2i_2 again with the bits held, the centre checks, the fifth halving and a job for each table. All 42 tables fit. mux2i_2's tables hold 7,902, 10,032 and 8,405 points at tt, ss and ff, and its worst ratio is 0.9877 (S VH at ss). sdfxtp_1's hold 3,397, 16,362 and 5,272. At ss, SCE VL alone holds 9,438 points after the fifth halving and took 86 minutes. At about 110 ms a point, the sample of sdfxtp_1 at three corners would take about 46 CPU minutes in CI, so the flop's held bits were taken out again and only mux2i_2's rows were committed. With the bits left to the operating point and a process for each table, the sample on the committed grids played back at 0.7356, 0.8300 and 0.8840 at tt, ss and ff (run 34).
 
 The hand check of the deck on the linear receiver (run 17) gave a ROP of 0.242130 V against 0.242111 V by hand and an output width of 314.04 ps against 313.97 ps, for VL and VH alike. VL moved the output down from 0.9 V and VH up from 0 V, as the sense requires.
 

@@ -25,7 +25,7 @@ The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv and are not wri
 | `make vivo` | the VIVO tables of every cell on the committed grids, after `make lib` |
 | `make vivo-sample` | the VIVO tables of the fixed sample in ci/sample.toml (nand3_1 and sdfxtp_1 at tt, ss and ff), which is what `make test` and CI build |
 | `make firststage` | the first-stage models of every input pin and sense for the victim solver, after `make lib` |
-| `make grids` | refines the VIVO grids against direct runs at the midpoints of grid edges and the centres of grid cells, and rewrites grids/vivo.csv and grids/vivo_playback.csv (hours of CPU: run 12, with edge checks alone, took 54 minutes on six workers; CI never runs it). The committed grids come from run 12 and predate the centre checks |
+| `make grids` | refines the VIVO grids against direct runs at the midpoints of grid edges and the centres of grid cells, and rewrites grids/vivo.csv and grids/vivo_playback.csv (hours of CPU: run 12, with edge checks alone, took 54 minutes on six workers; CI never runs it). The committed rows of mux2i_2 come from run 33 with the centre checks, the other cells' from run 12 without them |
 | `make signoff` | `signoff run signoff/drift.toml` with every cell given to the bench `vivo` (`VIVO_CELLS` narrows it), then prints signoff/pending |
 | `make samples` | copies build/lib/*.lib to lib/, the committed samples |
 
