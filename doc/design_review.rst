@@ -176,4 +176,4 @@ A reading of the landed VIVO and victim code found faults that let a wrong resul
    * - B8
      - Refinement at the midpoints of grid edges misses a table that bends in two axes at once inside a grid cell (mux2i_2 A1 VL at ff, 1.08 of the bound in the playback of the full build).
      - Fixed for mux2i_2, whose grids run 33 refined with the centre of every grid cell checked, a miss traced through the face centres to the axes it splits, and a fifth halving on its own for a table that still misses before it is left out and listed as ``missed:vivo:CELL/PIN/SENSE/CORNER``. All 18 of its tables fit. The other cells' grids predate the centre checks.
-     - ``test_vivo.py::test_centre_miss_splits_the_axes_it_bends_in`` (four axis pairs, one in both orders), ``::test_centre_miss_of_no_single_line_splits_all_three``, ``::test_centre_that_fits_splits_nothing``, ``::test_refinement_finds_a_bump_inside_a_grid_cell`` (test bug no_centre_checks), ``::test_a_table_that_still_misses_gets_one_halving_more`` and ``::test_a_table_whose_grid_misses_is_left_out_and_the_others_written``; ``test_cli.py::test_grids_rewrite_the_tables_they_ran_and_keep_the_others``; the listed miss ``::test_playback_inside_a_refined_cell_of_mux2i_2``; run 35
+     - ``test_vivo.py::test_centre_miss_splits_the_axes_it_bends_in`` (four axis pairs, one in both orders), ``::test_centre_miss_of_no_single_line_splits_all_three``, ``::test_centre_that_fits_splits_nothing``, ``::test_refinement_finds_a_bump_inside_a_grid_cell`` (test bug no_centre_checks), ``::test_a_table_that_still_misses_gets_one_halving_more`` and ``::test_a_table_whose_grid_misses_is_left_out_and_the_others_written``; ``test_cli.py::test_grids_rewrite_the_tables_they_ran_and_keep_the_others``; ``::test_playback_inside_a_refined_cell_of_mux2i_2``, a listed miss until the grids of run 33, on which it passes; run 35

@@ -38,9 +38,9 @@ Run     What was run
 30      ``bash .ci/run`` with CI=true on a clean clone of commit 8246054, pinned to two cores (``taskset -c 0,1``), with HOME empty, while run 29 used the other six cores
 31      ``bash .ci/run`` with CI=true on a clean clone of commit a5e5278, pinned to two cores (``taskset -c 0,1``), with HOME empty, alone on the machine but for scratch work on one core
 32      A scratch script with the extraction of run 26, on the working tree after commit a5e5278: ``vivo.run_points`` on sdfxtp_1 CLK VH (state D0SCD0SCE0) at ff at four points, in a deck of its own and beside the state points of the cell's other pins, once with the flop's storage nodes held and once with them left to the operating point
-33      ``uxmal-drift --jobs 8 grids --cells sdfxtp_1 mux2i_2 --corners tt ss ff`` on commit 3d5f18d (flop's bits held) in a clone with the extraction of make grids, on the 8-core session machine, 101 min of wall time, most of it one table (below). Only its mux2i_2 rows are committed, in grids/vivo.csv of the commit after 3d5f18d: mux2i_2 has no latch, so the code that made them is the committed code
+33      ``uxmal-drift --jobs 8 grids --cells sdfxtp_1 mux2i_2 --corners tt ss ff`` on commit 3d5f18d (flop's bits held) in a clone with the extraction of make grids, on the 8-core session machine, 101 min of wall time, most of it one table (below). Only its mux2i_2 rows are committed, in grids/vivo.csv of commit 35cc7dc: mux2i_2 has no latch, so the code that made them is the committed code
 34      ``uxmal-drift --jobs 6 vivo --sample ci/sample.toml`` and ``uxmal-drift bench vivo --cells nand3_1 sdfxtp_1`` at tt, ss and ff on commit 3d5f18d with tests/faults/stored_state_free.patch of that commit applied (the bits left to the operating point, as in the committed code), on the extraction of run 26, pinned to six cores
-35      ``uxmal-drift --jobs 6 vivo --cells mux2i_2`` and ``uxmal-drift bench vivo --cells mux2i_2`` at tt, ss and ff on the working tree of the commit after 3d5f18d (the grids of run 33), in the clone of run 34, pinned to six cores
+35      ``uxmal-drift --jobs 6 vivo --cells mux2i_2`` and ``uxmal-drift bench vivo --cells mux2i_2`` at tt, ss and ff on the working tree of commit 35cc7dc (the grids of run 33), in the clone of run 34, pinned to six cores
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -734,6 +734,8 @@ ff     1.0798            mux2i_2 A1, VL, h 0.52 VDD, w 171 ps, C 21.2 fF (direct
 
 The full build does not pass vivo_playback at ff, so run 15 ended with SIGNOFF FAIL. One point of 540 misses. The refinement checks the midpoint of every grid edge, but not the inside of a grid cell, where all three coordinates lie between grid values. The point lies in the cell between 0.5 and 0.55 VDD, 150 and 200 ps and 16.5 and 25 fF, where the table bends in height and load at once. ``test_vivo.py::test_playback_inside_a_refined_cell_of_mux2i_2`` runs that cell's eight corners and the point and stays as a listed miss (1.03 of the bound in that test in run 21, where the point shares its transient with the corners only). Refining at the centres of grid cells is built on the branch centre-checks (commit 153f2a9) and not on main. There the centre of every cell is run against the mean of its eight corners, and a miss is traced by the cell's face centres to the axes it splits (run 22). 107 of the 108 tables fit, but clkinv_8 A VH at ss still misses by 1.0395 of the bound after four halvings. Its heights are refined to steps of 1/160 VDD between 0.70 and 0.81 VDD, where the table steepens, and its widths to 6.25 ps between 100 and 125 ps. That table would be left out of the build, and signoff/pending cannot hold a row for it (the lock admits no new key), so the branch is not merged. The refined tables hold about 2.5 times the points of the committed ones (52,499, 49,734 and 60,640 at tt, ss and ff), and the refinement ran 761,438 points. In CI the bench plays back the sample of ci/sample.toml, nand3_1 and sdfxtp_1 (14 tables and 70 points a corner), and gave 0.7349 at tt, 0.8302 at ss and 0.8659 at ff in run 30. This text gave the first two the other way round until run 30 was read.
 
+With the grids of run 33 the mux2i_2 tables played back at 0.4466, 0.5219 and 0.4570 at tt, ss and ff (run 35), the worst point being S VH each time, so the point at ff that missed by 1.0798 now lies within its bound. ``test_vivo.py::test_playback_inside_a_refined_cell_of_mux2i_2`` runs that point against the eight corners of the cell of the new grid that holds it and passes, so it is no longer a listed miss. The other cells' grids were not refined again, and the whole build has not been played back on them.
+
 Run 29 gave every cell to the bench through ``make signoff`` after a full build, and it played back all 36 tables at each corner with the same worst ratios and points as the table above (0.7416, 0.8597 and 1.0798), so it ended with SIGNOFF FAIL on vivo_playback at ff, as run 15 did. Building nand3_1 alone at tt again on that full build (``uxmal-drift vivo --cells nand3_1 --corners tt``) left tt's vivo.csv equal to the full build's under ``cmp``, so the rows of the other five cells were kept as written and nand3_1's own rows came out the same.
 
 The flop's stored bits were left to the operating point until run 32. CLK VH of sdfxtp_1 at ff, in a deck of its own and beside the state points of the cell's other pins:
@@ -828,7 +830,7 @@ Each of these except the last ran in the pytest step of runs 2 and 6, and the eb
 * ``test_threestate.py::test_z_gap_without_preconditioning[A0TE_B1-False]``: with A low, Z shows no settled gap without preconditioning either (0.028% against 0.030% with it). With A high the gap is 7.8% without preconditioning, and that case passes.
 * ``test_threestate.py::test_te_b_precharge_adds_output_charge``: the precharge of Z lowers the TE_B total fall (6.009 fF against 6.195 fF without it) instead of raising it, as the enable PMOS turns on with its Z side low.
 
-The VIVO checks above ran in the pytest step of run 14 (384 passed and 3 xfailed). The listed miss ``test_vivo.py::test_playback_inside_a_refined_cell_of_mux2i_2`` was added after it (section VIVO playback).
+The VIVO checks above ran in the pytest step of run 14 (384 passed and 3 xfailed). The listed miss ``test_vivo.py::test_playback_inside_a_refined_cell_of_mux2i_2`` was added after it (section VIVO playback). It passes on the grids of run 33 and has lost its xfail.
 
 Victim solver
 -------------

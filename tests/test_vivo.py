@@ -514,21 +514,21 @@ def mux2i2(tmp_path_factory):
     return extract_and_check(Kit(), "sky130_fd_sc_hd__mux2i_2", folder / "extracted", folder / "runs")
 
 
-@pytest.mark.xfail(strict=True, reason="refinement checks the midpoints of grid edges only; inside this cell of "
-                                       "the committed ff grid the table misses by 1.03 of the bound here and by "
-                                       "1.08 in the playback of the full build")
 def test_playback_inside_a_refined_cell_of_mux2i_2(mux2i2, tmp_path):
+    # The point missed by 1.08 of the bound in the full build's playback on the grid of run 12,
+    # refined at edge midpoints only, and by 1.03 in this test; its cell is now the one of the
+    # committed grid that holds it
     cell = cells.setup(Kit(), "sky130_fd_sc_hd__mux2i_2", "ff", "trap", mux2i2, tmp_path)
     grid = vivo.read_grids(Path(__file__).parents[1] / "grids" / "vivo.csv")["ff", cell.cell, "A1", "VL"]
     state = {"A0": 1, "S": 1}
     target = (0.52, 171e-12, 21.2e-15)
-    corners = [(height, width, load) for height in (0.5, 0.55) for width in (150e-12, 200e-12)
-               for load in (16.5e-15, 25e-15)]
-    for grid_point in corners:
-        assert all(value in axis for value, axis in zip(grid_point, (grid["heights"], grid["widths"], grid["loads"])))
+    axes = []
+    for value, axis in zip(target, (grid["heights"], grid["widths"], grid["loads"])):
+        upper = next(index for index, grid_value in enumerate(axis) if grid_value > value)
+        axes.append([axis[upper - 1], axis[upper]])
+    corners = [(height, width, load) for height in axes[0] for width in axes[1] for load in axes[2]]
     points = [vivo.point("A1", "VL", state, *grid_point) for grid_point in corners + [target]]
     results, errors, _ = vivo.run_points(cell, points, tmp_path / "run")
     assert not errors
-    table = vivo.Table(cell.cell, "A1", "VL", points[0].state, [0.5, 0.55], [150e-12, 200e-12],
-                       [16.5e-15, 25e-15], {item: results[item] for item in points[:-1]})
+    table = vivo.Table(cell.cell, "A1", "VL", points[0].state, *axes, {item: results[item] for item in points[:-1]})
     assert waveform.error_ratio(results[points[-1]].rop, table.rop(*target)) <= 1
