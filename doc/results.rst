@@ -41,6 +41,7 @@ Run     What was run
 33      ``uxmal-drift --jobs 8 grids --cells sdfxtp_1 mux2i_2 --corners tt ss ff`` on commit 3d5f18d (flop's bits held) in a clone with the extraction of make grids, on the 8-core session machine, 101 min of wall time, most of it one table (below). Only its mux2i_2 rows are committed, in grids/vivo.csv of commit 35cc7dc: mux2i_2 has no latch, so the code that made them is the committed code
 34      ``uxmal-drift --jobs 6 vivo --sample ci/sample.toml`` and ``uxmal-drift bench vivo --cells nand3_1 sdfxtp_1`` at tt, ss and ff on commit 3d5f18d with tests/faults/stored_state_free.patch of that commit applied (the bits left to the operating point, as in the committed code), on the extraction of run 26, pinned to six cores
 35      ``uxmal-drift --jobs 6 vivo --cells mux2i_2`` and ``uxmal-drift bench vivo --cells mux2i_2`` at tt, ss and ff on the working tree of commit 35cc7dc (the grids of run 33), in the clone of run 34, pinned to six cores
+36      ``bash .ci/run`` with CI=true on a clean clone of commit 35cc7dc, pinned to two cores (``taskset -c 0,1``), with HOME empty, while run 35 used six other cores for its first 9 minutes
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -1017,6 +1018,20 @@ venv, pip and signoff run signoff/drift.toml    301 s (the rest)
 =============================================== ============
 
 signoff ran its checks side by side and printed 224 s for logic, 228 s for arcs and 292 s for spec (the benches pincap, vivo and victim). sdfxtp_1 started first in every pool, and its three first-stage jobs took 49 to 51 s against 126 to 280 s in run 24. CI must stay within 31 minutes on two cores after the repair of the VIVO and victim benches.
+
+Run 36 took the same job on commit 35cc7dc, where each VIVO table runs in processes of its own, in 25 min 41 s on two cores. It ended with exit status 0, SIGNOFF OPEN and lock PASS, vivo_playback at 0.7356, 0.8300 and 0.8840 and victim_peak at 0.5688, 0.5988 and 0.3311 at tt, ss and ff:
+
+=============================================== ============
+Step                                            Time
+=============================================== ============
+pytest, 534 passed and 4 listed misses          185 s
+make lib (extraction, LVS, pincap, Liberty)     167 s
+make vivo-sample (nand3_1 and sdfxtp_1)         712 s
+make firststage (every cell at tt, ss and ff)   176 s
+venv, pip and signoff run signoff/drift.toml    301 s (the rest)
+=============================================== ============
+
+The sample's VIVO step more than doubled, because each of sdfxtp_1's eight tables now loads the models and expands its 48 DUT copies in a process of its own (345 to 365 s for each corner, against 148 to 193 s in run 30), and three such jobs share two cores. CI must stay within 35 minutes on two cores.
 
 Fresh clone
 -----------
