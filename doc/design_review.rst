@@ -168,7 +168,7 @@ A reading of the landed VIVO and victim code found faults that let a wrong resul
    * - B6
      - The operating point of a VIVO deck chooses sdfxtp_1's stored bits: a CLK VH DUT at ff gave a ROP 72 mV higher beside the cell's other state points than alone (run 32 of doc/results.rst), so a table's numbers hang on what else the deck holds.
      - Open. Holding the two storage nodes at the bit of the last clock edge (``.ic`` and ``.nodeset``, commit a941ab8) made the two decks agree within 0.01 mV, but it moves the state choice of CLK VL, so sdfxtp_1 needs its grids refined again, and refined with the centre checks they do not fit the CI budget (run 33). It was taken back out.
-     - run 32; the sample's own tables in CI are built per table (B7), so each keeps its bits from build to build
+     - run 32 only. The test of a941ab8 (a CLK DUT alone and in the full deck) went out with it, since it fails while the bits are left to the operating point
    * - B7
      - A table's points shared transients with the other tables of its cell, whose breakpoints set its time steps, so leaving one table out or building another moved its ROP by millivolts.
      - Fixed. Each table runs in processes of its own, and only the state choice shares one deck per cell.
