@@ -172,7 +172,7 @@ A reading of the landed VIVO and victim code found faults that let a wrong resul
    * - B7
      - A table's points shared transients with the other tables of its cell, whose breakpoints set its time steps, so leaving one table out or building another moved its ROP by millivolts.
      - Fixed. Each table runs in processes of its own, and only the state choice shares one deck per cell.
-     - ``test_vivo.py::test_a_table_gives_the_same_rows_built_alone_and_beside_another``, which fails on one deck per cell
+     - ``test_vivo.py::test_a_table_gives_the_same_rows_built_alone_and_beside_another``, which failed when run on a copy with the vivo.py of a5e5278 (one deck per cell)
    * - B8
      - Refinement at the midpoints of grid edges misses a table that bends in two axes at once inside a grid cell (mux2i_2 A1 VL at ff, 1.08 of the bound in the playback of the full build).
      - Fixed for mux2i_2, whose grids run 33 refined with the centre of every grid cell checked, a miss traced through the face centres to the axes it splits, and a fifth halving on its own for a table that still misses before it is left out and listed as ``missed:vivo:CELL/PIN/SENSE/CORNER``. All 18 of its tables fit. The other cells' grids predate the centre checks.
