@@ -20,6 +20,7 @@ CAUGHT_BY = {
     "bench_vivo_drops_absent": ["tests/test_cli.py::test_vivo_bench_fails_on_a_listed_cell_without_tables"],
     "state_unchecked": ["tests/test_vivo.py::test_a_table_built_in_another_state_than_its_grid_fails"],
     "no_centre_checks": ["tests/test_vivo.py::test_refinement_finds_a_bump_inside_a_grid_cell"],
+    "stored_state_free": ["tests/test_vivo.py::test_a_clk_dut_gives_the_same_rop_alone_and_in_the_full_deck"],
 }
 
 

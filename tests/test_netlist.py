@@ -9,7 +9,7 @@ from uxmal_drift import DriftError
 from uxmal_drift.kit import Kit, full_name
 from uxmal_drift.netlist import (
     first_stage_outputs, floating_nodes, is_multistage, node_devices, pass_devices, read_subckt,
-    spice_number, write_exposed,
+    spice_number, storage_nodes, write_exposed,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -306,3 +306,22 @@ def test_unreadable_netlist_fails(tmp_path):
     with pytest.raises(DriftError, match="not readable"):
         read_subckt(path)
 
+
+def test_storage_nodes_of_the_flop():
+    subckt = read_subckt(Kit().cell_netlist, "sky130_fd_sc_hd__sdfxtp_1")
+    # the master latch node holds the inverse of Q, the slave node Q itself
+    assert storage_nodes(subckt, "Q") == {"a_933_413#": True, "a_1349_413#": False}
+
+
+@pytest.mark.parametrize("cell, output", [("sky130_fd_sc_hd__nand3_1", "Y"), ("sky130_fd_sc_hd__ebufn_4", "Z"),
+                                          ("sky130_fd_sc_hd__mux2i_2", "Y")])
+def test_no_storage_node_without_a_latch(cell, output):
+    assert storage_nodes(read_subckt(Kit().cell_netlist, cell), output) == {}
+
+
+@pytest.mark.parametrize("output, message", [("SCE", "storage node a_1349_413# does not reach SCE"),
+                                             ("QN", "no node QN")])
+def test_storage_nodes_toward_an_input_or_a_missing_node_fail(output, message):
+    subckt = read_subckt(Kit().cell_netlist, "sky130_fd_sc_hd__sdfxtp_1")
+    with pytest.raises(DriftError, match=message):
+        storage_nodes(subckt, output)

@@ -458,6 +458,34 @@ def test_a_table_gives_the_same_rows_built_alone_and_beside_another(tmp_path):
 
 
 @pytest.fixture(scope="session")
+def sdfxtp1(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sdfxtp1_vivo")
+    return extract_and_check(Kit(), SDFXTP1, folder / "extracted", folder / "runs")
+
+
+def test_a_clk_dut_gives_the_same_rop_alone_and_in_the_full_deck(sdfxtp1, tmp_path):
+    # The operating point chose the flop's stored bit by the deck it was in, and this point
+    # moved by 72 mV between a deck of its own and one with every state point of the cell
+    cell = cells.setup(Kit(), SDFXTP1, "ff", "trap", sdfxtp1, tmp_path)
+    mine = vivo.point("CLK", "VH", {"D": 0, "SCD": 0, "SCE": 0}, 0.9, 400e-12, 8e-15)
+    others = [item for item in vivo.state_points(cell) if item.pin != "CLK"]
+    alone, _, _ = vivo.run_points(cell, [mine], tmp_path / "alone")
+    full, _, _ = vivo.run_points(cell, [mine] + others, tmp_path / "full")
+    assert full[mine].rop == pytest.approx(alone[mine].rop, abs=1e-4)
+
+
+def test_a_flop_row_gives_its_stored_bit():
+    state = (("CLK", 0), ("SCD", 1), ("SCE", 0))
+    table = grid_table(lambda *grid: 0.01, cell=SDFXTP1, pin="D")
+    table.state = state
+    table.results = {vivo.point("D", "VL", state, *(item.height, item.width, item.load)): result
+                     for item, result in table.results.items()}
+    rows = vivo.result_rows(vivo.Build(SDFXTP1, "tt", {}, {}, {}, {("D", "VL"): table}, {}, {}, {}), 1.8)
+    # D rests low with SCE low, so the last clock edge took D: 0
+    assert {row["conditions"].split(";")[1] for row in rows} == {"IQ=0"}
+
+
+@pytest.fixture(scope="session")
 def ebufn4(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ebufn4_vivo")
     return extract_and_check(Kit(), EBUFN4, folder / "extracted", folder / "runs")

@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import DriftError, logic, netlist
+from .spice import number as spice_number
 
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
@@ -49,6 +50,22 @@ class Cell:
     @property
     def flop(self):
         return logic.SEQUENTIAL.get(self.cell)
+
+    def hold_stored(self, dut, pin, quiet, state, internal=()):
+        """.ic and .nodeset lines that start a DUT's latches holding logic.stored_bit; without them the
+        operating point picks the bit, which moved a CLK ROP of sdfxtp_1 by 72 mV between decks.
+        internal maps a storage node that the DUT exposes to its net."""
+        bit = logic.stored_bit(self.cell, pin, quiet, state)
+        if bit is None:
+            return []
+        nodes = netlist.storage_nodes(self.subckt, self.flop.pin)
+        if not nodes:
+            raise DriftError(f"{self.cell}: the flop has no storage node")
+        levels = []
+        for node, inverted in sorted(nodes.items()):
+            net = dict(internal).get(node, f"x{dut}.{node}")
+            levels.append(f"v({net})={spice_number(self.vdd if bit != inverted else 0.0)}")
+        return [f".ic {' '.join(levels)}", f".nodeset {' '.join(levels)}"]
 
     def net(self, dut, port):
         """The deck net of a DUT's port: a supply's rail, else a net of the DUT's own."""

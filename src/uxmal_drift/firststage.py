@@ -16,7 +16,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import DriftError, spice, victim, waveform
+from . import DriftError, logic, spice, victim, waveform
 from . import results as files
 from .states import state_name, state_tuple
 
@@ -133,6 +133,8 @@ class Deck:
         extra = [f"{dut}_n{k}" for k in range(len(internal))]
         nets = cell.port_nets(dut, request.pin, pin_net, dict(request.state), extra)
         lines = [f"x{dut} {' '.join(nets)} {name}"]
+        lines += cell.hold_stored(dut, request.pin, 0 if request.sense == "VL" else 1, request.state,
+                                  zip(internal, extra))
         for port in cell.outputs:
             lines.append(f"cl_{dut}_{port.lower()} {cell.net(dut, port)} 0 {spice.number(self.load)}")
         nodes = {node: extra[internal.index(node)] if node in internal else cell.net(dut, node)
@@ -336,8 +338,10 @@ def measure(cell, requests, load, run_dir):
         check_clamped(pins, pin_charge, f"{item} clamped charge")
         base = {"cell": cell.cell, "pin": request.pin, "sense": request.sense}
 
+        stored = logic.stored_bit(cell.cell, request.pin, 0 if request.sense == "VL" else 1, request.state)
+
         def add(quantity, value, unit, **where):
-            fields = {"state": state_name(request.state), **where}
+            fields = {"state": state_name(request.state), **({} if stored is None else {"IQ": stored}), **where}
             rows.append(dict(base, quantity=quantity, value=f"{value:.9g}", unit=unit,
                              conditions=";".join(f"{key}={text}" for key, text in fields.items())))
 

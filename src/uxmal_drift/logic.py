@@ -215,6 +215,14 @@ THREE_STATE = {"sky130_fd_sc_hd__ebufn_4": "TE_B"}
 SEQUENTIAL = {"sky130_fd_sc_hd__sdfxtp_1": Flop(clock="CLK", pin="Q")}
 
 
+def stored_bit(cell, pin, quiet, state):
+    """The bit a flop holds while `pin` rests at `quiet` in side state `state`: the one its
+    last clock edge would have taken with those inputs. None for a cell without a latch."""
+    if cell not in SEQUENTIAL:
+        return None
+    return int(evaluate(parse_function(FUNCTIONS[cell].function), dict(state) | {pin: quiet}))
+
+
 def enable_level(cell, pin, state):
     """The level of a three-state cell's enable pin that turns the driver on in `state`."""
     condition = parse_function(THREE_STATE[cell])

@@ -300,6 +300,47 @@ def pass_devices(subckt, rails=RAILS):
     return found
 
 
+def storage_nodes(subckt, output, rails=RAILS):
+    """{node: inverted} of the nodes that hold a latch's state, and whether each holds the
+    inverse of `output`.
+
+    A storage node is a terminal of a pass device that gates a transistor and meets no rail
+    through a single channel: it is driven only through the pass device and the clocked
+    feedback (a_933_413# and a_1349_413# of sdfxtp_1). Its sense is the parity of the fewest
+    gate-to-channel steps from it to the output; channels between nodes keep the sense.
+    """
+    levels = _rail_levels(rails)
+    _check_node(subckt, output)
+    neighbours = _channel_map(subckt.devices)
+    passes = set(pass_devices(subckt, levels))
+    terminals = {node for device in subckt.devices if device.name in passes for node in device.channel}
+    gates = {device.gate for device in subckt.devices}
+    found = {}
+    for node in sorted(terminals):
+        if node not in gates or node in subckt.ports or any(other in levels for _, other in neighbours.get(node, ())):
+            continue
+        # breadth first in the number of gate steps: channels first, then the gates they drive
+        reached, frontier, steps = {node}, {node}, 0
+        while frontier:
+            grown, stack = set(frontier), list(frontier)
+            while stack:
+                current = stack.pop()
+                for _, other in neighbours.get(current, ()):
+                    if other not in levels and other not in grown and other not in reached:
+                        grown.add(other)
+                        stack.append(other)
+            if output in grown:
+                found[node] = steps % 2 == 1
+                break
+            reached |= grown
+            frontier = {other for current in grown for device in subckt.devices if device.gate == current
+                        for other in device.channel if other not in levels and other not in reached}
+            steps += 1
+        if node not in found:
+            raise DriftError(f"{subckt.name}: storage node {node} does not reach {output}")
+    return found
+
+
 # Stages
 
 def first_stage_outputs(subckt, pin, rails=RAILS):

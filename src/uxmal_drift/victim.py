@@ -393,7 +393,8 @@ class Deck:
                 f"va_{dut} att_{dut} 0 pwl({self._pwl(case)})",
                 f"cc_{dut} att_{dut} in_{dut} {spice.number(case.attack.coupling)}",
                 f"rv_{dut} in_{dut} {'vdd' if sense == 'VH' else '0'} {spice.number(case.attack.resistance)}",
-                f"x{dut} {' '.join(cell.port_nets(dut, pin, f'in_{dut}', dict(state)))} {cell.subckt.name}"]
+                f"x{dut} {' '.join(cell.port_nets(dut, pin, f'in_{dut}', dict(state)))} {cell.subckt.name}",
+                *cell.hold_stored(dut, pin, 0 if sense == "VL" else 1, state)]
             for port in cell.outputs:
                 self.instances.append(f"cl_{dut}_{port.lower()} {cell.net(dut, port)} 0 {spice.number(self.load)}")
             self.instances.append("")

@@ -10,4 +10,5 @@ Deliberate test bugs: patches that tests/test_faults.py applies to a copy of the
 | summary_drops_unchecked | the VIVO summary drops a table without its noise_check row | test_cli.py, a table without its noise check |
 | bench_vivo_drops_absent | the VIVO bench drops a listed cell that has no tables | test_cli.py, a listed cell without tables |
 | state_unchecked | a VIVO table is built whatever state its grid was refined in | test_vivo.py, a table built in another state |
+| stored_state_free | the flop's latches are left to the operating point | test_vivo.py, a CLK DUT alone and in the full deck |
 | no_centre_checks | the refinement checks the midpoints of grid edges only | test_vivo.py, a bump inside a grid cell |
