@@ -457,6 +457,20 @@ def test_a_table_gives_the_same_rows_built_alone_and_beside_another(tmp_path):
     assert rows(alone) == rows(beside)
 
 
+def test_a_point_gives_the_same_rop_alone_and_among_the_points_of_its_table(tmp_path):
+    # Sharing a transient, a point's time steps follow the other bumps' breakpoints: in 48
+    # slots this point moved by 14 uV. Alone on its slot, it is equal bit for bit.
+    cell = cells.setup(Kit(), NAND3, "tt", "trap", Kit().cell_netlist, tmp_path)
+    state = {"A": 1, "B": 1}
+    mine = vivo.point("C", "VL", state, 1.0, 100e-12, 3.5e-15)
+    others = [vivo.point("C", "VL", state, height, width, load) for height in (0.2, 0.5, 0.8)
+              for width in (100e-12, 200e-12) for load in (2e-15, 8e-15, 25e-15)]
+    alone, _, _ = vivo.run_points(cell, [mine], tmp_path / "alone")
+    among, _, facts = vivo.run_points(cell, others + [mine], tmp_path / "among")
+    assert facts["transients"] == len(others) + 1
+    assert among[mine].rop == alone[mine].rop
+
+
 @pytest.fixture(scope="session")
 def sdfxtp1(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sdfxtp1_vivo")

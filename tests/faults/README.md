@@ -12,3 +12,4 @@ Deliberate test bugs: patches that tests/test_faults.py applies to a copy of the
 | state_unchecked | a VIVO table is built whatever state its grid was refined in | test_vivo.py, a table built in another state |
 | stored_state_free | the flop's latches are left to the operating point | test_vivo.py, a CLK DUT alone and in the full deck |
 | no_centre_checks | the refinement checks the midpoints of grid edges only | test_vivo.py, a bump inside a grid cell |
+| points_share_transients | a table's points share transients, 48 DUT slots to a deck | test_vivo.py, a point alone and among the points of its table |
