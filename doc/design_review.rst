@@ -167,12 +167,12 @@ A reading of the landed VIVO and victim code found faults that let a wrong resul
      - ``test_firststage.py::test_node_capacitance_alone_beside_the_others_and_with_klu`` and ``::test_readings_of_a_linear_receiver``; runs 27 and 28 of doc/results.rst
    * - B6
      - The operating point of a VIVO deck chooses sdfxtp_1's stored bits: a CLK VH DUT at ff gave a ROP 72 mV higher beside the cell's other state points than alone (run 32 of doc/results.rst), so a table's numbers hang on what else the deck holds.
-     - Open. Holding the two storage nodes at the bit of the last clock edge (``.ic`` and ``.nodeset``, commit a941ab8) made the two decks agree within 0.01 mV, but it moves the state choice of CLK VL, so sdfxtp_1 needs its grids refined again, and refined with the centre checks they do not fit the CI budget (run 33). It was taken back out.
-     - run 32 only. The test of a941ab8 (a CLK DUT alone and in the full deck) went out with it, since it fails while the bits are left to the operating point
+     - Fixed. Every deck that holds the flop (VIVO, first stage and victim) starts both storage nodes at the bit that the last clock edge would have taken, with ``.ic`` and ``.nodeset``, and every row of the flop gives that bit as ``IQ``. The two decks of run 32 then agree within 0.01 mV. sdfxtp_1's grids were refined again with the bits held (run 38).
+     - ``test_vivo.py::test_a_clk_dut_gives_the_same_rop_alone_and_in_the_full_deck`` (test bug stored_state_free), ``::test_a_flop_row_gives_its_stored_bit``, ``test_netlist.py::test_storage_nodes_of_the_flop``, ``::test_no_storage_node_without_a_latch`` and ``::test_storage_nodes_toward_an_input_or_a_missing_node_fail``; run 32
    * - B7
-     - A table's points shared transients with the other tables of its cell, whose breakpoints set its time steps, so leaving one table out or building another moved its ROP by millivolts.
-     - Fixed. Each table runs in processes of its own, and only the state choice shares one deck per cell.
-     - ``test_vivo.py::test_a_table_gives_the_same_rows_built_alone_and_beside_another``, which failed when run on a copy with the vivo.py of a5e5278 (one deck per cell)
+     - A table's points shared transients with other points, whose breakpoints set their time steps, so leaving a table out, building another or packing the points otherwise moved a ROP by up to a few millivolts (1.7 mV on nand3_1 at tt between 48 copies a deck and one, run 37).
+     - Fixed. A table's points run one to a transient on a single DUT copy, each table in a process of its own, and only the state choice shares one deck per cell, with a copy for each pin, sense and state. A table's numbers depend on its own grid alone, and one copy is also the fastest packing (run 37).
+     - ``test_vivo.py::test_a_point_gives_the_same_rop_alone_and_among_the_points_of_its_table`` (test bug points_share_transients) and ``::test_a_table_gives_the_same_rows_built_alone_and_beside_another``, which failed when run on a copy with the vivo.py of a5e5278 (one deck per cell); run 37
    * - B8
      - Refinement at the midpoints of grid edges misses a table that bends in two axes at once inside a grid cell (mux2i_2 A1 VL at ff, 1.08 of the bound in the playback of the full build).
      - Fixed for mux2i_2, whose grids run 33 refined with the centre of every grid cell checked, a miss traced through the face centres to the axes it splits, and a fifth halving on its own for a table that still misses before it is left out and listed as ``missed:vivo:CELL/PIN/SENSE/CORNER``. All 18 of its tables fit. The other cells' grids predate the centre checks.

@@ -191,16 +191,16 @@ Side state and three-state pins
 
 The side inputs are held at a sensitizing state. Every sensitizing state of the pin is run at RIP 0.4 VDD, w 200 ps and C 8 fF, and the state with the largest ROP is used for the whole table of that pin, sense and corner (ties go to the first state in sorted order). The ROP of every state is kept in the results. sdfxtp_1 D, SCD and SCE are taken with CLK low, as in the pin-capacitance bench, and ebufn_4 A with the driver on.
 
-sdfxtp_1 holds a bit in each latch, and a held clock leaves at least one of them to the operating point, which takes whichever bit the rest of the deck leads it to: a CLK VH DUT at ff (h 0.9 VDD, 400 ps, 8 fF) gave a ROP 72 mV higher beside the cell's other state points than in a deck of its own (doc/results.rst, run 32). The bits are not set explicitly yet. Commit a941ab8 held the two storage nodes (a_933_413#, the master, and a_1349_413#, the slave) at the bit the last clock edge would have taken, with ``.ic`` and ``.nodeset``, and the two decks then agreed within 0.01 mV. With the bits held, the state choice of CLK VL picks D0SCD1SCE1 in place of the committed D0SCD0SCE0 (their ROPs at the state point are equal to 0.1 mV), so the build fails that table until sdfxtp_1's grids are refined again, and refined with the centre checks its tables grow to 16,362 points at ss, which the CI budget cannot hold. The change was taken back out (doc/results.rst, run 33).
+sdfxtp_1 holds a bit in each latch, and a held clock leaves at least one of them to the operating point, which takes whichever bit the rest of the deck leads it to: a CLK VH DUT at ff (h 0.9 VDD, 400 ps, 8 fF) gave a ROP 72 mV higher beside the cell's other state points than in a deck of its own (doc/results.rst, run 32). Every deck that holds the flop (VIVO, first stage and victim) therefore starts both storage nodes at the bit that the last clock edge would have taken with the side state and the pin at its quiet level, with ``.ic`` and ``.nodeset`` on each DUT copy. The storage nodes are found from the netlist: a terminal of a pass device that gates a transistor and meets no rail through a single channel, with its sense the parity of the gate steps to Q (a_933_413#, the master, holds the inverse of Q, and a_1349_413#, the slave, Q itself). The bit is recorded as ``IQ`` after the state in the conditions of every row of the flop. With the bits held, the two decks of run 32 agree within 0.01 mV.
 
 An enable pin whose quiet level keeps the driver off can turn it on with its bump (ebufn_4 TE_B, VH). Z would then float at a leakage-set level before the bump and at A's level after it. A switch holds Z at the rail opposite to A's level until 50 ps before the bump and then opens. A deviation of Z that has not returned when the window ends is recorded as latched, which fails the noise check of the table. It is a result, and the tables of the cell's other pins are written as usual.
 
 Many points per process
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Each point is its own DUT copy, so no point sees another's bump. ngspice's expansion of the subcircuits grows faster than the number of copies (28 s for 216 copies of nand3_1 against 8 s of analysis, doc/results.rst run 19), so a deck holds at most 48 DUT slots, each wired for one pin, sense and side state. The points of a slot are run one per transient, and between transients ``alter`` changes the PWL source and the load without a ``reset``. Rounds hold points of similar width, so that each transient stops 1 ns after its widest bump.
+Each point gets a DUT copy of its own pin, sense and side state, so no point sees another's bump. A table's points run one after another on a single copy, one transient each, and between transients ``alter`` changes the PWL source and the load without a ``reset``, so the subcircuit is expanded once per process. Each transient stops 1 ns after its bump. Sharing transients among copies, as the deck did up to commit f03d9fb with 48 copies, costs more and not less: in a deck of 48 copies of sdfxtp_1 the expansion took 38 s against 3.3 s for one copy, and a transient took 80 ms a copy against 22 ms for one copy alone (doc/results.rst, run 37).
 
-A DUT's time steps follow the breakpoints and the error control of every other DUT in its transient, so moving a point to another transient moves its ROP by up to a few millivolts. Each table therefore runs in processes of its own, apart from the state choice, which runs the state point of every pin and sense of the cell in one deck. A table's numbers then depend on its own grid alone, never on which other tables or cells are built or left out (``test_vivo.py::test_a_table_gives_the_same_rows_built_alone_and_beside_another``). A failed simulation costs its own table only, and so does a point whose waveform cannot be read. The signoff bench plays back each table's points in a process of their own as well.
+A DUT's time steps follow the breakpoints and the error control of every other DUT in its transient, so moving a point to another transient moves its ROP (by up to 1.7 mV on nand3_1 at tt between 48 copies and one, run 37). With one copy a table, a point's transient is its own, and its ROP is the same bit for bit alone and among its table's points (``test_vivo.py::test_a_point_gives_the_same_rop_alone_and_among_the_points_of_its_table``). Each table runs in a process of its own, apart from the state choice, which runs the state point of every pin, sense and state of the cell in one deck with a copy for each. A table's numbers then depend on its own grid alone, never on which other tables or cells are built or left out (``test_vivo.py::test_a_table_gives_the_same_rows_built_alone_and_beside_another``), so the CI sample, the full build and a later baseline give the same numbers. A failed simulation costs its own table only, and so does a point whose waveform cannot be read. The signoff bench plays back each table's points in a process of their own as well.
 
 Refinement
 ~~~~~~~~~~

@@ -42,6 +42,7 @@ Run     What was run
 34      ``uxmal-drift --jobs 6 vivo --sample ci/sample.toml`` and ``uxmal-drift bench vivo --cells nand3_1 sdfxtp_1`` at tt, ss and ff on commit 3d5f18d with tests/faults/stored_state_free.patch of that commit applied (the bits left to the operating point, as in the committed code), on the extraction of run 26, pinned to six cores
 35      ``uxmal-drift --jobs 6 vivo --cells mux2i_2`` and ``uxmal-drift bench vivo --cells mux2i_2`` at tt, ss and ff on the working tree of commit 35cc7dc (the grids of run 33), in the clone of run 34, pinned to six cores
 36      ``bash .ci/run`` with CI=true on a clean clone of commit 35cc7dc, pinned to two cores (``taskset -c 0,1``), with HOME empty, while run 35 used six other cores for its first 9 minutes
+37      ``ngspice -b`` with ``rusage`` on a deck of run 33 (sdfxtp_1 SCE VL at ss, 48 DUT copies, 135 points in 3 rounds) and on copies of it cut to 1, 4, 8, 16 and 24 copies, and on decks of 1, 4 and 8 copies running 48 points in rounds with ``alter``, ``wrdata`` and ``destroy all``, on the 8-core session machine with at most two such processes at once, 2026-12-23; then ``uxmal-drift --jobs 1 vivo --cells nand3_1 --corners tt`` on commit f03d9fb (48 slots) and on the same tree with one slot, in a clone with its own extraction, and a comparison of the two vivo.csv files
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -755,6 +756,24 @@ With the storage nodes held at the bit the side state gives (0 here), the two de
 Run 33 refined sdfxtp_1 and mux2i_2 again with the bits held, the centre checks, the fifth halving and a job for each table. All 42 tables fit. mux2i_2's tables hold 7,902, 10,032 and 8,405 points at tt, ss and ff, and its worst ratio is 0.9877 (S VH at ss). sdfxtp_1's hold 3,397, 16,362 and 5,272. At ss, SCE VL alone holds 9,438 points after the fifth halving and took 86 minutes. At about 110 ms a point, the sample of sdfxtp_1 at three corners would take about 46 CPU minutes in CI, so the flop's held bits were taken out again and only mux2i_2's rows were committed. With the bits left to the operating point and a process for each table, the sample on the committed grids played back at 0.7356, 0.8300 and 0.8840 at tt, ss and ff (run 34).
 
 The hand check of the deck on the linear receiver (run 17) gave a ROP of 0.242130 V against 0.242111 V by hand and an output width of 314.04 ps against 313.97 ps, for VL and VH alike. VL moved the output down from 0.9 V and VH up from 0 V, as the sense requires.
+
+VIVO packing
+------------
+
+Up to commit f03d9fb a table's points shared transients, 48 DUT copies to a deck. Run 37 took one such deck of run 33, sdfxtp_1 SCE VL at ss with 135 points in 3 rounds: it ran 52.7 s, of which 38.2 s went to reading the models and expanding the 48 copies (3.3 s with one copy) and 12.8 s to analysis. The analysis of one transient, per copy, grows with the copies beside it:
+
+====== =============================
+Copies Analysis per copy and transient
+====== =============================
+1      22 ms
+4      25 ms
+8      35 ms
+16     46 ms
+24     60 ms
+48     80 ms
+====== =============================
+
+48 points run in rounds, with ``alter``, ``wrdata`` and ``destroy all`` between transients, took 4.05 s in all on one copy, 4.54 s on four and 5.40 s on eight. The deck now runs a table's points one to a transient on a single copy (doc/method.rst, Many points per process). On nand3_1 at tt, on the grids of run 12, the build took 35.9 s with one slot against 51.5 s with 48. Of its 3,570 ROPs the median moved by 0.8 uV and the largest by 1.74 mV (C VL, state A1B1, h 1 VDD, w 100 ps, 3.5 fF).
 
 VIVO tables against the kit
 ---------------------------
