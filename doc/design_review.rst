@@ -175,5 +175,5 @@ A reading of the landed VIVO and victim code found faults that let a wrong resul
      - ``test_vivo.py::test_a_point_gives_the_same_rop_alone_and_among_the_points_of_its_table`` (test bug points_share_transients) and ``::test_a_table_gives_the_same_rows_built_alone_and_beside_another``, which failed when run on a copy with the vivo.py of a5e5278 (one deck per cell); run 37
    * - B8
      - Refinement at the midpoints of grid edges misses a table that bends in two axes at once inside a grid cell (mux2i_2 A1 VL at ff, 1.08 of the bound in the playback of the full build).
-     - Fixed for mux2i_2, whose grids run 33 refined with the centre of every grid cell checked, a miss traced through the face centres to the axes it splits, and a fifth halving on its own for a table that still misses before it is left out and listed as ``missed:vivo:CELL/PIN/SENSE/CORNER``. All 18 of its tables fit. The other cells' grids predate the centre checks.
-     - ``test_vivo.py::test_centre_miss_splits_the_axes_it_bends_in`` (four axis pairs, one in both orders), ``::test_centre_miss_of_no_single_line_splits_all_three``, ``::test_centre_that_fits_splits_nothing``, ``::test_refinement_finds_a_bump_inside_a_grid_cell`` (test bug no_centre_checks), ``::test_a_table_that_still_misses_gets_one_halving_more`` and ``::test_a_table_whose_grid_misses_is_left_out_and_the_others_written``; ``test_cli.py::test_grids_rewrite_the_tables_they_ran_and_keep_the_others``; ``::test_playback_inside_a_refined_cell_of_mux2i_2``, a listed miss until the grids of run 33, on which it passes; run 35
+     - Fixed. Every cell's grids were refined in run 38 with the centre of every grid cell checked, a miss traced through the face centres to the axes it splits, and a fifth halving on its own for a table that still misses before it is left out and listed as ``missed:vivo:CELL/PIN/SENSE/CORNER``. All 108 tables fit, and the full build of run 39 passed vivo_playback at tt, ss and ff with every cell judged (0.7252, 0.6494 and 0.8810).
+     - ``test_vivo.py::test_centre_miss_splits_the_axes_it_bends_in`` (four axis pairs, one in both orders), ``::test_centre_miss_of_no_single_line_splits_all_three``, ``::test_centre_that_fits_splits_nothing``, ``::test_refinement_finds_a_bump_inside_a_grid_cell`` (test bug no_centre_checks), ``::test_a_table_that_still_misses_gets_one_halving_more`` and ``::test_a_table_whose_grid_misses_is_left_out_and_the_others_written``; ``test_cli.py::test_grids_rewrite_the_tables_they_ran_and_keep_the_others``; ``::test_playback_inside_a_refined_cell_of_mux2i_2``, a listed miss until the grids of run 33, on which it passes; runs 35, 38 and 39

@@ -207,7 +207,7 @@ Refinement
 
 ``make grids`` chooses the state of every pin and sense of a cell at a corner in one deck, as the build does, and then refines each table as a job of its own, so that the workers share out the tables of the large cells. At each interval of each axis, the midpoint is run directly at every grid value of the other two axes and compared with the linear interpolation between the interval's ends. Where any such run misses by more than 5% of the direct value or 10 mV, whichever is larger, the midpoint is added to the axis. The centre of every grid cell, where all three coordinates lie between grid values, is run as well and compared with the mean of the cell's eight corners, because a table can bend in two axes at once inside a cell whose edges all fit (mux2i_2 A1 VL at ff, doc/results.rst, VIVO playback). A centre that misses is traced through the cell's six face centres. Along each axis, the two face centres on that axis and the centre form a line of three, and each axis whose line misses at the centre is split at the cell's interval. Where no line misses alone, all three axes are split. This is repeated until nothing misses or the interval has been halved 4 times. A table that still misses is refined once more from its base grid with 5 halvings, on its own, before it is marked as missing. Linear interpolation is what a timing tool does between Liberty index points, so the table is refined for it and not for a smoother interpolation of our own. The load axis needs midpoints too, because a charge-limited peak goes roughly as 1/(C plus the cell's own capacitance) and a straight line between 8 and 25 fF lies above it.
 
-The refined axes of each pin, sense and corner go to grids/vivo.csv with the state the refinement used, the number of points it ran and the worst ratio of its last pass. A table whose worst ratio is above 1 after the last halving is marked ``misses``, and the build leaves it out with that ratio. The grids are refined with trap and used for both methods. CI never refines. The rows of mux2i_2 in the committed grids/vivo.csv come from run 33, with the centre checks, the fifth halving and a process for each table. The other cells' rows come from run 12, with the edge checks alone and one process per cell, and have not been refined again.
+The refined axes of each pin, sense and corner go to grids/vivo.csv with the state the refinement used, the number of points it ran and the worst ratio of its last pass. A table whose worst ratio is above 1 after the last halving is marked ``misses``, and the build leaves it out with that ratio. The grids are refined with trap and used for both methods. CI never refines. The committed grids/vivo.csv comes from run 38 (doc/results.rst), with the centre checks, the fifth halving, the flop's bits held and one DUT copy a table, and all 108 of its tables fit.
 
 Judgement
 ~~~~~~~~~

@@ -43,6 +43,9 @@ Run     What was run
 35      ``uxmal-drift --jobs 6 vivo --cells mux2i_2`` and ``uxmal-drift bench vivo --cells mux2i_2`` at tt, ss and ff on the working tree of commit 35cc7dc (the grids of run 33), in the clone of run 34, pinned to six cores
 36      ``bash .ci/run`` with CI=true on a clean clone of commit 35cc7dc, pinned to two cores (``taskset -c 0,1``), with HOME empty, while run 35 used six other cores for its first 9 minutes
 37      ``ngspice -b`` with ``rusage`` on a deck of run 33 (sdfxtp_1 SCE VL at ss, 48 DUT copies, 135 points in 3 rounds) and on copies of it cut to 1, 4, 8, 16 and 24 copies, and on decks of 1, 4 and 8 copies running 48 points in rounds with ``alter``, ``wrdata`` and ``destroy all``, on the 8-core session machine with at most two such processes at once, 2026-12-23; then ``uxmal-drift --jobs 1 vivo --cells nand3_1 --corners tt`` on commit f03d9fb (48 slots) and on the same tree with one slot, in a clone with its own extraction, and a comparison of the two vivo.csv files
+38      ``uxmal-drift --jobs 7 extract`` and ``uxmal-drift --jobs 7 grids --corners tt ss ff`` (the two steps of ``make grids``, every cell) on commit 14ae554 in a clean clone, seven workers on the 8-core session machine, 2026-12-23, 14:28 to 15:34, 65 min of wall time, while test runs and the make lib of run 39 used the eighth core and, for two minutes, three more. Its grids/vivo.csv is committed as bab92c5; its grids/vivo_playback.csv was equal to the committed one
+39      ``make lib JOBS=3`` on a clean clone of commit 24df1b1, then in the same clone at commit bab92c5 (the grids of run 38; no code changed between the two) ``make vivo firststage JOBS=6`` pinned to six cores (``taskset -c 2-7``), 14 min 55 s, while run 40 used the other two; then ``make signoff`` (every cell given to the bench ``vivo``) on its results, 2 min 26 s; then ``uxmal-drift --jobs 6 vivo --cells sdfxtp_1 nand3_1 --corners tt ss`` on the same build and ``cmp`` of tt's and ss's vivo.csv before and after
+40      ``bash .ci/run`` with CI=true on a clean clone of commit bab92c5, pinned to two cores (``taskset -c 0,1``), with HOME empty, while run 39 used the other six cores
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -577,154 +580,181 @@ The waveform reading, the peak bound and the state names moved out of vivo.py in
 VIVO tables
 -----------
 
-The judgement of every table at each corner, printed by ``uxmal-drift vivo-table --rst`` from the results of run 13. State is the sensitizing state chosen at RIP 0.4 VDD, 200 ps and 8 fF. Points is the size of the table on its committed grid. Worst ROP at 0.4 VDD is the largest rop_at_rip_limit over the table's width and load columns, and Least immunity the lowest noise immunity among the columns that cross the limit ("-" where none does). Columns above 1.0 VDD counts the columns whose ROP never reaches the limit on the grid. Latched counts the points whose judged node had not returned 1 ns after the bump.
+The judgement of every table at each corner, printed by ``uxmal-drift vivo-table --rst`` from the results of run 39, on the grids of run 38. State is the sensitizing state chosen at RIP 0.4 VDD, 200 ps and 8 fF. Points is the size of the table on its committed grid. Worst ROP at 0.4 VDD is the largest rop_at_rip_limit over the table's width and load columns, and Least immunity the lowest noise immunity among the columns that cross the limit ("-" where none does). Columns below 0.1 VDD counts the columns whose ROP is already past the limit at the lowest height of the grid, and Columns above 1.0 VDD those whose ROP never reaches it on the grid. Latched counts the points whose judged node had not returned 1 ns after the bump.
 
 tt (tt_025C_1v80, trap)
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-======== ==== ===== ============ ====== =========== ====================== ================ ===================== ======= ===========
-Cell     Pin  Sense State        Points ROP limit V Worst ROP at 0.4 VDD V Least immunity V Columns above 1.0 VDD Latched Noise check
-======== ==== ===== ============ ====== =========== ====================== ================ ===================== ======= ===========
-a221oi_1 A1   VH    A21B10B21C10 784    0.540       0.022                  1.464            40 of 49              0       pass
-a221oi_1 A1   VL    A21B10B21C10 420    0.540       0.030                  1.089            4 of 30               0       pass
-a221oi_1 A2   VH    A11B10B21C10 588    0.540       0.012                  1.520            37 of 42              0       pass
-a221oi_1 A2   VL    A11B10B20C10 450    0.540       0.022                  1.106            4 of 30               0       pass
-a221oi_1 B1   VH    A10A21B21C10 840    0.540       0.023                  1.462            46 of 56              0       pass
-a221oi_1 B1   VL    A11A20B21C10 450    0.540       0.056                  1.044            4 of 30               0       pass
-a221oi_1 B2   VH    A10A21B11C10 360    0.540       0.011                  1.522            26 of 30              0       pass
-a221oi_1 B2   VL    A11A20B11C10 510    0.540       0.046                  1.055            3 of 30               0       pass
-a221oi_1 C1   VH    A10A21B10B20 252    0.540       0.015                  1.345            13 of 21              0       pass
-a221oi_1 C1   VL    A11A20B10B21 798    0.540       0.085                  0.952            1 of 42               0       pass
-clkinv_8 A    VH    -            380    0.540       0.030                  1.040            0 of 20               0       pass
-clkinv_8 A    VL    -            924    0.540       0.063                  0.910            0 of 42               0       pass
-ebufn_4  A    VH    TE_B0        144    0.540       0.014                  1.349            3 of 12               0       pass
-ebufn_4  A    VL    TE_B0        270    0.540       0.039                  1.016            0 of 18               0       pass
-ebufn_4  TE_B VH    A0           5704   0.540       0.020                  1.211            0 of 184              1306    fail
-ebufn_4  TE_B VL    A1           240    0.540       0.051                  0.973            0 of 15               0       pass
-mux2i_2  A0   VH    A10S0        390    0.540       0.026                  1.234            10 of 30              0       pass
-mux2i_2  A0   VL    A11S0        540    0.540       0.080                  0.940            0 of 30               0       pass
-mux2i_2  A1   VH    A00S1        390    0.540       0.028                  1.233            10 of 30              0       pass
-mux2i_2  A1   VL    A01S1        540    0.540       0.082                  0.939            0 of 30               0       pass
-mux2i_2  S    VH    A00A11       168    0.540       0.018                  1.238            0 of 12               0       pass
-mux2i_2  S    VL    A01A10       255    0.540       0.054                  0.949            0 of 15               0       pass
-nand3_1  A    VH    B1C1         525    0.540       0.038                  1.207            8 of 35               0       pass
-nand3_1  A    VL    B1C1         630    0.540       0.048                  1.002            6 of 42               0       pass
-nand3_1  B    VH    A1C1         420    0.540       0.029                  1.253            6 of 28               0       pass
-nand3_1  B    VL    A1C1         714    0.540       0.044                  1.029            7 of 42               0       pass
-nand3_1  C    VH    A1B1         525    0.540       0.016                  1.289            9 of 35               0       pass
-nand3_1  C    VL    A1B1         756    0.540       0.040                  1.019            6 of 42               0       pass
-sdfxtp_1 CLK  VH    D0SCD0SCE0   108    0.360       0.019                  1.251            0 of 9                0       pass
-sdfxtp_1 CLK  VL    D0SCD0SCE0   225    0.360       0.049                  0.968            0 of 15               0       pass
-sdfxtp_1 D    VH    CLK0SCD1SCE0 108    0.540       0.023                  1.475            3 of 9                0       pass
-sdfxtp_1 D    VL    CLK0SCD1SCE0 210    0.540       0.053                  1.080            0 of 15               0       pass
-sdfxtp_1 SCD  VH    CLK0D0SCE1   132    0.540       0.014                  1.491            9 of 12               0       pass
-sdfxtp_1 SCD  VL    CLK0D1SCE1   210    0.540       0.031                  1.109            0 of 15               0       pass
-sdfxtp_1 SCE  VH    CLK0D0SCD1   195    0.540       0.027                  1.189            0 of 15               0       pass
-sdfxtp_1 SCE  VL    CLK0D0SCD1   306    0.540       0.073                  0.950            0 of 18               0       pass
-======== ==== ===== ============ ====== =========== ====================== ================ ===================== ======= ===========
+======== ==== ===== ============ ====== =========== ====================== ================ ===================== ===================== ======= ===========
+Cell     Pin  Sense State        Points ROP limit V Worst ROP at 0.4 VDD V Least immunity V Columns below 0.1 VDD Columns above 1.0 VDD Latched Noise check
+======== ==== ===== ============ ====== =========== ====================== ================ ===================== ===================== ======= ===========
+a221oi_1 A1   VH    A21B10B21C10 1368   0.540       0.022                  1.464            0 of 72               57 of 72              0       pass
+a221oi_1 A1   VL    A21B10B21C10 1512   0.540       0.030                  1.090            0 of 72               7 of 72               0       pass
+a221oi_1 A2   VH    A11B10B21C10 1064   0.540       0.012                  1.520            0 of 56               46 of 56              0       pass
+a221oi_1 A2   VL    A11B10B20C10 1584   0.540       0.022                  1.110            0 of 72               7 of 72               0       pass
+a221oi_1 B1   VH    A10A21B21C10 1520   0.540       0.023                  1.462            0 of 80               64 of 80              0       pass
+a221oi_1 B1   VL    A11A20B21C10 1323   0.540       0.056                  1.046            0 of 63               7 of 63               0       pass
+a221oi_1 B2   VH    A10A21B11C10 588    0.540       0.011                  1.525            0 of 42               36 of 42              0       pass
+a221oi_1 B2   VL    A11A20B11C10 1512   0.540       0.046                  1.055            0 of 72               4 of 72               0       pass
+a221oi_1 C1   VH    A10A21B10B20 1008   0.540       0.015                  1.350            0 of 63               40 of 63              0       pass
+a221oi_1 C1   VL    A11A20B10B21 2640   0.540       0.085                  0.952            0 of 110              1 of 110              0       pass
+clkinv_8 A    VH    -            1944   0.540       0.030                  1.040            0 of 81               0 of 81               0       pass
+clkinv_8 A    VL    -            3456   0.540       0.063                  0.910            0 of 144              0 of 144              0       pass
+ebufn_4  A    VH    TE_B0        144    0.540       0.014                  1.349            0 of 12               3 of 12               0       pass
+ebufn_4  A    VL    TE_B0        714    0.540       0.039                  1.016            0 of 42               0 of 42               0       pass
+ebufn_4  TE_B VH    A0           26400  0.540       0.020                  1.211            0 of 660              0 of 660              7437    fail
+ebufn_4  TE_B VL    A1           1368   0.540       0.051                  0.973            0 of 72               0 of 72               0       pass
+mux2i_2  A0   VH    A10S0        1152   0.540       0.026                  1.235            0 of 72               22 of 72              0       pass
+mux2i_2  A0   VL    A11S0        1863   0.540       0.080                  0.940            0 of 81               0 of 81               0       pass
+mux2i_2  A1   VH    A00S1        1152   0.540       0.028                  1.234            0 of 72               22 of 72              0       pass
+mux2i_2  A1   VL    A01S1        1863   0.540       0.082                  0.939            0 of 81               0 of 81               0       pass
+mux2i_2  S    VH    A00A11       675    0.540       0.018                  1.238            0 of 45               0 of 45               0       pass
+mux2i_2  S    VL    A01A10       1197   0.540       0.054                  0.949            0 of 63               0 of 63               0       pass
+nand3_1  A    VH    B1C1         1377   0.540       0.038                  1.209            0 of 81               19 of 81              0       pass
+nand3_1  A    VL    B1C1         1458   0.540       0.048                  1.003            0 of 81               13 of 81              0       pass
+nand3_1  B    VH    A1C1         1260   0.540       0.029                  1.254            0 of 63               16 of 63              0       pass
+nand3_1  B    VL    A1C1         1440   0.540       0.044                  1.029            0 of 72               8 of 72               0       pass
+nand3_1  C    VH    A1B1         1260   0.540       0.016                  1.291            0 of 63               19 of 63              0       pass
+nand3_1  C    VL    A1B1         2100   0.540       0.040                  1.019            0 of 100              10 of 100             0       pass
+sdfxtp_1 CLK  VH    D0SCD0SCE0   240    0.360       0.019                  1.251            0 of 20               0 of 20               0       pass
+sdfxtp_1 CLK  VL    D0SCD1SCE1   400    0.360       0.048                  0.973            0 of 25               0 of 25               0       pass
+sdfxtp_1 D    VH    CLK0SCD1SCE0 240    0.540       0.023                  1.475            0 of 20               10 of 20              0       pass
+sdfxtp_1 D    VL    CLK0SCD1SCE0 240    0.540       0.053                  1.080            0 of 15               0 of 15               0       pass
+sdfxtp_1 SCD  VH    CLK0D0SCE1   240    0.540       0.014                  1.491            0 of 20               15 of 20              0       pass
+sdfxtp_1 SCD  VL    CLK0D1SCE1   225    0.540       0.031                  1.109            0 of 15               0 of 15               0       pass
+sdfxtp_1 SCE  VH    CLK0D0SCD1   375    0.540       0.027                  1.189            0 of 25               0 of 25               0       pass
+sdfxtp_1 SCE  VL    CLK0D0SCD1   1197   0.540       0.073                  0.950            0 of 63               0 of 63               0       pass
+======== ==== ===== ============ ====== =========== ====================== ================ ===================== ===================== ======= ===========
 
 36 tables, 1 fail the noise check.
 
 ss (ss_n40C_1v60, trap)
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-======== ==== ===== ============ ====== =========== ====================== ================ ===================== ======= ===========
-Cell     Pin  Sense State        Points ROP limit V Worst ROP at 0.4 VDD V Least immunity V Columns above 1.0 VDD Latched Noise check
-======== ==== ===== ============ ====== =========== ====================== ================ ===================== ======= ===========
-a221oi_1 A1   VH    A21B10B21C10 432    0.480       0.023                  -                36 of 36              0       pass
-a221oi_1 A1   VL    A21B10B21C10 450    0.480       0.032                  1.148            8 of 30               0       pass
-a221oi_1 A2   VH    A11B10B21C10 275    0.480       0.013                  -                25 of 25              0       pass
-a221oi_1 A2   VL    A11B10B20C10 360    0.480       0.022                  1.167            7 of 24               0       pass
-a221oi_1 B1   VH    A10A21B21C10 720    0.480       0.024                  -                48 of 48              0       pass
-a221oi_1 B1   VL    A11A20B21C10 336    0.480       0.056                  1.119            7 of 24               0       pass
-a221oi_1 B2   VH    A10A21B11C10 420    0.480       0.013                  -                30 of 30              0       pass
-a221oi_1 B2   VL    A11A20B11C10 525    0.480       0.044                  1.127            8 of 35               0       pass
-a221oi_1 C1   VH    A10A21B10B20 312    0.480       0.016                  1.587            23 of 24              0       pass
-a221oi_1 C1   VL    A11A20B10B21 560    0.480       0.087                  1.020            3 of 35               0       pass
-clkinv_8 A    VH    -            2028   0.480       0.035                  1.208            0 of 78               0       pass
-clkinv_8 A    VL    -            2340   0.480       0.117                  0.983            0 of 78               0       pass
-ebufn_4  A    VH    TE_B0        156    0.480       0.014                  1.539            9 of 12               0       pass
-ebufn_4  A    VL    TE_B0        210    0.480       0.046                  1.082            0 of 15               0       pass
-ebufn_4  TE_B VH    A0           1540   0.480       0.021                  1.392            14 of 77              26      fail
-ebufn_4  TE_B VL    A1           399    0.480       0.069                  1.038            0 of 21               0       pass
-mux2i_2  A0   VH    A10S0        540    0.480       0.026                  1.447            32 of 36              0       pass
-mux2i_2  A0   VL    A11S0        1008   0.480       0.097                  1.003            3 of 48               0       pass
-mux2i_2  A1   VH    A00S1        630    0.480       0.027                  1.446            37 of 42              0       pass
-mux2i_2  A1   VL    A01S1        840    0.480       0.100                  1.003            3 of 42               0       pass
-mux2i_2  S    VH    A00A11       210    0.480       0.020                  1.424            9 of 15               0       pass
-mux2i_2  S    VL    A01A10       324    0.480       0.075                  1.012            0 of 18               0       pass
-nand3_1  A    VH    B1C1         630    0.480       0.035                  1.397            30 of 42              0       pass
-nand3_1  A    VL    B1C1         784    0.480       0.068                  1.067            16 of 49              0       pass
-nand3_1  B    VH    A1C1         392    0.480       0.027                  1.448            23 of 28              0       pass
-nand3_1  B    VL    A1C1         833    0.480       0.060                  1.100            16 of 49              0       pass
-nand3_1  C    VH    A1B1         273    0.480       0.014                  1.488            18 of 21              0       pass
-nand3_1  C    VL    A1B1         630    0.480       0.054                  1.085            13 of 42              0       pass
-sdfxtp_1 CLK  VH    D0SCD0SCE0   234    0.320       0.022                  1.458            12 of 18              0       pass
-sdfxtp_1 CLK  VL    D0SCD0SCE0   210    0.320       0.058                  1.078            0 of 15               0       pass
-sdfxtp_1 D    VH    CLK0SCD1SCE0 150    0.480       0.022                  -                15 of 15              0       pass
-sdfxtp_1 D    VL    CLK0SCD1SCE0 210    0.480       0.057                  1.172            0 of 15               0       pass
-sdfxtp_1 SCD  VH    CLK0D0SCE1   132    0.480       0.017                  -                12 of 12              0       pass
-sdfxtp_1 SCD  VL    CLK0D1SCE1   342    0.480       0.036                  1.221            0 of 18               0       pass
-sdfxtp_1 SCE  VH    CLK0D0SCD1   456    0.480       0.035                  1.387            9 of 24               0       pass
-sdfxtp_1 SCE  VL    CLK0D0SCD1   441    0.480       0.104                  1.050            0 of 21               0       pass
-======== ==== ===== ============ ====== =========== ====================== ================ ===================== ======= ===========
+======== ==== ===== ============ ====== =========== ====================== ================ ===================== ===================== ======= ===========
+Cell     Pin  Sense State        Points ROP limit V Worst ROP at 0.4 VDD V Least immunity V Columns below 0.1 VDD Columns above 1.0 VDD Latched Noise check
+======== ==== ===== ============ ====== =========== ====================== ================ ===================== ===================== ======= ===========
+a221oi_1 A1   VH    A21B10B21C10 637    0.480       0.023                  above 1.0 VDD    0 of 49               49 of 49              0       pass
+a221oi_1 A1   VL    A21B10B21C10 1323   0.480       0.032                  1.152            0 of 63               18 of 63              0       pass
+a221oi_1 A2   VH    A11B10B21C10 432    0.480       0.013                  above 1.0 VDD    0 of 36               36 of 36              0       pass
+a221oi_1 A2   VL    A11B10B20C10 1368   0.480       0.022                  1.167            0 of 72               18 of 72              0       pass
+a221oi_1 B1   VH    A10A21B21C10 840    0.480       0.024                  above 1.0 VDD    0 of 56               56 of 56              0       pass
+a221oi_1 B1   VL    A11A20B21C10 1440   0.480       0.056                  1.119            0 of 72               18 of 72              0       pass
+a221oi_1 B2   VH    A10A21B11C10 540    0.480       0.013                  above 1.0 VDD    0 of 36               36 of 36              0       pass
+a221oi_1 B2   VL    A11A20B11C10 1368   0.480       0.044                  1.127            0 of 72               15 of 72              0       pass
+a221oi_1 C1   VH    A10A21B10B20 672    0.480       0.016                  1.587            0 of 42               41 of 42              0       pass
+a221oi_1 C1   VL    A11A20B10B21 2772   0.480       0.087                  1.020            0 of 132              6 of 132              0       pass
+clkinv_8 A    VH    -            10982  0.480       0.035                  1.209            0 of 323              0 of 323              0       pass
+clkinv_8 A    VL    -            16758  0.480       0.117                  0.983            0 of 441              0 of 441              0       pass
+ebufn_4  A    VH    TE_B0        450    0.480       0.014                  1.538            0 of 30               24 of 30              0       pass
+ebufn_4  A    VL    TE_B0        510    0.480       0.046                  1.082            0 of 30               0 of 30               0       pass
+ebufn_4  TE_B VH    A0           1980   0.480       0.021                  1.392            0 of 99               18 of 99              29      fail
+ebufn_4  TE_B VL    A1           3400   0.480       0.069                  1.038            0 of 170              0 of 170              0       pass
+mux2i_2  A0   VH    A10S0        1520   0.480       0.026                  1.447            0 of 80               66 of 80              0       pass
+mux2i_2  A0   VL    A11S0        3168   0.480       0.097                  1.003            0 of 132              3 of 132              0       pass
+mux2i_2  A1   VH    A00S1        1296   0.480       0.027                  1.446            0 of 72               61 of 72              0       pass
+mux2i_2  A1   VL    A01S1        2070   0.480       0.100                  1.003            0 of 90               3 of 90               0       pass
+mux2i_2  S    VH    A00A11       270    0.480       0.020                  1.424            0 of 18               9 of 18               0       pass
+mux2i_2  S    VL    A01A10       1656   0.480       0.075                  1.012            0 of 72               0 of 72               0       pass
+nand3_1  A    VH    B1C1         1980   0.480       0.035                  1.399            0 of 99               72 of 99              0       pass
+nand3_1  A    VL    B1C1         1458   0.480       0.068                  1.067            0 of 81               26 of 81              0       pass
+nand3_1  B    VH    A1C1         1296   0.480       0.027                  1.449            0 of 72               57 of 72              0       pass
+nand3_1  B    VL    A1C1         2200   0.480       0.060                  1.100            0 of 110              23 of 110             0       pass
+nand3_1  C    VH    A1B1         588    0.480       0.014                  1.488            0 of 42               36 of 42              0       pass
+nand3_1  C    VL    A1B1         3630   0.480       0.054                  1.085            0 of 165              28 of 165             0       pass
+sdfxtp_1 CLK  VH    D0SCD0SCE0   420    0.320       0.022                  1.458            0 of 30               20 of 30              0       pass
+sdfxtp_1 CLK  VL    D0SCD1SCE1   864    0.320       0.058                  1.081            0 of 54               0 of 54               0       pass
+sdfxtp_1 D    VH    CLK0SCD1SCE0 300    0.480       0.022                  above 1.0 VDD    0 of 25               25 of 25              0       pass
+sdfxtp_1 D    VL    CLK0SCD1SCE0 1008   0.480       0.057                  1.172            0 of 63               0 of 63               0       pass
+sdfxtp_1 SCD  VH    CLK0D0SCE1   300    0.480       0.017                  above 1.0 VDD    0 of 25               25 of 25              0       pass
+sdfxtp_1 SCD  VL    CLK0D1SCE1   1512   0.480       0.036                  1.221            0 of 72               0 of 72               0       pass
+sdfxtp_1 SCE  VH    CLK0D0SCD1   4284   0.480       0.035                  1.387            0 of 204              68 of 204             0       pass
+sdfxtp_1 SCE  VL    CLK0D0SCD1   8580   0.480       0.104                  1.051            0 of 330              0 of 330              0       pass
+======== ==== ===== ============ ====== =========== ====================== ================ ===================== ===================== ======= ===========
 
 36 tables, 1 fail the noise check.
 
 ff (ff_n40C_1v95, trap)
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-======== ==== ===== ============ ====== =========== ====================== ================ ===================== ======= ===========
-Cell     Pin  Sense State        Points ROP limit V Worst ROP at 0.4 VDD V Least immunity V Columns above 1.0 VDD Latched Noise check
-======== ==== ===== ============ ====== =========== ====================== ================ ===================== ======= ===========
-a221oi_1 A1   VH    A21B10B21C10 588    0.585       0.017                  1.467            31 of 42              0       pass
-a221oi_1 A1   VL    A21B10B21C10 714    0.585       0.051                  1.020            1 of 42               0       pass
-a221oi_1 A2   VH    A11B10B21C10 468    0.585       0.009                  1.514            28 of 36              0       pass
-a221oi_1 A2   VL    A11B10B20C10 510    0.585       0.023                  1.052            1 of 30               0       pass
-a221oi_1 B1   VH    A10A21B21C10 588    0.585       0.017                  1.465            29 of 42              0       pass
-a221oi_1 B1   VL    A11A20B21C10 756    0.585       0.054                  0.991            1 of 42               0       pass
-a221oi_1 B2   VH    A10A21B11C10 336    0.585       0.009                  1.521            19 of 24              0       pass
-a221oi_1 B2   VL    A11A20B11C10 510    0.585       0.049                  1.007            1 of 30               0       pass
-a221oi_1 C1   VH    A10A21B10B21 364    0.585       0.011                  1.397            14 of 28              0       pass
-a221oi_1 C1   VL    A11A20B10B21 924    0.585       0.081                  0.919            0 of 42               0       pass
-clkinv_8 A    VH    -            360    0.585       0.021                  1.096            0 of 20               0       pass
-clkinv_8 A    VL    -            460    0.585       0.060                  0.901            0 of 20               0       pass
-ebufn_4  A    VH    TE_B0        210    0.585       0.010                  1.364            0 of 15               0       pass
-ebufn_4  A    VL    TE_B0        255    0.585       0.048                  0.977            0 of 15               0       pass
-ebufn_4  TE_B VH    A0           6440   0.585       0.015                  1.240            0 of 184              1757    fail
-ebufn_4  TE_B VL    A1           285    0.585       0.062                  0.943            0 of 15               0       pass
-mux2i_2  A0   VH    A10S0        420    0.585       0.021                  1.265            6 of 30               0       pass
-mux2i_2  A0   VL    A11S0        570    0.585       0.084                  0.913            0 of 30               0       pass
-mux2i_2  A1   VH    A00S1        420    0.585       0.021                  1.264            6 of 30               0       pass
-mux2i_2  A1   VL    A01S1        570    0.585       0.084                  0.913            0 of 30               0       pass
-mux2i_2  S    VH    A00A11       195    0.585       0.014                  1.265            0 of 15               0       pass
-mux2i_2  S    VL    A00A11       255    0.585       0.073                  0.922            0 of 15               0       pass
-nand3_1  A    VH    B1C1         490    0.585       0.029                  1.229            6 of 35               0       pass
-nand3_1  A    VL    B1C1         595    0.585       0.057                  0.970            1 of 35               0       pass
-nand3_1  B    VH    A1C1         420    0.585       0.022                  1.268            6 of 30               0       pass
-nand3_1  B    VL    A1C1         630    0.585       0.041                  0.990            1 of 35               0       pass
-nand3_1  C    VH    A1B1         420    0.585       0.013                  1.298            7 of 30               0       pass
-nand3_1  C    VL    A1B1         595    0.585       0.037                  0.981            1 of 35               0       pass
-sdfxtp_1 CLK  VH    D0SCD0SCE0   156    0.390       0.014                  1.273            0 of 12               0       pass
-sdfxtp_1 CLK  VL    D0SCD0SCE0   240    0.390       0.048                  0.935            0 of 15               0       pass
-sdfxtp_1 D    VH    CLK0SCD1SCE0 108    0.585       0.018                  1.464            3 of 9                0       pass
-sdfxtp_1 D    VL    CLK0SCD1SCE0 255    0.585       0.047                  1.020            0 of 15               0       pass
-sdfxtp_1 SCD  VH    CLK0D0SCE1   108    0.585       0.011                  1.473            3 of 9                0       pass
-sdfxtp_1 SCD  VL    CLK0D1SCE1   225    0.585       0.030                  1.052            0 of 15               0       pass
-sdfxtp_1 SCE  VH    CLK0D0SCD1   225    0.585       0.021                  1.226            0 of 15               0       pass
-sdfxtp_1 SCE  VL    CLK0D0SCD1   360    0.585       0.074                  0.921            0 of 18               0       pass
-======== ==== ===== ============ ====== =========== ====================== ================ ===================== ======= ===========
+======== ==== ===== ============ ====== =========== ====================== ================ ===================== ===================== ======= ===========
+Cell     Pin  Sense State        Points ROP limit V Worst ROP at 0.4 VDD V Least immunity V Columns below 0.1 VDD Columns above 1.0 VDD Latched Noise check
+======== ==== ===== ============ ====== =========== ====================== ================ ===================== ===================== ======= ===========
+a221oi_1 A1   VH    A21B10B21C10 1224   0.585       0.017                  1.467            0 of 72               48 of 72              0       pass
+a221oi_1 A1   VL    A21B10B21C10 1872   0.585       0.051                  1.025            0 of 72               1 of 72               0       pass
+a221oi_1 A2   VH    A11B10B21C10 1197   0.585       0.009                  1.515            0 of 63               46 of 63              0       pass
+a221oi_1 A2   VL    A11B10B20C10 1575   0.585       0.023                  1.052            0 of 63               1 of 63               0       pass
+a221oi_1 B1   VH    A10A21B21C10 1296   0.585       0.017                  1.465            0 of 72               45 of 72              0       pass
+a221oi_1 B1   VL    A11A20B21C10 1584   0.585       0.054                  0.991            0 of 72               1 of 72               0       pass
+a221oi_1 B2   VH    A10A21B11C10 896    0.585       0.009                  1.521            0 of 56               40 of 56              0       pass
+a221oi_1 B2   VL    A11A20B11C10 1782   0.585       0.049                  1.007            0 of 81               0 of 81               0       pass
+a221oi_1 C1   VH    A10A21B10B21 952    0.585       0.011                  1.398            0 of 56               28 of 56              0       pass
+a221oi_1 C1   VL    A11A20B10B21 5220   0.585       0.081                  0.919            0 of 180              0 of 180              0       pass
+clkinv_8 A    VH    -            2016   0.585       0.021                  1.096            0 of 96               0 of 96               0       pass
+clkinv_8 A    VL    -            2250   0.585       0.060                  0.901            0 of 90               0 of 90               0       pass
+ebufn_4  A    VH    TE_B0        300    0.585       0.011                  1.364            0 of 20               0 of 20               0       pass
+ebufn_4  A    VL    TE_B0        972    0.585       0.048                  0.977            0 of 54               0 of 54               0       pass
+ebufn_4  TE_B VH    A0           30682  0.585       0.015                  1.240            0 of 667              0 of 667              10576   fail
+ebufn_4  TE_B VL    A1           1584   0.585       0.062                  0.943            0 of 72               0 of 72               0       pass
+mux2i_2  A0   VH    A10S0        840    0.585       0.021                  1.265            0 of 56               7 of 56               0       pass
+mux2i_2  A0   VL    A11S0        2662   0.585       0.083                  0.913            0 of 121              0 of 121              0       pass
+mux2i_2  A1   VH    A00S1        840    0.585       0.021                  1.265            0 of 56               7 of 56               0       pass
+mux2i_2  A1   VL    A01S1        2662   0.585       0.084                  0.913            0 of 121              0 of 121              0       pass
+mux2i_2  S    VH    A00A11       375    0.585       0.014                  1.265            0 of 25               0 of 25               0       pass
+mux2i_2  S    VL    A00A11       1026   0.585       0.073                  0.922            0 of 54               0 of 54               0       pass
+nand3_1  A    VH    B1C1         2052   0.585       0.029                  1.231            0 of 108              19 of 108             0       pass
+nand3_1  A    VL    B1C1         1656   0.585       0.057                  0.970            0 of 72               2 of 72               0       pass
+nand3_1  B    VH    A1C1         1134   0.585       0.022                  1.268            0 of 63               10 of 63              0       pass
+nand3_1  B    VL    A1C1         2400   0.585       0.041                  0.990            0 of 100              3 of 100              0       pass
+nand3_1  C    VH    A1B1         833    0.585       0.013                  1.298            0 of 49               7 of 49               0       pass
+nand3_1  C    VL    A1B1         2400   0.585       0.037                  0.981            0 of 120              1 of 120              0       pass
+sdfxtp_1 CLK  VH    D0SCD0SCE0   156    0.390       0.014                  1.273            0 of 12               0 of 12               0       pass
+sdfxtp_1 CLK  VL    D0SCD1SCE1   972    0.390       0.048                  0.935            0 of 54               0 of 54               0       pass
+sdfxtp_1 D    VH    CLK0SCD1SCE0 108    0.585       0.018                  1.464            0 of 9                3 of 9                0       pass
+sdfxtp_1 D    VL    CLK0SCD1SCE0 1197   0.585       0.047                  1.020            0 of 63               0 of 63               0       pass
+sdfxtp_1 SCD  VH    CLK0D0SCE1   108    0.585       0.011                  1.473            0 of 9                3 of 9                0       pass
+sdfxtp_1 SCD  VL    CLK0D1SCE1   1071   0.585       0.030                  1.052            0 of 63               0 of 63               0       pass
+sdfxtp_1 SCE  VH    CLK0D0SCD1   400    0.585       0.021                  1.226            0 of 25               0 of 25               0       pass
+sdfxtp_1 SCE  VL    CLK0D0SCD1   1260   0.585       0.074                  0.921            0 of 63               0 of 63               0       pass
+======== ==== ===== ============ ====== =========== ====================== ================ ===================== ===================== ======= ===========
 
 36 tables, 1 fail the noise check.
 
-At every corner 35 of the 36 tables pass the noise check, with rop_at_rip_limit far below the limit (at most 0.085 V against 0.54 V at tt). The largest are the VL tables of inverting single-stage inputs, such as a221oi_1 C1, mux2i_2 A0 and A1, and clkinv_8 A. sdfxtp_1 CLK passes its 0.2 VDD limit with at most 0.049 V at tt.
+VIVO build cost (trap)
 
-ebufn_4 TE_B, VH, fails the noise check at every corner, because a tall enough bump turns the driver on and leaves Z at A's level: 1,306 of its 5,704 points latched at tt, 26 of 1,540 at ss and 1,757 of 6,440 at ff. This is a property of the cell as it is used here (Z precharged to the rail opposite to A and left floating), and it does not fail CI. Its rop_at_rip_limit is small (at most 0.021 V), so the latching needs bumps well above 0.4 VDD.
+======== ====== ========= ============= ===== ========= ============= ===== ========= ============= =====
+Cell     Tables tt points tt transients tt s  ss points ss transients ss s  ff points ff transients ff s
+======== ====== ========= ============= ===== ========= ============= ===== ========= ============= =====
+nand3_1  6      8901      8896          68.1  11158     11153         80.5  10481     10476         84.4
+a221oi_1 10     14161     14120         167.3 11434     11393         147.1 17640     17599         249.1
+mux2i_2  6      7914      7903          132.2 9992      9981          183.0 8417      8406          167.1
+ebufn_4  4      28632     28627         526.2 6346      6341          128.2 33544     33539         690.5
+sdfxtp_1 8      3173      3158          120.9 17284     17269         562.5 5288      5273          197.7
+clkinv_8 2      5402      5401          93.6  27742     27741         481.2 4268      4267          77.0
+======== ====== ========= ============= ===== ========= ============= ===== ========= ============= =====
+
+ngspice time per corner: tt 1108 s, ss 1582 s, ff 1466 s; 69.3 CPU minutes in all
+
+At every corner 35 of the 36 tables pass the noise check, with rop_at_rip_limit far below the limit: at most 0.085 V against 0.54 V at tt (a221oi_1 C1 VL), 0.117 V against 0.48 V at ss (clkinv_8 A VL) and 0.084 V against 0.585 V at ff (mux2i_2 A1 VL). The largest are the VL tables of inverting single-stage inputs. sdfxtp_1 CLK passes its 0.2 VDD limit with at most 0.058 V (VL at ss).
+
+ebufn_4 TE_B, VH, fails the noise check at every corner, because a tall enough bump turns the driver on and leaves Z at A's level: 7,437 of its 26,400 points latched at tt, 29 of 1,980 at ss and 10,576 of 30,682 at ff. This is a property of the cell as it is used here (Z precharged to the rail opposite to A and left floating), and it does not fail CI. Its rop_at_rip_limit is small (at most 0.021 V), so the latching needs bumps well above 0.4 VDD. The step between latched and returned points is why its grids are the largest of run 38.
 
 VIVO playback
 -------------
 
-The signoff bench ``vivo`` played back five points of every pin and sense at each corner (180 points per corner). With the full build of run 13 (run 15):
+The signoff bench ``vivo`` plays back five points of every pin and sense at each corner (180 points per corner with every cell). On the grids of run 38 the full build of run 39 played back every table of every cell within its bound, and ``make signoff`` with every cell given to the bench passed vivo_playback at each corner (SIGNOFF OPEN on the rows of signoff/pending alone):
+
+====== =========== ============================================================================================
+Corner Worst ratio Worst point (direct, table)
+====== =========== ============================================================================================
+tt     0.7252      sdfxtp_1 SCD, VH, h 0.67 VDD, w 263 ps, C 5.3 fF (0.0569 V, 0.0642 V)
+ss     0.6494      mux2i_2 S, VH, h 0.955 VDD, w 317 ps, C 17.3 fF (0.6601 V, 0.6815 V)
+ff     0.8810      sdfxtp_1 SCD, VL, h 0.52 VDD, w 171 ps, C 21.2 fF (0.1743 V, 0.1831 V)
+====== =========== ============================================================================================
+
+No table was left out, so signoff/pending holds no ``missed:vivo`` row. Building sdfxtp_1 and nand3_1 again on their own at tt and ss on that build left vivo.csv of both corners equal under ``cmp`` to the full build's (run 39). In CI the sample played back at 0.7252, 0.3517 and 0.8810 (run 40): the worst points at tt and ff are the full build's, and at ss, where the full build's worst is mux2i_2, the sample's is nand3_1 A VH at h 0.955 VDD, w 317 ps, C 17.3 fF.
+
+The rest of this section is the history of the miss that run 38 closed. With the full build of run 13, on the grids of run 12, run 15 gave:
 
 ====== ================= =========================================================================
 Corner Worst ratio       Worst point
@@ -734,7 +764,7 @@ ss     0.8597            a221oi_1 B2, VL, h 0.67 VDD, w 263 ps, C 5.3 fF
 ff     1.0798            mux2i_2 A1, VL, h 0.52 VDD, w 171 ps, C 21.2 fF (direct 0.1689 V, table 0.1797 V)
 ====== ================= =========================================================================
 
-The full build does not pass vivo_playback at ff, so run 15 ended with SIGNOFF FAIL. One point of 540 misses. The refinement checks the midpoint of every grid edge, but not the inside of a grid cell, where all three coordinates lie between grid values. The point lies in the cell between 0.5 and 0.55 VDD, 150 and 200 ps and 16.5 and 25 fF, where the table bends in height and load at once. ``test_vivo.py::test_playback_inside_a_refined_cell_of_mux2i_2`` runs that cell's eight corners and the point and stays as a listed miss (1.03 of the bound in that test in run 21, where the point shares its transient with the corners only). Refining at the centres of grid cells is built on the branch centre-checks (commit 153f2a9) and not on main. There the centre of every cell is run against the mean of its eight corners, and a miss is traced by the cell's face centres to the axes it splits (run 22). 107 of the 108 tables fit, but clkinv_8 A VH at ss still misses by 1.0395 of the bound after four halvings. Its heights are refined to steps of 1/160 VDD between 0.70 and 0.81 VDD, where the table steepens, and its widths to 6.25 ps between 100 and 125 ps. That table would be left out of the build, and signoff/pending cannot hold a row for it (the lock admits no new key), so the branch is not merged. The refined tables hold about 2.5 times the points of the committed ones (52,499, 49,734 and 60,640 at tt, ss and ff), and the refinement ran 761,438 points. In CI the bench plays back the sample of ci/sample.toml, nand3_1 and sdfxtp_1 (14 tables and 70 points a corner), and gave 0.7349 at tt, 0.8302 at ss and 0.8659 at ff in run 30. This text gave the first two the other way round until run 30 was read.
+The full build does not pass vivo_playback at ff, so run 15 ended with SIGNOFF FAIL. One point of 540 misses. The refinement checks the midpoint of every grid edge, but not the inside of a grid cell, where all three coordinates lie between grid values. The point lies in the cell between 0.5 and 0.55 VDD, 150 and 200 ps and 16.5 and 25 fF, where the table bends in height and load at once. ``test_vivo.py::test_playback_inside_a_refined_cell_of_mux2i_2`` runs that cell's eight corners and the point and stayed a listed miss until run 33 (1.03 of the bound in that test in run 21, where the point shares its transient with the corners only). Refining at the centres of grid cells was built then on the branch centre-checks (commit 153f2a9) and not on main. There the centre of every cell is run against the mean of its eight corners, and a miss is traced by the cell's face centres to the axes it splits (run 22). 107 of the 108 tables fit, but clkinv_8 A VH at ss still misses by 1.0395 of the bound after four halvings. Its heights are refined to steps of 1/160 VDD between 0.70 and 0.81 VDD, where the table steepens, and its widths to 6.25 ps between 100 and 125 ps. That table would have been left out of the build, and signoff/pending could not hold a row for it then (the lock admitted no new key), so the branch was not merged. Its refined tables held about 2.5 times the points of the committed ones (52,499, 49,734 and 60,640 at tt, ss and ff), and the refinement ran 761,438 points. In CI the bench plays back the sample of ci/sample.toml, nand3_1 and sdfxtp_1 (14 tables and 70 points a corner), and gave 0.7349 at tt, 0.8302 at ss and 0.8659 at ff in run 30. This text gave the first two the other way round until run 30 was read.
 
 With the grids of run 33 the mux2i_2 tables played back at 0.4466, 0.5219 and 0.4570 at tt, ss and ff (run 35), the worst point being S VH each time, so the point at ff that missed by 1.0798 now lies within its bound. ``test_vivo.py::test_playback_inside_a_refined_cell_of_mux2i_2`` runs that point against the eight corners of the cell of the new grid that holds it and passes, so it is no longer a listed miss. The other cells' grids were not refined again, and the whole build has not been played back on them.
 
@@ -754,6 +784,8 @@ h 0.9, 400 ps, 8 fF   1.606515       1.678727       1.606515, 1.606515
 With the storage nodes held at the bit the side state gives (0 here), the two decks agree within 0.01 mV, and without it they differ by up to 72.2 mV. Holding the bits (commit a941ab8) moved the state choice of sdfxtp_1 CLK VL at ff from D0SCD0SCE0 to D0SCD1SCE1, whose ROPs at the state point agree to 0.1 mV, so the CI build failed that table against its committed grid, as it must.
 
 Run 33 refined sdfxtp_1 and mux2i_2 again with the bits held, the centre checks, the fifth halving and a job for each table. All 42 tables fit. mux2i_2's tables hold 7,902, 10,032 and 8,405 points at tt, ss and ff, and its worst ratio is 0.9877 (S VH at ss). sdfxtp_1's hold 3,397, 16,362 and 5,272. At ss, SCE VL alone holds 9,438 points after the fifth halving and took 86 minutes. At about 110 ms a point, the sample of sdfxtp_1 at three corners would take about 46 CPU minutes in CI, so the flop's held bits were taken out again and only mux2i_2's rows were committed. With the bits left to the operating point and a process for each table, the sample on the committed grids played back at 0.7356, 0.8300 and 0.8840 at tt, ss and ff (run 34).
+
+Run 38 refined every cell again with the bits held, the centre checks, the fifth halving and one DUT copy a table, in 65 minutes on seven workers (run 22 took 2 h 1 min on seven, with 48 copies a deck). All 108 tables fit, the worst at 0.9960 of the bound in the last pass (mux2i_2 A1 VH at ss). The tables hold 68,099 points at tt, 83,872 at ss and 79,554 at ff, and the refinement ran 1,094,411 points. clkinv_8 A VH at ss, which missed by 1.0395 after four halvings on the branch, fits at 0.9778 after the fifth, with heights in steps of 1/320 VDD near 0.76 VDD. The largest tables are ebufn_4 TE_B VH at tt and ff (26,400 and 30,682 points), where the step between latched and returned points is refined as far as the halvings go. sdfxtp_1's tables hold 3,157, 17,268 and 5,272 points at tt, ss and ff, and with one copy a table its share of CI's sample took 492 s at ss on one core (run 40).
 
 The hand check of the deck on the linear receiver (run 17) gave a ROP of 0.242130 V against 0.242111 V by hand and an output width of 314.04 ps against 313.97 ps, for VL and VH alike. VL moved the output down from 0.9 V and VH up from 0 V, as the sense requires.
 
@@ -957,7 +989,22 @@ Much of the cost is the setup of the kit's device subcircuits for every copy of 
 VIVO cost
 ---------
 
-The VIVO build of run 13 ran six cell jobs at once on six cores. Each job is a process for the state choice and one for all the cell's tables:
+The VIVO build of run 39, on the grids of run 38, ran six cell jobs at once on six cores. Each job is a process for the state choice and one for each table, with one DUT copy a table, so each point but the state points has a transient of its own:
+
+======== ====== ========= ============= ===== ========= ============= ===== ========= ============= =====
+Cell     Tables tt points tt transients tt s  ss points ss transients ss s  ff points ff transients ff s
+======== ====== ========= ============= ===== ========= ============= ===== ========= ============= =====
+ebufn_4  4      28632     28627         526.2 6346      6341          128.2 33544     33539         690.5
+sdfxtp_1 8      3173      3158          120.9 17284     17269         562.5 5288      5273          197.7
+clkinv_8 2      5402      5401          93.6  27742     27741         481.2 4268      4267          77.0
+a221oi_1 10     14161     14120         167.3 11434     11393         147.1 17640     17599         249.1
+mux2i_2  6      7914      7903          132.2 9992      9981          183.0 8417      8406          167.1
+nand3_1  6      8901      8896          68.1  11158     11153         80.5  10481     10476         84.4
+======== ====== ========= ============= ===== ========= ============= ===== ========= ============= =====
+
+ngspice time per corner: tt 1108 s, ss 1582 s, ff 1466 s; 69.3 CPU minutes in all, for 3.7 times the points of run 13 in 1.12 times its time. Points counts the table points and the state points. sdfxtp_1 costs about 34 ms a point and nand3_1 about 7.6 ms.
+
+Before, the VIVO build of run 13 ran six cell jobs at once on six cores. Each job is a process for the state choice and one for all the cell's tables:
 
 ======== ====== ========= ============= ===== ========= ============= ===== ========= ============= =====
 Cell     Tables tt points tt transients tt s  ss points ss transients ss s  ff points ff transients ff s
@@ -1051,6 +1098,20 @@ venv, pip and signoff run signoff/drift.toml    301 s (the rest)
 =============================================== ============
 
 The sample's VIVO step more than doubled, because each of sdfxtp_1's eight tables now loads the models and expands its 48 DUT copies in a process of its own (345 to 365 s for each corner, against 148 to 193 s in run 30), and three such jobs share two cores. CI must stay within 35 minutes on two cores.
+
+Run 40 took the same job on commit bab92c5, with the flop's bits held, one DUT copy a table and the grids of run 38, in 25 min 31 s on two cores, while run 39 used the other six. It ended with exit status 0, SIGNOFF OPEN and lock PASS, vivo_playback at 0.7252, 0.3517 and 0.8810 and victim_peak at 0.5688, 0.5988 and 0.3311 at tt, ss and ff:
+
+=============================================== ============
+Step                                            Time
+=============================================== ============
+pytest, 546 passed and 3 listed misses          233 s
+make lib (extraction, LVS, pincap, Liberty)     206 s
+make vivo-sample (nand3_1 and sdfxtp_1)         535 s
+make firststage (every cell at tt, ss and ff)   254 s
+venv, pip and signoff run signoff/drift.toml    302 s (the rest)
+=============================================== ============
+
+The sample holds 4.8 times the points of sdfxtp_1 in run 36 and 3.0 times those of nand3_1, and its VIVO step took 535 s against 712 s. sdfxtp_1 at ss is the longest job (492 s), and the other five took 518 s together on the second core. make firststage took 254 s against 176 s in run 36, with the flop's bits now held in its decks as well (sdfxtp_1 took 63 to 73 s a corner in run 39).
 
 Fresh clone
 -----------

@@ -23,9 +23,9 @@ The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv and are not wri
 | `make test` | runs pytest, then `make lib`, `make vivo-sample` and `make firststage`, then `signoff run signoff/drift.toml`, prints signoff/pending, and fails when sign-off fails |
 | `make lib` | extraction, LVS, the pin-capacitance bench and the Liberty writer, into build/ |
 | `make vivo` | the VIVO tables of every cell on the committed grids, after `make lib` |
-| `make vivo-sample` | the VIVO tables of the fixed sample in ci/sample.toml (nand3_1 and sdfxtp_1 at tt, ss and ff), which is what `make test` and CI build |
+| `make vivo-sample` | the VIVO tables of the fixed sample in ci/sample.toml, whole cells: nand3_1, a single-stage cell, and sdfxtp_1, at tt, ss and ff. This is what `make test` and CI build; it took 535 s of CI's 25.5 minutes on two cores in run 40, against about 70 CPU minutes for every cell (run 39) |
 | `make firststage` | the first-stage models of every input pin and sense for the victim solver, after `make lib` |
-| `make grids` | refines the VIVO grids against direct runs at the midpoints of grid edges and the centres of grid cells, and rewrites grids/vivo.csv and grids/vivo_playback.csv (hours of CPU: run 12, with edge checks alone, took 54 minutes on six workers; CI never runs it). The committed rows of mux2i_2 come from run 33 with the centre checks, the other cells' from run 12 without them |
+| `make grids` | refines the VIVO grids against direct runs at the midpoints of grid edges and the centres of grid cells, and rewrites grids/vivo.csv and grids/vivo_playback.csv (about 7 hours of CPU: run 38 took 65 minutes on seven workers; CI never runs it). The committed grids come from run 38 |
 | `make signoff` | `signoff run signoff/drift.toml` with every cell given to the bench `vivo` (`VIVO_CELLS` narrows it), then prints signoff/pending |
 | `make samples` | copies build/lib/*.lib to lib/, the committed samples |
 
@@ -45,6 +45,6 @@ Both commands ran as the first command in a fresh clone (runs 9 and 10 in doc/re
 
 ## Sign-off
 
-The project needs the `signoff` tool of the machine. `signoff run signoff/drift.toml` reads the Liberty we write, simulates the cells again, runs our own benches and compares the locked files with the lock. Its last line is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints. Its bench `vivo` plays back the VIVO tables of exactly the cells it is given, and fails on a given cell that has no tables. signoff/drift.toml gives it the CI sample of ci/sample.toml through its variable `vivo_cells`, and `make signoff` gives it every cell, for use after `make vivo`. A table that the build leaves out because its grid still misses its bound must stand in signoff/pending as `missed:vivo:CELL/PIN/SENSE/CORNER`, and the bench prints it as not played back. With every cell built the bench misses its bound at one point at ff (mux2i_2 A1, VL, 1.08 of the bound), which doc/results.rst (VIVO playback) describes, so only the sample passes today. Its bench `victim` runs the victim solver on the first-stage models of `make firststage` against ngspice on the extracted receivers, for every input pin and sense of the six cells.
+The project needs the `signoff` tool of the machine. `signoff run signoff/drift.toml` reads the Liberty we write, simulates the cells again, runs our own benches and compares the locked files with the lock. Its last line is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints. Its bench `vivo` plays back the VIVO tables of exactly the cells it is given, and fails on a given cell that has no tables. signoff/drift.toml gives it the CI sample of ci/sample.toml through its variable `vivo_cells`, and `make signoff` gives it every cell, for use after `make vivo`. A table that the build leaves out because its grid still misses its bound must stand in signoff/pending as `missed:vivo:CELL/PIN/SENSE/CORNER`, and the bench prints it as not played back. With every cell built on the committed grids the bench passes at tt, ss and ff (0.7252, 0.6494 and 0.8810 of the bound in run 39 of doc/results.rst), and no table is left out. Its bench `victim` runs the victim solver on the first-stage models of `make firststage` against ngspice on the extracted receivers, for every input pin and sense of the six cells.
 
 The method is described in doc/method.rst, the measured results in doc/results.rst, and the findings of the design review with the tests that cover them in doc/design_review.rst.
