@@ -66,7 +66,7 @@ The second review read the plan and the specification without simulating. Each c
      - Where it is held
    * - S1
      - VIVO tables refined only in height miss the playback bound in load, because a charge-limited output peak goes roughly as 1/(load + cell capacitance) and a straight line between 8 and 25 fF overestimates it in between.
-     - Fixed. ``make grids`` checks the midpoint of every interval of all three axes at every grid value of the other two and adds it where it misses 5% or 10 mV, up to four halvings (doc/method.rst, Refinement). 69 of the 108 committed tables added load points (2, 3.5, 5, 8, 12.25, 16.5 and 25 fF on nand3_1 A at tt) and 102 added width points (doc/results.rst, run 12). The signoff bench ``vivo`` plays the tables back at five points per pin and sense off the grid in all three axes, one in the last interval of each.
+     - Fixed. ``make grids`` checks the midpoint of every interval of all three axes at every grid value of the other two and adds it where it misses 5% or 10 mV, up to four halvings and now a fifth for a table that still misses (doc/method.rst, Refinement). In run 12, 69 of the 108 tables added load points (2, 3.5, 5, 8, 12.25, 16.5 and 25 fF on nand3_1 A at tt) and 102 added width points (doc/results.rst, run 12). The signoff bench ``vivo`` plays the tables back at five points per pin and sense off the grid in all three axes, one in the last interval of each.
      - ``test_vivo.py::test_refinement_adds_heights_where_the_table_bends``, ``::test_refinement_stops_after_its_halvings`` and ``::test_playback_list_is_off_every_committed_grid``; the bench ``vivo`` in CI (doc/results.rst, VIVO playback)
    * - S2
      - ebufn_4 TE_B: the total and the static run start from different output states, so their difference is not a Miller part.
