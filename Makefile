@@ -9,7 +9,7 @@ CORNERS ?= tt ss ff
 # signoff runs the bench commands of signoff/drift.toml, which name uxmal-drift
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all drift lib vivo vivo-sample firststage grids samples test pytest signoff clean lock
+.PHONY: all drift lib vivo vivo-sample firststage timing grids samples test pytest signoff clean lock
 
 all: lib
 
@@ -43,6 +43,10 @@ vivo-sample: lib
 # First-stage models of every input pin for the victim solver, in the states of the committed grids
 firststage: lib
 	$(DRIFT) --jobs $(JOBS) firststage --corners $(CORNERS)
+
+# Delay and transition tables of every combinational arc at the kit's index points; needs make lib
+timing: lib
+	$(DRIFT) --jobs $(JOBS) timing --corners $(CORNERS)
 
 # Refines the VIVO grids at midpoints and rewrites grids/; CI never runs it
 grids: $(VENV)/installed

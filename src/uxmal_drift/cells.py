@@ -12,7 +12,8 @@ SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 def default_thresholds():
     return {"slew_lower_rise": 20.0, "slew_upper_rise": 80.0,
-            "slew_lower_fall": 20.0, "slew_upper_fall": 80.0, "slew_derate": 1.0}
+            "slew_lower_fall": 20.0, "slew_upper_fall": 80.0, "slew_derate": 1.0,
+            "input_rise": 50.0, "input_fall": 50.0, "output_rise": 50.0, "output_fall": 50.0}
 
 
 @dataclass
@@ -172,6 +173,10 @@ def setup(kit, cell, corner_name, method, extracted, derived_dir):
         "slew_lower_fall": header["slew_lower_threshold_pct_fall"],
         "slew_upper_fall": header["slew_upper_threshold_pct_fall"],
         "slew_derate": header["slew_derate_from_library"],
+        "input_rise": header["input_threshold_pct_rise"],
+        "input_fall": header["input_threshold_pct_fall"],
+        "output_rise": header["output_threshold_pct_rise"],
+        "output_fall": header["output_threshold_pct_fall"],
     }
     return Cell(
         cell=cell, subckt=netlist.read_subckt(extracted, cell), netlist=Path(extracted),

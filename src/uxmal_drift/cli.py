@@ -308,6 +308,69 @@ def do_firststage(kit, cells, corners, method, workers):
     return failures
 
 
+TIMING_FAILED_FIELDS = ("cell", "pin", "sense", "reason")
+
+
+def do_timing(kit, cells, corners, method, workers):
+    """Delay and transition of every combinational arc at the kit's own index points; one job
+    a cell and corner, each side state of an arc in a process of its own."""
+    from . import cells as cell_setup, liberty, logic, results as results_file, timing
+
+    cells = [cell for cell in cells if cell not in logic.SEQUENTIAL]
+
+    def scales(corner):
+        header = liberty.read_header(kit.liberty(corner))
+        load_value, load_unit = header["capacitive_load_unit"]
+        if header["time_unit"] != "1ns" or load_unit.lower() != "pf":
+            raise DriftError(f"{kit.liberty(corner)}: time unit {header['time_unit']} and load unit "
+                             f"{load_value:g} {load_unit}, where the bench reads 1ns and pf")
+        return 1e-9, load_value * 1e-12
+
+    def job(cell, corner):
+        run_dir = BUILD / "runs" / f"timing-{corner}-{method}-{kits.short_name(cell)}"
+
+        def work():
+            cell_view = cell_setup.setup(kit, cell, corner, method, extracted_path(cell), run_dir)
+            return timing.build_cell(cell_view, timing.grid(cell_view, *scales(corner)), run_dir)
+        return work
+
+    keys = [(cell, corner) for corner in corners for cell in cells]
+    progress = Progress(len(keys))
+
+    def done(key, result, error):
+        cell, corner = key
+        if error is None:
+            facts = result.facts
+            line = (f"{facts['points']} points in {facts['transients']} transients and {facts['processes']} "
+                    f"processes, {facts['seconds']:.1f} s")
+            if result.failures:
+                line += f", {len(result.failures)} arcs FAILED"
+        else:
+            line = f"FAILED: {error}"
+        print(progress.count() + f"timing {cell} {corner}-{method}: {line}", flush=True)
+
+    results, failures = jobs.run_all([(key, job(*key)) for key in keys], workers, done, cost=job_weight)
+    failed = dict(failures)
+    for corner in corners:
+        rows, lost = [], []
+        for cell in cells:
+            if (cell, corner) not in results:
+                lost.append({"cell": cell, "pin": "-", "sense": "-", "reason": failures[cell, corner]})
+                continue
+            build = results[cell, corner]
+            rows += build.rows
+            for (pin, sense), reason in sorted(build.failures.items()):
+                lost.append({"cell": cell, "pin": pin, "sense": sense, "reason": reason})
+                failed[cell, corner, pin, sense] = reason
+        folder = results_dir(corner, method)
+        results_file.write_csv(folder / "timing.csv", timing.FIELDS, rows)
+        results_file.write_csv(folder / "timing_failed.csv", TIMING_FAILED_FIELDS, lost)
+        print(f"timing {corner}-{method}: {folder / 'timing.csv'}")
+    for key, reason in failed.items():
+        print(f"timing FAILED {' '.join(key)}: {reason}", file=sys.stderr)
+    return failed
+
+
 def vivo_summary(corner, method, cells=None):
     """One line per table: state, worst rop_at_rip_limit, least noise immunity and the check.
 
@@ -918,7 +981,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=None, help="worker count (default: cores)")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    for name in ("extract", "pincap", "liberty", "lib", "table", "grids", "vivo", "vivo-table", "firststage"):
+    for name in ("extract", "pincap", "liberty", "lib", "table", "grids", "vivo", "vivo-table", "firststage",
+                 "timing"):
         command = commands.add_parser(name)
         command.add_argument("--cells", nargs="+", default=kits.CELLS)
         command.add_argument("--corners", nargs="+", default=list(kits.CORNERS))
@@ -1018,6 +1082,8 @@ def main(argv=None):
             failed |= bool(do_grids(kit, cells, args.corners, args.jobs))
         if args.command == "firststage":
             failed |= bool(do_firststage(kit, cells, args.corners, args.method, args.jobs))
+        if args.command == "timing":
+            failed |= bool(do_timing(kit, cells, args.corners, args.method, args.jobs))
         if args.command == "lib":
             print(f"make lib: {time.monotonic() - start:.0f} s")
         return 1 if failed else 0

@@ -1,0 +1,323 @@
+"""Delay and output transition of the combinational arcs, over input transition and load."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import DriftError, spice, waveform
+from .states import state_name
+
+FIELDS = ("cell", "pin", "quantity", "edge", "conditions", "value", "unit")
+QUANTITIES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+START = 100e-12
+MAX_STEP = 10e-12
+
+# The output must settle within 2% of VDD by the end of each edge's window. The first
+# window is 2 ns plus 50 kOhm times the load, and a point that has not settled runs again
+# with the window doubled, at most three times.
+SETTLE_MINIMUM = 2e-9
+SETTLE_OHMS = 50e3
+SETTLE_DOUBLINGS = 3
+SETTLED = 0.02
+RESTING = 0.1
+
+
+class NotSettled(DriftError):
+    pass
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One timing group: a related pin, the output and the sense, with its sensitizing states."""
+
+    cell: str
+    pin: str
+    output: str
+    sense: str
+    states: tuple
+
+    def label(self):
+        return f"{self.cell} {self.pin} to {self.output} ({self.sense})"
+
+    def output_edge(self, input_edge):
+        if self.sense == "positive_unate":
+            return input_edge
+        return "fall" if input_edge == "rise" else "rise"
+
+
+@dataclass(frozen=True)
+class Point:
+    slew: float
+    load: float
+
+    def label(self):
+        return f"slew {self.slew * 1e9:.6g} ns, load {self.load * 1e12:.6g} pF"
+
+
+def arc_pins(cell):
+    """Inputs with a combinational arc to the output: every data input, not the enable of a
+    three-state cell, and none of a flop."""
+    if cell.flop is not None:
+        return []
+    inputs, _, _ = cell.function
+    return [pin for pin in inputs if pin not in cell.enables()]
+
+
+def arcs(cell):
+    """Timing groups of a cell, one per related pin and sense. A pin whose output follows it in
+    some states and inverts it in others (mux2i_2 S) gets one group of each sense."""
+    (output,) = cell.outputs
+    groups = {}
+    for pin in arc_pins(cell):
+        for state in cell.sensitizing(pin):
+            sense = "positive_unate" if cell.driven_level(state | {pin: 1}) else "negative_unate"
+            groups.setdefault((pin, sense), []).append(tuple(sorted(state.items())))
+    return [Arc(cell.cell, pin, output, sense, tuple(states)) for (pin, sense), states in groups.items()]
+
+
+# Waveforms
+
+def first_crossing(times, values, level, rising, begin, end):
+    """Time at which `values` first passes `level` in the given direction within [begin, end]."""
+    previous = None
+    for index, time in enumerate(times):
+        if time < begin:
+            continue
+        if time > end:
+            break
+        if previous is not None:
+            before, after = values[previous], values[index]
+            if (before < level <= after) if rising else (before > level >= after):
+                return waveform.crossing(times[previous], before, time, after, level)
+        previous = index
+    return None
+
+
+def edge_figures(times, inputs, outputs, vdd, thresholds, input_edge, output_edge, begin, end):
+    """Delay and output transition of the input edge that starts at `begin`.
+
+    The output must rest at its starting rail when the edge starts and be within 2% of VDD
+    of the other rail at `end`; NotSettled says that a longer window may help.
+    """
+    rising_in = input_edge == "rise"
+    rising_out = output_edge == "rise"
+    start_rail, final_rail = (0.0, vdd) if rising_out else (vdd, 0.0)
+
+    resting = waveform.at(times, outputs, begin)
+    if abs(resting - start_rail) > RESTING * vdd:
+        raise DriftError(f"output at {resting:.4f} V when the input {input_edge} starts, not at {start_rail:.4g} V")
+    settled = waveform.at(times, outputs, end)
+    if abs(settled - final_rail) > SETTLED * vdd:
+        raise NotSettled(f"output at {settled:.4f} V at the end of the window, not within 2% of VDD of "
+                         f"{final_rail:.4g} V")
+
+    def crossing(values, percent, rising, what):
+        time = first_crossing(times, values, percent / 100.0 * vdd, rising, begin, end)
+        if time is None:
+            raise DriftError(f"no {what} crossing at {percent:g}% of VDD")
+        return time
+
+    input_time = crossing(inputs, thresholds[f"input_{input_edge}"], rising_in, f"input {input_edge}")
+    output_time = crossing(outputs, thresholds[f"output_{output_edge}"], rising_out, f"output {output_edge}")
+    lower = crossing(outputs, thresholds[f"slew_lower_{output_edge}"], rising_out, "output lower slew")
+    upper = crossing(outputs, thresholds[f"slew_upper_{output_edge}"], rising_out, "output upper slew")
+    transition = (upper - lower if rising_out else lower - upper) / thresholds["slew_derate"]
+    if transition <= 0:
+        raise DriftError(f"output transition of {transition:.4g} s")
+    return output_time - input_time, transition
+
+
+def slowest(by_state):
+    """(state, delay, transition) of the largest delay over {state: (delay, transition)}; a tie
+    goes to the first state in sorted order."""
+    if not by_state:
+        raise DriftError("no side state to choose from")
+    best = None
+    for state in sorted(by_state):
+        delay, transition = by_state[state]
+        if best is None or delay > best[1]:
+            best = (state, delay, transition)
+    return best
+
+
+# Deck
+
+class Deck:
+    """One DUT copy in one side state; the points run one to a transient, with alter between.
+
+    The input rises first and falls after the output has settled, so each transient gives
+    both edges of the arc.
+    """
+
+    def __init__(self, cell, arc, state, points, windows):
+        self.cell = cell
+        self.arc = arc
+        self.state = state
+        self.points = list(points)
+        self.windows = windows
+
+    def ramps(self, point):
+        return self.cell.ramp(point.slew, "rise"), self.cell.ramp(point.slew, "fall")
+
+    def edges(self, point):
+        """(input edge, begin, end) of the two edges of a point's transient."""
+        rise, fall = self.ramps(point)
+        window = self.windows[point]
+        fall_start = START + rise + window
+        return [("rise", START, fall_start), ("fall", fall_start, fall_start + fall + window)]
+
+    def pwl(self, point):
+        rise, fall = self.ramps(point)
+        fall_start = self.edges(point)[0][2]
+        vdd = self.cell.vdd
+        times = [0.0, START, START + rise, fall_start, fall_start + fall]
+        levels = [0.0, 0.0, vdd, vdd, 0.0]
+        return " ".join(f"{spice.number(time)} {spice.number(level)}" for time, level in zip(times, levels))
+
+    def stop(self, point):
+        return self.edges(point)[-1][2]
+
+    def waveform(self, index):
+        return f"delay_{index}.dat"
+
+    def text(self):
+        cell = self.cell
+        first = self.points[0]
+        output_net = cell.net("d", self.arc.output)
+        instances = [
+            f"* {self.arc.label()}, state {state_name(self.state)}",
+            f"vin in 0 pwl({self.pwl(first)})",
+            f"xd {' '.join(cell.port_nets('d', self.arc.pin, 'in', dict(self.state)))} {cell.subckt.name}",
+            f"cl {output_net} 0 {spice.number(first.load)}",
+        ]
+        lines = []
+        for index, point in enumerate(self.points):
+            lines.append(f"* point {index}: {point.label()}")
+            lines.append(f"alter @vin[pwl] = [ {self.pwl(point)} ]")
+            lines.append(f"alter cl = {spice.number(point.load)}")
+            lines.append(f"tran {spice.number(MAX_STEP)} {spice.number(self.stop(point))} 0 {spice.number(MAX_STEP)}")
+            lines.append(f"wrdata {self.waveform(index)} v(in) v({output_net})")
+            lines.append("destroy all")
+        title = f"{self.arc.label()}, state {state_name(self.state)}, {len(self.points)} points"
+        return cell.deck(template_path(), title, {Path(cell.netlist).resolve()}, instances, "\n".join(lines),
+                         first="0 V", start=spice.number(START))
+
+
+def template_path():
+    return spice.repo_root() / "decks" / "delay.sp"
+
+
+def first_window(point):
+    return SETTLE_MINIMUM + SETTLE_OHMS * point.load
+
+
+def run_state(cell, arc, state, points, run_dir, name="delay"):
+    """{point: {output edge: (delay, transition)}} of one side state, in seconds.
+
+    A point whose output has not settled runs again with its window doubled, at most
+    SETTLE_DOUBLINGS times. Any other failed measurement raises with the arc, state and point.
+    """
+    windows = {point: first_window(point) for point in points}
+    figures = {}
+    pending = list(points)
+    facts = {"points": len(points), "transients": 0, "seconds": 0.0}
+    for attempt in range(SETTLE_DOUBLINGS + 1):
+        deck = Deck(cell, arc, state, pending, windows)
+        folder = Path(run_dir)
+        folder.mkdir(parents=True, exist_ok=True)
+        for stale in folder.glob("delay_*.dat"):
+            stale.unlink()
+        output = spice.run(deck.text(), folder, name=f"{name}_{attempt}")
+        facts["transients"] += len(pending)
+        facts["seconds"] += output.seconds
+        unsettled = []
+        try:
+            for index, point in enumerate(pending):
+                columns = waveform.read_wrdata(folder / deck.waveform(index))
+                output_net = cell.net("d", arc.output).lower()
+                if "in" not in columns or output_net not in columns:
+                    raise DriftError(f"{arc.label()} state {state_name(state)} {point.label()}: waveform of "
+                                     f"{output_net} not written (log {output.log})")
+                try:
+                    figures[point] = {
+                        arc.output_edge(input_edge): edge_figures(
+                            columns["time"], columns["in"], columns[output_net], cell.vdd, cell.thresholds,
+                            input_edge, arc.output_edge(input_edge), begin, end)
+                        for input_edge, begin, end in deck.edges(point)}
+                except NotSettled as error:
+                    if attempt == SETTLE_DOUBLINGS:
+                        raise DriftError(f"{arc.label()} state {state_name(state)} {point.label()}: {error} after "
+                                         f"{SETTLE_DOUBLINGS} doublings of the window") from None
+                    unsettled.append(point)
+                except DriftError as error:
+                    raise DriftError(f"{arc.label()} state {state_name(state)} {point.label()}: {error}") from None
+        finally:
+            for stale in folder.glob("delay_*.dat"):
+                stale.unlink()
+        if not unsettled:
+            return figures, facts
+        for point in unsettled:
+            windows[point] *= 2
+        pending = unsettled
+    raise DriftError(f"{arc.label()}: unreachable")
+
+
+# Build
+
+@dataclass
+class Build:
+    cell: str
+    rows: list
+    failures: dict
+    facts: dict
+
+
+def grid(cell, time_scale, load_scale):
+    """Points of the kit's own index of the cell at this corner, in seconds and farads."""
+    kit_cell = cell.kit_cell or {}
+    slews, loads = kit_cell.get("transition_index"), kit_cell.get("load_index")
+    if not slews or not loads:
+        raise DriftError(f"{cell.cell}: the kit's Liberty gives no transition and load index")
+    return [Point(slew * time_scale, load * load_scale) for slew in slews for load in loads]
+
+
+def _number(value):
+    return f"{value:.9g}"
+
+
+def arc_rows(arc, by_state):
+    """Rows of one arc: at every point and output edge the slowest state's delay and transition."""
+    rows = []
+    points = sorted({point for figures in by_state.values() for point in figures},
+                    key=lambda point: (point.slew, point.load))
+    for point in points:
+        for edge in ("rise", "fall"):
+            state, delay, transition = slowest({state: figures[point][edge] for state, figures in by_state.items()})
+            where = (f"related_pin={arc.pin};timing_sense={arc.sense};state={state_name(state)};"
+                     f"slew_ns={_number(point.slew * 1e9)};load_pf={_number(point.load * 1e12)}")
+            delay_name, transition_name = QUANTITIES[edge]
+            for quantity, value in ((delay_name, delay), (transition_name, transition)):
+                rows.append({"cell": arc.cell, "pin": arc.output, "quantity": quantity, "edge": edge,
+                             "conditions": where, "value": _number(value * 1e9), "unit": "ns"})
+    return rows
+
+
+def build_cell(cell, points, run_dir):
+    """Every arc of a cell at every point. An arc whose measurement fails writes nothing and
+    stands in failures with its reason; the other arcs are written."""
+    rows, failures = [], {}
+    facts = {"points": 0, "transients": 0, "processes": 0, "seconds": 0.0}
+    for arc in arcs(cell):
+        try:
+            by_state = {}
+            for index, state in enumerate(arc.states):
+                folder = Path(run_dir) / f"{arc.pin}-{arc.sense}-{state_name(state)}"
+                by_state[state], run_facts = run_state(cell, arc, state, points, folder)
+                facts["points"] += run_facts["points"]
+                facts["transients"] += run_facts["transients"]
+                facts["seconds"] += run_facts["seconds"]
+                facts["processes"] += 1
+            rows += arc_rows(arc, by_state)
+        except DriftError as error:
+            failures[arc.pin, arc.sense] = str(error)
+    return Build(cell.cell, rows, failures, facts)
