@@ -316,6 +316,15 @@ The signoff bench ``victim`` (``uxmal-drift bench victim``) runs decks/victim.sp
 
 The grid is R of 1, 3 and 10 kOhm, Cc of 1, 3 and 10 fF and tr of 20, 100 and 400 ps for every input pin and sense. A point is gated where either the solver's or ngspice's peak is at or below 0.4 VDD, so that a solver that overpredicts cannot empty its own gate, and every gated point must agree within 5% of the ngspice peak or 10 mV, whichever is larger. The bench prints ``worst_error_ratio`` with the point that set it, and the worst ratio of every pin and sense, gated and not gated, in two tables. It fails when a pin and sense has no gated point. The solver matches the closed form R Cc VDD / tr (1 - exp(-tr / tau)), tau = R (Cc + C), within 0.1% on a linear pin, and ngspice within 0.2% on a linear circuit with a Miller capacitance and a linear output stage (``test_victim.py``, ``test_firststage.py``).
 
+Delay and transition
+--------------------
+
+Every combinational arc is measured over input transition and output load at the kit's own index of the cell and corner (7 by 7): nand3_1 A, B and C to Y, a221oi_1 A1, A2, B1, B2 and C1 to Y, mux2i_2 A0, A1 and S to Y, clkinv_8 A to Y and ebufn_4 A to Z with TE_B low. ``uxmal-drift timing`` (``make timing``) writes cell_rise, cell_fall, rise_transition and fall_transition to build/results/CORNER-METHOD/timing.csv, with the related pin, timing sense, side state, transition (ns) and load (pF) in the conditions. The flop's clock-to-Q, setup and hold and the three-state enable arcs are not built yet and stand in signoff/pending under ``unbuilt:timing:arcs``, and no timing table is written to the Liberty yet.
+
+The input is a straight ramp whose 20 to 80% time is the index value, so the full ramp is the index value divided by 0.6, with the thresholds and ``slew_derate_from_library`` read from the kit's Liberty of the corner. Delays run from 50% of the input to 50% of the output and transitions from 20% to 80% of the output. A pin is grouped by its timing sense in each sensitizing side state. mux2i_2 S inverts A1 with A0 low and follows A0 with A1 low, so it has a negative_unate and a positive_unate group, as the kit writes it. The kit gives these arcs no ``when``, so each entry carries the slowest side state of its group at that point, and the row names the state.
+
+Each side state of an arc is one DUT copy in a process of its own (decks/delay.sp), and its 49 points run one to a transient, with ``alter`` changing the ramp and the load between them, as in the VIVO deck. A transient rises the input, waits for the output to settle, and falls it again, so it gives both edges. The output must rest within 10% of VDD of its starting rail when an edge starts, and must be within 2% of VDD of the other rail when the edge's window ends. The first window is 2 ns plus 50 kOhm times the load, and a point whose output has not settled runs again with its window doubled, at most three times. The maximum time step is 10 ps. Any other failed measurement stops its arc, which writes nothing and is listed in timing_failed.csv with its reason, and the cell's other arcs are written. On nand3_1 A at tt (0.122474 ns, 8.55846 fF) the bench's delays and transitions agree with ngspice's own ``.meas`` on a separate deck to 0.2% (``test_timing.py::test_one_point_against_ngspice_measures``).
+
 Rules for parts not built yet
 -----------------------------
 

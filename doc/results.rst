@@ -46,6 +46,8 @@ Run     What was run
 38      ``uxmal-drift --jobs 7 extract`` and ``uxmal-drift --jobs 7 grids --corners tt ss ff`` (the two steps of ``make grids``, every cell) on commit 14ae554 in a clean clone, seven workers on the 8-core session machine, 2026-12-23, 14:28 to 15:34, 65 min of wall time, while test runs and the make lib of run 39 used the eighth core and, for two minutes, three more. Its grids/vivo.csv is committed as bab92c5; its grids/vivo_playback.csv was equal to the committed one
 39      ``make lib JOBS=3`` on a clean clone of commit 24df1b1, then in the same clone at commit bab92c5 (the grids of run 38; no code changed between the two) ``make vivo firststage JOBS=6`` pinned to six cores (``taskset -c 2-7``), 14 min 55 s, while run 40 used the other two; then ``make signoff`` (every cell given to the bench ``vivo``) on its results, 2 min 26 s; then ``uxmal-drift --jobs 6 vivo --cells sdfxtp_1 nand3_1 --corners tt ss`` on the same build and ``cmp`` of tt's and ss's vivo.csv before and after
 40      ``bash .ci/run`` with CI=true on a clean clone of commit bab92c5, pinned to two cores (``taskset -c 0,1``), with HOME empty, while run 39 used the other six cores
+42      ``uxmal-drift --jobs 4 timing --corners tt ss ff`` (the step of ``make timing``) on commit 8147b6b in the clone of run 39 (same extraction), pinned to four cores (``taskset -c 2-5``), 2026-12-23, 5 min 15 s, while run 41 used two other cores; then ``uxmal-drift timing-table --corners tt ss ff --rst`` on its results with the working tree that became the next commit
+43      A scratch Yosys probe on lib/uxmal_tt.lib of commit 37fcda1, on two cores (``taskset -c 6,7``): a small design of our own (NAND3, AOI221, MUX2I, inverters, an XOR, a three-state output and six flops, three of them a scan chain) read by Yosys 0.69 and mapped with ``dfflibmap`` and ``abc -liberty`` onto lib/uxmal_tt.lib, onto copies of it with cells removed, marked dont_use or added from the kit, and onto a six-cell library cut from the kit's tt Liberty; then OpenSTA 3.1 on the one mapping that succeeded. Its scripts were not committed
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -576,6 +578,69 @@ Shared cell setup
 The cell setup that every bench takes its cells from moved out of pincap.py into cells.py. On the same extracted netlists, the Liberty files and pincap.csv written before and after the move are equal byte for byte at tt, ss and ff (run 18). Two extractions of the same cell are not: Magic writes the coupling capacitors in a different order from run to run, which changes the order in which ngspice builds its matrix, and a221oi_1 C1's fall capacitance at tt read 1.99001 fF after one extraction and 1.99000 fF after another. signoff's rebuilt check allows Liberty figures 1% apart, so this does not reach it.
 
 The waveform reading, the peak bound and the state names moved out of vivo.py into waveform.py and states.py, and the key=value reading of a row's conditions into results.py, so that firststage.py and victim.py no longer import the VIVO bench. With those changes (commit 0f7ef5b) vivo.csv, vivo_failed.csv and firststage.csv are equal under ``cmp`` at tt, ss and ff to those of 9ddc27d on the same extraction (run 26).
+
+Delay and transition against the kit
+------------------------------------
+
+Run 42 measured every combinational arc at the kit's own 7 by 7 index of each cell and corner (doc/method.rst, Delay and transition). The median error of delays and slews together against the kit's tables at the same points, in %, with the sign of the median signed error (+ is ours slower or slower to switch), printed by ``uxmal-drift timing-table --rst``:
+
+======== ===== ===== =====
+Cell     tt    ss    ff
+======== ===== ===== =====
+nand3_1  +9.5  -8.5  +23.9
+a221oi_1 +5.3  -4.5  +36.7
+mux2i_2  -10.3 -21.9 -8.6
+ebufn_4  +13.3 -15.9 +18.5
+clkinv_8 -8.7  -14.8 -6.2
+all      +8.3  -13.2 +18.1
+======== ===== ===== =====
+
+All is the median over every entry of the corner. By arc, with the error of largest magnitude in parentheses:
+
+======== === ============== ================= ================= =================
+Cell     Pin Sense          tt median (worst) ss median (worst) ff median (worst)
+======== === ============== ================= ================= =================
+nand3_1  A   negative_unate +10.2 (+25.2)     -6.5 (-45.1)      +24.1 (+597.3)
+nand3_1  B   negative_unate +7.4 (+28.0)      -10.5 (-35.3)     +23.3 (+692.3)
+nand3_1  C   negative_unate +10.4 (+26.1)     -7.4 (-38.6)      +24.1 (+14499.8)
+a221oi_1 A1  negative_unate +3.2 (+11.9)      -6.2 (-38.9)      +30.5 (+695.2)
+a221oi_1 A2  negative_unate +3.9 (+13.8)      -6.0 (-34.7)      +30.9 (+2245.6)
+a221oi_1 B1  negative_unate +5.9 (+13.6)      -3.6 (-40.9)      +36.7 (+1270.8)
+a221oi_1 B2  negative_unate +6.3 (+13.8)      -4.2 (-33.2)      +36.0 (+2461.4)
+a221oi_1 C1  negative_unate +4.9 (+15.9)      -4.0 (-46.8)      +54.2 (+1652.8)
+mux2i_2  A0  negative_unate -11.9 (-17.1)     -21.5 (-44.7)     -14.1 (+805.1)
+mux2i_2  A1  negative_unate -8.3 (-17.9)      -21.3 (-42.3)     -10.4 (+1698.6)
+mux2i_2  S   negative_unate -9.8 (-22.5)      -22.2 (-34.5)     -7.8 (+1806.6)
+mux2i_2  S   positive_unate -12.3 (-17.5)     -22.4 (-32.4)     -7.5 (+192.9)
+ebufn_4  A   positive_unate +13.3 (+56.6)     -15.9 (+44.5)     +18.5 (+136.7)
+clkinv_8 A   negative_unate -8.7 (-18.1)      -14.8 (-28.1)     -6.2 (+619.7)
+======== === ============== ================= ================= =================
+
+A probe before this bench, with the same models on the same extractions and the slowest side state at each entry, gave 8.3%, 13.2% and 17.5% pooled at tt, ss and ff, and run 42 agrees with it to within 0.6 points. No threshold, waveform, supply, temperature or model was set from the kit's tables. At ff every cell's worst entries are cell_fall at 0.650743 ns and the smallest loads, where the kit's delay is near zero or negative (0.0002492 ns for nand3_1 C at 0.5 fF, where ours is 0.0364 ns), so the relative error runs to thousands of percent. No arc failed, and no table is written to the Liberty yet.
+
+The build ran one process for each side state of each arc, 32 at each corner, and each point's transient gives both edges:
+
+======== ====== ========== ================ ===== ========== ================ ===== ========== ================ =====
+Cell     States tt points  tt transients    tt s  ss points  ss transients    ss s  ff points  ff transients    ff s
+======== ====== ========== ================ ===== ========== ================ ===== ========== ================ =====
+a221oi_1 21     1029       1029             118.3 1029       1306             270.8 1029       1029             165.5
+mux2i_2  6      294        294              39.6  294        294              49.5  294        294              44.9
+nand3_1  3      147        147              18.3  147        147              26.5  147        147              17.6
+clkinv_8 1      49         49               19.0  49         49               23.1  49         49               23.3
+ebufn_4  1      49         49               8.9   49         49               15.5  49         49               14.6
+======== ====== ========== ================ ===== ========== ================ ===== ========== ================ =====
+
+ngspice time per corner: tt 204 s, ss 385 s and ff 266 s, 14.3 CPU minutes in all, against the probe's 3.4 CPU hours with one point to a process. At ss, a221oi_1 ran 277 more transients, for points whose output had not settled in the first window and ran again with it doubled.
+
+Mapping with Yosys (probe)
+--------------------------
+
+Run 43 tried to map a small design onto our six cells before any timing is written. Yosys cannot do it with the library as it is, for two reasons, and neither is the missing timing:
+
+* ``dfflibmap`` finds no usable flop, because sdfxtp_1's next_state, ``(D&!SCE)|(SCD&SCE)``, is not a bare pin, and stops with "D flip-flops are not supported".
+* ``abc -liberty`` stops with "ABC failed with status B", a segmentation fault in ABC's mapper, because ABC keeps only clkinv_8, nand3_1, mux2i_2 and a221oi_1 and finds neither a buffer nor a two-input gate among them. A copy with the kit's buf_1 and nand2_1 added maps, buf_1 alone stops at an assertion, and inv_1 or nand2_1 without a buffer fails as before. A six-cell library cut from the kit's tt Liberty fails the same way, with or without its timing groups.
+
+With a buffer and a NAND2 that only ABC sees, mapped back afterwards to a wire and to nand3_1 with C high, flops mapped to sdfxtp_1 with SCE low and ``tribuf`` to ebufn_4, the design mapped to 22 of our cells and passed Yosys's equivalence check against the RTL (8 of 8 proven). OpenSTA then found no path on it with our Liberty ("No paths found."), and with the kit's six cells the same netlist gave a setup path of 9.03 ns slack, so the empty report comes from the arcs our Liberty does not have yet. The mapping stays open in signoff/pending (``unbuilt:yosys:map``).
 
 VIVO tables
 -----------

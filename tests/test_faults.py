@@ -21,6 +21,8 @@ CAUGHT_BY = {
     "state_unchecked": ["tests/test_vivo.py::test_a_table_built_in_another_state_than_its_grid_fails"],
     "no_centre_checks": ["tests/test_vivo.py::test_refinement_finds_a_bump_inside_a_grid_cell"],
     "stored_state_free": ["tests/test_vivo.py::test_a_clk_dut_gives_the_same_rop_alone_and_in_the_full_deck"],
+    "timing_fastest_state": ["tests/test_timing.py::test_slowest_state_in_both_orders"],
+    "timing_edges_swapped": ["tests/test_timing.py::test_rows_carry_each_edge_under_its_own_name"],
     "points_share_transients": [
         "tests/test_vivo.py::test_a_point_gives_the_same_rop_alone_and_among_the_points_of_its_table"],
 }

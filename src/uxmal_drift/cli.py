@@ -371,6 +371,58 @@ def do_timing(kit, cells, corners, method, workers):
     return failed
 
 
+def timing_errors(kit, corner, method):
+    """Our timing rows of a corner against the kit's tables, by cell."""
+    from . import liberty, results as results_file, timing
+
+    rows = results_file.read_csv(results_dir(corner, method) / "timing.csv", timing.FIELDS)
+    by_cell = {}
+    for row in rows:
+        by_cell.setdefault(row["cell"], []).append(row)
+    return {cell: timing.kit_errors(cell_rows, liberty.read_timing(kit.liberty(corner), cell))
+            for cell, cell_rows in by_cell.items()}
+
+
+def print_timing_table(kit, corners, method, rst):
+    """Median error of delays and slews against the kit's tables, by cell and by arc and corner."""
+    from . import timing
+
+    errors = {corner: timing_errors(kit, corner, method) for corner in corners}
+    cells = [cell for cell in kits.CELLS if any(cell in errors[corner] for corner in corners)]
+
+    def figure(values):
+        return f"{timing.median_error(values):+.1f}" if values else "-"
+
+    def table(header, lines):
+        widths = [max(len(str(item)) for item in column) for column in zip(header, *lines)]
+        rule = " ".join("=" * width for width in widths)
+        text = [rule, " ".join(item.ljust(width) for item, width in zip(header, widths)).rstrip(), rule]
+        text += [" ".join(str(item).ljust(width) for item, width in zip(line, widths)).rstrip() for line in lines]
+        text.append(rule)
+        print("\n".join(text) if rst else "\n".join(text[1:2] + text[3:-1]))
+        print()
+
+    lines = [[kits.short_name(cell)] + [figure([error for _, _, error in errors[corner].get(cell, [])])
+                                        for corner in corners] for cell in cells]
+    lines.append(["all"] + [figure([error for found in errors[corner].values() for _, _, error in found])
+                            for corner in corners])
+    table(["Cell"] + list(corners), lines)
+
+    lines = []
+    for cell in cells:
+        arcs = {}
+        for corner in corners:
+            for row, _, error in errors[corner].get(cell, []):
+                where = dict(part.split("=", 1) for part in row["conditions"].split(";"))
+                key = (where["related_pin"], where["timing_sense"])
+                arcs.setdefault(key, {}).setdefault(corner, []).append(error)
+        for (pin, sense), by_corner in arcs.items():
+            worst = {corner: max(by_corner.get(corner, [0.0]), key=abs) for corner in corners}
+            lines.append([kits.short_name(cell), pin, sense] +
+                         [f"{figure(by_corner.get(corner, []))} ({worst[corner]:+.1f})" for corner in corners])
+    table(["Cell", "Pin", "Sense"] + [f"{corner} median (worst)" for corner in corners], lines)
+
+
 def vivo_summary(corner, method, cells=None):
     """One line per table: state, worst rop_at_rip_limit, least noise immunity and the check.
 
@@ -982,14 +1034,14 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     for name in ("extract", "pincap", "liberty", "lib", "table", "grids", "vivo", "vivo-table", "firststage",
-                 "timing"):
+                 "timing", "timing-table"):
         command = commands.add_parser(name)
         command.add_argument("--cells", nargs="+", default=kits.CELLS)
         command.add_argument("--corners", nargs="+", default=list(kits.CORNERS))
         command.add_argument("--method", default="trap", choices=kits.METHODS)
         if name == "vivo":
             command.add_argument("--sample", type=Path, help="build only the cells and corners of this sample file")
-        if name in ("table", "vivo-table"):
+        if name in ("table", "vivo-table", "timing-table"):
             command.add_argument("--rst", action="store_true", help="print RST tables for doc/results.rst")
     miller = commands.add_parser("miller", help="our Miller parts against the kit's ccsn_first_stage (ss, ff)")
     miller.add_argument("--corners", nargs="+", default=["ss", "ff"])
@@ -1084,6 +1136,8 @@ def main(argv=None):
             failed |= bool(do_firststage(kit, cells, args.corners, args.method, args.jobs))
         if args.command == "timing":
             failed |= bool(do_timing(kit, cells, args.corners, args.method, args.jobs))
+        if args.command == "timing-table":
+            print_timing_table(kit, args.corners, args.method, args.rst)
         if args.command == "lib":
             print(f"make lib: {time.monotonic() - start:.0f} s")
         return 1 if failed else 0

@@ -679,6 +679,54 @@ def read_propagated_noise(path, cell):
     return stages
 
 
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def read_timing(path, cell):
+    """The delay and transition tables of every combinational timing group of one cell, in the
+    file's units.
+
+    Each group gives its output pin, related_pin, timing_sense and when (None where not given),
+    and each table its index_1 (input transition), index_2 (load) and values, one row per
+    index_1 entry. Groups of another timing_type (three-state enables, clock and constraint
+    arcs) are not read.
+    """
+    path = Path(path)
+    groups = []
+    for pin in _named_cell(path, cell).children("pin"):
+        output = _single_name(pin)
+        for timing in pin.children("timing"):
+            if timing.text("timing_type", required=False) not in (None, "combinational"):
+                continue
+            found = {"pin": output, "line": timing.line, "tables": {}}
+            for key in ("related_pin", "timing_sense", "when"):
+                found[key] = timing.text(key, required=False)
+            for name in TIMING_TABLES:
+                tables = timing.children(name)
+                if not tables:
+                    continue
+                table = tables[0]
+                where = f"{name} of {cell} pin {output} from {found['related_pin']}"
+                axes = {}
+                for axis in ("index_1", "index_2"):
+                    given = table.complex_values(axis)
+                    if len(given) != 1 or len(given[0][0]) != 1:
+                        raise table.source.error(table.position, f"{where} needs exactly one {axis}(\"...\")")
+                    args, position = given[0]
+                    axes[axis] = _numbers(args[0], table.source, position, f"{axis} of {where}")
+                given = table.complex_values("values")
+                if len(given) != 1:
+                    raise table.source.error(table.position, f"{where} needs exactly one values(...)")
+                args, position = given[0]
+                rows = [_numbers(row, table.source, position, f"values of {where}") for row in args]
+                if len(rows) != len(axes["index_1"]) or any(len(row) != len(axes["index_2"]) for row in rows):
+                    raise table.source.error(position, f"values of {where} is not {len(axes['index_1'])} by "
+                                                       f"{len(axes['index_2'])}")
+                found["tables"][name] = (axes["index_1"], axes["index_2"], rows)
+            groups.append(found)
+    return groups
+
+
 DC_VARIABLES = ("input_voltage", "output_voltage")
 
 

@@ -1,5 +1,7 @@
 """Delay and output transition of the combinational arcs, over input transition and load."""
 
+import math
+import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -321,3 +323,38 @@ def build_cell(cell, points, run_dir):
         except DriftError as error:
             failures[arc.pin, arc.sense] = str(error)
     return Build(cell.cell, rows, failures, facts)
+
+
+# Against the kit
+
+def kit_errors(rows, kit_groups):
+    """Our rows against the kit's table entry at the same transition and load, one
+    (row, kit value, error in %) each. Every row must find its group and its entry."""
+    found = []
+    for row in rows:
+        where = dict(part.split("=", 1) for part in row["conditions"].split(";"))
+        label = (f"{row['cell']} {where['related_pin']} to {row['pin']} ({where['timing_sense']}) {row['quantity']} "
+                 f"at {where['slew_ns']} ns, {where['load_pf']} pF")
+        groups = [group for group in kit_groups if (group["pin"], group["related_pin"], group["timing_sense"]) ==
+                  (row["pin"], where["related_pin"], where["timing_sense"]) and group["when"] is None]
+        if len(groups) != 1 or row["quantity"] not in groups[0]["tables"]:
+            raise DriftError(f"{label}: the kit has {len(groups)} such timing groups without when")
+        slews, loads, values = groups[0]["tables"][row["quantity"]]
+        slew, load = float(where["slew_ns"]), float(where["load_pf"])
+        rows_at = [index for index, value in enumerate(slews) if math.isclose(value, slew, rel_tol=1e-6)]
+        columns_at = [index for index, value in enumerate(loads) if math.isclose(value, load, rel_tol=1e-6)]
+        if len(rows_at) != 1 or len(columns_at) != 1:
+            raise DriftError(f"{label}: not a point of the kit's index")
+        kit = values[rows_at[0]][columns_at[0]]
+        if kit == 0:
+            raise DriftError(f"{label}: the kit's value is zero")
+        found.append((row, kit, 100.0 * (float(row["value"]) - kit) / abs(kit)))
+    return found
+
+
+def median_error(errors):
+    """Median of the absolute errors in %, with the sign of the median signed error."""
+    if not errors:
+        raise DriftError("no error to take the median of")
+    magnitude = statistics.median(abs(error) for error in errors)
+    return math.copysign(magnitude, statistics.median(errors))

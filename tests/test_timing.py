@@ -1,0 +1,288 @@
+from pathlib import Path
+
+import pytest
+
+from uxmal_drift import DriftError, cells, spice, timing, waveform
+from uxmal_drift.kit import Kit
+
+NAND3 = "sky130_fd_sc_hd__nand3_1"
+THRESHOLDS = cells.default_thresholds()
+
+
+def cell_view(name, tmp_path, corner="tt"):
+    return cells.setup(Kit(), name, corner, "trap", Kit().cell_netlist, tmp_path)
+
+
+# Arcs
+
+def test_arcs_of_the_cells(tmp_path):
+    def groups(name):
+        return {(arc.pin, arc.sense): [dict(state) for state in arc.states]
+                for arc in timing.arcs(cell_view(name, tmp_path))}
+
+    # S inverts A1 with A0 low and follows A0 with A1 low, as the kit writes it
+    mux = groups("sky130_fd_sc_hd__mux2i_2")
+    assert mux[("S", "negative_unate")] == [{"A0": 0, "A1": 1}]
+    assert mux[("S", "positive_unate")] == [{"A0": 1, "A1": 0}]
+    assert len(mux) == 4
+
+    assert groups("sky130_fd_sc_hd__ebufn_4") == {("A", "positive_unate"): [{"TE_B": 0}]}
+    assert len(groups("sky130_fd_sc_hd__a221oi_1")[("C1", "negative_unate")]) == 9
+    assert groups("sky130_fd_sc_hd__sdfxtp_1") == {}
+
+
+# Slowest state
+
+def test_slowest_state_in_both_orders():
+    first, second = (("B", 0),), (("B", 1),)
+    assert timing.slowest({first: (2e-10, 1e-10), second: (3e-10, 5e-11)}) == (second, 3e-10, 5e-11)
+    assert timing.slowest({first: (3e-10, 1e-10), second: (2e-10, 5e-11)}) == (first, 3e-10, 1e-10)
+    assert timing.slowest({second: (2e-10, 5e-11), first: (2e-10, 1e-10)}) == (first, 2e-10, 1e-10)
+    with pytest.raises(DriftError, match="no side state"):
+        timing.slowest({})
+
+
+# Edge figures
+
+def falling_output(settled=0.0, resting=1.8):
+    # input 0 to 1.8 V from 1 to 2 ns; output from `resting` at 1.6 ns down to 0 at 2.6 ns,
+    # then towards `settled` by 5 ns
+    times = [0.0, 1e-9, 1.6e-9, 2e-9, 2.6e-9, 5e-9]
+    inputs = [0.0, 0.0, 1.08, 1.8, 1.8, 1.8]
+    outputs = [resting, resting, resting, 1.8 * 0.6, 0.0, settled]
+    return times, inputs, outputs
+
+
+def test_edge_figures_by_hand():
+    times, inputs, outputs = falling_output()
+    delay, transition = timing.edge_figures(times, inputs, outputs, 1.8, THRESHOLDS, "rise", "fall", 1e-9, 5e-9)
+    # input at 0.9 V at 1.5 ns, output at 0.9 V at 2.1 ns, at 1.44 V at 1.8 ns and 0.36 V at 2.4 ns
+    assert delay == pytest.approx(0.6e-9, rel=1e-9)
+    assert transition == pytest.approx(0.6e-9, rel=1e-9)
+
+    derated = dict(THRESHOLDS, slew_derate=0.5)
+    _, transition = timing.edge_figures(times, inputs, outputs, 1.8, derated, "rise", "fall", 1e-9, 5e-9)
+    assert transition == pytest.approx(1.2e-9, rel=1e-9)
+
+
+def test_edge_figures_of_the_wrong_sense_fail():
+    times, inputs, outputs = falling_output()
+    with pytest.raises(DriftError, match="not at 0 V"):
+        timing.edge_figures(times, inputs, outputs, 1.8, THRESHOLDS, "rise", "rise", 1e-9, 5e-9)
+
+
+@pytest.mark.parametrize("settled, passes", [(0.035, True), (0.037, False)])
+def test_settling_just_inside_and_just_past_its_limit(settled, passes):
+    # 2% of 1.8 V is 36 mV
+    times, inputs, outputs = falling_output(settled=settled)
+    arguments = (times, inputs, outputs, 1.8, THRESHOLDS, "rise", "fall", 1e-9, 5e-9)
+    if passes:
+        timing.edge_figures(*arguments)
+    else:
+        with pytest.raises(timing.NotSettled, match="within 2% of VDD"):
+            timing.edge_figures(*arguments)
+
+
+@pytest.mark.parametrize("resting, passes", [(1.8 - 0.179, True), (1.8 - 0.181, False)])
+def test_resting_level_just_inside_and_just_past_its_limit(resting, passes):
+    times, inputs, outputs = falling_output(resting=resting)
+    arguments = (times, inputs, outputs, 1.8, THRESHOLDS, "rise", "fall", 1e-9, 5e-9)
+    if passes:
+        timing.edge_figures(*arguments)
+    else:
+        with pytest.raises(DriftError, match="not at 1.8 V"):
+            timing.edge_figures(*arguments)
+
+
+def test_an_input_that_never_crosses_fails():
+    times, _, outputs = falling_output()
+    with pytest.raises(DriftError, match="no input rise crossing at 50% of VDD"):
+        timing.edge_figures(times, [0.0] * len(times), outputs, 1.8, THRESHOLDS, "rise", "fall", 1e-9, 5e-9)
+
+
+# Against a second simulation
+
+SECOND_DECK = """* nand3_1 A to Y by .meas
+.lib "{models}" tt
+.include "{netlist}"
+.temp 25
+.option method=trap
+vvdd vdd 0 1.8
+vin in 0 pwl(0 0 100p 0 {rise_end} 1.8 {fall_start} 1.8 {fall_end} 0)
+x1 in vdd vdd 0 0 vdd vdd y sky130_fd_sc_hd__nand3_1
+cl y 0 8.55846f
+.tran 10p {stop} 0 10p
+.meas tran fall_delay trig v(in) val=0.9 rise=1 targ v(y) val=0.9 fall=1
+.meas tran fall_slew trig v(y) val=1.44 fall=1 targ v(y) val=0.36 fall=1
+.meas tran rise_delay trig v(in) val=0.9 fall=1 targ v(y) val=0.9 rise=1
+.meas tran rise_slew trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1
+.end
+"""
+
+
+def test_one_point_against_ngspice_measures(tmp_path):
+    cell = cell_view(NAND3, tmp_path)
+    (arc,) = [arc for arc in timing.arcs(cell) if arc.pin == "A"]
+    point = timing.Point(0.122474e-9, 8.55846e-15)
+    figures, _ = timing.run_state(cell, arc, arc.states[0], [point], tmp_path / "bench")
+
+    # the slew is read between 20% and 80%, so the full ramp is 0.122474 ns / 0.6
+    ramp = 0.122474e-9 / 0.6
+    window = timing.first_window(point)
+    rise_end = 100e-12 + ramp
+    fall_start = rise_end + window
+    deck = SECOND_DECK.format(models=Kit().models, netlist=Kit().cell_netlist, rise_end=rise_end,
+                              fall_start=fall_start, fall_end=fall_start + ramp, stop=fall_start + ramp + window)
+    output = spice.run(deck, tmp_path / "meas", name="meas")
+    measured = spice.parse_values(output, ["fall_delay", "fall_slew", "rise_delay", "rise_slew"])
+
+    assert figures[point]["fall"][0] == pytest.approx(measured["fall_delay"], rel=2e-3)
+    assert figures[point]["fall"][1] == pytest.approx(measured["fall_slew"], rel=2e-3)
+    assert figures[point]["rise"][0] == pytest.approx(measured["rise_delay"], rel=2e-3)
+    assert figures[point]["rise"][1] == pytest.approx(measured["rise_slew"], rel=2e-3)
+
+
+# Failures
+
+def test_a_failed_arc_writes_nothing_and_the_others_are_written(monkeypatch, tmp_path):
+    cell = cell_view(NAND3, tmp_path)
+    point = timing.Point(1e-11, 5e-16)
+
+    def fake(cell, arc, state, points, run_dir, name="delay"):
+        if arc.pin == "B":
+            raise DriftError(f"{arc.label()}: no output fall crossing at 50% of VDD")
+        return {item: {"rise": (2e-11, 1e-11), "fall": (3e-11, 1e-11)} for item in points}, \
+            {"points": len(points), "transients": len(points), "seconds": 0.0}
+
+    monkeypatch.setattr(timing, "run_state", fake)
+    build = timing.build_cell(cell, [point], tmp_path)
+    assert list(build.failures) == [("B", "negative_unate")]
+    assert "nand3_1 B to Y" in build.failures["B", "negative_unate"]
+    assert {row["conditions"].split(";")[0] for row in build.rows} == {"related_pin=A", "related_pin=C"}
+    assert len(build.rows) == 8
+
+
+def test_an_unwritten_output_fails_with_the_arc_named(monkeypatch, tmp_path):
+    cell = cell_view(NAND3, tmp_path)
+    (arc,) = [arc for arc in timing.arcs(cell) if arc.pin == "C"]
+
+    monkeypatch.setattr(timing.spice, "run", lambda deck, folder, name: spice.Output("", 0.0, Path(folder) / "x.log"))
+    monkeypatch.setattr(timing.waveform, "read_wrdata", lambda path: {"time": [0.0, 1e-9], "in": [0.0, 1.8]})
+    with pytest.raises(DriftError, match=r"nand3_1 C to Y \(negative_unate\) state A1B1 .*d_y not written"):
+        timing.run_state(cell, arc, arc.states[0], [timing.Point(1e-11, 5e-16)], tmp_path)
+
+
+def test_a_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "delay_0.dat"
+    path.write_text("time v(in) v(d_y)\n0 0 1.8\n1e-9 0.9 garbled\n")
+    with pytest.raises(DriftError):
+        waveform.read_wrdata(path)
+
+
+def test_rows_carry_each_edge_under_its_own_name(monkeypatch, tmp_path):
+    cell = cell_view("sky130_fd_sc_hd__clkinv_8", tmp_path)
+
+    def fake(cell, arc, state, points, run_dir, name="delay"):
+        return {item: {"rise": (2e-11, 4e-11), "fall": (3e-11, 5e-11)} for item in points}, \
+            {"points": len(points), "transients": len(points), "seconds": 0.0}
+
+    monkeypatch.setattr(timing, "run_state", fake)
+    build = timing.build_cell(cell, [timing.Point(1e-11, 5e-16)], tmp_path)
+    values = {(row["quantity"], row["edge"]): float(row["value"]) for row in build.rows}
+    assert values == {("cell_rise", "rise"): 0.02, ("rise_transition", "rise"): 0.04,
+                      ("cell_fall", "fall"): 0.03, ("fall_transition", "fall"): 0.05}
+    assert {row["unit"] for row in build.rows} == {"ns"}
+
+
+# Against the kit
+
+def kit_group(when=None):
+    return {"pin": "Y", "related_pin": "A", "timing_sense": "negative_unate", "when": when,
+            "tables": {"cell_rise": ([0.01, 0.1], [0.001, 0.01], [[0.02, 0.05], [0.04, 0.09]])}}
+
+
+def our_row(slew, load, value):
+    return {"cell": NAND3, "pin": "Y", "quantity": "cell_rise", "edge": "rise", "unit": "ns", "value": str(value),
+            "conditions": f"related_pin=A;timing_sense=negative_unate;state=B1C1;slew_ns={slew};load_pf={load}"}
+
+
+def test_kit_errors_take_the_entry_at_the_same_point():
+    ((_, kit, error),) = timing.kit_errors([our_row(0.1, 0.001, 0.044)], [kit_group()])
+    assert kit == 0.04 and error == pytest.approx(10.0)
+    ((_, kit, error),) = timing.kit_errors([our_row(0.01, 0.01, 0.045)], [kit_group()])
+    assert kit == 0.05 and error == pytest.approx(-10.0)
+
+
+@pytest.mark.parametrize("row, groups, message", [
+    (our_row(0.05, 0.001, 0.03), [kit_group()], "not a point of the kit's index"),
+    (our_row(0.1, 0.001, 0.03), [], "the kit has 0 such timing groups"),
+    (our_row(0.1, 0.001, 0.03), [kit_group(when="B&C")], "the kit has 0 such timing groups"),
+])
+def test_kit_errors_without_a_matching_entry_fail(row, groups, message):
+    with pytest.raises(DriftError, match=message):
+        timing.kit_errors([row], groups)
+
+
+def test_median_error_keeps_the_sign_of_the_signed_median():
+    assert timing.median_error([-10.0, 2.0, 3.0]) == 3.0
+    assert timing.median_error([10.0, -2.0, -3.0]) == -3.0
+    with pytest.raises(DriftError, match="no error"):
+        timing.median_error([])
+
+
+def test_kit_tables_of_nand3_and_ebufn4():
+    from uxmal_drift import liberty
+
+    groups = liberty.read_timing(Kit().liberty("tt"), NAND3)
+    assert [(group["related_pin"], group["timing_sense"]) for group in groups] == [
+        ("A", "negative_unate"), ("B", "negative_unate"), ("C", "negative_unate")]
+    slews, loads, values = groups[0]["tables"]["cell_fall"]
+    assert (len(slews), len(loads), len(values), len(values[0])) == (7, 7, 7, 7)
+    # the enable arcs of Z are three_state_enable and _disable groups, not read
+    groups = liberty.read_timing(Kit().liberty("tt"), "sky130_fd_sc_hd__ebufn_4")
+    assert [group["related_pin"] for group in groups] == ["A"]
+
+
+LIBRARY = """library (nokit) {
+  cell (cell_one) {
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (table) {
+          index_1 ("0.01, 0.1");
+          index_2 ("0.001, 0.01");
+          values ("0.02, 0.05", %s);
+        }
+      }
+    }
+  }
+}
+"""
+
+
+@pytest.mark.parametrize("second_row, message", [('"0.04"', "is not 2 by 2"), ('"0.04, x"', "not a number")])
+def test_a_garbled_kit_table_fails(tmp_path, second_row, message):
+    from uxmal_drift import liberty
+
+    path = tmp_path / "nokit.lib"
+    path.write_text(LIBRARY % second_row)
+    with pytest.raises(DriftError, match=message):
+        liberty.read_timing(path, "cell_one")
+
+
+def test_timing_table_prints_the_signed_median_of_a_cell(monkeypatch, tmp_path, capsys):
+    from uxmal_drift import cli, liberty, results
+
+    (group, *_) = liberty.read_timing(Kit().liberty("tt"), NAND3)
+    slews, loads, values = group["tables"]["cell_rise"]
+    rows = [our_row(slews[0], loads[0], values[0][0] * 1.1), our_row(slews[1], loads[2], values[1][2] * 0.97),
+            our_row(slews[6], loads[6], values[6][6] * 1.05)]
+    monkeypatch.chdir(tmp_path)
+    results.write_csv(Path("build/results/tt-trap/timing.csv"), timing.FIELDS, rows)
+    cli.print_timing_table(Kit(), ["tt"], "trap", rst=False)
+    lines = capsys.readouterr().out.splitlines()
+    # errors +10, -3 and +5: the median magnitude is 5, and the median signed error positive
+    assert lines[1].split() == ["nand3_1", "+5.0"]
+    assert lines[2].split() == ["all", "+5.0"]

@@ -13,3 +13,5 @@ Deliberate test bugs: patches that tests/test_faults.py applies to a copy of the
 | stored_state_free | the flop's latches are left to the operating point | test_vivo.py, a CLK DUT alone and in the full deck |
 | no_centre_checks | the refinement checks the midpoints of grid edges only | test_vivo.py, a bump inside a grid cell |
 | points_share_transients | a table's points share transients, 48 DUT slots to a deck | test_vivo.py, a point alone and among the points of its table |
+| timing_fastest_state | an arc carries the fastest of its side states | test_timing.py, the slowest state in both orders |
+| timing_edges_swapped | the output rise is written as the fall and the fall as the rise | test_timing.py, each edge under its own name |
