@@ -155,7 +155,7 @@ def test_a_failed_arc_writes_nothing_and_the_others_are_written(monkeypatch, tmp
             {"points": len(points), "transients": len(points), "seconds": 0.0}
 
     monkeypatch.setattr(timing, "run_state", fake)
-    build = timing.build_cell(cell, [point], tmp_path)
+    build = timing.build_cell(cell, {(pin, "negative_unate"): [point] for pin in "ABC"}, tmp_path)
     assert list(build.failures) == [("B", "negative_unate")]
     assert "nand3_1 B to Y" in build.failures["B", "negative_unate"]
     assert {row["conditions"].split(";")[0] for row in build.rows} == {"related_pin=A", "related_pin=C"}
@@ -187,7 +187,7 @@ def test_rows_carry_each_edge_under_its_own_name(monkeypatch, tmp_path):
             {"points": len(points), "transients": len(points), "seconds": 0.0}
 
     monkeypatch.setattr(timing, "run_state", fake)
-    build = timing.build_cell(cell, [timing.Point(1e-11, 5e-16)], tmp_path)
+    build = timing.build_cell(cell, {("A", "negative_unate"): [timing.Point(1e-11, 5e-16)]}, tmp_path)
     values = {(row["quantity"], row["edge"]): float(row["value"]) for row in build.rows}
     assert values == {("cell_rise", "rise"): 0.02, ("rise_transition", "rise"): 0.04,
                       ("cell_fall", "fall"): 0.03, ("fall_transition", "fall"): 0.05}
@@ -286,3 +286,82 @@ def test_timing_table_prints_the_signed_median_of_a_cell(monkeypatch, tmp_path, 
     # errors +10, -3 and +5: the median magnitude is 5, and the median signed error positive
     assert lines[1].split() == ["nand3_1", "+5.0"]
     assert lines[2].split() == ["all", "+5.0"]
+
+
+# Refinement
+
+def fake_run(delay, calls=None):
+    """run(points) of a made-up arc whose four quantities are all delay(slew, load)."""
+    def run(points):
+        if calls is not None:
+            calls.append(len(points))
+        return {point: dict.fromkeys(timing.QUANTITY_NAMES, delay(point.slew, point.load)) for point in points}
+    return run
+
+
+NS, PF = 1e-9, 1e-12
+
+
+def test_a_table_linear_in_both_axes_fits_at_once():
+    slews, loads, worst, count = timing.refine_arc(fake_run(lambda s, c: 2 * s + 3e3 * c),
+                                                   [0.01 * NS, 0.1 * NS, 1 * NS], [1 * PF, 4 * PF])
+    assert (slews, loads) == ([0.01 * NS, 0.1 * NS, 1 * NS], [1 * PF, 4 * PF])
+    assert worst < 1e-6 and count == 6 + 4 + 3 + 2  # the grid, slew and load midpoints, centres
+
+
+def test_refinement_splits_the_slew_axis_where_the_table_bends():
+    # quadratic in slew: the midpoint of 0 to 1 ns misses by 0.25 ns, and a halving cuts it by 4
+    run = fake_run(lambda s, c: s * s / NS + c * 1e3)
+    slews, loads, worst, _ = timing.refine_arc(run, [0.0, 1 * NS], [1 * PF, 2 * PF], halvings=5)
+    assert loads == [1 * PF, 2 * PF]
+    assert len(slews) > 2 and worst <= 1
+
+
+def test_a_bump_inside_a_cell_splits_both_axes():
+    # zero on every grid line, so only the centre of the middle cell sees it
+    def bump(s, c):
+        x, y = s / NS, c / PF
+        inside = 1 < x < 2 and 1 < y < 2
+        return 1e-10 * (1 + (100 * (x - 1) * (2 - x) * (y - 1) * (2 - y) if inside else 0))
+    axes = [0.0, 1 * NS, 2 * NS, 3 * NS], [0.0, 1 * PF, 2 * PF, 3 * PF]
+    slews, loads, _, _ = timing.refine_arc(fake_run(bump), *axes, halvings=1)
+    assert slews == [0.0, 1 * NS, 1.5 * NS, 2 * NS, 3 * NS]
+    assert loads == [0.0, 1 * PF, 1.5 * PF, 2 * PF, 3 * PF]
+
+
+def test_refinement_stops_after_its_halvings():
+    # a step never fits a straight line
+    calls = []
+    slews, _, worst, _ = timing.refine_arc(fake_run(lambda s, c: 1e-10 if s > 0.3 * NS else 0.0, calls),
+                                           [0.0, 1 * NS], [1 * PF, 2 * PF], halvings=2)
+    assert worst > 1 and len(slews) == 2 + 2
+    # the grid and three check passes; every new grid point was a check already run
+    assert len(calls) == 4
+
+
+@pytest.mark.parametrize("offset, misses", [(1.9e-12, False), (2.1e-12, True)])
+def test_two_picoseconds_just_inside_and_just_past(offset, misses):
+    # 5% of 10 ps is 0.5 ps, so 2 ps is the bound
+    slews, loads = [0.0, 1 * NS], [1 * PF, 2 * PF]
+    values = {timing.Point(s, c): dict.fromkeys(timing.QUANTITY_NAMES, 10e-12) for s in slews for c in loads}
+    direct = {point: dict.fromkeys(timing.QUANTITY_NAMES, 10e-12 + offset) for point, _ in timing.checks(slews, loads)}
+    worst, split = timing.worst_misses(slews, loads, values, direct)
+    assert (worst > 1) == misses and bool(split) == misses
+
+
+def test_timing_grids_round_trip_and_garbled_files_fail(tmp_path):
+    arc = timing.Arc(NAND3, "A", "Y", "negative_unate", ((("B", 1), ("C", 1)),))
+    path = tmp_path / "timing.csv"
+    timing.write_grids(path, [timing.grid_row("tt", arc, [0.01 * NS, 0.1 * NS], [1 * PF, 2 * PF], 0.5, 12)])
+    grid = timing.read_grids(path)["tt", NAND3, "A", "negative_unate"]
+    assert grid["slews"] == pytest.approx([0.01 * NS, 0.1 * NS]) and grid["status"] == "fits"
+
+    text = path.read_text()
+    path.write_text(text.replace("0.5000,fits", "1.5000,fits"))
+    with pytest.raises(DriftError, match="does not follow worst_ratio"):
+        timing.read_grids(path)
+    path.write_text(text.replace("0.01 0.1", "0.1 0.01"))
+    with pytest.raises(DriftError, match="not ascending"):
+        timing.read_grids(path)
+    with pytest.raises(DriftError, match="not found"):
+        timing.read_grids(tmp_path / "none.csv")

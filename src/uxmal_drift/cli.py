@@ -309,29 +309,104 @@ def do_firststage(kit, cells, corners, method, workers):
 
 
 TIMING_FAILED_FIELDS = ("cell", "pin", "sense", "reason")
+TIMING_GRIDS = Path("grids") / "timing.csv"
+
+
+def kit_scales(kit, corner):
+    """Seconds and farads of the kit Liberty's time and load units at a corner."""
+    from . import liberty
+
+    header = liberty.read_header(kit.liberty(corner))
+    load_value, load_unit = header["capacitive_load_unit"]
+    if header["time_unit"] != "1ns" or load_unit.lower() != "pf":
+        raise DriftError(f"{kit.liberty(corner)}: time unit {header['time_unit']} and load unit "
+                         f"{load_value:g} {load_unit}, where the bench reads 1ns and pf")
+    return 1e-9, load_value * 1e-12
+
+
+def do_timing_grids(kit, cells, corners, workers):
+    """Each combinational arc's axes refined from the kit's index, one job an arc and corner."""
+    from . import cells as cell_setup, logic, timing
+
+    def folder(corner, cell, pin, sense):
+        return BUILD / "runs" / f"timing-grids-{corner}-{kits.short_name(cell)}-{pin}-{sense}"
+
+    keys = []
+    for corner in corners:
+        for cell in cells:
+            if cell in logic.SEQUENTIAL:
+                continue
+            view = cell_setup.setup(kit, cell, corner, "trap", extracted_path(cell), folder(corner, cell, "-", "-"))
+            keys += [(cell, corner, arc.pin, arc.sense) for arc in timing.arcs(view)]
+
+    def job(cell, corner, pin, sense):
+        def work():
+            run_dir = folder(corner, cell, pin, sense)
+            view = cell_setup.setup(kit, cell, corner, "trap", extracted_path(cell), run_dir)
+            (arc,) = [arc for arc in timing.arcs(view) if (arc.pin, arc.sense) == (pin, sense)]
+            slews, loads = timing.kit_axes(view, *kit_scales(kit, corner))
+            passes = iter(range(1000))
+
+            def run(points):
+                return timing.run_arc(view, arc, points, run_dir, name=f"grid{next(passes)}")
+            slews, loads, worst, count = timing.refine_arc(run, slews, loads)
+            return timing.grid_row(corner, arc, slews, loads, worst, count)
+        return work
+
+    progress = Progress(len(keys))
+
+    def done(key, result, error):
+        line = f"FAILED: {error}" if error is not None else \
+            f"{result['status']} at {result['worst_ratio']}, {result['points_run']} points"
+        print(progress.count() + f"timing-grids {' '.join(key)}: {line}", flush=True)
+
+    results, failures = jobs.run_all([(key, job(*key)) for key in keys], workers, done,
+                                     cost=lambda key: job_weight(key[:2]))
+    # the rows of arcs not refined now are kept as written, after the file is read in full
+    rows = []
+    if TIMING_GRIDS.is_file():
+        timing.read_grids(TIMING_GRIDS)
+        rows = [row for row in _timing_grid_rows(TIMING_GRIDS)
+                if (row["cell"], row["corner"], row["pin"], row["sense"]) not in results]
+    rows += list(results.values())
+    timing.write_grids(TIMING_GRIDS, rows)
+    print(f"timing grids written to {TIMING_GRIDS}")
+    return failures
+
+
+def _timing_grid_rows(path):
+    from . import timing
+
+    with path.open(newline="") as handle:
+        handle.readline()
+        return _raw_rows_from(handle, timing.GRID_FIELDS, path)
+
+
+def _raw_rows_from(handle, fields, path):
+    reader = csv.DictReader(handle)
+    if reader.fieldnames is None or tuple(reader.fieldnames) != fields:
+        raise DriftError(f"{path}: header is not {','.join(fields)}")
+    return list(reader)
 
 
 def do_timing(kit, cells, corners, method, workers):
     """Delay and transition of every combinational arc at the kit's own index points; one job
     a cell and corner, each side state of an arc in a process of its own."""
-    from . import cells as cell_setup, liberty, logic, results as results_file, timing
+    from . import cells as cell_setup, logic, results as results_file, timing
 
     cells = [cell for cell in cells if cell not in logic.SEQUENTIAL]
 
-    def scales(corner):
-        header = liberty.read_header(kit.liberty(corner))
-        load_value, load_unit = header["capacitive_load_unit"]
-        if header["time_unit"] != "1ns" or load_unit.lower() != "pf":
-            raise DriftError(f"{kit.liberty(corner)}: time unit {header['time_unit']} and load unit "
-                             f"{load_value:g} {load_unit}, where the bench reads 1ns and pf")
-        return 1e-9, load_value * 1e-12
+    grids = timing.read_grids(TIMING_GRIDS)
 
     def job(cell, corner):
         run_dir = BUILD / "runs" / f"timing-{corner}-{method}-{kits.short_name(cell)}"
 
         def work():
             cell_view = cell_setup.setup(kit, cell, corner, method, extracted_path(cell), run_dir)
-            return timing.build_cell(cell_view, timing.grid(cell_view, *scales(corner)), run_dir)
+            points = {(pin, sense): [timing.Point(slew, load) for slew in grid["slews"] for load in grid["loads"]]
+                      for (grid_corner, grid_cell, pin, sense), grid in grids.items()
+                      if (grid_corner, grid_cell) == (corner, cell)}
+            return timing.build_cell(cell_view, points, run_dir)
         return work
 
     keys = [(cell, corner) for corner in corners for cell in cells]
@@ -1034,7 +1109,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     for name in ("extract", "pincap", "liberty", "lib", "table", "grids", "vivo", "vivo-table", "firststage",
-                 "timing", "timing-table"):
+                 "timing", "timing-table", "timing-grids"):
         command = commands.add_parser(name)
         command.add_argument("--cells", nargs="+", default=kits.CELLS)
         command.add_argument("--corners", nargs="+", default=list(kits.CORNERS))
@@ -1136,6 +1211,8 @@ def main(argv=None):
             failed |= bool(do_firststage(kit, cells, args.corners, args.method, args.jobs))
         if args.command == "timing":
             failed |= bool(do_timing(kit, cells, args.corners, args.method, args.jobs))
+        if args.command == "timing-grids":
+            failed |= bool(do_timing_grids(kit, cells, args.corners, args.jobs))
         if args.command == "timing-table":
             print_timing_table(kit, args.corners, args.method, args.rst)
         if args.command == "lib":

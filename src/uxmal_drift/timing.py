@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import DriftError, spice, waveform
 from .states import state_name
+from .vivo import interpolate
 
 FIELDS = ("cell", "pin", "quantity", "edge", "conditions", "value", "unit")
 QUANTITIES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -274,13 +275,19 @@ class Build:
     facts: dict
 
 
-def grid(cell, time_scale, load_scale):
-    """Points of the kit's own index of the cell at this corner, in seconds and farads."""
+def kit_axes(cell, time_scale, load_scale):
+    """The kit's own transition and load index of the cell at this corner, in seconds and farads."""
     kit_cell = cell.kit_cell or {}
     slews, loads = kit_cell.get("transition_index"), kit_cell.get("load_index")
     if not slews or not loads:
         raise DriftError(f"{cell.cell}: the kit's Liberty gives no transition and load index")
-    return [Point(slew * time_scale, load * load_scale) for slew in slews for load in loads]
+    return [slew * time_scale for slew in slews], [load * load_scale for load in loads]
+
+
+def grid(cell, time_scale, load_scale):
+    """Points of the kit's own index of the cell at this corner."""
+    slews, loads = kit_axes(cell, time_scale, load_scale)
+    return [Point(slew, load) for slew in slews for load in loads]
 
 
 def _number(value):
@@ -304,13 +311,17 @@ def arc_rows(arc, by_state):
     return rows
 
 
-def build_cell(cell, points, run_dir):
-    """Every arc of a cell at every point. An arc whose measurement fails writes nothing and
-    stands in failures with its reason; the other arcs are written."""
+def build_cell(cell, grids, run_dir):
+    """Every arc of a cell at the points of its grid, {(pin, sense): points}. An arc without a
+    grid, or whose measurement fails, writes nothing and stands in failures with its reason;
+    the other arcs are written."""
     rows, failures = [], {}
     facts = {"points": 0, "transients": 0, "processes": 0, "seconds": 0.0}
     for arc in arcs(cell):
         try:
+            points = grids.get((arc.pin, arc.sense))
+            if not points:
+                raise DriftError(f"{arc.label()}: no committed timing grid")
             by_state = {}
             for index, state in enumerate(arc.states):
                 folder = Path(run_dir) / f"{arc.pin}-{arc.sense}-{state_name(state)}"
@@ -358,3 +369,187 @@ def median_error(errors):
         raise DriftError("no error to take the median of")
     magnitude = statistics.median(abs(error) for error in errors)
     return math.copysign(magnitude, statistics.median(errors))
+
+
+# Refinement
+
+QUANTITY_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+HALVINGS = 3
+BOUND_RELATIVE = 0.05
+BOUND_ABSOLUTE = 2e-12
+
+
+def bound(reference):
+    """5% of the direct value or 2 ps, whichever is larger."""
+    return max(BOUND_RELATIVE * abs(reference), BOUND_ABSOLUTE)
+
+
+def table_values(by_state):
+    """{point: {quantity: seconds}} of the slowest state at each point of {state: run_state figures}."""
+    points = {point for figures in by_state.values() for point in figures}
+    values = {}
+    for point in points:
+        values[point] = {}
+        for edge in ("rise", "fall"):
+            _, delay, transition = slowest({state: figures[point][edge] for state, figures in by_state.items()})
+            delay_name, transition_name = QUANTITIES[edge]
+            values[point][delay_name] = delay
+            values[point][transition_name] = transition
+    return values
+
+
+def run_arc(cell, arc, points, run_dir, name="delay"):
+    """{point: {quantity: seconds}} of an arc, each side state in a process of its own."""
+    by_state = {}
+    for state in arc.states:
+        folder = Path(run_dir) / f"{arc.pin}-{arc.sense}-{state_name(state)}"
+        by_state[state], _ = run_state(cell, arc, state, points, folder, name)
+    return table_values(by_state)
+
+
+def checks(slews, loads):
+    """The points a refinement pass runs directly: the midpoint of every interval of each axis
+    at every value of the other, and the centre of every grid cell. Each comes with the
+    intervals (slew index, load index) that it would split, None for an axis it lies on."""
+    found = []
+    for i, (low, high) in enumerate(zip(slews, slews[1:])):
+        for load in loads:
+            found.append((Point((low + high) / 2, load), (i, None)))
+    for j, (low, high) in enumerate(zip(loads, loads[1:])):
+        for slew in slews:
+            found.append((Point(slew, (low + high) / 2), (None, j)))
+    for i, (slew_low, slew_high) in enumerate(zip(slews, slews[1:])):
+        for j, (load_low, load_high) in enumerate(zip(loads, loads[1:])):
+            found.append((Point((slew_low + slew_high) / 2, (load_low + load_high) / 2), (i, j)))
+    return found
+
+
+def worst_misses(slews, loads, values, direct):
+    """(worst ratio, intervals to split) of direct runs against the interpolated table.
+
+    A missing edge midpoint splits its interval. A missing cell centre is traced along the two
+    lines of three through it, whose ends are edge midpoints: each axis whose line misses at
+    the centre is split, and both where neither misses alone.
+    """
+    worst, split = 0.0, set()
+
+    def ratio(predicted, reference):
+        return abs(predicted - reference) / bound(reference)
+
+    for point, (i, j) in checks(slews, loads):
+        misses = False
+        for quantity in QUANTITY_NAMES:
+            predicted = interpolate([slews, loads], lambda grid: values[Point(*grid)][quantity],
+                                    (point.slew, point.load))
+            found = ratio(predicted, direct[point][quantity])
+            worst = max(worst, found)
+            misses |= found > 1
+        if not misses:
+            continue
+        if i is None or j is None:
+            split.add((i, j))
+            continue
+        lines = set()
+        for quantity in QUANTITY_NAMES:
+            centre = direct[point][quantity]
+            along_slew = [direct[Point(slew, point.load)][quantity] for slew in (slews[i], slews[i + 1])]
+            along_load = [direct[Point(point.slew, load)][quantity] for load in (loads[j], loads[j + 1])]
+            if ratio(sum(along_slew) / 2, centre) > 1:
+                lines.add((i, None))
+            if ratio(sum(along_load) / 2, centre) > 1:
+                lines.add((None, j))
+        split |= lines or {(i, j)}
+    return worst, split
+
+
+def split_axes(slews, loads, split):
+    """Axes with the midpoint of every interval named in `split` added."""
+    slew_intervals = {i for i, _ in split if i is not None}
+    load_intervals = {j for _, j in split if j is not None}
+    slews = sorted(set(slews) | {(slews[i] + slews[i + 1]) / 2 for i in slew_intervals})
+    loads = sorted(set(loads) | {(loads[j] + loads[j + 1]) / 2 for j in load_intervals})
+    return slews, loads
+
+
+def refine_arc(run, slews, loads, halvings=HALVINGS):
+    """Axes of one arc refined until every direct check fits 5% or 2 ps, or `halvings` passes
+    have split intervals. run(points) gives {point: {quantity: seconds}}.
+
+    Returns (slews, loads, worst ratio of the last check pass, points run).
+    """
+    values = run([Point(slew, load) for slew in slews for load in loads])
+    count = len(values)
+    for passes in range(halvings + 1):
+        points = [point for point, _ in checks(slews, loads)]
+        direct = run(points)
+        count += len(points)
+        worst, split = worst_misses(slews, loads, values, direct)
+        if not split or passes == halvings:
+            return slews, loads, worst, count
+        slews, loads = split_axes(slews, loads, split)
+        new = [Point(slew, load) for slew in slews for load in loads if Point(slew, load) not in values]
+        known = {point: direct[point] for point in new if point in direct}
+        missing = [point for point in new if point not in known]
+        values.update(known)
+        if missing:
+            values.update(run(missing))
+            count += len(missing)
+    raise DriftError("unreachable")
+
+
+GRID_FIELDS = ("corner", "cell", "pin", "sense", "slews_ns", "loads_pf", "points_run", "worst_ratio", "status")
+GRID_HEADER = ("# Generated by uxmal-drift timing-grids: the kit's index of each arc refined against direct "
+               "runs at edge midpoints and cell centres. Do not edit.")
+
+
+def _axis_text(values, scale):
+    return " ".join(f"{value * scale:.9g}" for value in values)
+
+
+def grid_row(corner, arc, slews, loads, worst, count):
+    return {"corner": corner, "cell": arc.cell, "pin": arc.pin, "sense": arc.sense,
+            "slews_ns": _axis_text(slews, 1e9), "loads_pf": _axis_text(loads, 1e12), "points_run": count,
+            "worst_ratio": f"{worst:.4f}", "status": "fits" if worst <= 1 else "misses"}
+
+
+def write_grids(path, rows):
+    from . import results
+
+    rows = sorted(rows, key=lambda row: (row["corner"], row["cell"], row["pin"], row["sense"]))
+    return results.write_csv(path, GRID_FIELDS, rows, GRID_HEADER)
+
+
+def read_grids(path):
+    """{(corner, cell, pin, sense): row} with the axes in seconds and farads."""
+    import csv
+
+    path = Path(path)
+    if not path.is_file():
+        raise DriftError(f"timing grid file not found: {path}")
+    with path.open(newline="") as handle:
+        if not handle.readline().startswith("#"):
+            raise DriftError(f"{path}: first line is not the generator's comment")
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or tuple(reader.fieldnames) != GRID_FIELDS:
+            raise DriftError(f"{path}: header is not {','.join(GRID_FIELDS)}")
+        grids = {}
+        for line, row in enumerate(reader, start=3):
+            item = f"{path} line {line}"
+            if None in row or any(row[name] in (None, "") for name in GRID_FIELDS):
+                raise DriftError(f"{item}: missing field")
+            try:
+                slews = [float(text) * 1e-9 for text in row["slews_ns"].split()]
+                loads = [float(text) * 1e-12 for text in row["loads_pf"].split()]
+                ratio = float(row["worst_ratio"])
+            except ValueError:
+                raise DriftError(f"{item}: an axis or the worst ratio is not a number") from None
+            for name, axis in (("slews_ns", slews), ("loads_pf", loads)):
+                if len(axis) < 2 or any(low >= high for low, high in zip(axis, axis[1:])):
+                    raise DriftError(f"{item}: {name} is not ascending with two or more values")
+            if row["status"] not in ("fits", "misses") or (row["status"] == "fits") != (ratio <= 1):
+                raise DriftError(f"{item}: status {row['status']!r} does not follow worst_ratio {ratio:.4g}")
+            key = (row["corner"], row["cell"], row["pin"], row["sense"])
+            if key in grids:
+                raise DriftError(f"{item}: {' '.join(key)} listed twice")
+            grids[key] = {"slews": slews, "loads": loads, "worst_ratio": ratio, "status": row["status"]}
+    return grids

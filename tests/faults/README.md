@@ -15,3 +15,4 @@ Deliberate test bugs: patches that tests/test_faults.py applies to a copy of the
 | points_share_transients | a table's points share transients, 48 DUT slots to a deck | test_vivo.py, a point alone and among the points of its table |
 | timing_fastest_state | an arc carries the fastest of its side states | test_timing.py, the slowest state in both orders |
 | timing_edges_swapped | the output rise is written as the fall and the fall as the rise | test_timing.py, each edge under its own name |
+| timing_no_centre_checks | the timing refinement checks the midpoints of grid edges only | test_timing.py, a bump inside a cell |
