@@ -9,7 +9,7 @@ CORNERS ?= tt ss ff
 # signoff runs the bench commands of signoff/drift.toml, which name uxmal-drift
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all drift lib vivo vivo-sample firststage timing grids samples test pytest signoff clean lock
+.PHONY: all drift lib vivo vivo-sample firststage timing timing-write timing-grids grids samples test pytest signoff clean lock
 
 all: lib
 
@@ -25,7 +25,7 @@ lib: $(VENV)/installed
 # The kit ships ccsn_first_stage data at ss and ff only
 NOISE_CORNERS := $(filter ss ff,$(CORNERS))
 
-drift: lib vivo firststage
+drift: lib vivo firststage timing
 	$(if $(NOISE_CORNERS),$(DRIFT) miller --corners $(NOISE_CORNERS))
 	$(if $(NOISE_CORNERS),$(DRIFT) --jobs $(JOBS) kitvivo --corners $(NOISE_CORNERS))
 	$(if $(NOISE_CORNERS),$(DRIFT) kitdc --corners $(NOISE_CORNERS))
@@ -44,9 +44,23 @@ vivo-sample: lib
 firststage: lib
 	$(DRIFT) --jobs $(JOBS) firststage --corners $(CORNERS)
 
-# Delay and transition tables of every combinational arc at the kit's index points; needs make lib
+# Delay and transition tables of every combinational arc on the committed grids, written into
+# build/lib/timing/ and, as grids/timing_write.csv decides, into the written library; needs make lib
 timing: lib
 	$(DRIFT) --jobs $(JOBS) timing --corners $(CORNERS)
+
+# The write decision: signoff's reference check on the full timing library, then each cell's own
+# median against 10%. signoff fails the check where some cell misses, so only its exit status 2
+# (a configuration it cannot read) stops here; timing-write checks that the tables are fresh.
+timing-write: lib
+	$(DRIFT) --jobs $(JOBS) timing --corners $(CORNERS) --timing-library-only
+	signoff run signoff/drift.toml --only reference -D lib_dir=build/lib/timing; test $$? -le 1
+	$(DRIFT) timing-write --corners $(CORNERS)
+
+# Refines the timing grids from the kit's index; CI never runs it
+timing-grids: $(VENV)/installed
+	$(DRIFT) --jobs $(JOBS) extract
+	$(DRIFT) --jobs $(JOBS) timing-grids --corners tt ss ff
 
 # Refines the VIVO grids at midpoints and rewrites grids/; CI never runs it
 grids: $(VENV)/installed
@@ -72,7 +86,7 @@ endef
 signoff: $(VENV)/installed
 	$(call run_signoff,-D vivo_cells="$(VIVO_CELLS)")
 
-test: pytest lib vivo-sample firststage
+test: pytest lib vivo-sample firststage timing
 	$(call run_signoff)
 
 clean:

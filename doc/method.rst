@@ -319,11 +319,21 @@ The grid is R of 1, 3 and 10 kOhm, Cc of 1, 3 and 10 fF and tr of 20, 100 and 40
 Delay and transition
 --------------------
 
-Every combinational arc is measured over input transition and output load at the kit's own index of the cell and corner (7 by 7): nand3_1 A, B and C to Y, a221oi_1 A1, A2, B1, B2 and C1 to Y, mux2i_2 A0, A1 and S to Y, clkinv_8 A to Y and ebufn_4 A to Z with TE_B low. ``uxmal-drift timing`` (``make timing``) writes cell_rise, cell_fall, rise_transition and fall_transition to build/results/CORNER-METHOD/timing.csv, with the related pin, timing sense, side state, transition (ns) and load (pF) in the conditions. The flop's clock-to-Q, setup and hold and the three-state enable arcs are not built yet and stand in signoff/pending under ``unbuilt:timing:arcs``, and no timing table is written to the Liberty yet.
+Every combinational arc is measured over input transition and output load on a grid that starts from the kit's own index of the cell and corner (7 by 7): nand3_1 A, B and C to Y, a221oi_1 A1, A2, B1, B2 and C1 to Y, mux2i_2 A0, A1 and S to Y, clkinv_8 A to Y and ebufn_4 A to Z with TE_B low. ``uxmal-drift timing`` (``make timing``) writes cell_rise, cell_fall, rise_transition and fall_transition to build/results/CORNER-METHOD/timing.csv, with the related pin, timing sense, side state, transition (ns) and load (pF) in the conditions. The flop's clock-to-Q, setup and hold and the three-state enable arcs are not built yet and stand in signoff/pending under ``unbuilt:timing:arcs``.
 
 The input is a straight ramp whose 20 to 80% time is the index value, so the full ramp is the index value divided by 0.6, with the thresholds and ``slew_derate_from_library`` read from the kit's Liberty of the corner. Delays run from 50% of the input to 50% of the output and transitions from 20% to 80% of the output. A pin is grouped by its timing sense in each sensitizing side state. mux2i_2 S inverts A1 with A0 low and follows A0 with A1 low, so it has a negative_unate and a positive_unate group, as the kit writes it. The kit gives these arcs no ``when``, so each entry carries the slowest side state of its group at that point, and the row names the state.
 
 Each side state of an arc is one DUT copy in a process of its own (decks/delay.sp), and its 49 points run one to a transient, with ``alter`` changing the ramp and the load between them, as in the VIVO deck. A transient rises the input, waits for the output to settle, and falls it again, so it gives both edges. The output must rest within 10% of VDD of its starting rail when an edge starts, and must be within 2% of VDD of the other rail when the edge's window ends. The first window is 2 ns plus 50 kOhm times the load, and a point whose output has not settled runs again with its window doubled, at most three times. The maximum time step is 10 ps. Any other failed measurement stops its arc, which writes nothing and is listed in timing_failed.csv with its reason, and the cell's other arcs are written. On nand3_1 A at tt (0.122474 ns, 8.55846 fF) the bench's delays and transitions agree with ngspice's own ``.meas`` on a separate deck to 0.2% (``test_timing.py::test_one_point_against_ngspice_measures``).
+
+Timing grids
+~~~~~~~~~~~~
+
+``make timing-grids`` refines the kit's index of every arc and corner as VIVO refinement does, in two axes. The midpoint of every interval of each axis is run directly at every value of the other axis, and so is the centre of every grid cell, and each is compared with the bilinear interpolation of all four tables. A run misses where it is more than 5% of the direct value or 2 ps off, whichever is larger. A missing midpoint splits its interval. A missing centre is traced along the two lines of three through it, whose ends are the midpoints of the cell's edges, and splits each axis whose line misses, or both where neither misses alone. After three halvings the last pass's worst ratio is recorded, and a grid that still misses is marked ``misses``. The axes go to grids/timing.csv, and CI never refines.
+
+What is written
+~~~~~~~~~~~~~~~
+
+Every table is built at every corner, written or not, and ``make timing`` puts all of them into build/lib/timing/uxmal_CORNER.lib, which says in its header that it holds cells left out of the written library and is never copied to lib/. ``make timing-write`` runs signoff's reference check on that library (``-D lib_dir=build/lib/timing``) and reads its models/reference.CORNER.csv, which compares our table entries with the kit's tables at the same points. A cell whose own median error of delays and slews is at most 10% at a corner is written there with its timing. A cell above it keeps its pins and function, carries ``dont_use : true`` so that Yosys never maps onto it, and stands in signoff/pending as ``missed:arc:CELL/*/CORNER`` with its median. The rule is the same for every cell at every corner, and since at least half of each written cell's entries lie within 10%, so do half of all the written entries, and signoff's reference check on the written library passes. The decision is committed as grids/timing_write.csv, and CI writes with it. signoff's reference and arcs checks judge what is written, and both fail CI when they miss.
 
 Rules for parts not built yet
 -----------------------------

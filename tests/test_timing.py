@@ -365,3 +365,71 @@ def test_timing_grids_round_trip_and_garbled_files_fail(tmp_path):
         timing.read_grids(path)
     with pytest.raises(DriftError, match="not found"):
         timing.read_grids(tmp_path / "none.csv")
+
+
+# The write rule
+
+def reference_file(path, rows):
+    path.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n" +
+                    "".join(f"{cell},A-Y,combinational,cell_rise,0 0,{own},{kit}\n" for cell, own, kit in rows))
+    return path
+
+
+def test_reference_medians_by_cell(tmp_path):
+    path = reference_file(tmp_path / "reference.tt.csv",
+                          [("one", 110, 100), ("one", 95, 100), ("one", 130, 100), ("two", 50, 100)])
+    assert timing.reference_medians(path) == {"one": pytest.approx(10.0), "two": pytest.approx(50.0)}
+
+
+@pytest.mark.parametrize("rows, message", [([("one", "x", 100)], "not a number"), ([("one", 5, 0)], "no relative error"),
+                                           ([], "no entry")])
+def test_a_garbled_reference_table_fails(tmp_path, rows, message):
+    with pytest.raises(DriftError, match=message):
+        timing.reference_medians(reference_file(tmp_path / "reference.tt.csv", rows))
+
+
+def test_a_missing_reference_table_fails(tmp_path):
+    with pytest.raises(DriftError, match="not found"):
+        timing.reference_medians(tmp_path / "reference.tt.csv")
+
+
+def test_the_write_rule_just_inside_and_just_past_ten_percent(tmp_path):
+    rows = timing.decide("ss", {"inside": 10.0, "past": 10.01})
+    assert [(row["cell"], row["written"]) for row in rows] == [("inside", "yes"), ("past", "no")]
+    path = timing.write_decision(tmp_path / "timing_write.csv", rows)
+    assert timing.read_decision(path) == {("inside", "ss"): (10.0, True), ("past", "ss"): (10.01, False)}
+
+    path.write_text(path.read_text().replace("10.01,no", "10.01,yes"))
+    with pytest.raises(DriftError, match="does not follow the median"):
+        timing.read_decision(path)
+    with pytest.raises(DriftError, match="not found"):
+        timing.read_decision(tmp_path / "none.csv")
+
+
+def test_a_timing_group_and_dont_use_round_trip_through_our_liberty(tmp_path):
+    from uxmal_drift import liberty
+
+    header = liberty.read_header(Kit().liberty("tt"))
+    tables = {name: ([0.01, 0.1], [0.001, 0.01], [[0.02 + k, 0.05], [0.04, 0.09 + k]])
+              for k, name in enumerate(liberty.TIMING_TABLES)}
+    pins = {"A": {"direction": "input", "capacitance": 0.002, "rise_capacitance": 0.002, "fall_capacitance": 0.002},
+            "Y": {"direction": "output", "function": "!A",
+                  "timing": [{"related_pin": "A", "timing_sense": "negative_unate", "tables": tables}]}}
+    path = liberty.write_library(tmp_path / "nokit.lib", "nokit", header,
+                                 [{"name": "cell_one", "area": 1.0, "pins": pins, "dont_use": True}], "a test")
+    (group,) = liberty.read_timing(path, "cell_one")
+    assert group["tables"] == {name: ([0.01, 0.1], [0.001, 0.01], values) for name, (_, _, values) in tables.items()}
+    assert "dont_use : true;" in path.read_text()
+
+
+def test_pending_lists_exactly_the_cells_left_out():
+    from uxmal_drift import pending
+
+    root = Path(__file__).parents[1]
+    decision = timing.read_decision(root / "grids" / "timing_write.csv")
+    rows = pending.read_pending(root / "signoff" / "pending")
+    left_out = {pending.missed_arcs(cell, corner): median for (cell, corner), (median, written) in decision.items()
+                if not written}
+    assert {key for key in rows if key.startswith("missed:arc:")} == set(left_out)
+    for key, median in left_out.items():
+        assert f"{median:.2f}%" in rows[key]

@@ -310,6 +310,7 @@ def do_firststage(kit, cells, corners, method, workers):
 
 TIMING_FAILED_FIELDS = ("cell", "pin", "sense", "reason")
 TIMING_GRIDS = Path("grids") / "timing.csv"
+TIMING_WRITE = Path("grids") / "timing_write.csv"
 
 
 def kit_scales(kit, corner):
@@ -322,6 +323,93 @@ def kit_scales(kit, corner):
         raise DriftError(f"{kit.liberty(corner)}: time unit {header['time_unit']} and load unit "
                          f"{load_value:g} {load_unit}, where the bench reads 1ns and pf")
     return 1e-9, load_value * 1e-12
+
+
+def timing_library_path(corner):
+    return BUILD / "lib" / "timing" / f"uxmal_{corner}.lib"
+
+
+def timing_groups(corner, method):
+    """{cell: {output: [timing group]}} of timing.csv, each table a full grid in ns and pF."""
+    from . import results as results_file, timing
+
+    path = results_dir(corner, method) / "timing.csv"
+    entries = {}
+    for row in results_file.read_csv(path, timing.FIELDS):
+        where = results_file.conditions(row, f"{path} {row['cell']} {row['pin']} {row['quantity']}")
+        key = (row["cell"], row["pin"], where["related_pin"], where["timing_sense"])
+        point = (float(where["slew_ns"]), float(where["load_pf"]))
+        table = entries.setdefault(key, {}).setdefault(row["quantity"], {})
+        if point in table:
+            raise DriftError(f"{path}: {' '.join(key)} {row['quantity']} given twice at {point}")
+        table[point] = row["value"]
+
+    groups = {}
+    for (cell, output, related, sense), tables in entries.items():
+        built = {}
+        for quantity, values in tables.items():
+            slews = sorted({slew for slew, _ in values})
+            loads = sorted({load for _, load in values})
+            missing = [(slew, load) for slew in slews for load in loads if (slew, load) not in values]
+            if missing:
+                raise DriftError(f"{path}: {cell} {related} to {output} {quantity} has no value at {missing[0]}")
+            built[quantity] = (slews, loads, [[values[slew, load] for load in loads] for slew in slews])
+        groups.setdefault(cell, {}).setdefault(output, []).append(
+            {"related_pin": related, "timing_sense": sense, "tables": built})
+    return groups
+
+
+def write_written_library(kit, corner, method):
+    """build/lib/uxmal_CORNER.lib again, with the timing of the cells the write decision writes."""
+    from . import liberty
+
+    header = liberty.read_header(kit.liberty(corner))
+    cells = liberty_cells(kit, corner, method, with_timing=True)
+    generator = (f"make timing (uxmal-drift timing --corners {corner} --method {method}) from "
+                 f"build/results/{corner}-{method}/pincap.csv and timing.csv, written as {TIMING_WRITE} decides; "
+                 f"make samples copies it to lib/")
+    return liberty.write_library(library_path(corner), f"uxmal_{corner}", header, cells, generator)
+
+
+def do_timing_write(corners):
+    """grids/timing_write.csv from signoff's reference run on the full timing library."""
+    from . import timing
+
+    kept = []
+    if TIMING_WRITE.is_file():
+        kept = [{"cell": cell, "corner": corner, "median_pct": f"{median:.2f}", "written": "yes" if written else "no"}
+                for (cell, corner), (median, written) in timing.read_decision(TIMING_WRITE).items()
+                if corner not in corners]
+    rows = []
+    for corner in corners:
+        reference = BUILD / "signoff" / "drift" / "models" / f"reference.{corner}.csv"
+        library = timing_library_path(corner)
+        if not library.is_file():
+            raise DriftError(f"{library} not found: run make timing first")
+        if not reference.is_file() or reference.stat().st_mtime < library.stat().st_mtime:
+            raise DriftError(f"{reference} is missing or older than {library}: run signoff's reference check on it")
+        rows += timing.decide(corner, timing.reference_medians(reference))
+    timing.write_decision(TIMING_WRITE, kept + rows)
+    for row in rows:
+        print(f"timing-write {row['corner']} {kits.short_name(row['cell'])}: {row['median_pct']}% "
+              f"{'written' if row['written'] == 'yes' else 'left out'}")
+    return TIMING_WRITE
+
+
+def write_timing_library(kit, corner, method):
+    """build/lib/timing/uxmal_CORNER.lib: our pin data with every measured timing group."""
+    from . import liberty
+
+    header = liberty.read_header(kit.liberty(corner))
+    cells = liberty_cells(kit, corner, method)
+    groups = timing_groups(corner, method)
+    for cell in cells:
+        for output, found in groups.get(cell["name"], {}).items():
+            cell["pins"][output]["timing"] = found
+    generator = (f"make timing (uxmal-drift timing --corners {corner} --method {method}) from "
+                 f"build/results/{corner}-{method}/pincap.csv and timing.csv. It holds every timing group, those "
+                 f"of cells left out of the written library too, and is never copied to lib/")
+    return liberty.write_library(timing_library_path(corner), f"uxmal_timing_{corner}", header, cells, generator)
 
 
 def do_timing_grids(kit, cells, corners, workers):
@@ -389,7 +477,7 @@ def _raw_rows_from(handle, fields, path):
     return list(reader)
 
 
-def do_timing(kit, cells, corners, method, workers):
+def do_timing(kit, cells, corners, method, workers, with_written=True):
     """Delay and transition of every combinational arc at the kit's own index points; one job
     a cell and corner, each side state of an arc in a process of its own."""
     from . import cells as cell_setup, logic, results as results_file, timing
@@ -440,7 +528,9 @@ def do_timing(kit, cells, corners, method, workers):
         folder = results_dir(corner, method)
         results_file.write_csv(folder / "timing.csv", timing.FIELDS, rows)
         results_file.write_csv(folder / "timing_failed.csv", TIMING_FAILED_FIELDS, lost)
-        print(f"timing {corner}-{method}: {folder / 'timing.csv'}")
+        print(f"timing {corner}-{method}: {folder / 'timing.csv'}, {write_timing_library(kit, corner, method)}")
+        if not failed and with_written:
+            print(f"timing {corner}-{method}: {write_written_library(kit, corner, method)}")
     for key, reason in failed.items():
         print(f"timing FAILED {' '.join(key)}: {reason}", file=sys.stderr)
     return failed
@@ -713,9 +803,13 @@ def _grid_rows(path):
 
 # Liberty
 
-def liberty_cells(kit, corner, method):
-    """Our measured pin data for every cell that has results at this corner."""
-    from . import liberty, logic
+def liberty_cells(kit, corner, method, with_timing=False):
+    """Our measured pin data for every cell that has results at this corner.
+
+    with_timing adds the timing groups of timing.csv to each combinational cell that the
+    committed write decision writes at this corner, and marks the others dont_use.
+    """
+    from . import liberty, logic, timing
 
     rows = pincap.read_csv(results_dir(corner, method) / "pincap.csv")
     measured = {}
@@ -752,6 +846,23 @@ def liberty_cells(kit, corner, method):
                 pins[output]["three_state"] = logic.THREE_STATE[cell]
         entry["pins"] = pins
         cells.append(entry)
+
+    if with_timing:
+        groups = timing_groups(corner, method)
+        decision = timing.read_decision(TIMING_WRITE)
+        for entry in cells:
+            if entry["name"] in logic.SEQUENTIAL:
+                continue
+            if (entry["name"], corner) not in decision:
+                raise DriftError(f"{entry['name']} at {corner}: no row in {TIMING_WRITE}")
+            _, written = decision[entry["name"], corner]
+            if not written:
+                entry["dont_use"] = True
+                continue
+            if entry["name"] not in groups:
+                raise DriftError(f"{entry['name']} at {corner}: written by {TIMING_WRITE} but has no timing rows")
+            for output, found in groups[entry["name"]].items():
+                entry["pins"][output]["timing"] = found
     return cells
 
 
@@ -1109,13 +1220,16 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     for name in ("extract", "pincap", "liberty", "lib", "table", "grids", "vivo", "vivo-table", "firststage",
-                 "timing", "timing-table", "timing-grids"):
+                 "timing", "timing-table", "timing-grids", "timing-write"):
         command = commands.add_parser(name)
         command.add_argument("--cells", nargs="+", default=kits.CELLS)
         command.add_argument("--corners", nargs="+", default=list(kits.CORNERS))
         command.add_argument("--method", default="trap", choices=kits.METHODS)
         if name == "vivo":
             command.add_argument("--sample", type=Path, help="build only the cells and corners of this sample file")
+        if name == "timing":
+            command.add_argument("--timing-library-only", action="store_true",
+                                 help="write build/lib/timing/ only, not the written library")
         if name in ("table", "vivo-table", "timing-table"):
             command.add_argument("--rst", action="store_true", help="print RST tables for doc/results.rst")
     miller = commands.add_parser("miller", help="our Miller parts against the kit's ccsn_first_stage (ss, ff)")
@@ -1210,7 +1324,10 @@ def main(argv=None):
         if args.command == "firststage":
             failed |= bool(do_firststage(kit, cells, args.corners, args.method, args.jobs))
         if args.command == "timing":
-            failed |= bool(do_timing(kit, cells, args.corners, args.method, args.jobs))
+            failed |= bool(do_timing(kit, cells, args.corners, args.method, args.jobs,
+                                     with_written=not args.timing_library_only))
+        if args.command == "timing-write":
+            do_timing_write(args.corners)
         if args.command == "timing-grids":
             failed |= bool(do_timing_grids(kit, cells, args.corners, args.jobs))
         if args.command == "timing-table":

@@ -29,3 +29,8 @@ def read_pending(path=PATH):
 def missed_vivo(cell, pin, sense, corner):
     """The key of a VIVO table left out of what is written because it misses its bound."""
     return f"missed:vivo:{short_name(cell)}/{pin}/{sense}/{corner}"
+
+
+def missed_arcs(cell, corner):
+    """The key of a cell whose timing is left out of the written library at a corner."""
+    return f"missed:arc:{short_name(cell)}/*/{corner}"

@@ -13,7 +13,7 @@ This release characterises six cells with the trap method:
 | sky130_fd_sc_hd__ebufn_4 | three-state buffer | A, TE_B, and the output Z with the driver off |
 | sky130_fd_sc_hd__sdfxtp_1 | scan flop | CLK, D, SCD, SCE |
 
-The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv and are not written into the Liberty yet, because OpenSTA warns on a timing group that holds only noise tables, and they come with the timing arcs. The tables of multi-stage pins (mux2i_2 S, ebufn_4 A and TE_B, the four sdfxtp_1 pins) are judged on the first-stage outputs and will stay in vivo.csv only. The delay and transition tables of the combinational arcs are measured by `make timing` and compared with the kit's tables by `uxmal-drift timing-table`, but are not written into the Liberty yet. The gear method, the flop and three-state arcs, the ring oscillator and the baseline comparison are not built yet, and each stands as a row of signoff/pending.
+The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv and are not written into the Liberty yet, because OpenSTA warns on a timing group that holds only noise tables, and they come with the timing arcs. The tables of multi-stage pins (mux2i_2 S, ebufn_4 A and TE_B, the four sdfxtp_1 pins) are judged on the first-stage outputs and will stay in vivo.csv only. The delay and transition tables of the combinational arcs are measured by `make timing` and written for each cell whose own median error against the kit's tables is at most 10% at that corner, as grids/timing_write.csv records. A cell above it is written without timing, marked dont_use, and stands in signoff/pending. The gear method, the flop and three-state arcs, the ring oscillator and the baseline comparison are not built yet, and each stands as a row of signoff/pending.
 
 ## Commands
 
@@ -25,7 +25,9 @@ The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv and are not wri
 | `make vivo` | the VIVO tables of every cell on the committed grids, after `make lib` |
 | `make vivo-sample` | the VIVO tables of the fixed sample in ci/sample.toml, whole cells: nand3_1, a single-stage cell, and sdfxtp_1, at tt, ss and ff. This is what `make test` and CI build; it took 535 s of CI's 25.5 minutes on two cores in run 40, against about 70 CPU minutes for every cell (run 39) |
 | `make firststage` | the first-stage models of every input pin and sense for the victim solver, after `make lib` |
-| `make timing` | cell_rise, cell_fall, rise_transition and fall_transition of every combinational arc at the kit's index points, after `make lib` (14 CPU minutes over three corners, run 42); `uxmal-drift timing-table` prints their median error against the kit's tables |
+| `make timing` | cell_rise, cell_fall, rise_transition and fall_transition of every combinational arc on the committed grids, after `make lib`. Every table goes into build/lib/timing/uxmal_CORNER.lib, and the written library build/lib/uxmal_CORNER.lib gets the timing of the cells that grids/timing_write.csv writes, the others marked dont_use. `uxmal-drift timing-table` prints the median error against the kit's tables by cell and arc |
+| `make timing-write` | the write decision: signoff's reference check on build/lib/timing/, then each cell's own median against 10%, into grids/timing_write.csv (CI never runs it) |
+| `make timing-grids` | refines the timing grids from the kit's index at edge midpoints and cell centres, into grids/timing.csv (CI never runs it) |
 | `make grids` | refines the VIVO grids against direct runs at the midpoints of grid edges and the centres of grid cells, and rewrites grids/vivo.csv and grids/vivo_playback.csv (about 7 hours of CPU: run 38 took 65 minutes on seven workers; CI never runs it). The committed grids come from run 38 |
 | `make signoff` | `signoff run signoff/drift.toml` with every cell given to the bench `vivo` (`VIVO_CELLS` narrows it), then prints signoff/pending |
 | `make samples` | copies build/lib/*.lib to lib/, the committed samples |
@@ -39,6 +41,8 @@ Both commands ran as the first command in a fresh clone (runs 9 and 10 in doc/re
 | build/results/CORNER-METHOD/vivo.csv | the VIVO tables and their judgement: cell, pin, quantity, sense, conditions, value, unit |
 | build/results/CORNER-METHOD/firststage.csv | the first-stage model of each input pin and sense, in the same long format |
 | build/results/CORNER-METHOD/timing.csv | delays and transitions of every combinational arc at the kit's index points, each with the slowest side state, in the same long format; timing_failed.csv lists an arc whose measurement failed |
+| grids/timing.csv, grids/timing_write.csv | the refined axes of each combinational arc and corner, written by `make timing-grids`, and the write decision of each cell and corner, written by `make timing-write` |
+| build/lib/timing/uxmal_CORNER.lib | a Liberty with every timing group, including the cells left out of the written library; never copied to lib/ |
 | grids/vivo.csv, grids/vivo_playback.csv | the refined VIVO axes of each pin, sense and corner, and the playback points off the grid, both written by `make grids` |
 | ci/sample.toml | the cells and corners of the VIVO build that CI runs |
 | build/lib/uxmal_CORNER.lib | the written Liberty, one file per corner |
