@@ -394,12 +394,13 @@ def test_a_missing_reference_table_fails(tmp_path):
 
 
 def test_the_write_rule_just_inside_and_just_past_ten_percent(tmp_path):
-    rows = timing.decide("ss", {"inside": 10.0, "past": 10.01})
-    assert [(row["cell"], row["written"]) for row in rows] == [("inside", "yes"), ("past", "no")]
+    rows = timing.decide("ss", {"inside": 10.0, "past": 10.01, "missing": 4.0}, missing_grids={"missing"})
+    assert [(row["cell"], row["written"]) for row in rows] == [("inside", "yes"), ("missing", "no"), ("past", "no")]
     path = timing.write_decision(tmp_path / "timing_write.csv", rows)
-    assert timing.read_decision(path) == {("inside", "ss"): (10.0, True), ("past", "ss"): (10.01, False)}
+    assert timing.read_decision(path) == {("inside", "ss"): (10.0, True), ("missing", "ss"): (4.0, False),
+                                          ("past", "ss"): (10.01, False)}
 
-    path.write_text(path.read_text().replace("10.01,no", "10.01,yes"))
+    path.write_text(path.read_text().replace("10.01,fits,no", "10.01,fits,yes"))
     with pytest.raises(DriftError, match="does not follow the median"):
         timing.read_decision(path)
     with pytest.raises(DriftError, match="not found"):

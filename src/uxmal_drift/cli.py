@@ -377,9 +377,8 @@ def do_timing_write(corners):
 
     kept = []
     if TIMING_WRITE.is_file():
-        kept = [{"cell": cell, "corner": corner, "median_pct": f"{median:.2f}", "written": "yes" if written else "no"}
-                for (cell, corner), (median, written) in timing.read_decision(TIMING_WRITE).items()
-                if corner not in corners]
+        kept = [row for row in timing.decision_rows(TIMING_WRITE) if row["corner"] not in corners]
+    grids = timing.read_grids(TIMING_GRIDS)
     rows = []
     for corner in corners:
         reference = BUILD / "signoff" / "drift" / "models" / f"reference.{corner}.csv"
@@ -388,7 +387,9 @@ def do_timing_write(corners):
             raise DriftError(f"{library} not found: run make timing first")
         if not reference.is_file() or reference.stat().st_mtime < library.stat().st_mtime:
             raise DriftError(f"{reference} is missing or older than {library}: run signoff's reference check on it")
-        rows += timing.decide(corner, timing.reference_medians(reference))
+        missing = {cell for (grid_corner, cell, _, _), grid in grids.items()
+                   if grid_corner == corner and grid["status"] == "misses"}
+        rows += timing.decide(corner, timing.reference_medians(reference), missing)
     timing.write_decision(TIMING_WRITE, kept + rows)
     for row in rows:
         print(f"timing-write {row['corner']} {kits.short_name(row['cell'])}: {row['median_pct']}% "
