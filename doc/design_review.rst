@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own table of the findings of the design review of the plan (R1 to R7), of the cases of its second review (S1 to S4), of the review of the VIVO tables and the victim solver (V1 to V5) and of a reading of the built VIVO and victim benches and of their grids (B1 to B8). Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it. Tests are named as ``file::test``. Where the part is not built yet, the row says so and names the row of signoff/pending that holds it open.
+This is the project's own table of the findings of the design review of the plan (R1 to R7), of the cases of its second review (S1 to S4), of the review of the VIVO tables and the victim solver (V1 to V5) of a reading of the built VIVO and victim benches and of their grids (B1 to B8), and of the review of the timing arcs' write rule (T1 to T5). Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it. Tests are named as ``file::test``. Where the part is not built yet, the row says so and names the row of signoff/pending that holds it open.
 
 First review
 ------------
@@ -177,3 +177,34 @@ A reading of the landed VIVO and victim code found faults that let a wrong resul
      - Refinement at the midpoints of grid edges misses a table that bends in two axes at once inside a grid cell (mux2i_2 A1 VL at ff, 1.08 of the bound in the playback of the full build).
      - Fixed. Every cell's grids were refined in run 38 with the centre of every grid cell checked, a miss traced through the face centres to the axes it splits, and a fifth halving on its own for a table that still misses before it is left out and listed as ``missed:vivo:CELL/PIN/SENSE/CORNER``. All 108 tables fit, and the full build of run 39 passed vivo_playback at tt, ss and ff with every cell judged (0.7252, 0.6494 and 0.8810).
      - ``test_vivo.py::test_centre_miss_splits_the_axes_it_bends_in`` (four axis pairs, one in both orders), ``::test_centre_miss_of_no_single_line_splits_all_three``, ``::test_centre_that_fits_splits_nothing``, ``::test_refinement_finds_a_bump_inside_a_grid_cell`` (test bug no_centre_checks), ``::test_a_table_that_still_misses_gets_one_halving_more`` and ``::test_a_table_whose_grid_misses_is_left_out_and_the_others_written``; ``test_cli.py::test_grids_rewrite_the_tables_they_ran_and_keep_the_others``; ``::test_playback_inside_a_refined_cell_of_mux2i_2``, a listed miss until the grids of run 33, on which it passes; runs 35, 38 and 39
+
+Review of the timing write rule
+-------------------------------
+
+The review of the plan for the timing arcs probed the write rule on the kit's tables and a first timing library. T3 belongs to the baseline comparison, which is not built yet (``drift:spec:pin_drift``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - Case
+     - Status
+     - Where it is held
+   * - T1
+     - A left-out cell that keeps its pin data and function passes signoff's liberty check with a note, Yosys maps onto it, and OpenSTA prints "No paths found" with no warning.
+     - Partly built. A cell left out at a corner carries ``dont_use : true`` in the written library. The mapping of a design of our own and the test that times it on every written Liberty are not built (``unbuilt:yosys:map``); run 43 found that Yosys cannot yet map onto the six cells at all.
+     - ``test_timing.py::test_a_timing_group_and_dont_use_round_trip_through_our_liberty``; run 43
+   * - T2
+     - A CI sample of timing arcs computes other per-cell medians than the full build, so CI would write other cells and ``[[rebuilt]]`` would fail.
+     - Fixed. The full build commits its decision as grids/timing_write.csv and CI writes with it. CI builds every combinational arc on the committed grids, so it has no sample.
+     - ``test_timing.py::test_the_write_rule_just_inside_and_just_past_ten_percent`` and ``::test_pending_lists_exactly_the_cells_left_out``; the rebuilt check of run 47
+   * - T4
+     - signoff's reference check compares at our own table points with the kit's table interpolated there, not at the kit's 7 by 7 entries, so a median of our own at the kit's points is not the figure that signoff judges.
+     - Fixed. ``make timing-write`` takes each cell's median from signoff's own models/reference.CORNER.csv of a ``--only reference`` run on the library with every timing group.
+     - ``test_timing.py::test_reference_medians_by_cell``, ``::test_a_garbled_reference_table_fails`` and ``::test_a_missing_reference_table_fails``; run 45
+   * - T5
+     - The VIVO tables that would ride in the timing groups of a left-out cell vanish from the Liberty with no row.
+     - Not built yet. No VIVO table is written into the Liberty (``unbuilt:vivo:liberty_noise_groups``), and the VIVO figures are judged from vivo.csv.
+     - the pending row ``unbuilt:vivo:liberty_noise_groups``
+
