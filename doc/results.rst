@@ -46,8 +46,12 @@ Run     What was run
 38      ``uxmal-drift --jobs 7 extract`` and ``uxmal-drift --jobs 7 grids --corners tt ss ff`` (the two steps of ``make grids``, every cell) on commit 14ae554 in a clean clone, seven workers on the 8-core session machine, 2026-12-23, 14:28 to 15:34, 65 min of wall time, while test runs and the make lib of run 39 used the eighth core and, for two minutes, three more. Its grids/vivo.csv is committed as bab92c5; its grids/vivo_playback.csv was equal to the committed one
 39      ``make lib JOBS=3`` on a clean clone of commit 24df1b1, then in the same clone at commit bab92c5 (the grids of run 38; no code changed between the two) ``make vivo firststage JOBS=6`` pinned to six cores (``taskset -c 2-7``), 14 min 55 s, while run 40 used the other two; then ``make signoff`` (every cell given to the bench ``vivo``) on its results, 2 min 26 s; then ``uxmal-drift --jobs 6 vivo --cells sdfxtp_1 nand3_1 --corners tt ss`` on the same build and ``cmp`` of tt's and ss's vivo.csv before and after
 40      ``bash .ci/run`` with CI=true on a clean clone of commit bab92c5, pinned to two cores (``taskset -c 0,1``), with HOME empty, while run 39 used the other six cores
+41      ``bash .ci/run`` with CI=true on a clean clone of commit 37fcda1, pinned to two cores (``taskset -c 0,1``), with HOME empty, while runs 42 and 44 and a Yosys probe used other cores. It took 26 min 36 s and ended with exit status 0, SIGNOFF OPEN and lock PASS
 42      ``uxmal-drift --jobs 4 timing --corners tt ss ff`` (the step of ``make timing``) on commit 8147b6b in the clone of run 39 (same extraction), pinned to four cores (``taskset -c 2-5``), 2026-12-23, 5 min 15 s, while run 41 used two other cores; then ``uxmal-drift timing-table --corners tt ss ff --rst`` on its results with the working tree that became the next commit
 43      A scratch Yosys probe on lib/uxmal_tt.lib of commit 37fcda1, on two cores (``taskset -c 6,7``): a small design of our own (NAND3, AOI221, MUX2I, inverters, an XOR, a three-state output and six flops, three of them a scan chain) read by Yosys 0.69 and mapped with ``dfflibmap`` and ``abc -liberty`` onto lib/uxmal_tt.lib, onto copies of it with cells removed, marked dont_use or added from the kit, and onto a six-cell library cut from the kit's tt Liberty; then OpenSTA 3.1 on the one mapping that succeeded. Its scripts were not committed
+44      ``uxmal-drift --jobs 6 timing-grids --corners tt ss ff`` (the refinement step of ``make timing-grids``) on commit 2ac0344 in the clone of run 39, pinned to six cores (``taskset -c 2-7``), 2026-12-23, 10 min 7 s, while run 41 used the other two. Its grids/timing.csv is committed as 6c4e465
+45      ``make timing-write JOBS=6`` on commit 6619033 in the same clone, pinned to six cores: ``make lib``, ``uxmal-drift timing --timing-library-only`` on the grids of run 44 (5 min 30 s in all), ``signoff run signoff/drift.toml --only reference -D lib_dir=build/lib/timing`` and ``uxmal-drift timing-write``. Its grids/timing_write.csv is committed as cedbc90
+46      ``uxmal-drift --jobs 6 timing``, ``make samples`` and ``make signoff`` (every cell given to the bench ``vivo``, on the VIVO tables of run 39) on commit cedbc90 in the same clone, pinned to six cores
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit

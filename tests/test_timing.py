@@ -213,8 +213,15 @@ def test_kit_errors_take_the_entry_at_the_same_point():
     assert kit == 0.05 and error == pytest.approx(-10.0)
 
 
+def test_kit_errors_interpolate_the_kit_off_its_index():
+    # a quarter of the way in transition and half in load, on corners 0.02, 0.05, 0.04 and 0.09:
+    # 0.75 (0.02 + 0.05) / 2 + 0.25 (0.04 + 0.09) / 2 = 0.04250
+    ((_, kit, _),) = timing.kit_errors([our_row(0.0325, 0.0055, 0.0425)], [kit_group()])
+    assert kit == pytest.approx(0.0425)
+
+
 @pytest.mark.parametrize("row, groups, message", [
-    (our_row(0.05, 0.001, 0.03), [kit_group()], "not a point of the kit's index"),
+    (our_row(0.2, 0.001, 0.03), [kit_group()], "the kit's table does not reach it"),
     (our_row(0.1, 0.001, 0.03), [], "the kit has 0 such timing groups"),
     (our_row(0.1, 0.001, 0.03), [kit_group(when="B&C")], "the kit has 0 such timing groups"),
 ])

@@ -339,8 +339,9 @@ def build_cell(cell, grids, run_dir):
 # Against the kit
 
 def kit_errors(rows, kit_groups):
-    """Our rows against the kit's table entry at the same transition and load, one
-    (row, kit value, error in %) each. Every row must find its group and its entry."""
+    """Our rows against the kit's table interpolated at the same transition and load, as
+    signoff's reference check compares, one (row, kit value, error in %) each. Every row must
+    find its group and lie within the kit's index."""
     found = []
     for row in rows:
         where = dict(part.split("=", 1) for part in row["conditions"].split(";"))
@@ -352,11 +353,11 @@ def kit_errors(rows, kit_groups):
             raise DriftError(f"{label}: the kit has {len(groups)} such timing groups without when")
         slews, loads, values = groups[0]["tables"][row["quantity"]]
         slew, load = float(where["slew_ns"]), float(where["load_pf"])
-        rows_at = [index for index, value in enumerate(slews) if math.isclose(value, slew, rel_tol=1e-6)]
-        columns_at = [index for index, value in enumerate(loads) if math.isclose(value, load, rel_tol=1e-6)]
-        if len(rows_at) != 1 or len(columns_at) != 1:
-            raise DriftError(f"{label}: not a point of the kit's index")
-        kit = values[rows_at[0]][columns_at[0]]
+        try:
+            kit = interpolate([slews, loads], lambda grid: values[slews.index(grid[0])][loads.index(grid[1])],
+                              (slew, load))
+        except DriftError as error:
+            raise DriftError(f"{label}: the kit's table does not reach it ({error})") from None
         if kit == 0:
             raise DriftError(f"{label}: the kit's value is zero")
         found.append((row, kit, 100.0 * (float(row["value"]) - kit) / abs(kit)))
