@@ -51,7 +51,7 @@ Run     What was run
 43      A scratch Yosys probe on lib/uxmal_tt.lib of commit 37fcda1, on two cores (``taskset -c 6,7``): a small design of our own (NAND3, AOI221, MUX2I, inverters, an XOR, a three-state output and six flops, three of them a scan chain) read by Yosys 0.69 and mapped with ``dfflibmap`` and ``abc -liberty`` onto lib/uxmal_tt.lib, onto copies of it with cells removed, marked dont_use or added from the kit, and onto a six-cell library cut from the kit's tt Liberty; then OpenSTA 3.1 on the one mapping that succeeded. Its scripts were not committed
 44      ``uxmal-drift --jobs 6 timing-grids --corners tt ss ff`` (the refinement step of ``make timing-grids``) on commit 2ac0344 in the clone of run 39, pinned to six cores (``taskset -c 2-7``), 2026-12-23, 10 min 7 s, while run 41 used the other two. Its grids/timing.csv is committed as 6c4e465
 45      ``make timing-write JOBS=6`` on commit 6619033 in the same clone, pinned to six cores: ``make lib``, ``uxmal-drift timing --timing-library-only`` on the grids of run 44 (5 min 30 s in all), ``signoff run signoff/drift.toml --only reference -D lib_dir=build/lib/timing`` and ``uxmal-drift timing-write``. Its grids/timing_write.csv is committed as cedbc90
-46      ``uxmal-drift --jobs 6 timing``, ``make samples`` and ``make signoff`` (every cell given to the bench ``vivo``, on the VIVO tables of run 39) on commit cedbc90 in the same clone, pinned to six cores
+46      ``uxmal-drift --jobs 6 timing``, ``make samples`` and ``make signoff`` (every cell given to the bench ``vivo``, on the VIVO tables of run 39) on commit 40f6052 in the same clone, pinned to six cores
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -620,7 +620,7 @@ ebufn_4  A   positive_unate +13.3 (+56.6)     -15.9 (+44.5)     +18.5 (+136.7)
 clkinv_8 A   negative_unate -8.7 (-18.1)      -14.8 (-28.1)     -6.2 (+619.7)
 ======== === ============== ================= ================= =================
 
-A probe before this bench, with the same models on the same extractions and the slowest side state at each entry, gave 8.3%, 13.2% and 17.5% pooled at tt, ss and ff, and run 42 agrees with it to within 0.6 points. No threshold, waveform, supply, temperature or model was set from the kit's tables. At ff every cell's worst entries are cell_fall at 0.650743 ns and the smallest loads, where the kit's delay is near zero or negative (0.0002492 ns for nand3_1 C at 0.5 fF, where ours is 0.0364 ns), so the relative error runs to thousands of percent. No arc failed, and no table is written to the Liberty yet.
+A probe before this bench, with the same models on the same extractions and the slowest side state at each entry, gave 8.3%, 13.2% and 17.5% pooled at tt, ss and ff, and run 42 agrees with it to within 0.6 points. No threshold, waveform, supply, temperature or model was set from the kit's tables. At ff every cell's worst entries are cell_fall at 0.650743 ns and the smallest loads, where the kit's delay is near zero or negative (0.0002492 ns for nand3_1 C at 0.5 fF, where ours is 0.0364 ns), so the relative error runs to thousands of percent. No arc failed. Run 42 was on the kit's own index, before the grids were refined, and the next section gives what is written.
 
 The build ran one process for each side state of each arc, 32 at each corner, and each point's transient gives both edges:
 
@@ -635,6 +635,25 @@ ebufn_4  1      49         49               8.9   49         49               15
 ======== ====== ========== ================ ===== ========== ================ ===== ========== ================ =====
 
 ngspice time per corner: tt 204 s, ss 385 s and ff 266 s, 14.3 CPU minutes in all, against the probe's 3.4 CPU hours with one point to a process. At ss, a221oi_1 ran 277 more transients, for points whose output had not settled in the first window and ran again with it doubled.
+
+Timing grids and what is written
+--------------------------------
+
+Run 44 refined the kit's index of the 14 timing groups at each corner, 42 grids, in 10 minutes on six workers (52 CPU minutes, 14,161 points run). 20 grids fit on the kit's own 7 by 7 index, and 20 more after one to three halvings, the worst of them at 0.9949 of the bound (nand3_1 C at ff). a221oi_1 A1 and A2 at ff still miss after three halvings, at 1.4904 and 2.3493 of the bound, with their axes refined near the fastest transitions and the smallest loads. The grids hold 775 points at tt, 988 at ss and 1,391 at ff, against 686 on the kit's index.
+
+Run 45 built every table on those grids and ran signoff's reference check on the library that holds every timing group. Pooled over every cell it failed at ss (12.814% over 3,952 entries) and at ff (18.132% over 5,564) and passed at tt. Each cell's own median, from signoff's models/reference.CORNER.csv, decided what is written (grids/timing_write.csv):
+
+======== ============== ============== ==============
+Cell     tt             ss             ff
+======== ============== ============== ==============
+a221oi_1 5.30 written   4.49 written   36.23 left out
+clkinv_8 6.90 written   13.98 left out 5.37 written
+ebufn_4  13.28 left out 15.94 left out 18.53 left out
+mux2i_2  10.34 left out 21.53 left out 8.43 written
+nand3_1  9.52 written   8.63 written   22.68 left out
+======== ============== ============== ==============
+
+Medians are in %, of |ours - kit| / |kit| over delays and slews. a221oi_1 at ff would be left out for its grids as well. The eight cells left out at a corner are written there with their pins and function, marked dont_use, and stand in signoff/pending as ``missed:arc:CELL/*/CORNER`` with their medians. Three cells are written at tt, two at ss and two at ff, and ebufn_4 at none. No threshold, waveform, supply, temperature or model was changed to move a cell across 10%.
 
 Mapping with Yosys (probe)
 --------------------------
