@@ -67,7 +67,7 @@ grids: $(VENV)/installed
 	$(DRIFT) --jobs $(JOBS) extract
 	$(DRIFT) --jobs $(JOBS) grids --corners tt ss ff
 
-samples: lib
+samples: timing
 	mkdir -p lib
 	cp build/lib/uxmal_*.lib lib/
 
