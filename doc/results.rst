@@ -51,7 +51,7 @@ Run     What was run
 43      A scratch Yosys probe on lib/uxmal_tt.lib of commit 37fcda1, on two cores (``taskset -c 6,7``): a small design of our own (NAND3, AOI221, MUX2I, inverters, an XOR, a three-state output and six flops, three of them a scan chain) read by Yosys 0.69 and mapped with ``dfflibmap`` and ``abc -liberty`` onto lib/uxmal_tt.lib, onto copies of it with cells removed, marked dont_use or added from the kit, and onto a six-cell library cut from the kit's tt Liberty; then OpenSTA 3.1 on the one mapping that succeeded. Its scripts were not committed
 44      ``uxmal-drift --jobs 6 timing-grids --corners tt ss ff`` (the refinement step of ``make timing-grids``) on commit 2ac0344 in the clone of run 39, pinned to six cores (``taskset -c 2-7``), 2026-12-23, 10 min 7 s, while run 41 used the other two. Its grids/timing.csv is committed as 6c4e465
 45      ``make timing-write JOBS=6`` on commit 6619033 in the same clone, pinned to six cores: ``make lib``, ``uxmal-drift timing --timing-library-only`` on the grids of run 44 (5 min 30 s in all), ``signoff run signoff/drift.toml --only reference -D lib_dir=build/lib/timing`` and ``uxmal-drift timing-write``. Its grids/timing_write.csv is committed as cedbc90
-46      ``uxmal-drift --jobs 6 timing``, ``make samples`` and ``make signoff`` (every cell given to the bench ``vivo``, on the VIVO tables of run 39) on commit 40f6052 in the same clone, pinned to six cores
+46      ``make samples JOBS=6`` (``make lib``, ``make timing`` on the committed grids and decision, and the copy to lib/) and ``make signoff`` (every cell given to the bench ``vivo``, on the VIVO tables of run 39) on commit 3f30842 in the same clone, pinned to six cores
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit

@@ -23,6 +23,7 @@ CAUGHT_BY = {
     "stored_state_free": ["tests/test_vivo.py::test_a_clk_dut_gives_the_same_rop_alone_and_in_the_full_deck"],
     "timing_fastest_state": ["tests/test_timing.py::test_slowest_state_in_both_orders"],
     "timing_no_centre_checks": ["tests/test_timing.py::test_a_bump_inside_a_cell_splits_both_axes"],
+    "timing_coarse_step": ["tests/test_timing.py::test_one_point_against_ngspice_measures"],
     "timing_edges_swapped": ["tests/test_timing.py::test_rows_carry_each_edge_under_its_own_name"],
     "points_share_transients": [
         "tests/test_vivo.py::test_a_point_gives_the_same_rop_alone_and_among_the_points_of_its_table"],

@@ -102,37 +102,44 @@ def test_an_input_that_never_crosses_fails():
 
 # Against a second simulation
 
-SECOND_DECK = """* nand3_1 A to Y by .meas
-.lib "{models}" tt
+SECOND_DECK = """* {cell} A to Y by .meas
+.lib "{models}" {corner}
 .include "{netlist}"
-.temp 25
+.temp {temp}
 .option method=trap
-vvdd vdd 0 1.8
-vin in 0 pwl(0 0 100p 0 {rise_end} 1.8 {fall_start} 1.8 {fall_end} 0)
-x1 in vdd vdd 0 0 vdd vdd y sky130_fd_sc_hd__nand3_1
-cl y 0 8.55846f
-.tran 10p {stop} 0 10p
-.meas tran fall_delay trig v(in) val=0.9 rise=1 targ v(y) val=0.9 fall=1
-.meas tran fall_slew trig v(y) val=1.44 fall=1 targ v(y) val=0.36 fall=1
-.meas tran rise_delay trig v(in) val=0.9 fall=1 targ v(y) val=0.9 rise=1
-.meas tran rise_slew trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1
+vvdd vdd 0 {vdd}
+vin in 0 pwl(0 0 100p 0 {rise_end} {vdd} {fall_start} {vdd} {fall_end} 0)
+x1 {ports} {cell}
+cl y 0 {load}
+.tran 0.1p {stop} 0 0.1p
+.meas tran fall_delay trig v(in) val={half} rise=1 targ v(y) val={half} fall=1
+.meas tran fall_slew trig v(y) val={upper} fall=1 targ v(y) val={lower} fall=1
+.meas tran rise_delay trig v(in) val={half} fall=1 targ v(y) val={half} rise=1
+.meas tran rise_slew trig v(y) val={lower} rise=1 targ v(y) val={upper} rise=1
 .end
 """
 
 
-def test_one_point_against_ngspice_measures(tmp_path):
-    cell = cell_view(NAND3, tmp_path)
-    (arc,) = [arc for arc in timing.arcs(cell) if arc.pin == "A"]
-    point = timing.Point(0.122474e-9, 8.55846e-15)
-    figures, _ = timing.run_state(cell, arc, arc.states[0], [point], tmp_path / "bench")
+@pytest.mark.parametrize("cell, corner, vdd, temp, ports, slew, load", [
+    (NAND3, "tt", 1.8, 25, "in vdd vdd 0 0 vdd vdd y", 0.122474e-9, 8.55846e-15),
+    # an output edge of 16 ps, which 10 ps time steps put at 19.55 ps
+    ("sky130_fd_sc_hd__clkinv_8", "ff", 1.95, -40, "in 0 0 vdd vdd y", 0.0531329e-9, 0.5e-15),
+])
+def test_one_point_against_ngspice_measures(tmp_path, cell, corner, vdd, temp, ports, slew, load):
+    view = cell_view(cell, tmp_path, corner)
+    (arc,) = [arc for arc in timing.arcs(view) if arc.pin == "A"]
+    point = timing.Point(slew, load)
+    figures, _ = timing.run_state(view, arc, arc.states[0], [point], tmp_path / "bench")
 
-    # the slew is read between 20% and 80%, so the full ramp is 0.122474 ns / 0.6
-    ramp = 0.122474e-9 / 0.6
+    # the slew is read between 20% and 80%, so the full ramp is the slew / 0.6; 0.1 ps steps
+    ramp = slew / 0.6
     window = timing.first_window(point)
     rise_end = 100e-12 + ramp
     fall_start = rise_end + window
-    deck = SECOND_DECK.format(models=Kit().models, netlist=Kit().cell_netlist, rise_end=rise_end,
-                              fall_start=fall_start, fall_end=fall_start + ramp, stop=fall_start + ramp + window)
+    deck = SECOND_DECK.format(cell=cell, models=Kit().models, corner=corner, netlist=Kit().cell_netlist, temp=temp,
+                              vdd=vdd, ports=ports, load=load, rise_end=rise_end, fall_start=fall_start,
+                              fall_end=fall_start + ramp, stop=fall_start + ramp + window, half=0.5 * vdd,
+                              lower=0.2 * vdd, upper=0.8 * vdd)
     output = spice.run(deck, tmp_path / "meas", name="meas")
     measured = spice.parse_values(output, ["fall_delay", "fall_slew", "rise_delay", "rise_slew"])
 

@@ -15,6 +15,12 @@ QUANTITIES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "f
 START = 100e-12
 MAX_STEP = 10e-12
 
+# An output edge must span 40 time steps: 10 ps steps put clkinv_8's rise transition at ff
+# (53 ps slew, 0.5 fF) at 19.55 ps against 16.34 ps with 0.5 ps steps. A point whose faster
+# transition is shorter runs once more with the step at a 40th of it, no less than 0.1 ps.
+STEPS_PER_EDGE = 40
+MIN_STEP = 0.1e-12
+
 # The output must settle within 2% of VDD by the end of each edge's window. The first
 # window is 2 ns plus 50 kOhm times the load, and a point that has not settled runs again
 # with the window doubled, at most three times.
@@ -152,12 +158,13 @@ class Deck:
     both edges of the arc.
     """
 
-    def __init__(self, cell, arc, state, points, windows):
+    def __init__(self, cell, arc, state, points, windows, steps=None):
         self.cell = cell
         self.arc = arc
         self.state = state
         self.points = list(points)
         self.windows = windows
+        self.steps = steps or {}
 
     def ramps(self, point):
         return self.cell.ramp(point.slew, "rise"), self.cell.ramp(point.slew, "fall")
@@ -198,7 +205,8 @@ class Deck:
             lines.append(f"* point {index}: {point.label()}")
             lines.append(f"alter @vin[pwl] = [ {self.pwl(point)} ]")
             lines.append(f"alter cl = {spice.number(point.load)}")
-            lines.append(f"tran {spice.number(MAX_STEP)} {spice.number(self.stop(point))} 0 {spice.number(MAX_STEP)}")
+            step = spice.number(self.steps.get(point, MAX_STEP))
+            lines.append(f"tran {step} {spice.number(self.stop(point))} 0 {step}")
             lines.append(f"wrdata {self.waveform(index)} v(in) v({output_net})")
             lines.append("destroy all")
         title = f"{self.arc.label()}, state {state_name(self.state)}, {len(self.points)} points"
@@ -218,51 +226,64 @@ def run_state(cell, arc, state, points, run_dir, name="delay"):
     """{point: {output edge: (delay, transition)}} of one side state, in seconds.
 
     A point whose output has not settled runs again with its window doubled, at most
-    SETTLE_DOUBLINGS times. Any other failed measurement raises with the arc, state and point.
+    SETTLE_DOUBLINGS times, and a point whose faster output transition spans fewer than
+    STEPS_PER_EDGE time steps runs once more with a finer step. Any other failed measurement
+    raises with the arc, state and point.
     """
     windows = {point: first_window(point) for point in points}
+    steps = {point: MAX_STEP for point in points}
+    doublings = {point: 0 for point in points}
+    refined = set()
     figures = {}
     pending = list(points)
     facts = {"points": len(points), "transients": 0, "seconds": 0.0}
-    for attempt in range(SETTLE_DOUBLINGS + 1):
-        deck = Deck(cell, arc, state, pending, windows)
-        folder = Path(run_dir)
-        folder.mkdir(parents=True, exist_ok=True)
+    folder = Path(run_dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    for attempt in range(SETTLE_DOUBLINGS + 2):
+        deck = Deck(cell, arc, state, pending, windows, steps)
         for stale in folder.glob("delay_*.dat"):
             stale.unlink()
         output = spice.run(deck.text(), folder, name=f"{name}_{attempt}")
         facts["transients"] += len(pending)
         facts["seconds"] += output.seconds
-        unsettled = []
+        again = []
         try:
             for index, point in enumerate(pending):
+                where = f"{arc.label()} state {state_name(state)} {point.label()}"
                 columns = waveform.read_wrdata(folder / deck.waveform(index))
                 output_net = cell.net("d", arc.output).lower()
                 if "in" not in columns or output_net not in columns:
-                    raise DriftError(f"{arc.label()} state {state_name(state)} {point.label()}: waveform of "
-                                     f"{output_net} not written (log {output.log})")
+                    raise DriftError(f"{where}: waveform of {output_net} not written (log {output.log})")
                 try:
-                    figures[point] = {
+                    found = {
                         arc.output_edge(input_edge): edge_figures(
                             columns["time"], columns["in"], columns[output_net], cell.vdd, cell.thresholds,
                             input_edge, arc.output_edge(input_edge), begin, end)
                         for input_edge, begin, end in deck.edges(point)}
                 except NotSettled as error:
-                    if attempt == SETTLE_DOUBLINGS:
-                        raise DriftError(f"{arc.label()} state {state_name(state)} {point.label()}: {error} after "
-                                         f"{SETTLE_DOUBLINGS} doublings of the window") from None
-                    unsettled.append(point)
+                    if doublings[point] == SETTLE_DOUBLINGS:
+                        raise DriftError(f"{where}: {error} after {SETTLE_DOUBLINGS} doublings of the window") from None
+                    doublings[point] += 1
+                    windows[point] *= 2
+                    again.append(point)
+                    continue
                 except DriftError as error:
-                    raise DriftError(f"{arc.label()} state {state_name(state)} {point.label()}: {error}") from None
+                    raise DriftError(f"{where}: {error}") from None
+                wanted = max(min(transition for _, transition in found.values()) / STEPS_PER_EDGE, MIN_STEP)
+                if point not in refined and steps[point] > wanted:
+                    refined.add(point)
+                    steps[point] = wanted
+                    again.append(point)
+                    continue
+                figures[point] = found
         finally:
             for stale in folder.glob("delay_*.dat"):
                 stale.unlink()
-        if not unsettled:
+        if not again:
             return figures, facts
-        for point in unsettled:
-            windows[point] *= 2
-        pending = unsettled
-    raise DriftError(f"{arc.label()}: unreachable")
+        pending = again
+    raise DriftError(f"{arc.label()} state {state_name(state)}: points still pending after "
+                     f"{SETTLE_DOUBLINGS + 2} runs")
 
 
 # Build

@@ -16,3 +16,4 @@ Deliberate test bugs: patches that tests/test_faults.py applies to a copy of the
 | timing_fastest_state | an arc carries the fastest of its side states | test_timing.py, the slowest state in both orders |
 | timing_edges_swapped | the output rise is written as the fall and the fall as the rise | test_timing.py, each edge under its own name |
 | timing_no_centre_checks | the timing refinement checks the midpoints of grid edges only | test_timing.py, a bump inside a cell |
+| timing_coarse_step | a fast output edge keeps the 10 ps time step | test_timing.py, one point against ngspice's measures |
