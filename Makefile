@@ -67,7 +67,7 @@ grids: $(VENV)/installed
 	$(DRIFT) --jobs $(JOBS) extract
 	$(DRIFT) --jobs $(JOBS) grids --corners tt ss ff
 
-samples: timing
+samples: lib
 	mkdir -p lib
 	cp build/lib/uxmal_*.lib lib/
 
@@ -86,7 +86,7 @@ endef
 signoff: $(VENV)/installed
 	$(call run_signoff,-D vivo_cells="$(VIVO_CELLS)")
 
-test: pytest lib vivo-sample firststage timing
+test: pytest lib vivo-sample firststage
 	$(call run_signoff)
 
 clean:

@@ -323,7 +323,7 @@ Every combinational arc is measured over input transition and output load on a g
 
 The input is a straight ramp whose 20 to 80% time is the index value, so the full ramp is the index value divided by 0.6, with the thresholds and ``slew_derate_from_library`` read from the kit's Liberty of the corner. Delays run from 50% of the input to 50% of the output and transitions from 20% to 80% of the output. A pin is grouped by its timing sense in each sensitizing side state. mux2i_2 S inverts A1 with A0 low and follows A0 with A1 low, so it has a negative_unate and a positive_unate group, as the kit writes it. The kit gives these arcs no ``when``, so each entry carries the slowest side state of its group at that point, and the row names the state.
 
-Each side state of an arc is one DUT copy in a process of its own (decks/delay.sp), and its 49 points run one to a transient, with ``alter`` changing the ramp and the load between them, as in the VIVO deck. A transient rises the input, waits for the output to settle, and falls it again, so it gives both edges. The output must rest within 10% of VDD of its starting rail when an edge starts, and must be within 2% of VDD of the other rail when the edge's window ends. The first window is 2 ns plus 50 kOhm times the load, and a point whose output has not settled runs again with its window doubled, at most three times. The maximum time step is 10 ps. Any other failed measurement stops its arc, which writes nothing and is listed in timing_failed.csv with its reason, and the cell's other arcs are written. On nand3_1 A at tt (0.122474 ns, 8.55846 fF) the bench's delays and transitions agree with ngspice's own ``.meas`` on a separate deck to 0.2% (``test_timing.py::test_one_point_against_ngspice_measures``).
+Each side state of an arc is one DUT copy in a process of its own (decks/delay.sp), and its 49 points run one to a transient, with ``alter`` changing the ramp and the load between them, as in the VIVO deck. A transient rises the input, waits for the output to settle, and falls it again, so it gives both edges. The output must rest within 10% of VDD of its starting rail when an edge starts, and must be within 2% of VDD of the other rail when the edge's window ends. The first window is 2 ns plus 50 kOhm times the load, and a point whose output has not settled runs again with its window doubled, at most three times. The maximum time step is 10 ps, and a point whose faster output transition spans fewer than 40 steps runs once more with the step at a 40th of that transition, no less than 0.1 ps. With 10 ps steps throughout, clkinv_8's rise transition at ff (53 ps slew, 0.5 fF) came out at 19.55 ps against 16.34 ps with 0.5 ps steps, and signoff's arcs check failed it (doc/results.rst, run 46). Any other failed measurement stops its arc, which writes nothing and is listed in timing_failed.csv with its reason, and the cell's other arcs are written. On nand3_1 A at tt (0.122474 ns, 8.55846 fF) and on that clkinv_8 point, the bench's delays and transitions agree within 0.2% with ngspice's own ``.meas`` on a separate deck with 0.1 ps steps (``test_timing.py::test_one_point_against_ngspice_measures``).
 
 Timing grids
 ~~~~~~~~~~~~

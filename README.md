@@ -13,7 +13,7 @@ This release characterises six cells with the trap method:
 | sky130_fd_sc_hd__ebufn_4 | three-state buffer | A, TE_B, and the output Z with the driver off |
 | sky130_fd_sc_hd__sdfxtp_1 | scan flop | CLK, D, SCD, SCE |
 
-The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv and are not written into the Liberty yet, because OpenSTA warns on a timing group that holds only noise tables, and they come with the timing arcs. The tables of multi-stage pins (mux2i_2 S, ebufn_4 A and TE_B, the four sdfxtp_1 pins) are judged on the first-stage outputs and will stay in vivo.csv only. The delay and transition tables of the combinational arcs are measured by `make timing` and written for each cell whose own median error against the kit's tables is at most 10% at that corner, as grids/timing_write.csv records. A cell above it is written without timing, marked dont_use, and stands in signoff/pending. The gear method, the flop and three-state arcs, the ring oscillator and the baseline comparison are not built yet, and each stands as a row of signoff/pending.
+The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv and are not written into the Liberty yet, because OpenSTA warns on a timing group that holds only noise tables, and they come with the timing arcs. The tables of multi-stage pins (mux2i_2 S, ebufn_4 A and TE_B, the four sdfxtp_1 pins) are judged on the first-stage outputs and will stay in vivo.csv only. The delay and transition tables of the combinational arcs are measured by `make timing` and written for each cell whose own median error against the kit's tables is at most 10% at that corner, as grids/timing_write.csv records. A cell above it is written without timing, marked dont_use, and stands in signoff/pending. CI does not build the timing tables yet, so CI's library and the samples in lib/ carry no timing (pending row `unbuilt:timing:arcs`). The gear method, the flop and three-state arcs, the ring oscillator and the baseline comparison are not built yet, and each stands as a row of signoff/pending.
 
 ## Commands
 
