@@ -197,12 +197,12 @@ The review of the plan for the timing arcs probed the write rule on the kit's ta
      - ``test_timing.py::test_a_timing_group_and_dont_use_round_trip_through_our_liberty``; run 43
    * - T2
      - A CI sample of timing arcs computes other per-cell medians than the full build, so CI would write other cells and ``[[rebuilt]]`` would fail.
-     - Fixed. The full build commits its decision as grids/timing_write.csv and CI writes with it. CI builds every combinational arc on the committed grids, so it has no sample.
-     - ``test_timing.py::test_the_write_rule_just_inside_and_just_past_ten_percent`` and ``::test_pending_lists_exactly_the_cells_left_out``; the rebuilt check of run 47
+     - Partly built. The full build commits its decision as grids/timing_write.csv, and ``make timing`` writes with it. CI does not build the timing tables yet (``unbuilt:timing:arcs``), so no CI run has written timing or compared a library with timing in ``[[rebuilt]]``.
+     - ``test_timing.py::test_the_write_rule_just_inside_and_just_past_ten_percent`` and ``::test_pending_lists_exactly_the_cells_left_out``; run 49
    * - T4
      - signoff's reference check compares at our own table points with the kit's table interpolated there, not at the kit's 7 by 7 entries, so a median of our own at the kit's points is not the figure that signoff judges.
      - Fixed. ``make timing-write`` takes each cell's median from signoff's own models/reference.CORNER.csv of a ``--only reference`` run on the library with every timing group.
-     - ``test_timing.py::test_reference_medians_by_cell``, ``::test_a_garbled_reference_table_fails`` and ``::test_a_missing_reference_table_fails``; run 45
+     - ``test_timing.py::test_reference_medians_by_cell``, ``::test_a_garbled_reference_table_fails`` and ``::test_a_missing_reference_table_fails``; run 49
    * - T5
      - The VIVO tables that would ride in the timing groups of a left-out cell vanish from the Liberty with no row.
      - Not built yet. No VIVO table is written into the Liberty (``unbuilt:vivo:liberty_noise_groups``), and the VIVO figures are judged from vivo.csv.

@@ -333,7 +333,7 @@ Timing grids
 What is written
 ~~~~~~~~~~~~~~~
 
-Every table is built at every corner, written or not, and ``make timing`` puts all of them into build/lib/timing/uxmal_CORNER.lib, which says in its header that it holds cells left out of the written library and is never copied to lib/. ``make timing-write`` runs signoff's reference check on that library (``-D lib_dir=build/lib/timing``) and reads its models/reference.CORNER.csv, which compares our table entries with the kit's tables at the same points. A cell whose own median error of delays and slews is at most 10% at a corner is written there with its timing. A cell above it keeps its pins and function, carries ``dont_use : true`` so that Yosys never maps onto it, and stands in signoff/pending as ``missed:arc:CELL/*/CORNER`` with its median. The rule is the same for every cell at every corner, and since at least half of each written cell's entries lie within 10%, so do half of all the written entries, and signoff's reference check on the written library passes. The decision is committed as grids/timing_write.csv, and CI writes with it. signoff's reference and arcs checks judge what is written, and both fail CI when they miss.
+Every table is built at every corner, written or not, and ``make timing`` puts all of them into build/lib/timing/uxmal_CORNER.lib, which says in its header that it holds cells left out of the written library and is never copied to lib/. ``make timing-write`` runs signoff's reference check on that library (``-D lib_dir=build/lib/timing``) and reads its models/reference.CORNER.csv, which compares our table entries with the kit's tables at the same points. A cell whose own median error of delays and slews is at most 10% at a corner is written there with its timing. A cell above it keeps its pins and function, carries ``dont_use : true`` so that Yosys never maps onto it, and stands in signoff/pending as ``missed:arc:CELL/*/CORNER`` with its median. The rule is the same for every cell at every corner, and since at least half of each written cell's entries lie within 10%, so do half of all the written entries, and signoff's reference check on the written library passes. The decision is committed as grids/timing_write.csv, and ``make timing`` writes with it, because a sample would compute other medians. signoff's reference and arcs checks judge what is written, and both fail when they miss. CI does not build the timing tables yet (pending row ``unbuilt:timing:arcs``), so its written library and lib/ carry no timing.
 
 Rules for parts not built yet
 -----------------------------

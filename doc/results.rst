@@ -52,6 +52,9 @@ Run     What was run
 44      ``uxmal-drift --jobs 6 timing-grids --corners tt ss ff`` (the refinement step of ``make timing-grids``) on commit 2ac0344 in the clone of run 39, pinned to six cores (``taskset -c 2-7``), 2026-12-23, 10 min 7 s, while run 41 used the other two. Its grids/timing.csv is committed as 6c4e465
 45      ``make timing-write JOBS=6`` on commit 6619033 in the same clone, pinned to six cores: ``make lib``, ``uxmal-drift timing --timing-library-only`` on the grids of run 44 (5 min 30 s in all), ``signoff run signoff/drift.toml --only reference -D lib_dir=build/lib/timing`` and ``uxmal-drift timing-write``. Its grids/timing_write.csv is committed as cedbc90
 46      ``make samples JOBS=6`` (``make lib``, ``make timing`` on the committed grids and decision, and the copy to lib/) and ``make signoff`` (every cell given to the bench ``vivo``, on the VIVO tables of run 39) on commit 3f30842 in the same clone, pinned to six cores
+47      A scratch script on commit 3f30842 with the extraction of run 39: ``timing.run_state`` on clkinv_8 A at ff (53.1329 ps, 0.5 fF) with maximum steps of 10, 2 and 0.5 ps, and with ``.option trtol=1`` and ``reltol=1e-4`` at 10 ps
+48      ``uxmal-drift --jobs 6 timing-grids --corners tt ss ff`` on commit 66d334a (the finer step for fast edges) in the clone of run 39, pinned to six cores, 2026-12-23, 24 min 55 s (128 CPU minutes). Its grids/timing.csv is committed as e7c9800
+49      ``make timing-write JOBS=6`` on commit 7d4170f with the grids of run 48 in the same clone, pinned to six cores
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -639,21 +642,25 @@ ngspice time per corner: tt 204 s, ss 385 s and ff 266 s, 14.3 CPU minutes in al
 Timing grids and what is written
 --------------------------------
 
-Run 44 refined the kit's index of the 14 timing groups at each corner, 42 grids, in 10 minutes on six workers (52 CPU minutes, 14,161 points run). 20 grids fit on the kit's own 7 by 7 index, and 20 more after one to three halvings, the worst of them at 0.9949 of the bound (nand3_1 C at ff). a221oi_1 A1 and A2 at ff still miss after three halvings, at 1.4904 and 2.3493 of the bound, with their axes refined near the fastest transitions and the smallest loads. The grids hold 775 points at tt, 988 at ss and 1,391 at ff, against 686 on the kit's index.
+Runs 44 and 45 took the grids and the write decision with a 10 ps time step throughout. Run 46 then wrote the timing of the cells that decision wrote and ran ``make signoff``. Its reference check passed at every corner on the written cells, and its arcs check passed 247 of 248 items but failed clkinv_8's rise transition at ff, at 53.13 ps and 0.5 fF: the table gave 19.55 ps and signoff's ngspice 16.05 ps (+21.8%, 2 ps allowed). Run 47 traced it to the time step. The same point gave 19.55 ps with 10 ps steps, 16.47 ps with 2 ps and 16.34 ps with 0.5 ps, and the fall transition 15.03, 12.90 and 12.81 ps. A tighter ``trtol`` and ``reltol`` at 10 ps gave 16.85 ps. A point whose output edge spans fewer than 40 steps now runs again with a finer step (doc/method.rst, Delay and transition), and the point gives 16.33 ps.
 
-Run 45 built every table on those grids and ran signoff's reference check on the library that holds every timing group. Pooled over every cell it failed at ss (12.814% over 3,952 entries) and at ff (18.132% over 5,564) and passed at tt. Each cell's own median, from signoff's models/reference.CORNER.csv, decided what is written (grids/timing_write.csv):
+Run 48 refined the kit's index of the 14 timing groups at each corner again with that rule, 42 grids, in 25 minutes on six workers (128 CPU minutes, 14,215 points run). 20 grids fit on the kit's own 7 by 7 index, and 20 more after one to three halvings, the worst of them at 0.9945 of the bound (nand3_1 C at ff). a221oi_1 A1 and A2 at ff still miss after three halvings, at 1.7854 and 1.2066 of the bound, with their axes refined near the fast transitions and the small loads. The grids hold 775 points at tt, 988 at ss and 1,388 at ff, against 686 on the kit's index.
+
+Run 49 built every table on those grids, 38.3 CPU minutes over three corners (12 min 11 s on six workers with ``make lib``), and ran signoff's reference check on the library that holds every timing group. Pooled over every cell it failed at ss (12.907% over 3,952 entries) and at ff (18.313% over 5,552) and passed at tt. Each cell's own median, from signoff's models/reference.CORNER.csv, decided what is written (grids/timing_write.csv):
 
 ======== ============== ============== ==============
 Cell     tt             ss             ff
 ======== ============== ============== ==============
-a221oi_1 5.30 written   4.49 written   36.23 left out
-clkinv_8 6.90 written   13.98 left out 5.37 written
-ebufn_4  13.28 left out 15.94 left out 18.53 left out
-mux2i_2  10.34 left out 21.53 left out 8.43 written
-nand3_1  9.52 written   8.63 written   22.68 left out
+a221oi_1 5.39 written   4.48 written   36.01 left out
+clkinv_8 7.27 written   14.22 left out 5.20 written
+ebufn_4  13.40 left out 15.93 left out 18.43 left out
+mux2i_2  10.87 left out 21.55 left out 8.64 written
+nand3_1  9.51 written   8.75 written   22.63 left out
 ======== ============== ============== ==============
 
-Medians are in %, of |ours - kit| / |kit| over delays and slews. a221oi_1 at ff would be left out for its grids as well. The eight cells left out at a corner are written there with their pins and function, marked dont_use, and stand in signoff/pending as ``missed:arc:CELL/*/CORNER`` with their medians. Three cells are written at tt, two at ss and two at ff, and ebufn_4 at none. No threshold, waveform, supply, temperature or model was changed to move a cell across 10%.
+Medians are in %, of \|ours - kit\| / \|kit\| over delays and slews. Run 45, with 10 ps steps, wrote and left out the same cells with medians up to 0.53 points apart. a221oi_1 at ff would be left out for its grids as well. The eight cells left out at a corner keep their pins and function, are marked dont_use, and stand in signoff/pending as ``missed:arc:CELL/*/CORNER`` with their medians. Three cells are written at tt, two at ss and two at ff, and ebufn_4 at none. No threshold, waveform, supply, temperature or model was changed to move a cell across 10%.
+
+CI does not build the timing tables yet. The full build's 38 CPU minutes do not fit the 12 minutes on two cores that CI may spend on them, and a sample of whole cells with the ring's arcs is not chosen yet, so lib/ and CI's written library carry no timing. With the finer step, signoff's arcs check has not yet been run on a written library (run 46 ran it with 10 ps steps).
 
 Mapping with Yosys (probe)
 --------------------------
