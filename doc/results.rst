@@ -54,7 +54,7 @@ Run     What was run
 46      ``make samples JOBS=6`` (``make lib``, ``make timing`` on the committed grids and decision, and the copy to lib/) and ``make signoff`` (every cell given to the bench ``vivo``, on the VIVO tables of run 39) on commit 3f30842 in the same clone, pinned to six cores
 47      A scratch script on commit 3f30842 with the extraction of run 39: ``timing.run_state`` on clkinv_8 A at ff (53.1329 ps, 0.5 fF) with maximum steps of 10, 2 and 0.5 ps, and with ``.option trtol=1`` and ``reltol=1e-4`` at 10 ps
 48      ``uxmal-drift --jobs 6 timing-grids --corners tt ss ff`` on commit 66d334a (the finer step for fast edges) in the clone of run 39, pinned to six cores, 2026-12-23, 24 min 55 s (128 CPU minutes). Its grids/timing.csv is committed as e7c9800
-49      ``make timing-write JOBS=6`` on commit 7d4170f with the grids of run 48 in the same clone, pinned to six cores
+49      ``make timing-write JOBS=6`` on commit 7d4170f with the grids of run 48 in the same clone, pinned to six cores, 2026-12-23, 12 min 11 s. Its grids/timing_write.csv is committed as ac54703
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit

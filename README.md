@@ -19,7 +19,7 @@ The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv and are not wri
 
 | Command | What it does |
 |---|---|
-| `make drift` | builds the models for the built-in cell list (extraction, LVS, pin capacitance, Liberty, the VIVO tables and the first-stage models of every cell) with a line for each finished job, prints the Miller parts, the VIVO tables and the first-stage DC currents against the kit's ccsn_first_stage data at ss and ff where CORNERS holds them, the VIVO judgement of every table, then the per-pin capacitance table with its kit comparison, and ends with the paths of the results it printed from |
+| `make drift` | builds the models for the built-in cell list (extraction, LVS, pin capacitance, Liberty, the VIVO tables, the first-stage models and the timing tables of every cell) with a line for each finished job, prints the Miller parts, the VIVO tables and the first-stage DC currents against the kit's ccsn_first_stage data at ss and ff where CORNERS holds them, the VIVO judgement of every table, then the per-pin capacitance table with its kit comparison, and ends with the paths of the results it printed from |
 | `make test` | runs pytest, then `make lib`, `make vivo-sample` and `make firststage`, then `signoff run signoff/drift.toml`, prints signoff/pending, and fails when sign-off fails |
 | `make lib` | extraction, LVS, the pin-capacitance bench and the Liberty writer, into build/ |
 | `make vivo` | the VIVO tables of every cell on the committed grids, after `make lib` |
