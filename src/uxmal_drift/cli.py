@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import itertools
 import math
 import os
 import statistics
@@ -434,7 +435,7 @@ def do_timing_grids(kit, cells, corners, workers):
             view = cell_setup.setup(kit, cell, corner, "trap", extracted_path(cell), run_dir)
             (arc,) = [arc for arc in timing.arcs(view) if (arc.pin, arc.sense) == (pin, sense)]
             slews, loads = timing.kit_axes(view, *kit_scales(kit, corner))
-            passes = iter(range(1000))
+            passes = itertools.count()
 
             def run(points):
                 return timing.run_arc(view, arc, points, run_dir, name=f"grid{next(passes)}")
