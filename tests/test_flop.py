@@ -34,7 +34,7 @@ def miller(record):
 
 @pytest.mark.parametrize("edge", [
     "rise",
-    pytest.param("fall", marks=pytest.mark.xfail(strict=True, reason=(
+    pytest.param("fall", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
         "miller fall 0.0084 fF (rise 0.0611 fF) at tt: a_556_369# has risen only 0.067 V when D "
         "reaches the end of the fall window"))),
 ])

@@ -1,8 +1,10 @@
+import os
+import time
 from pathlib import Path
 
 import pytest
 
-from uxmal_drift import DriftError, liberty, mapping
+from uxmal_drift import DriftError, liberty, mapping, tools
 from uxmal_drift import kit as kits
 from uxmal_drift.kit import Kit
 
@@ -130,21 +132,78 @@ def test_a_library_without_timing_leaves_every_endpoint_without_path(tmp_path):
     assert "no path to y" in result.faults and "no path to y_n" in result.faults
 
 
-# The committed libraries: the misses stay listed until the cells and arcs they need are written
+# The committed libraries: the misses stay listed until the cells and arcs they need are written.
+# Each listed miss names the faults that make it; any other outcome, a run stopped by its hang
+# guard among them, fails the test.
 
-@pytest.mark.parametrize("corner", [
-    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason=(
-        "ebufn_4 is dont_use, so the three-state buffer stays $_TBUF_, and sdfxtp_1 has no timing, so no path "
-        "reaches the flop's D or q (run 52)"))),
-    pytest.param("ss", marks=pytest.mark.xfail(strict=True, reason=(
-        "the written cells at ss in lib/ are nand3_1 alone, with no inverter, and ABC stops with status B "
-        "(run 52)"))),
-    pytest.param("ff", marks=pytest.mark.xfail(strict=True, reason=(
-        "the written cells at ff in lib/ are clkinv_8 alone, and ABC stops: library with only 2 cell classes "
-        "(run 52)"))),
-])
+LISTED_MISSES = {
+    "tt": ("ebufn_4 is dont_use, so the three-state buffer stays $_TBUF_, and sdfxtp_1 has no timing, so no path "
+           "reaches the flop's D or q (run 52)",
+           ["\\$_TBUF_ is not one of our cells", "no path to q", "no path to z"]),
+    "ss": ("the written cells at ss in lib/ are nand3_1 alone, with no inverter, and ABC's mapper stops with a "
+           "segmentation fault (run 52)",
+           ["Yosys could not map: ABC: Segmentation fault"]),
+    "ff": ("the written cells at ff in lib/ are clkinv_8 alone, and ABC stops: library with only 2 cell classes "
+           "(run 52)",
+           ["Yosys could not map: ABC: Library with only 2 cell classes cannot be used."]),
+}
+
+
+def listed_miss(corner, faults):
+    """The reason of a listed miss whose every named fault is among `faults`, else None."""
+    reason, named = LISTED_MISSES[corner]
+    found = all(any(fault.startswith(name) for fault in faults) for name in named)
+    return reason if found else None
+
+
+def test_a_listed_miss_needs_every_fault_it_names():
+    reason, named = LISTED_MISSES["tt"]
+    assert listed_miss("tt", named + ["no path to _36_/D"]) == reason
+    assert listed_miss("tt", named[:-1]) is None
+    assert listed_miss("ss", ["Yosys could not map: exit 1 with no error line (log nokit)"]) is None
+    assert listed_miss("ff", []) is None
+
+
+@pytest.mark.parametrize("corner", sorted(LISTED_MISSES))
 def test_mapping_onto_the_committed_library(corner, tmp_path):
     result = mapping.run(ROOT / "lib" / f"uxmal_{corner}.lib", CASES / "map_design.v", "uxmal_map", "clk",
                          tmp_path / "run", kits.CELLS)
     print("\n".join(result.faults))
-    assert result.faults == []
+    assert result.faults, f"the listed miss at {corner} passes now: take it off LISTED_MISSES"
+    reason = listed_miss(corner, result.faults)
+    assert reason is not None, f"not the listed miss at {corner}: {result.faults}"
+    pytest.xfail(reason)
+
+
+# Hang guard
+
+def stand_in(folder, name, body):
+    """An executable called `name` in `folder` that runs the shell lines of `body`."""
+    folder.mkdir(exist_ok=True)
+    path = folder / name
+    path.write_text("#!/bin/sh\n" + body)
+    path.chmod(0o755)
+    return path
+
+
+def test_a_yosys_that_never_exits_fails_within_its_guard(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    stand_in(bin_dir, "yosys", "echo started\nsleep 600 &\necho $! > child.pid\nwait\n")
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    monkeypatch.setitem(tools.GUARD_SECONDS, "yosys", 2)
+    path = timed_library(tmp_path / "timed.lib")
+
+    start = time.monotonic()
+    with pytest.raises(DriftError, match=r"map timed.lib: yosys did not finish within its hang guard of 2 s.*yosys.out"):
+        mapping.run(path, CASES / "map_nand_inv.v", "uxmal_nand_inv", "clk", tmp_path / "run", kits.CELLS)
+    assert time.monotonic() - start < 2 + 10
+    assert "started" in (tmp_path / "run" / "yosys.out").read_text()
+
+    # the stand-in's own child is stopped with it
+    child = int((tmp_path / "run" / "child.pid").read_text())
+    for _ in range(50):
+        if not Path(f"/proc/{child}").exists() or "Z" in Path(f"/proc/{child}/stat").read_text().split()[2]:
+            break
+        time.sleep(0.1)
+    else:
+        pytest.fail(f"process {child} of the stand-in still runs")

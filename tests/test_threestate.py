@@ -57,7 +57,7 @@ def test_z_settled_charges_agree(z_runs, corner):
 
 
 @pytest.mark.parametrize("state, past_limit", [
-    pytest.param("A0TE_B1", False, marks=pytest.mark.xfail(strict=True, reason=(
+    pytest.param("A0TE_B1", False, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
         "with A low the bare run starts near the periodic state: settled gap 0.0283% without "
         "preconditioning against 0.0304% with it, at tt on the 20-point grid"))),
     ("A1TE_B1", True),
@@ -239,7 +239,7 @@ def test_te_b_enable_depends_on_the_output_state(te_b_runs):
     assert abs(primed["miller_fall"] - bare["miller_fall"]) > 0.05e-15, found
 
 
-@pytest.mark.xfail(strict=True, reason=(
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "expected the precharge to add the output's swing to the total; measured at tt, total fall 6.009 fF "
     "with precharge against 6.195 fF without, because the enable PMOS turns on with its Z side low"))
 def test_te_b_precharge_adds_output_charge(te_b_runs):

@@ -2,10 +2,9 @@
 
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
-from . import DriftError
+from . import DriftError, tools
 from .kit import Kit, full_name
 from .netlist import read_subckt, spice_number
 
@@ -65,18 +64,11 @@ def _kit(kit):
 
 def _run(command, cell, tool, run_dir, environment):
     log = run_dir / f"{tool}.log"
-    env = dict(os.environ, **environment)
-    try:
-        with open(log, "w") as handle:
-            result = subprocess.run(command, cwd=run_dir, env=env, stdin=subprocess.DEVNULL,
-                                    stdout=handle, stderr=subprocess.STDOUT)
-    except OSError as error:
-        raise DriftError(f"{cell}: {tool} could not be started: {command[0]} ({error})") from None
-    text = log.read_text(errors="replace")
+    result = tools.run(command, run_dir, log, cell, dict(os.environ, **environment), merge=True)
     if result.returncode != 0:
-        tail = "\n".join(text.splitlines()[-15:])
+        tail = "\n".join(result.stdout.splitlines()[-15:])
         raise DriftError(f"{cell}: {tool} failed with status {result.returncode}, log {log}:\n{tail}")
-    return text
+    return result.stdout
 
 
 # Extracted netlist

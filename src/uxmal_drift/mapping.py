@@ -9,15 +9,15 @@ OpenSTA no warning, only an endpoint with no path, so every endpoint is asked fo
 import os
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import DriftError, liberty
+from . import DriftError, liberty, tools
 
 ROOT = Path(__file__).resolve().parents[2]
 YOSYS_DIR = ROOT / "yosys"
 STA_SCRIPT = ROOT / "tcl" / "map_sta.tcl"
+ABC_EXE = YOSYS_DIR / "abc_fresh.sh"
 
 FLOP = "sky130_fd_sc_hd__sdfxtp_1"
 FLOP_PINS = ((FLOP, "D"),)
@@ -98,20 +98,26 @@ def yosys_script(library, design, top, netlist, abc_liberty):
     return template.format(
         design=Path(design).resolve(), top=top, abc_liberty=Path(abc_liberty).resolve(),
         cell_maps="\n".join(f"techmap -map {path}" for path in maps),
-        helper_map=YOSYS_DIR / "helper_map.v", mapped=Path(netlist).resolve())
+        helper_map=YOSYS_DIR / "helper_map.v", mapped=Path(netlist).resolve(), abc_exe=ABC_EXE)
 
 
-def _run(command, run_dir, log_name, environment=None):
-    if shutil.which(command[0]) is None:
-        raise DriftError(f"{command[0]} not found on PATH")
-    result = subprocess.run(command, cwd=run_dir, capture_output=True, text=True,
-                            env=dict(os.environ, **(environment or {})))
-    output = result.stdout + result.stderr
+def _run(command, run_dir, log_name, job, environment=None):
     log = Path(run_dir) / log_name
-    log.write_text(output)
+    result = tools.run(command, run_dir, log, job, dict(os.environ, **(environment or {})))
     if result.returncode != 0:
-        raise DriftError(f"{command[0]} exited {result.returncode} (log {log})")
-    return output
+        raise DriftError(f"{job}: {command[0]} exited {result.returncode} (log {log})")
+    return result.stdout + result.stderr
+
+
+def yosys_errors(run_dir, result):
+    """The error lines of a failed Yosys run, from its log, with the run folder left out."""
+    log = Path(run_dir) / "yosys.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    said = [line.strip() for line in (text + result.stdout + result.stderr).splitlines()
+            if re.match(r"(ABC: )?(ERROR|Error|\*\* cmd error)|ABC: .*(cannot be used|Segmentation fault)",
+                        line.strip())]
+    said = list(dict.fromkeys(line.replace(str(run_dir), "<run>") for line in said))
+    return "; ".join(said) or f"exit {result.returncode} with no error line (log {log})"
 
 
 def netlist_cells(path):
@@ -192,21 +198,21 @@ def run(library_path, design, top, clock, run_dir, ours):
     # Yosys keeps a cache of converted libraries under TMPDIR: one in the run folder, so that no
     # earlier run's conversion is read
     (run_dir / "tmp").mkdir()
-    try:
-        _run(["yosys", "-q", "-l", "yosys.log", "map.ys"], run_dir, "yosys.out", {"TMPDIR": str(run_dir / "tmp")})
-    except DriftError as error:
-        # a library that Yosys cannot map onto is a fault of the library, with Yosys's own words
-        said = [line.strip() for line in (run_dir / "yosys.out").read_text().splitlines()
-                if re.search(r"error|cannot", line, re.IGNORECASE) and "/tmp/" not in line]
-        return Mapping(library, {}, {}, [], netlist, [f"Yosys could not map: {'; '.join(said) or error}"])
+    yosys = tools.run(["yosys", "-q", "-l", "yosys.log", "map.ys"], run_dir, run_dir / "yosys.out",
+                      f"map {Path(library_path).name}", dict(os.environ, TMPDIR=str(run_dir / "tmp")))
+    if yosys.returncode != 0:
+        # a library that Yosys cannot map onto is a fault of the library, with the words of Yosys
+        # and ABC; a run stopped by its hang guard has raised above and is no such fault
+        return Mapping(library, {}, {}, [], netlist, [f"Yosys could not map: {yosys_errors(run_dir, yosys)}"])
     if not netlist.is_file():
         raise DriftError(f"Yosys wrote no netlist (log {run_dir / 'yosys.log'})")
     cells = netlist_cells(netlist)
     if not cells:
         raise DriftError(f"{netlist}: no cell instance")
-    output = _run(["sta", "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)], run_dir, "sta.log",
-                  {"UXMAL_LIBERTY": str(Path(library_path).resolve()), "UXMAL_NETLIST": str(netlist),
+    environment = {"UXMAL_LIBERTY": str(Path(library_path).resolve()), "UXMAL_NETLIST": str(netlist),
                    "UXMAL_TOP": top, "UXMAL_CLOCK": clock,
-                   "UXMAL_FLOP_PINS": " ".join(" ".join(pair) for pair in FLOP_PINS)})
+                   "UXMAL_FLOP_PINS": " ".join(" ".join(pair) for pair in FLOP_PINS)}
+    output = _run(["sta", "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)], run_dir, "sta.log",
+                  f"map {Path(library_path).name}", environment)
     endpoints, warnings = read_sta(output)
     return Mapping(library, cells, endpoints, warnings, netlist, judge(library, cells, endpoints, warnings, ours))

@@ -10,13 +10,11 @@ and loads the last stage with pin A of a seventh nand3_1.
 import math
 import os
 import re
-import shutil
 import statistics
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import DriftError, spice, waveform
+from . import DriftError, spice, tools, waveform
 
 NAND3 = "sky130_fd_sc_hd__nand3_1"
 A221OI = "sky130_fd_sc_hd__a221oi_1"
@@ -315,15 +313,12 @@ def read_sta(output, names):
 
 
 def run_sta(script, environment, run_dir, log_name):
-    if shutil.which("sta") is None:
-        raise DriftError("sta not found on PATH")
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=run_dir,
-                            capture_output=True, text=True, env=dict(os.environ, **environment))
-    output = result.stdout + result.stderr
-    (Path(run_dir) / log_name).write_text(output)
+    log = Path(run_dir) / log_name
+    result = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], run_dir, log,
+                       f"ring {Path(run_dir).name}", dict(os.environ, **environment))
     if result.returncode != 0:
-        raise DriftError(f"sta exited {result.returncode} (log {Path(run_dir) / log_name})")
-    return output
+        raise DriftError(f"sta exited {result.returncode} (log {log})")
+    return result.stdout + result.stderr
 
 
 LAP_NAMES = ("lap_rise", "lap_fall", "end_rise_slew", "end_fall_slew")

@@ -3,12 +3,9 @@
 import math
 import os
 import re
-import shutil
-import subprocess
-import time
 from pathlib import Path
 
-from . import DriftError
+from . import DriftError, tools
 
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 
@@ -48,10 +45,8 @@ def render(template, values):
     return PLACEHOLDER.sub(lambda match: str(values[match.group(1)]), text)
 
 
-def run(deck, run_dir, name="deck", timeout=None):
+def run(deck, run_dir, name="deck"):
     """Run one ngspice process on `deck` in `run_dir`; returns its output text."""
-    if shutil.which("ngspice") is None:
-        raise DriftError("ngspice not found on PATH")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     deck_path = run_dir / f"{name}.sp"
@@ -59,24 +54,15 @@ def run(deck, run_dir, name="deck", timeout=None):
     deck_path.write_text(deck)
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    start = time.monotonic()
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck_path.name],
-            cwd=run_dir, env=environment, capture_output=True, text=True, timeout=timeout,
-        )
-    except subprocess.TimeoutExpired:
-        raise DriftError(f"ngspice did not finish {deck_path}") from None
-    elapsed = time.monotonic() - start
+    result = tools.run(["ngspice", "-b", deck_path.name], run_dir, log_path, str(deck_path), environment)
 
     output = result.stdout + result.stderr
-    log_path.write_text(output)
     if result.returncode != 0:
         raise DriftError(f"ngspice exited {result.returncode} on {deck_path} (log {log_path})")
     errors = [line for line in output.splitlines() if any(p.search(line) for p in ERROR_PATTERNS)]
     if errors:
         raise DriftError(f"ngspice reported an error on {deck_path}: {errors[0].strip()} (log {log_path})")
-    return Output(output, elapsed, log_path)
+    return Output(output, result.seconds, log_path)
 
 
 class Output(str):
