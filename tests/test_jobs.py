@@ -38,6 +38,29 @@ def test_a_failed_job_is_reported_and_the_rest_run():
     assert sorted(ended) == [("a", None, "no deck"), ("b", 2, None)]
 
 
+@pytest.mark.parametrize("broken_first", [True, False])
+def test_a_job_raising_another_exception_fails_alone(broken_first):
+    gate = threading.Event()
+
+    def broken():
+        raise KeyError("slew_ns")
+
+    def held():
+        # ends only after the broken job has been reported, so its result must outlive that failure
+        if not gate.wait(30):
+            raise DriftError("the broken job was never reported")
+        return "kept"
+
+    def done(key, result, error):
+        if key == "broken":
+            gate.set()
+
+    pairs = [("broken", broken), ("held", held), ("quick", lambda: 3)]
+    results, failures = jobs.run_all(pairs if broken_first else pairs[::-1], 3, done)
+    assert results == {"held": "kept", "quick": 3}
+    assert failures == {"broken": "KeyError: 'slew_ns'"}
+
+
 def test_pool_of_no_workers_fails():
     with pytest.raises(DriftError, match="at least 1"):
         jobs.pool_size(0)

@@ -15,7 +15,8 @@ def pool_size(requested=None):
 
 
 def run_all(jobs, workers=None, done=None, cost=None):
-    """Run (key, callable) pairs; returns {key: result} and {key: error text} for the failures.
+    """Run (key, callable) pairs; returns {key: result} and {key: error text} for the failures,
+    whatever exception a failed job raised.
 
     Jobs start in the order given, or by cost(key), largest first, so that a long job does not
     start last and leave the other workers idle. done(key, result, error) is called in the
@@ -32,6 +33,9 @@ def run_all(jobs, workers=None, done=None, cost=None):
                 results[key] = future.result()
             except DriftError as error:
                 failures[key] = str(error)
+            except Exception as error:
+                # a fault of our own code fails its job with its text, and the other jobs go on
+                failures[key] = f"{type(error).__name__}: {error}"
             if done is not None:
                 done(key, results.get(key), failures.get(key))
     return results, failures
