@@ -393,3 +393,172 @@ def test_grids_rewrite_the_tables_they_ran_and_keep_the_others(tmp_path, monkeyp
         assert (grid["points_run"] == 99) is ran, key
         if not ran:
             assert grid["heights"] == committed[key]["heights"] and grid["state"] == committed[key]["state"]
+
+
+# Timing tables read against their committed grids
+
+SLEWS_NS, LOADS_PF = (0.01, 0.011631325, 0.0230506), (0.0005, 0.00115507)
+
+
+@pytest.fixture
+def timing_tables(build, monkeypatch):
+    """A grid of 3 slews by 2 loads for nand3_1 A and B at tt, and rows of A on it as do_timing writes them."""
+    from uxmal_drift import results, timing
+
+    monkeypatch.setattr(cli, "TIMING_GRIDS", build.parents[2] / "grids" / "timing.csv")
+    arcs = [timing.Arc(NAND3, pin, "Y", "negative_unate", ((("B", 1), ("C", 1)),)) for pin in "AB"]
+    timing.write_grids(cli.TIMING_GRIDS, [timing.grid_row("tt", arc, [slew * 1e-9 for slew in SLEWS_NS],
+                                                          [load * 1e-12 for load in LOADS_PF], 0.5, 12)
+                                          for arc in arcs])
+    grid = timing.read_grids(cli.TIMING_GRIDS)["tt", NAND3, "A", "negative_unate"]
+    points = [timing.Point(slew, load) for slew in grid["slews"] for load in grid["loads"]]
+    figures = {point: {"rise": (point.slew + 1e-11, 2e-11), "fall": (point.load * 1e3, 3e-11)} for point in points}
+    rows = timing.arc_rows(arcs[0], {arcs[0].states[0]: figures})
+    results.write_csv(build / "timing.csv", timing.FIELDS, rows)
+    return build / "timing.csv"
+
+
+def keep_lines(path, keep):
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text(lines[0] + "".join(line for line in lines[1:] if keep(line)))
+
+
+def test_a_complete_table_reads_on_its_grid(timing_tables):
+    # B has a grid but no rows: an arc left out whole, as a partial build leaves it
+    (found,) = cli.timing_groups("tt", "trap")[NAND3]["Y"]
+    assert (found["related_pin"], found["timing_sense"]) == ("A", "negative_unate")
+    slews, loads, values = found["tables"]["cell_rise"]
+    assert (slews, loads) == (list(SLEWS_NS), list(LOADS_PF))
+    assert values[1] == [pytest.approx(0.021631325)] * 2
+    assert set(found["tables"]) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
+
+
+def test_a_table_missing_one_grid_slew_fails(timing_tables):
+    keep_lines(timing_tables, lambda line: "slew_ns=0.011631325;" not in line)
+    with pytest.raises(DriftError, match=r"nand3_1 A to Y \(negative_unate\) cell_rise at tt: no row at slew "
+                                         r"0.011631325 ns, load 0.0005 pF of the committed grid \(2 of 6"):
+        cli.timing_groups("tt", "trap")
+
+
+def test_a_table_missing_one_grid_load_fails(timing_tables):
+    keep_lines(timing_tables, lambda line: "load_pf=0.00115507," not in line or "cell_fall" not in line)
+    with pytest.raises(DriftError, match=r"nand3_1 A to Y \(negative_unate\) cell_fall at tt: no row at slew "
+                                         r"0.01 ns, load 0.00115507 pF of the committed grid \(3 of 6"):
+        cli.timing_groups("tt", "trap")
+
+
+def test_a_table_missing_its_last_point_fails(timing_tables):
+    keep_lines(timing_tables, lambda line: "slew_ns=0.0230506;load_pf=0.00115507," not in line
+               or "fall_transition" not in line)
+    with pytest.raises(DriftError, match=r"fall_transition at tt: no row at slew 0.0230506 ns, load 0.00115507 pF"):
+        cli.timing_groups("tt", "trap")
+
+
+def test_a_row_off_the_grid_fails(timing_tables):
+    lines = timing_tables.read_text().splitlines(keepends=True)
+    extra = [line.replace("slew_ns=0.0230506;", "slew_ns=0.05;") for line in lines if "slew_ns=0.0230506;" in line]
+    timing_tables.write_text("".join(lines + extra))
+    with pytest.raises(DriftError, match=r"nand3_1 A to Y \(negative_unate\) cell_rise at tt: a row at slew 0.05 ns, "
+                                         r"load 0.0005 pF, off the committed grid"):
+        cli.timing_groups("tt", "trap")
+
+
+@pytest.mark.parametrize("relative, reads", [(0.9e-8, True), (1.1e-8, False)])
+def test_a_row_just_inside_and_just_past_the_grid_tolerance(timing_tables, relative, reads):
+    moved = f"{0.0230506 * (1 + relative):.12g}"
+    timing_tables.write_text(timing_tables.read_text().replace("slew_ns=0.0230506;", f"slew_ns={moved};"))
+    if reads:
+        slews, _, _ = cli.timing_groups("tt", "trap")[NAND3]["Y"][0]["tables"]["cell_rise"]
+        assert slews[2] == 0.0230506
+    else:
+        with pytest.raises(DriftError, match="a row at slew 0.0230506003 ns, load 0.0005 pF, off the committed grid"):
+            cli.timing_groups("tt", "trap")
+
+
+def test_a_row_given_twice_fails(timing_tables):
+    lines = timing_tables.read_text().splitlines(keepends=True)
+    timing_tables.write_text("".join(lines + lines[1:2]))
+    with pytest.raises(DriftError, match="cell_rise at tt: given twice at slew 0.01 ns, load 0.0005 pF"):
+        cli.timing_groups("tt", "trap")
+
+
+def test_a_table_without_a_grid_fails(timing_tables):
+    text = cli.TIMING_GRIDS.read_text()
+    lines = text.splitlines(keepends=True)
+    cli.TIMING_GRIDS.write_text("".join(line for line in lines if ",A,negative_unate," not in line))
+    with pytest.raises(DriftError, match=r"nand3_1 A to Y \(negative_unate\) at tt has no committed timing grid"):
+        cli.timing_groups("tt", "trap")
+    # a grid of another corner is no grid of this one
+    cli.TIMING_GRIDS.write_text(text.replace("\ntt,", "\nss,"))
+    with pytest.raises(DriftError, match="at tt has no committed timing grid"):
+        cli.timing_groups("tt", "trap")
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: None, "timing grid file not found"),
+    (lambda text: text.replace("slews_ns,", "slews,"), "header is not"),
+    (lambda text: text.replace("0.01 0.011631325", "0.01 x"), "an axis or the worst ratio is not a number"),
+    (lambda text: text.replace(",0.5000,fits", ",0.5000"), "missing field"),
+])
+def test_a_missing_or_garbled_grid_file_fails(timing_tables, garble, message):
+    text = garble(cli.TIMING_GRIDS.read_text())
+    if text is None:
+        cli.TIMING_GRIDS.unlink()
+    else:
+        cli.TIMING_GRIDS.write_text(text)
+    with pytest.raises(DriftError, match=message):
+        cli.timing_groups("tt", "trap")
+
+
+def test_a_row_without_its_point_fails(timing_tables):
+    timing_tables.write_text(timing_tables.read_text().replace("slew_ns=0.01;", "slew_ns=fast;", 1))
+    with pytest.raises(DriftError, match="lack related_pin, timing_sense or a number for slew_ns or load_pf"):
+        cli.timing_groups("tt", "trap")
+
+
+# Each corner's written library follows the failures of that corner only
+
+@pytest.mark.parametrize("corners", [["tt", "ss", "ff"], ["ff", "ss", "tt"]])
+@pytest.mark.parametrize("failing", ["arc", "job"])
+def test_a_failure_at_ss_leaves_only_the_ss_library_unwritten(tmp_path, monkeypatch, capsys, corners, failing):
+    from uxmal_drift import cells, timing
+
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(cli, "TIMING_GRIDS", Path(__file__).parents[1] / "grids" / "timing.csv")
+
+    def setup(kit, cell, corner, method, netlist, run_dir):
+        if corner == "ss" and failing == "job":
+            raise DriftError("ngspice exited 1")
+        # the view is its corner
+        return corner
+
+    def build_cell(corner, grids, run_dir, pins=None):
+        failures = {("B", "negative_unate"): "no output fall crossing"} if corner == "ss" else {}
+        return timing.Build(NAND3, [], failures, {"points": 1, "transients": 1, "processes": 1, "seconds": 1.0})
+
+    def write_written_library(kit, corner, method, partial=()):
+        path = cli.library_path(corner)
+        path.write_text(f"library of this build at {corner}\n")
+        return path
+
+    monkeypatch.setattr(cells, "setup", setup)
+    monkeypatch.setattr(timing, "build_cell", build_cell)
+    monkeypatch.setattr(cli, "write_rule_results", lambda kit, corner, method, built: [])
+    monkeypatch.setattr(cli, "write_timing_library", lambda kit, corner, method: "timing library")
+    monkeypatch.setattr(cli, "write_written_library", write_written_library)
+    # libraries of an earlier build at every corner
+    for corner in corners:
+        cli.library_path(corner).parent.mkdir(parents=True, exist_ok=True)
+        cli.library_path(corner).write_text(f"library of an earlier build at {corner}\n")
+
+    failed = cli.do_timing(Kit(), [NAND3], corners, "trap", 2)
+    assert list(failed) == ([(NAND3, "ss")] if failing == "job" else [(NAND3, "ss", "B", "negative_unate")])
+    assert cli.library_path("tt").read_text() == "library of this build at tt\n"
+    assert cli.library_path("ff").read_text() == "library of this build at ff\n"
+    assert not cli.library_path("ss").exists()
+    assert f"timing ss-trap: {cli.library_path('ss')} removed, as the build failed" in capsys.readouterr().out
+
+    # again, with no library left at ss
+    cli.do_timing(Kit(), [NAND3], corners, "trap", 2)
+    assert not cli.library_path("ss").exists() and cli.library_path("tt").is_file() and cli.library_path("ff").is_file()
+    assert f"timing ss-trap: {cli.library_path('ss')} not written, as the build failed" in capsys.readouterr().out

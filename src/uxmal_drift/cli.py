@@ -394,30 +394,33 @@ def timing_library_path(corner, method="trap"):
 
 
 def timing_groups(corner, method):
-    """{cell: {output: [timing group]}} of timing.csv, each table a full grid in ns and pF."""
+    """{cell: {output: [timing group]}} of timing.csv, each table in ns and pF on the committed
+    grid of its cell, arc and corner. An arc may be absent altogether, as a partial build leaves
+    it, but a table present must have a row at every point of its grid and at no other."""
     from . import results as results_file, timing
 
     path = results_dir(corner, method) / "timing.csv"
+    grids = timing.read_grids(TIMING_GRIDS)
     entries = {}
     for row in results_file.read_csv(path, timing.FIELDS):
-        where = results_file.conditions(row, f"{path} {row['cell']} {row['pin']} {row['quantity']}")
-        key = (row["cell"], row["pin"], where["related_pin"], where["timing_sense"])
-        point = (float(where["slew_ns"]), float(where["load_pf"]))
-        table = entries.setdefault(key, {}).setdefault(row["quantity"], {})
-        if point in table:
-            raise DriftError(f"{path}: {' '.join(key)} {row['quantity']} given twice at {point}")
-        table[point] = row["value"]
+        item = f"{path} {row['cell']} {row['pin']} {row['quantity']}"
+        where = results_file.conditions(row, item)
+        try:
+            key = (row["cell"], row["pin"], where["related_pin"], where["timing_sense"])
+            point = (float(where["slew_ns"]), float(where["load_pf"]))
+        except (KeyError, ValueError):
+            raise DriftError(f"{item}: conditions {row['conditions']!r} lack related_pin, timing_sense or a "
+                             f"number for slew_ns or load_pf") from None
+        entries.setdefault(key, {}).setdefault(row["quantity"], []).append((point, row["value"]))
 
     groups = {}
     for (cell, output, related, sense), tables in entries.items():
-        built = {}
-        for quantity, values in tables.items():
-            slews = sorted({slew for slew, _ in values})
-            loads = sorted({load for _, load in values})
-            missing = [(slew, load) for slew in slews for load in loads if (slew, load) not in values]
-            if missing:
-                raise DriftError(f"{path}: {cell} {related} to {output} {quantity} has no value at {missing[0]}")
-            built[quantity] = (slews, loads, [[values[slew, load] for load in loads] for slew in slews])
+        label = f"{cell} {related} to {output} ({sense})"
+        grid = grids.get((corner, cell, related, sense))
+        if grid is None:
+            raise DriftError(f"{path}: {label} at {corner} has no committed timing grid in {TIMING_GRIDS}")
+        built = {quantity: timing.table_on_grid(grid, points, f"{path}: {label} {quantity} at {corner}")
+                 for quantity, points in tables.items()}
         groups.setdefault(cell, {}).setdefault(output, []).append(
             {"related_pin": related, "timing_sense": sense, "tables": built})
     return groups
@@ -613,9 +616,18 @@ def do_timing(kit, cells, corners, method, workers, with_written=True, partial=N
         built = [cell for cell in whole if (cell, corner) in results and not results[cell, corner].failures]
         results_file.write_csv(folder / "write.csv", WRITE_RESULT_FIELDS, write_rule_results(kit, corner, method, built))
         print(f"timing {corner}-{method}: {folder / 'timing.csv'}, {write_timing_library(kit, corner, method)}")
-        # The written library holds the trap build; gear's tables are compared, never written
-        if not failed and with_written and method == "trap":
-            print(f"timing {corner}-{method}: {write_written_library(kit, corner, method, set(partial))}")
+        # The written library holds the trap build; gear's tables are compared, never written.
+        # A failed job or arc of this corner leaves none, not even an earlier build's
+        if with_written and method == "trap":
+            if not lost:
+                print(f"timing {corner}-{method}: {write_written_library(kit, corner, method, set(partial))}")
+            elif library_path(corner).is_file():
+                library_path(corner).unlink()
+                print(f"timing {corner}-{method}: {library_path(corner)} removed, as the build failed (see "
+                      f"{folder / 'timing_failed.csv'})")
+            else:
+                print(f"timing {corner}-{method}: {library_path(corner)} not written, as the build failed (see "
+                      f"{folder / 'timing_failed.csv'})")
     for key, reason in failed.items():
         print(f"timing FAILED {' '.join(key)}: {reason}", file=sys.stderr)
     return failed

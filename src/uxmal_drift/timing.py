@@ -581,6 +581,38 @@ def read_grids(path):
     return grids
 
 
+# rows and grids are written to nine significant digits, so they differ by rounding only
+GRID_TOLERANCE = 1e-8
+
+
+def on_axis(axis, value):
+    """Index of the axis entry that value stands for, None where it lies off the axis."""
+    nearest = min(range(len(axis)), key=lambda index: abs(axis[index] - value))
+    return nearest if math.isclose(axis[nearest], value, rel_tol=GRID_TOLERANCE) else None
+
+
+def table_on_grid(grid, points, where):
+    """(slews, loads, values) in ns and pF of one table of rows [((slew_ns, load_pf), value)],
+    read against its committed grid: every grid point needs one row, and every row a grid point."""
+    slews = [float(_number(slew * 1e9)) for slew in grid["slews"]]
+    loads = [float(_number(load * 1e12)) for load in grid["loads"]]
+    values = {}
+    for (slew, load), value in points:
+        place = f"slew {slew:.9g} ns, load {load:.9g} pF"
+        index = (on_axis(slews, slew), on_axis(loads, load))
+        if None in index:
+            raise DriftError(f"{where}: a row at {place}, off the committed grid")
+        if index in values:
+            raise DriftError(f"{where}: given twice at {place}")
+        values[index] = value
+    missing = [(slew, load) for i, slew in enumerate(slews) for j, load in enumerate(loads) if (i, j) not in values]
+    if missing:
+        slew, load = missing[0]
+        raise DriftError(f"{where}: no row at slew {slew:.9g} ns, load {load:.9g} pF of the committed grid "
+                         f"({len(missing)} of {len(slews) * len(loads)} points missing)")
+    return slews, loads, [[values[i, j] for j in range(len(loads))] for i in range(len(slews))]
+
+
 # The write rule
 
 REFERENCE_LIMIT = 10.0
