@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own table of the findings of the design review of the plan (R1 to R7), of the cases of its second review (S1 to S4), of the review of the VIVO tables and the victim solver (V1 to V5) of a reading of the built VIVO and victim benches and of their grids (B1 to B8), and of the review of the timing arcs' write rule (T1 to T5). Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it. Tests are named as ``file::test``. Where the part is not built yet, the row says so and names the row of signoff/pending that holds it open.
+This is the project's own table of the findings of the design review of the plan (R1 to R7), of the cases of its second review (S1 to S4), of the review of the VIVO tables and the victim solver (V1 to V5) of a reading of the built VIVO and victim benches and of their grids (B1 to B8), and of the review of the timing arcs' write rule (T1 to T5), and of a reading of the landed arcs, ring and baseline (H1 and C5 to C8). Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it. Tests are named as ``file::test``. Where the part is not built yet, the row says so and names the row of signoff/pending that holds it open.
 
 First review
 ------------
@@ -265,3 +265,38 @@ The three findings of the reviews about the baseline comparison (R2 of the first
      - A cell at 9.9% that crosses 10% after a model drop moves every timing row by less than its drift threshold, drops out of the Liberty, and shows up as no drift.
      - Fixed. Each build writes, for every whole cell at each corner and method, its median error against the kit's tables and the state the write rule gives it at that median (write.csv); both are baseline rows, and the state moves on any change.
      - ``test_baseline.py::test_a_written_state_that_flips_is_drift_though_no_timing_row_moves``, ``test_drift.py::test_the_write_rule_rows_of_a_build`` (just inside and just past 10%, and a grid that misses)
+
+
+Reading of the landed arcs, ring and baseline
+---------------------------------------------
+
+A reading of the baseline, ring and mapping code at 5adeb9b, a clean-clone CI run on two cores and a probe on the timing tables found these cases. Only H1 and C5 to C8 are repaired here. C1 to C4 and L1 to L4 are the subject of later issues and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - Case
+     - Fix
+     - Test or run
+   * - H1
+     - Every Yosys mapping run of one pytest worker hung in a clean-clone CI run on two cores, with yosys waiting on its pipe from yosys-abc and yosys-abc at its prompt. Traced here: Yosys 0.69 starts ``yosys-abc -s`` and feeds it ``source SCRIPT`` through ABC's readline prompt. With TERM unset or dumb, as in CI, readline scrolls a command line longer than 80 columns, and once the run folder's TMPDIR is about 40 characters long, ABC prints its end marker and waits at its prompt while Yosys goes on reading the pipe. With TERM=xterm, or a short TMPDIR, the same script finishes. pytest's folders are that long, so the test hung wherever its folder name was long enough.
+     - yosys/map.ys runs synth with ``-noabc`` and then synth's own abc step, and both abc calls name ``-exe yosys/abc_fresh.sh``, a wrapper that execs yosys-abc. Yosys then starts ``yosys-abc -s -f SCRIPT`` afresh for each call, with no prompt. The mapped netlists are equal under ``cmp`` to those of the old script (run with TERM=xterm) on the test's timed library and on lib/uxmal_tt.lib. At ss and ff ABC still stops, now with its own words in the fault (a segmentation fault in ``&nf`` at ss, "Library with only 2 cell classes cannot be used" at ff) where the old script gave "status B". Every ngspice, Magic, netgen, OpenSTA and Yosys run goes through ``tools.run``, which holds each tool's wall-clock guard in one table (4 hours for ngspice, 30 minutes for Magic and netgen, 10 minutes for OpenSTA and Yosys) and runs the tool in a process group of its own. A run that reaches its guard is stopped with its children and fails with the tool, the job and the log named.
+     - ``test_tools.py::test_a_tool_that_never_exits_fails_within_its_guard`` (each of the five tools), ``::test_a_tool_inside_its_guard_gives_its_output_and_status``, ``::test_a_tool_without_a_guard_or_not_on_path_fails``, ``::test_an_ngspice_run_that_never_ends_fails_with_its_deck_named``, ``::test_a_run_stopped_from_outside_stops_its_tool``; ``test_mapping.py::test_a_yosys_that_never_exits_fails_within_its_guard``. The mapping tests ran twenty times across two pytest workers with TERM unset (doc/results.rst, run 66)
+   * - C5
+     - The mapping cases were strict expected failures with no exception and no reason check, so a Yosys run that hangs and is killed counted as the expected failure.
+     - Each listed miss of ``test_mapping.py`` names the faults that make it (LISTED_MISSES), and the test marks itself as an expected failure only when every one of them is found. A run stopped by its hang guard raises and is never a fault of the mapping, and any other outcome fails the test, as does a listed miss that passes. The other strict expected failures (``test_flop.py`` and ``test_threestate.py``) name AssertionError, so an error of another kind, a time-out among them, fails them.
+     - ``test_mapping.py::test_a_listed_miss_needs_every_fault_it_names``, ``::test_mapping_onto_the_committed_library``, ``::test_a_yosys_that_never_exits_fails_within_its_guard``
+   * - C6
+     - A timing table's axes were taken from the rows present in timing.csv, so a file that lacked every row at one grid slew became a coarser Liberty table with no error.
+     - Each table is read against the committed grid of its cell, arc and corner in grids/timing.csv. A grid point without a row, a row off the grid, a row given twice and a table with no grid are errors that name the cell, arc, quantity, corner and point. An arc that is absent altogether is allowed, as a partial build leaves it.
+     - ``test_cli.py::test_a_complete_table_reads_on_its_grid``, ``::test_a_table_missing_one_grid_slew_fails``, ``::test_a_table_missing_one_grid_load_fails``, ``::test_a_table_missing_its_last_point_fails``, ``::test_a_row_off_the_grid_fails``, ``::test_a_row_just_inside_and_just_past_the_grid_tolerance``, ``::test_a_row_given_twice_fails``, ``::test_a_table_without_a_grid_fails``, ``::test_a_missing_or_garbled_grid_file_fails``, ``::test_a_row_without_its_point_fails``
+   * - C7
+     - The written library of a corner was rewritten only while no arc had failed at an earlier corner, so a failure at ss still let tt be rewritten and stopped ss and ff.
+     - Each corner's written library depends on that corner's failed jobs and arcs only. A failed corner removes its own written library, an earlier build's included, and says so.
+     - ``test_cli.py::test_a_failure_at_ss_leaves_only_the_ss_library_unwritten`` (a failed arc and a failed job, with the corners given as tt ss ff and as ff ss tt)
+   * - C8
+     - The job pool caught only the project's own error type, so any other exception waited for the whole pool before it showed, and the other jobs' results were lost.
+     - Any exception of a job fails that job with its type and text, and the other jobs' results are kept.
+     - ``test_jobs.py::test_a_job_raising_another_exception_fails_alone`` (the failing job submitted first and last)
