@@ -347,11 +347,12 @@ Widths are written as the base of the input triangle, twice our width at half he
 Mapping with Yosys
 ~~~~~~~~~~~~~~~~~~
 
-``uxmal-drift map`` (the check of review T1) maps tests/cases/map_design.v, a design of our own with a NAND3, an AOI221, a MUX2I, an inverter, a scan flop and a three-state buffer, onto lib/uxmal_CORNER.lib at each corner with yosys/map.ys, and times the mapped netlist with OpenSTA (tcl/map_sta.tcl). It fails on a cell in the netlist that is not one of ours or is dont_use, on any warning of OpenSTA, and on any endpoint, an output port or a flop's D, that no path reaches: a cell mapped with no timing gives OpenSTA no warning, only no path. Three things in the script are not plain ``dfflibmap`` and ``abc``:
+``uxmal-drift map`` (the check of review T1) maps tests/cases/map_design.v, a design of our own with a NAND3, an AOI221, a MUX2I, an inverter, a scan flop and a three-state buffer, onto lib/uxmal_CORNER.lib at each corner with yosys/map.ys, and times the mapped netlist with OpenSTA (tcl/map_sta.tcl). It fails on a cell in the netlist that is not one of ours or is dont_use, on any warning of OpenSTA, and on any endpoint, an output port or a flop's D, that no path reaches: a cell mapped with no timing gives OpenSTA no warning, only no path. Four things in the script are not plain ``dfflibmap`` and ``abc``:
 
 * dfflibmap maps a flop only where the Liberty's next_state is a pin, its negation or an enable form, and sdfxtp_1's is the scan mux ``(D&!SCE)|(SCD&SCE)``, so the design's flop goes to sdfxtp_1 with SCE and SCD low by yosys/map_flop.v.
 * ABC's mappers stop without a buffer and a two-input gate, which our six cells lack (run 43). A buffer and a NAND2 that only ABC sees are added to a copy of our library in the run folder (ABC cannot merge a library without lookup-table templates into one with them), and are mapped back to a wire and to nand3_1 with C high. The NAND2 is offered only where the library allows nand3_1.
 * The three-state buffer goes to ebufn_4 by yosys/map_tbuf.v, only where the library allows ebufn_4; elsewhere it stays unmapped and fails the check.
+* Every ABC call names ``-exe yosys/abc_fresh.sh``, a wrapper that execs yosys-abc, and ``synth`` runs with ``-noabc`` and its ``abc`` step after it. Yosys 0.69 otherwise starts ``yosys-abc -s`` once and feeds it each script over a pipe through ABC's readline prompt; with TERM unset or dumb and a run folder of about 40 characters or more, readline scrolls the long command line, ABC prints its end marker and waits at its prompt, and Yosys waits on the pipe (design review H1). With the wrapper, Yosys runs ``yosys-abc -s -f SCRIPT`` afresh for each call. The netlists mapped with the old script under TERM=xterm and with this one are equal byte for byte, and the faults at ss and ff now carry ABC's own words (doc/results.rst, run 66).
 
 Ring oscillator
 ---------------
@@ -388,6 +389,13 @@ Every build is compared with a stored baseline of numbers, row by row, and the r
 **Extraction order.** Magic writes the coupling capacitors of a cell in the order of its hash tables, which changes from run to run, and ngspice's results then change in their last digits (a clamp current of 5.178e-09 nA against 5.175e-09 nA in one probe). The extraction step sorts them by their nodes and value and renames them in that order, so that two builds give the same numbers bit for bit (``test_drift.py::test_two_builds_of_nand3_1_at_tt_are_equal_bit_for_bit``).
 
 **ngspice options.** ``uxmal-drift --spice-options "reltol=1e-4"`` adds name=value options to the .option line of every bench deck, the everyday case of an option change; doc/results.rst shows one.
+
+Tool runs
+---------
+
+Every run of ngspice, Magic, netgen, OpenSTA and Yosys that the build, the bench commands and the tests start goes through ``tools.run``. It closes the tool's standard input, starts it in a process group of its own, and writes its output to the run's log. Each tool has one wall-clock guard in ``tools.GUARD_SECONDS``, far above its normal time: 4 h for ngspice, whose longest runs hold a cell's whole VIVO table or all its kit points in one process (sdfxtp_1's propagated noise at ss took 48 minutes of run 65, first in one process; doc/results.rst), 30 minutes for Magic and netgen, whose runs take seconds a cell, and 10 minutes for OpenSTA and Yosys, whose runs take seconds. A run that reaches its guard is stopped with its whole process group, yosys-abc included, its log gets the partial output and a last line that says so, and the job fails with the tool, the job and the log named; an interrupt stops the group the same way. A tool that is not on PATH or has no guard fails its job. The guard only stops runs; it sets no option of any tool and changes no measured number (``tests/test_tools.py``, with a stand-in tool that never exits for each of the five).
+
+ngspice takes its OpenMP thread count from its own variable ``num_threads``, not from OMP_NUM_THREADS, and runs two threads where a deck does not set it. Every bench deck sets it to 1 in its control part; ``spice.run`` also writes a ``.spiceinit`` with ``set num_threads=1`` into each run folder, which ngspice reads before the deck, so that a deck of a test, which may have no control part, runs one thread too. Two ngspice processes of two threads each on two cores spin against each other: a test whose own deck has no control part took 517 s in a pytest run of two workers on two cores, while the other worker ran a copy of the same test, against 17 s alone (doc/results.rst, run 69). A run folder that holds another ``.spiceinit`` fails its run (``test_spice.py::test_a_deck_without_its_own_thread_count_runs_one_thread``, ``::test_a_run_folder_with_another_spiceinit_fails``).
 
 Rules for parts not built yet
 -----------------------------

@@ -71,6 +71,10 @@ Run     What was run
 64      ``make drift JOBS=6`` as the first command in a fresh clone of commit 0080ffc, pinned to six cores (``taskset -c 2-7``), with HOME empty, 2026-12-24 03:05 to 04:08, while run 63 used the other two cores. It took 63 min 14 s, printed 215 lines and ended with exit status 0: its comparison with the baseline of run 59 found 60,654 rows steady and none moved, missing or extra, in 5.2 s
 65      ``make kit JOBS=6`` in the clone of run 64 at commit 26350ac, pinned to six cores (``taskset -c 2-7``), 2026-12-24 04:09 to 04:58, while the last CI run of this landing used the other two. Its pin-capacitance, Miller and propagated-noise steps ran (49 min, 48 of them sdfxtp_1's propagated noise at ss), and it stopped with exit status 2 in its DC-current step, on a fault of kitdc.py fixed in the next commit; ``uxmal-drift kitdc --corners ss ff`` with that fix on the same results
 58      ``python -m pytest -q -n 2 tests`` (pytest-xdist) with the working tree of the commit after d17cf31 on the session machine, pinned to two cores (``taskset -c 4,5``), while no other job ran: 640 passed and 6 listed misses in 189 s
+66      ``env -u TERM taskset -c 2,3 python -m pytest -q -n 2 tests/test_mapping.py --basetemp=/tmp/uxmal-drift-mapping-twenty-runs-with-a-long-base-folder/runN`` twenty times, one after another, in the session's work tree at commit 80dcfaf, 2026-12-24, 74 s in all, while run 68 used cores 0 and 1
+67      Probes of the Yosys hang on the session machine, 2026-12-24, on commit 5adeb9b and then on its working tree with the map.ys of commit c9af396 before it was committed: tests/test_mapping.py under two pytest workers with TERM unset, dumb and xterm; one mapping with TMPDIR folders of 14 to 74 characters; strace of yosys and of the yosys-abc it starts, with and without ``abc -exe``; then a scratch script that mapped tests/cases/map_design.v and map_nand_inv.v onto lib/uxmal_tt.lib, uxmal_ss.lib and uxmal_ff.lib and map_nand_inv.v onto the timed library of ``test_mapping.py::timed_library``, once with 5adeb9b's map.ys under TERM=xterm and once with c9af396's under TERM unset, and compared the two mapped.v files of each case with ``filecmp``; the script ran again on commit 80dcfaf, 2026-12-24 15:05, for the faults of each case. Its scripts were not committed
+68      ``bash .ci/run`` with CI=true on a clean clone of commit 80dcfaf, pinned to two cores (``taskset -c 0,1``), with HOME empty and TERM unset, 2026-12-24 10:55 to 11:53, while runs 66 and 67's last probes and other session work used other cores during its pytest step. It took 58 min 7 s and ended with exit status 0, SIGNOFF PASS and lock N/A (no ../shared/lock in the clone's parent)
+69      pytest's time, on the session machine, 2026-12-24 14:41 to 15:23, each run with TERM unset and HOME empty: ``python -m pytest -q -n 2 tests --durations`` in the clone of run 68 (commit 80dcfaf) on cores 0 and 1 with nothing else running, and again on cores 4 and 5 while the same command ran on commit 0080ffc on cores 2 and 3; the two slowest tests alone in one process on both commits; the .meas deck of ``test_timing.py::test_one_point_against_ngspice_measures`` (nand3_1 at tt) by ``ngspice -b`` alone on one core, two copies at once on two, on two free cores, and with a ``.spiceinit`` holding ``set num_threads=1``, with its threads read from /proc and ``strace -c`` on a copy inside pytest; then the pytest command on cores 4 and 5 with the working tree of the commit after 80dcfaf, which writes that ``.spiceinit``
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -754,10 +758,26 @@ Mapping with Yosys
 Run 52 ran ``uxmal-drift map`` (doc/method.rst, Mapping with Yosys) on lib/, the library that CI writes, at each corner. It fails at all three, and ``test_mapping.py::test_mapping_onto_the_committed_library`` keeps the three as listed misses:
 
 * tt: the design maps onto nand3_1 (11, with the NAND2 helper's), clkinv_8 (9) and sdfxtp_1, with a221oi_1 and mux2i_2 dont_use. ebufn_4 is dont_use, so the three-state buffer stays ``$_TBUF_`` and OpenSTA makes it a black box (warning 198). The five combinational outputs have paths; the flop's D, q and z have none, as sdfxtp_1 has no timing yet.
-* ss: the written cells are nand3_1 alone, with no inverter among them, and ABC stops with status B.
+* ss: the written cells are nand3_1 alone, with no inverter among them, and ABC stops with status B, a segmentation fault in its mapper; since the repair of the hang (below) the fault reads "ABC: Segmentation fault" with return code 139 (run 67).
 * ff: the written cells are clkinv_8 alone, and ABC stops with "Library with only 2 cell classes cannot be used".
 
 On the library that the full build writes (run 51), tt maps the same way with a221oi_1 in use, and ABC stops at ss (a221oi_1 and nand3_1 written, no inverter) with status B and at ff (clkinv_8 written, mux2i_2 too) with status 6. The mapping check passes on a library that holds timing for every cell it maps (``test_mapping.py::test_a_library_with_timing_maps_and_times_every_endpoint``). It stays open in signoff/pending (``unbuilt:yosys:map``) until the flop and three-state arcs are built and enough cells are written at ss and ff.
+
+**A mapping that never ended.** CI runs on two cores with TERM unset hung in Yosys's mapping (design review H1). Run 67 found the cause on this machine. Yosys 0.69 starts ``yosys-abc -s`` once and feeds it ``empty`` and ``source SCRIPT`` over a pipe, through ABC's readline prompt. Where TERM is unset or dumb, readline scrolls a command line longer than 80 columns, and then ABC prints its end marker, ``YOSYS_ABC_DONE``, and waits at its ``abc 07>`` prompt while Yosys keeps reading the pipe (strace of both). The line is long when the script's path is: one mapping passed with TMPDIR folders of 14 and 34 characters and hung with 44 to 74, and tests/test_mapping.py under two pytest workers hung with TERM unset and with TERM=dumb and passed with TERM=xterm, on commit 5adeb9b. With ``abc -exe`` naming a wrapper that execs yosys-abc, Yosys runs ``yosys-abc -s -f SCRIPT`` afresh for each call (strace), and no mapping hung. yosys/map.ys now does that for both of its ABC calls (doc/method.rst, Mapping with Yosys).
+
+The same run mapped each case with 5adeb9b's map.ys under TERM=xterm and with the new one under TERM unset, with the mapping code of commit 80dcfaf; the tt cases also gave the same faults of the check (ebufn_4 unmapped, no path to the flop's D, q and z):
+
+=========================== ==================== =========================================================================================================================
+Library                     Design               Outcome
+=========================== ==================== =========================================================================================================================
+timed library of the tests  map_nand_inv.v       mapped.v equal byte for byte
+lib/uxmal_tt.lib            map_design.v         mapped.v equal byte for byte
+lib/uxmal_tt.lib            map_nand_inv.v       mapped.v equal byte for byte
+lib/uxmal_ss.lib            both                 fails with both: "ABC failed with status B" before, "ABC: Segmentation fault" and return code 139 after
+lib/uxmal_ff.lib            both                 fails with both: "Current library is not available" before, "Library with only 2 cell classes cannot be used" first after
+=========================== ==================== =========================================================================================================================
+
+Run 66 ran tests/test_mapping.py twenty times with TERM unset, two pytest workers and a base folder of 65 and 66 characters, long enough for the hang: all twenty ended with 14 passed and 3 listed misses (tt, ss and ff, each with the faults it lists), in 3.0 to 3.4 s each. Every tool run now goes through a hang guard (doc/method.rst, Tool runs), so a hang of any other kind fails its job within the guard instead of stalling CI.
 
 The probe before the check (run 43):
 
@@ -1339,6 +1359,39 @@ all, from the clone's .ci/run to its exit                2687 s
 ======================================================== ======
 
 Gear's half of the pin capacitance added 181 s to ``make lib`` against run 57 (226 s). The whole run, 44 min 47 s on two cores while six other cores ran ``make drift`` (run 64), is within the 60 minutes that issue 19 allows. Every check that signoff makes passed, so the verdict was SIGNOFF PASS; signoff/pending still holds the project's own rows, which signoff does not judge.
+
+Run 68 took the same job after the repair of the hang (design review H1 and C5 to C8), with TERM unset, which is how the hang was first met; no Yosys run hung, and the run needed nothing from outside to finish:
+
+======================================================== ======
+Step                                                     Run 68
+======================================================== ======
+pytest (714 passed, 6 listed misses)                     746 s
+make lib (pincap with trap and gear, one pool)           533 s
+make vivo-sample (last job's end)                        814 s
+make firststage (last job's end)                         297 s
+make timing-sample (last job's end)                      541 s
+make ring                                                49 s
+make compare (16,280 rows steady, none moved or missing) 4.6 s
+signoff: logic, arcs, spec (side by side), faults        403, 406, 426 s; 50 s
+all, from the clone's .ci/run to its exit                3487 s
+======================================================== ======
+
+The whole run took 58 min 7 s, within the 60 minutes that issue 19 allows by 113 s, and ended with SIGNOFF PASS. Its pytest step took 746 s against 270 s in run 63, while the twenty runs of run 66 and other session work ran on other cores.
+
+Run 69 found why pytest had grown slow. ngspice takes its thread count from its own variable ``num_threads`` and runs two threads where a deck does not set it; our bench decks set it, but the second decks of some tests, which have no control part, did not (doc/method.rst, Tool runs). Two such ngspice processes on two cores, one in each pytest worker, spin against each other on a lock:
+
+========================================================== =========== ============================= ===============================
+Run of commit 80dcfaf                                      pytest, all test_one_point, nand3_1 at tt test_faults, timing_coarse_step
+========================================================== =========== ============================= ===============================
+two workers on cores 0 and 1, nothing else running         414 s       80.6 s                        197.5 s
+two workers on cores 4 and 5, another pytest on cores 2, 3 793 s       517.0 s                       588.6 s
+the two tests alone, one process                                       17.2 s                        27.8 s
+two workers, the run folder's .spiceinit (next commit)     277 s       18.5 s                        28.9 s
+========================================================== =========== ============================= ===============================
+
+Inside pytest the deck's ngspice had two threads with about 180 s of CPU each and spent its system calls on futex; alone, the same deck ran in 12.2 s on one core, 11.3 and 12.5 s as two copies on two cores, 7.8 s with two threads on two free cores and 10.4 s with the ``.spiceinit``, one thread. The same two tests on commit 0080ffc took 14.5 and 28.9 s alone, so the tests themselves did not grow between run 63 and run 68; why run 63's pytest step (270 s) met less of this was not traced. The pytest run of commit 0080ffc beside it hung in a Yosys mapping twice, ``yosys.bin`` and ``yosys-abc -s`` at no CPU for 530 s and 162 s until they were stopped with kill, the hang of design review H1 on the code before its repair, and gave no time. With the ``.spiceinit`` pytest took 277 s with two more tests (716 passed, 6 listed misses).
+
+The written libraries of run 68 equal lib/ byte for byte at ss and ff. At tt one figure differs: ebufn_4 Z's fall_capacitance reads 0.00945803 pF against 0.00945804 pF in lib/ (run 52), and Z's capacitance, the mean of rise and fall, with it. It is a pin capacitance, which the repair of the timing tables does not touch, and every timing table and every other figure is the same, so reading the tables against their grids (C6) changed nothing that is written.
 
 Fresh clone
 -----------

@@ -68,6 +68,21 @@ def test_failed_measurement_fails(tmp_path):
         spice.run(deck, tmp_path, name="late_meas")
 
 
+def test_a_deck_without_its_own_thread_count_runs_one_thread(tmp_path):
+    # without the run folder's .spiceinit ngspice has no num_threads and prints an error
+    deck = "* thread count\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho threads=$num_threads\n.endc\n.end\n"
+    output = spice.run(deck, tmp_path, name="threads")
+    assert "threads=1" in output.splitlines()
+    assert (tmp_path / ".spiceinit").read_text() == spice.SPICEINIT
+
+
+def test_a_run_folder_with_another_spiceinit_fails(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=4\n")
+    with pytest.raises(DriftError, match=r"\.spiceinit is not the one-thread \.spiceinit"):
+        spice.run(RC_DECK, tmp_path, name="other_init")
+    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=4\n"
+
+
 def test_render_with_missing_placeholder_fails():
     with pytest.raises(DriftError, match="no value for cap, control"):
         spice.render(RC_DECK, {"title": "rc", "res": 1000})

@@ -52,6 +52,7 @@ def run(deck, run_dir, name="deck"):
     deck_path = run_dir / f"{name}.sp"
     log_path = run_dir / f"{name}.log"
     deck_path.write_text(deck)
+    one_thread(run_dir)
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = tools.run(["ngspice", "-b", deck_path.name], run_dir, log_path, str(deck_path), environment)
@@ -63,6 +64,22 @@ def run(deck, run_dir, name="deck"):
     if errors:
         raise DriftError(f"ngspice reported an error on {deck_path}: {errors[0].strip()} (log {log_path})")
     return Output(output, result.seconds, log_path)
+
+
+# ngspice sets its OpenMP thread count from its own variable num_threads, not from
+# OMP_NUM_THREADS, and a deck without "set num_threads=1" ran two threads, which spin against
+# each other when the other core is busy (run 69). ngspice reads .spiceinit in its working
+# folder before the deck, so every run gets one thread whatever its deck says.
+SPICEINIT = "* written by uxmal-drift (spice.one_thread): one thread a ngspice run\nset num_threads=1\n"
+
+
+def one_thread(run_dir):
+    """Write the run folder's .spiceinit; one that says something else is an error."""
+    path = Path(run_dir) / ".spiceinit"
+    if path.exists() and path.read_text() != SPICEINIT:
+        raise DriftError(f"{path} is not the one-thread .spiceinit that uxmal-drift writes; "
+                         f"ngspice would read it before every deck of {run_dir}")
+    path.write_text(SPICEINIT)
 
 
 class Output(str):
