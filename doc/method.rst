@@ -335,6 +335,8 @@ What is written
 
 Every table is built at every corner, written or not, and ``make timing`` puts all of them into build/lib/timing/uxmal_CORNER.lib, which says in its header that it holds cells left out of the written library and is never copied to lib/. ``make timing-write`` runs signoff's reference check on that library (``-D lib_dir=build/lib/timing``) and reads its models/reference.CORNER.csv, which compares our table entries with the kit's tables at the same points. A cell whose own median error of delays and slews is at most 10% at a corner is written there with its timing. A cell above it keeps its pins and function, carries ``dont_use : true`` so that Yosys never maps onto it, and stands in signoff/pending as ``missed:arc:CELL/*/CORNER`` with its median. The rule is the same for every cell at every corner, and since at least half of each written cell's entries lie within 10%, so do half of all the written entries, and signoff's reference check on the written library passes. The decision is committed as grids/timing_write.csv, and ``make timing`` writes with it, because a sample would compute other medians. signoff's reference and arcs checks judge what is written, and both fail when they miss.
 
+The median is compared with 10% unrounded, as signoff's table gives it, and grids/timing_write.csv prints it with two decimals, or with as many more as it takes for the printed value to lie on the same side of 10 as the median itself: 10.004% is printed ``10.004`` and left out, where two decimals would print 10.00, which reads as written, and 9.996% is printed ``9.996`` and written. A median that is missing, not a number, not finite or below zero fails ``make timing-write``, and a row whose written column does not follow its printed median fails every step that reads the decision (``test_timing.py``).
+
 CI builds the fixed sample of ci/sample.toml (``make timing-sample``): nand3_1 and clkinv_8 whole, every arc of each, and the ring oscillator's arcs of the other three cells (a221oi_1 A1, mux2i_2 A0, ebufn_4 A). The full build costs about 38 CPU minutes (doc/results.rst, run 49), and the sample about 12 minutes of wall time on two cores (run 50). A sampled cell is built whole so that its median against the kit is the full build's, and CI writes with the committed decision, so at each corner CI's library holds the timing of the sampled cells that the decision writes. A cell of which only some arcs were built goes into build/lib/timing/ and into the written library without timing and with ``dont_use``, and the library's header names it. ``make timing-sample`` then prints the sampled cells' medians against the kit's tables (``uxmal-drift timing-table --sample``). lib/ holds what CI writes (``make samples`` runs the sample), so that signoff's ``[[rebuilt]]`` compares like with like; ``make drift`` and ``make timing`` build every arc.
 
 Noise groups

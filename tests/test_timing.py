@@ -421,6 +421,72 @@ def test_the_write_rule_just_inside_and_just_past_ten_percent(tmp_path):
         timing.read_decision(tmp_path / "none.csv")
 
 
+def test_the_write_rule_compares_the_unrounded_median_and_prints_its_side_of_ten():
+    # 10.004 rounds to 10.00, which is at most 10: the rule compares the median itself, and the
+    # printed value carries the digits that show it over; 9.996 rounds to 10.00 the other way
+    rows = timing.decide("tt", {"past": 10.004, "inside": 9.996, "at": 10.0, "far": 36.014})
+    assert {row["cell"]: (row["median_pct"], row["written"]) for row in rows} == {
+        "past": ("10.004", "no"), "inside": ("9.996", "yes"), "at": ("10.00", "yes"), "far": ("36.01", "no")}
+    assert timing.median_text(10.0000001) == "10.0000001"
+    assert timing.median_text(9.9999999) == "9.9999999"
+
+
+def test_the_printed_median_reads_back_to_the_same_decision(tmp_path):
+    rows = timing.decide("tt", {"past": 10.004, "inside": 9.996})
+    path = timing.write_decision(tmp_path / "timing_write.csv", rows)
+    assert "past,tt,10.004,fits,no" in path.read_text()
+    assert timing.read_decision(path) == {("inside", "tt"): (9.996, True), ("past", "tt"): (10.004, False)}
+    # the two-decimal text of before, 10.00 with no, does not follow the rule and fails
+    path.write_text(path.read_text().replace("10.004,fits,no", "10.00,fits,no"))
+    with pytest.raises(DriftError, match="does not follow the median of 10.00%"):
+        timing.read_decision(path)
+
+
+@pytest.mark.parametrize("median", [None, float("nan"), float("inf"), -1.0, "9.5", True])
+def test_a_garbled_or_missing_median_fails_the_write_rule(median):
+    with pytest.raises(DriftError, match="median of one at tt is not a percentage"):
+        timing.decide("tt", {"one": median})
+
+
+@pytest.mark.parametrize("text, message", [("", "median_pct is not a number"), ("ten", "median_pct is not a number"),
+                                           ("nan", "not a percentage"), ("inf", "not a percentage"),
+                                           ("-1.00", "not a percentage")])
+def test_a_garbled_or_missing_median_in_the_decision_fails(tmp_path, text, message):
+    path = timing.write_decision(tmp_path / "timing_write.csv", timing.decide("tt", {"one": 20.0}))
+    path.write_text(path.read_text().replace("20.00,fits,no", f"{text},fits,no"))
+    with pytest.raises(DriftError, match=message):
+        timing.read_decision(path)
+    path.write_text(path.read_text().replace(f"one,tt,{text},fits,no", "one,tt"))
+    with pytest.raises(DriftError, match="median_pct is not a number"):
+        timing.read_decision(path)
+
+
+def test_timing_write_decides_on_the_unrounded_median_of_the_reference_run(tmp_path, monkeypatch, capsys):
+    from uxmal_drift import cli
+
+    root = Path(__file__).parents[1]
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "grids").mkdir()
+    (tmp_path / "grids" / "timing.csv").write_text((root / "grids" / "timing.csv").read_text())
+    library = tmp_path / "build" / "lib" / "timing" / "uxmal_tt.lib"
+    library.parent.mkdir(parents=True)
+    library.write_text("library (uxmal_timing_tt) {}\n")
+    reference = tmp_path / "build" / "signoff" / "drift" / "models" / "reference.tt.csv"
+    reference.parent.mkdir(parents=True)
+    reference_file(reference, [(NAND3, 110.004, 100), ("sky130_fd_sc_hd__clkinv_8", 109.996, 100)])
+    cli.do_timing_write(["tt"])
+    decision = timing.read_decision(tmp_path / "grids" / "timing_write.csv")
+    assert decision == {(NAND3, "tt"): (pytest.approx(10.004), False),
+                        ("sky130_fd_sc_hd__clkinv_8", "tt"): (pytest.approx(9.996), True)}
+    printed = capsys.readouterr().out
+    assert "timing-write tt nand3_1: 10.004% against at most 10%, grids that fit: left out" in printed
+    assert "timing-write tt clkinv_8: 9.996% against at most 10%, grids that fit: written" in printed
+
+    reference_file(reference, [(NAND3, "garbled", 100)])
+    with pytest.raises(DriftError, match="own_ps or kit_ps is not a number"):
+        cli.do_timing_write(["tt"])
+
+
 def test_a_timing_group_and_dont_use_round_trip_through_our_liberty(tmp_path):
     from uxmal_drift import liberty
 
@@ -441,15 +507,16 @@ def test_pending_lists_exactly_the_cells_left_out():
     from uxmal_drift import pending
 
     root = Path(__file__).parents[1]
-    decision = timing.read_decision(root / "grids" / "timing_write.csv")
+    decision = timing.decision_rows(root / "grids" / "timing_write.csv")
     rows = pending.read_pending(root / "signoff" / "pending")
-    left_out = {pending.missed_arcs(cell, corner): median for (cell, corner), (median, written) in decision.items()
-                if not written}
+    # each row gives the median as the decision prints it, with the digits that place it against 10
+    left_out = {pending.missed_arcs(row["cell"], row["corner"]): row["median_pct"] for row in decision
+                if row["written"] == "no"}
     assert {key for key in rows if key.startswith("missed:arc:")} == set(left_out)
     # the single-stage pins, whose noise groups leave with the cell (review T5); ebufn_4 has none
     noise = {"a221oi_1": "A1, A2, B1, B2 and C1", "clkinv_8": "A", "mux2i_2": "A0 and A1", "nand3_1": "A, B and C"}
     for key, median in left_out.items():
-        assert f"{median:.2f}%" in rows[key]
+        assert f"median error against the kit's tables is {median}% (at most 10)" in rows[key]
         cell = key.split(":")[2].split("/")[0]
         if cell in noise:
             assert f"the noise groups of {noise[cell]} are left out with it" in rows[key]

@@ -468,7 +468,8 @@ def do_timing_write(corners):
         rows += timing.decide(corner, timing.reference_medians(reference), missing)
     timing.write_decision(TIMING_WRITE, kept + rows)
     for row in rows:
-        print(f"timing-write {row['corner']} {kits.short_name(row['cell'])}: {row['median_pct']}% "
+        print(f"timing-write {row['corner']} {kits.short_name(row['cell'])}: {row['median_pct']}% against "
+              f"at most {timing.REFERENCE_LIMIT:g}%, grids that {row['grids'].rstrip('s')}: "
               f"{'written' if row['written'] == 'yes' else 'left out'}")
     return TIMING_WRITE
 

@@ -647,14 +647,35 @@ def reference_medians(path):
     return {cell: statistics.median(values) for cell, values in errors.items()}
 
 
+def _side(value):
+    """-1, 0 or 1 as value lies below, at or above the limit."""
+    return (value > REFERENCE_LIMIT) - (value < REFERENCE_LIMIT)
+
+
+def median_text(median, what="median"):
+    """The median in % as the decision prints it: two decimals, or as many more as it takes for the
+    printed value to lie on the same side of the 10% limit as the median itself, so that 10.004 is
+    printed 10.004 and not 10.00, and 9.996 as 9.996."""
+    if isinstance(median, bool) or not isinstance(median, (int, float)) or not math.isfinite(median) \
+            or median < 0:
+        raise DriftError(f"{what} is not a percentage at or above zero: {median!r}")
+    for digits in range(2, 18):
+        text = f"{median:.{digits}f}"
+        if _side(float(text)) == _side(median):
+            return text
+    return repr(float(median))
+
+
 def decide(corner, medians, missing_grids=()):
     """Rows of the write rule: a cell whose own median is at most 10%, and whose arcs' grids all
-    fit, is written with its timing."""
+    fit, is written with its timing. The median is compared unrounded, and printed with the
+    digits that show on which side of 10% it lies."""
     rows = []
     for cell, median in sorted(medians.items()):
+        text = median_text(median, f"median of {cell} at {corner}")
         grids = "misses" if cell in missing_grids else "fits"
         written = median <= REFERENCE_LIMIT and grids == "fits"
-        rows.append({"cell": cell, "corner": corner, "median_pct": f"{median:.2f}", "grids": grids,
+        rows.append({"cell": cell, "corner": corner, "median_pct": text, "grids": grids,
                      "written": "yes" if written else "no"})
     return rows
 
@@ -695,13 +716,15 @@ def read_decision(path):
             try:
                 median = float(row["median_pct"])
             except (TypeError, ValueError):
-                raise DriftError(f"{item}: median_pct is not a number") from None
+                raise DriftError(f"{item}: median_pct is not a number: {row['median_pct']!r}") from None
+            if not math.isfinite(median) or median < 0:
+                raise DriftError(f"{item}: median_pct is not a percentage at or above zero: {row['median_pct']!r}")
             if row["grids"] not in ("fits", "misses"):
                 raise DriftError(f"{item}: grids {row['grids']!r} is not fits or misses")
             follows = median <= REFERENCE_LIMIT and row["grids"] == "fits"
             if row["written"] not in ("yes", "no") or (row["written"] == "yes") != follows:
-                raise DriftError(f"{item}: written {row['written']!r} does not follow the median of {median:.2f}% "
-                                 f"and grids that {row['grids'].rstrip('s')}")
+                raise DriftError(f"{item}: written {row['written']!r} does not follow the median of "
+                                 f"{row['median_pct']}% and grids that {row['grids'].rstrip('s')}")
             key = (row["cell"], row["corner"])
             if key in found:
                 raise DriftError(f"{item}: {' '.join(key)} listed twice")
