@@ -337,6 +337,8 @@ Every table is built at every corner, written or not, and ``make timing`` puts a
 
 The median is compared with 10% unrounded, as signoff's table gives it, and grids/timing_write.csv prints it with two decimals, or with as many more as it takes for the printed value to lie on the same side of 10 as the median itself: 10.004% is printed ``10.004`` and left out, where two decimals would print 10.00, which reads as written, and 9.996% is printed ``9.996`` and written. A median that is missing, not a number, not finite or below zero fails ``make timing-write``, and a row whose written column does not follow its printed median fails every step that reads the decision (``test_timing.py``).
 
+Every output pin with timing groups carries ``max_capacitance``, the largest load of its own tables at that corner in the library's capacitive_load_unit (pF): the last index_2 entry of its cell_rise, cell_fall, rise_transition and fall_transition tables, and where these disagree the least of them, so that no table is read past its end. OpenSTA then reports a load past the tables (``report_check_types -max_capacitance -violators``) where it would otherwise extrapolate them without a word; it counts a slack within 1 fF as none, so ``test_liberty.py`` loads a written cell 2 fF past and 2 fF inside its limit. An output pin without timing groups, as of a cell left out at that corner, gets none, for it has no table to bound, and the loads of the noise groups do not enter it. A table without index_2, or with one that is not an ascending list of two or more numbers, fails the writer, and nothing is written. The refined grids keep the kit's last load, and the kit's own max_capacitance equals it at tt and ff, but lies well below it at ss (nand3_1 Y: 0.066843 pF against 0.230418 pF); we bound our tables only and do not copy that limit.
+
 CI builds the fixed sample of ci/sample.toml (``make timing-sample``): nand3_1 and clkinv_8 whole, every arc of each, and the ring oscillator's arcs of the other three cells (a221oi_1 A1, mux2i_2 A0, ebufn_4 A). The full build costs about 38 CPU minutes (doc/results.rst, run 49), and the sample about 12 minutes of wall time on two cores (run 50). A sampled cell is built whole so that its median against the kit is the full build's, and CI writes with the committed decision, so at each corner CI's library holds the timing of the sampled cells that the decision writes. A cell of which only some arcs were built goes into build/lib/timing/ and into the written library without timing and with ``dont_use``, and the library's header names it. ``make timing-sample`` then prints the sampled cells' medians against the kit's tables (``uxmal-drift timing-table --sample``). lib/ holds what CI writes (``make samples`` runs the sample), so that signoff's ``[[rebuilt]]`` compares like with like; ``make drift`` and ``make timing`` build every arc.
 
 Noise groups

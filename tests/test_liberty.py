@@ -450,3 +450,168 @@ def test_yosys_check_sees_errors():
     run = _yosys_read(CASES / "liberty_unclosed_cell.lib")
     assert run.returncode != 0
     assert "Unexpected end of file" in run.stdout + run.stderr
+
+
+# max_capacitance (review L3): the largest load of an output pin's own tables, so that OpenSTA
+# reports a load past them and never extrapolates a table without a word
+
+TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def _timed_cell(loads_by_group, name="test_inv_1"):
+    """A made-up cell with one timing group from each input pin to Y; loads_by_group holds, for
+    each group, the index_2 of every one of its four tables in TABLE_NAMES order."""
+    pins = {}
+    groups = []
+    for number, loads_by_table in enumerate(loads_by_group):
+        related = "AB"[number]
+        pins[related] = _pin("input", 0.002, 0.002, 0.002)
+        tables = {table: ([0.01, 0.1, 1.5], list(loads), [[0.02 * (1 + row) + col * 0.1 for col in range(len(loads))]
+                                                        for row in range(3)])
+                  for table, loads in zip(TABLE_NAMES, loads_by_table)}
+        groups.append({"related_pin": related, "timing_sense": "negative_unate", "tables": tables})
+    function = "(!A)" if len(groups) == 1 else "(!A) | (!B)"
+    pins["Y"] = {**_pin("output", function=function), "timing": groups}
+    return {"name": name, "area": 5.0, "pg_pins": copy.deepcopy(POWER_PINS), "ff": None, "pins": pins}
+
+
+def _max_capacitances(path):
+    """{(cell, pin): max_capacitance text or None} of every output pin, with whether it has timing."""
+    found = {}
+    for cell in parse(Path(path).read_text(), str(path)).children("cell"):
+        for pin in cell.children("pin"):
+            if pin.text("direction") != "input":
+                found[cell.names[0], pin.names[0]] = (pin.text("max_capacitance", required=False),
+                                                      bool(pin.children("timing")))
+    return found
+
+
+SAME = (0.001, 0.01, 0.2)
+
+
+@pytest.mark.parametrize("loads_by_group, limit", [
+    ([(SAME,) * 4], "0.2"),
+    # the tables of one group disagree, the smaller largest load first and last
+    ([((0.001, 0.01, 0.15), SAME, SAME, SAME)], "0.15"),
+    ([(SAME, SAME, SAME, (0.001, 0.01, 0.15))], "0.15"),
+    # two groups disagree, in both orders
+    ([(SAME,) * 4, ((0.001, 0.01, 0.25),) * 4], "0.2"),
+    ([((0.001, 0.01, 0.25),) * 4, (SAME,) * 4], "0.2"),
+])
+def test_max_capacitance_is_the_least_largest_load_of_the_pin(tmp_path, tt_header, loads_by_group, limit):
+    cells = _test_cells() + [_timed_cell(loads_by_group)]
+    path = write_library(tmp_path / "limit.lib", "uxmal_tt", tt_header, cells, GENERATOR)
+    found = _max_capacitances(path)
+    assert found["test_inv_1", "Y"] == (limit, True)
+    # an output pin without timing tables has no loads to bound, and gets no max_capacitance
+    assert found["test_nand3_1", "Y"] == (None, False)
+    assert found["test_clkinv_8", "Y"] == (None, False)
+
+
+def _with_table(change):
+    def edit(cell):
+        change(cell["pins"]["Y"]["timing"][0]["tables"])
+    return edit
+
+
+@pytest.mark.parametrize("edit, message", [
+    (_with_table(lambda tables: tables.update(cell_fall=([0.01, 0.1, 1.5], None, [[0.1] * 3] * 3))),
+     "cell_fall of timing from A of pin Y of cell test_inv_1 has no index_2"),
+    (_with_table(lambda tables: tables.update(rise_transition=([0.01, 0.1, 1.5], [[0.1] * 3] * 3))),
+     "rise_transition of timing from A of pin Y of cell test_inv_1 is not index_1, index_2 and values"),
+    (_with_table(lambda tables: tables.update(fall_transition=([0.01, 0.1, 1.5], [], []))),
+     "index_2 of fall_transition of timing from A of pin Y of cell test_inv_1 is not ascending"),
+    (_with_table(lambda tables: tables.update(cell_rise=([0.01, 0.1, 1.5], [0.001, "x", 0.2], [[0.1] * 3] * 3))),
+     "index_2 of cell_rise of timing from A of pin Y of cell test_inv_1 is not a number"),
+    (_with_table(lambda tables: tables.update(cell_rise=([0.01, 0.1, 1.5], [0.001, float("nan"), 0.2],
+                                                         [[0.1] * 3] * 3))),
+     "index_2 of cell_rise of timing from A of pin Y of cell test_inv_1 is not finite"),
+    (_with_table(lambda tables: tables.update(cell_rise=([0.01, 0.1, 1.5], 0.2, [[0.1] * 3] * 3))),
+     "index_2 of cell_rise of timing from A of pin Y of cell test_inv_1 is not a list of numbers"),
+    (_with_table(lambda tables: tables.pop("cell_fall")),
+     "timing from A of pin Y of cell test_inv_1 has no cell_fall"),
+])
+def test_a_missing_or_garbled_table_fails_the_writer(tmp_path, tt_header, edit, message):
+    cell = _timed_cell([(SAME,) * 4])
+    edit(cell)
+    path = tmp_path / "refused.lib"
+    with pytest.raises(DriftError) as caught:
+        write_library(path, "uxmal_tt", tt_header, [cell], GENERATOR)
+    assert message in str(caught.value)
+    assert not path.exists()
+
+
+def _sta_capacitance(library, cells, load_of, folder):
+    """report_check_types -max_capacitance -violators on one instance of each (cell, inputs,
+    output), every input on port a and each output on a port of its own with the load that
+    load_of gives for its (cell, output); returns the report and the violating pins."""
+    from uxmal_drift import tools
+
+    folder.mkdir(parents=True, exist_ok=True)
+    ports = [f"y{number}" for number in range(len(cells))]
+    lines = [f"module top (a, {', '.join(ports)});", "  input a;", f"  output {', '.join(ports)};"]
+    for number, (cell, inputs, output) in enumerate(cells):
+        connections = ", ".join([f".{pin}(a)" for pin in inputs] + [f".{output}(y{number})"])
+        lines.append(f"  {cell} u{number} ({connections});")
+    lines.append("endmodule")
+    (folder / "top.v").write_text("\n".join(lines) + "\n")
+    loads = "".join(f"set_load {load_of(cell, output)!r} [get_ports y{number}]\n"
+                    for number, (cell, _, output) in enumerate(cells))
+    (folder / "limits.tcl").write_text(f"read_liberty {library}\nread_verilog top.v\nlink_design top\n{loads}"
+                                       "report_check_types -max_capacitance -violators -digits 6\n"
+                                       "puts \"uxmal check done\"\n")
+    run = tools.run(["sta", "-no_init", "-no_splash", "-exit", "limits.tcl"], folder, folder / "sta.log",
+                    "max_capacitance check")
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and "uxmal check done" in output, output
+    assert not [line for line in output.splitlines() if line.startswith(("Warning", "Error"))], output
+    violators = {line.split()[0]: [float(word) for word in line.split()[1:4]]
+                 for line in output.splitlines() if line.rstrip().endswith("(VIOLATED)")}
+    return output, violators
+
+
+# OpenSTA's checks count a slack within 1e-15 of its own SI units, 1 fF, as none, so the loads
+# just past and just inside the limit stand 2 fF from it
+STEP_PF = 0.002
+
+
+def test_opensta_reports_a_load_just_past_max_capacitance_and_not_just_inside(tmp_path, tt_header):
+    # the tables disagree, 0.15 pF against 0.2 pF, and the limit is the lesser
+    cell = _timed_cell([((0.001, 0.01, 0.15), SAME, SAME, SAME)])
+    path = write_library(tmp_path / "limit.lib", "uxmal_tt", tt_header, [cell], GENERATOR)
+    cells = [("test_inv_1", ["A"], "Y")]
+    _, violators = _sta_capacitance(path, cells, lambda cell, pin: 0.15 + STEP_PF, tmp_path / "past")
+    assert violators == {"u0/Y": [pytest.approx(0.15), pytest.approx(0.152), pytest.approx(-0.002)]}
+    output, violators = _sta_capacitance(path, cells, lambda cell, pin: 0.15 - STEP_PF, tmp_path / "inside")
+    assert violators == {} and "max capacitance" not in output
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_the_committed_library_bounds_each_timed_output_by_its_tables(corner, tmp_path):
+    """lib/ as CI writes it: every output pin with timing carries the least largest load of its
+    tables, one without none, and OpenSTA reports a load just past it and not one just inside."""
+    path = Path(__file__).parents[1] / "lib" / f"uxmal_{corner}.lib"
+    library = parse(path.read_text(), str(path))
+    limits, cells = {}, []
+    for cell in library.children("cell"):
+        name = cell.names[0]
+        for pin in cell.children("pin"):
+            if pin.text("direction") == "input":
+                continue
+            ends = [float(args[0].split(",")[-1]) for timing in pin.children("timing") for table in TABLE_NAMES
+                    for group in timing.children(table) for args, _ in group.complex_values("index_2")]
+            if not ends:
+                assert pin.text("max_capacitance", required=False) is None, f"{name} {pin.names[0]}"
+                continue
+            assert len(ends) == 4 * len(pin.children("timing"))
+            assert pin.number("max_capacitance") == min(ends), f"{name} {pin.names[0]}"
+            limits[name, pin.names[0]] = min(ends)
+            inputs = [other.names[0] for other in cell.children("pin") if other.text("direction") == "input"]
+            cells.append((name, inputs, pin.names[0]))
+    assert cells, f"no cell with timing in {path}"
+
+    _, violators = _sta_capacitance(path, cells, lambda cell, pin: limits[cell, pin] + STEP_PF, tmp_path / "past")
+    assert {pin: values[0] for pin, values in violators.items()} == {
+        f"u{number}/{output}": pytest.approx(limits[cell, output]) for number, (cell, _, output) in enumerate(cells)}
+    _, violators = _sta_capacitance(path, cells, lambda cell, pin: limits[cell, pin] - STEP_PF, tmp_path / "inside")
+    assert violators == {}
