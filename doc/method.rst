@@ -339,6 +339,8 @@ The median is compared with 10% unrounded, as signoff's table gives it, and grid
 
 Every output pin with timing groups carries ``max_capacitance``, the largest load of its own tables at that corner in the library's capacitive_load_unit (pF): the last index_2 entry of its cell_rise, cell_fall, rise_transition and fall_transition tables, and where these disagree the least of them, so that no table is read past its end. OpenSTA then reports a load past the tables (``report_check_types -max_capacitance -violators``) where it would otherwise extrapolate them without a word; it counts a slack within 1 fF as none, so ``test_liberty.py`` loads a written cell 2 fF past and 2 fF inside its limit. An output pin without timing groups, as of a cell left out at that corner, gets none, for it has no table to bound, and the loads of the noise groups do not enter it. A table without index_2, or with one that is not an ascending list of two or more numbers, fails the writer, and nothing is written. The refined grids keep the kit's last load, and the kit's own max_capacitance equals it at tt and ff, but lies well below it at ss (nand3_1 Y: 0.066843 pF against 0.230418 pF); we bound our tables only and do not copy that limit.
 
+Since the decision is taken at each corner on its own, a cell may carry timing at one corner and none at another. OpenSTA, reading the three written libraries as corners of one analysis (``define_corners tt ss ff``, ``read_liberty -corner``), matches each cell's timing groups against the first library's, warns 1111 where one is missing, and times the cell at that corner with another corner's tables. Each corner is therefore timed in an analysis of its own, as the ring and the mapping do, and ``test_sta_corners.py`` keeps the three-corner reading as a listed miss (``missed:sta:multi_corner``) while the decisions differ.
+
 CI builds the fixed sample of ci/sample.toml (``make timing-sample``): nand3_1 and clkinv_8 whole, every arc of each, and the ring oscillator's arcs of the other three cells (a221oi_1 A1, mux2i_2 A0, ebufn_4 A). The full build costs about 38 CPU minutes (doc/results.rst, run 49), and the sample about 12 minutes of wall time on two cores (run 50). A sampled cell is built whole so that its median against the kit is the full build's, and CI writes with the committed decision, so at each corner CI's library holds the timing of the sampled cells that the decision writes. A cell of which only some arcs were built goes into build/lib/timing/ and into the written library without timing and with ``dont_use``, and the library's header names it. ``make timing-sample`` then prints the sampled cells' medians against the kit's tables (``uxmal-drift timing-table --sample``). lib/ holds what CI writes (``make samples`` runs the sample), so that signoff's ``[[rebuilt]]`` compares like with like; ``make drift`` and ``make timing`` build every arc.
 
 Noise groups
