@@ -2,7 +2,7 @@
 {{models}}
 {{includes}}
 .temp {{temp}}
-.option method={{method}}
+.option method={{method}}{{options}}
 
 vvdd vdd 0 {{vdd}}
 

@@ -359,13 +359,13 @@ Ring oscillator
 
 The ring is the cells themselves: nand3_1 (A, with B and C high), a221oi_1 (A1), mux2i_2 (A0, S low), clkinv_8, nand3_1 (A) and ebufn_4 (A, TE_B low), five inversions, each stage driving the next through a wire of 2 fF to ground. The other side inputs of a221oi_1 and mux2i_2 are tied to the slowest state that our cell_rise table carries at most of its entries at that corner (timing.csv); where cell_fall carries another state at most of its entries, the rise's is tied and ``uxmal-drift ring`` names both. At every corner in run 53 that is A2 high, B1 high, B2 and C1 low for a221oi_1 (the fall's has B1 low) and A1 high for mux2i_2 (the fall's has A1 low).
 
-``uxmal-drift ring`` (``make ring``, in the build and in ``make test``) runs decks/ring.sp on the extracted netlists of the five cells, with the same 2 fF on each stage's output. The ring starts when B of the first nand3_1 rises at 200 ps. The run is 40 ns in 40,000 steps of 1 ps, with the trap method, and the period is the mean of cycles 3 to 8 of the rising 50% crossings of the first stage's output, cycle k running from the k-th crossing to the next. A run with fewer than nine such crossings fails with the ring named and gives no period.
+``uxmal-drift ring`` (``make ring``, in the build and in ``make test``) runs decks/ring.sp on the extracted netlists of the five cells, with the same 2 fF on each stage's output. The ring starts when B of the first nand3_1 rises at 200 ps. The run is 40 ns in 40,000 steps of 1 ps, with the run's method and ngspice options, and the period is the mean of cycles 3 to 8 of the rising 50% crossings of the first stage's output, cycle k running from the k-th crossing to the next. A run with fewer than nine such crossings fails with the ring named and gives no period.
 
 The prediction comes from OpenSTA (tcl/ring.tcl) with build/lib/timing/uxmal_CORNER.lib, the Liberty with every timing group, because the ring checks our tables on a whole path whether the write rule writes them or not. OpenSTA reads ring/ring_open.v, in which the port ``in`` drives stage 1, the last stage drives pin A of a seventh nand3_1, and the side inputs are ports held by ``set_case_analysis``, and ring/ring.spef. Both files are written by ``uxmal-drift ring-files``, and a test holds the committed ones equal to the generator's. Each stage net holds its 2 fF as a \*CAP on the driver pin and a \*RES of 1 mOhm to the load pin, since OpenSTA drops the capacitance of a net with no \*RES and gives no warning (review D1). The ring fails on any warning line of OpenSTA, on an unannotated or partly annotated driver in ``report_parasitic_annotation``, and on a stage net whose wire capacitance in ``report_net`` is not 2 fF.
 
-Two laps are read as the arrivals at u7/A, which is no timing endpoint: lap_rise, launched by a rising edge at ``in`` and arriving as a fall, and lap_fall. A rising edge at stage 1 is the end of lap_fall, so the input's rise transition is the rise slew arriving at u7/A, and the fall transition the fall slew. Both start at 50 ps, and this is repeated a fixed three times. The period is the sum of the laps. OpenSTA then writes the annotated delays with ``write_sdf -digits 6``, and a fresh OpenSTA reads the Verilog, the Liberty and that SDF alone; the ring fails where a lap differs from the SPEF's by more than 0.1 ps (review D3).
+Two laps are read as the arrivals at u7/A, which is no timing endpoint: lap_rise, launched by a rising edge at ``in`` and arriving as a fall, and lap_fall. A rising edge at stage 1 is the end of lap_fall, so the input's rise transition is the rise slew arriving at u7/A, and the fall transition the fall slew. Both start at 50 ps, and this is repeated a fixed three times. The period is the sum of the third pass's laps; ring.csv keeps each pass's input transitions and the slews that arrive at u7/A (input_slew and end_slew, pass=1 to 3), so that whether three passes settle can be read, and a pass's end slews are the next pass's input transitions. OpenSTA then writes the annotated delays with ``write_sdf -digits 6``, and a fresh OpenSTA reads the Verilog, the Liberty and that SDF alone, with the third pass's input transitions; the ring fails where a lap differs from the SPEF's by more than 0.1 ps (review D3).
 
-The figure judged is ``ring.period_error_pct``, \|predicted - ngspice\| / ngspice in percent, at most 10 at tt, ss and ff. The signoff bench ``ring`` (``uxmal-drift bench ring``) runs the deck with ``$SIGNOFF_HEADER`` and OpenSTA again at the corner that signoff names and prints it; it is an accuracy gate and never stands in signoff/pending. Beside it, ring.csv gives two figures that gate nothing: the same ring predicted with the kit's own Liberty of the corner against the same ngspice period, and the share of our predicted period that OpenSTA adds by loading ebufn_4 Z's arc with Z's own driver-off capacitance, taken once more with Z's capacitances at zero (review D5). It also names the ring cells that the written library leaves out at that corner. The lap of two clkinv_8 stages into 5 fF, which OpenSTA gives from lib/uxmal_tt.lib, agrees with our own interpolation of the same tables to 0.1 ps, and the same sum with rise and fall swapped does not (``test_ring.py::test_one_lap_by_hand_against_opensta_and_a_swapped_edge_fails``).
+The figure judged is ``ring.period_error_pct``, \|predicted - ngspice\| / ngspice in percent, at most 10 at tt, ss and ff. The signoff bench ``ring`` (``uxmal-drift bench ring``) runs the deck with ``$SIGNOFF_HEADER`` and OpenSTA again at the corner that signoff names and prints it; it is an accuracy gate and never stands in signoff/pending. Beside it, ring.csv gives two figures that gate nothing: the same ring predicted with the kit's own Liberty of the corner against the same ngspice period, and the share of our predicted period that OpenSTA adds by loading ebufn_4 Z's arc with Z's own driver-off capacitance, taken once more with Z's capacitances at zero (review D5). It also names the ring cells that the written library leaves out at that corner. A row of ring.csv is keyed by what it measures: a predicted period names the Liberty that OpenSTA read by its library name (uxmal_timing_CORNER, or the kit's), never by its path, which differs between trap and gear (build/lib/timing/ and build/lib/timing/gear/), so that the trap and gear rows of a corner meet and their difference is taken (design review C3; ``test_ring.py::test_the_trap_and_gear_ring_rows_of_a_corner_meet_and_give_their_difference``). No row key of any bench holds a path or a method's name (``test_keys.py``). The lap of two clkinv_8 stages into 5 fF, which OpenSTA gives from lib/uxmal_tt.lib, agrees with our own interpolation of the same tables to 0.1 ps, and the same sum with rise and fall swapped does not (``test_ring.py::test_one_lap_by_hand_against_opensta_and_a_swapped_edge_fails``).
 
 Baseline comparison
 -------------------
@@ -388,7 +388,7 @@ Every build is compared with a stored baseline of numbers, row by row, and the r
 
 **Extraction order.** Magic writes the coupling capacitors of a cell in the order of its hash tables, which changes from run to run, and ngspice's results then change in their last digits (a clamp current of 5.178e-09 nA against 5.175e-09 nA in one probe). The extraction step sorts them by their nodes and value and renames them in that order, so that two builds give the same numbers bit for bit (``test_drift.py::test_two_builds_of_nand3_1_at_tt_are_equal_bit_for_bit``).
 
-**ngspice options.** ``uxmal-drift --spice-options "reltol=1e-4"`` adds name=value options to the .option line of every bench deck, the everyday case of an option change; doc/results.rst shows one.
+**ngspice options.** ``uxmal-drift --spice-options "reltol=1e-4"`` adds name=value options to the .option line of every deck of the command, the ring's and those of the signoff benches included, the everyday case of an option change; doc/results.rst shows one. The command checks the words once and passes them down to each bench as an argument, never through the environment, so that nothing in the process keeps them after the call (design review C4). Without options the .option line of every deck is what it was before (``test_spice_options.py``), and so is every deck, byte for byte.
 
 Tool runs
 ---------

@@ -526,7 +526,7 @@ def test_a_failure_at_ss_leaves_only_the_ss_library_unwritten(tmp_path, monkeypa
     monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
     monkeypatch.setattr(cli, "TIMING_GRIDS", Path(__file__).parents[1] / "grids" / "timing.csv")
 
-    def setup(kit, cell, corner, method, netlist, run_dir):
+    def setup(kit, cell, corner, method, netlist, run_dir, options=""):
         if corner == "ss" and failing == "job":
             raise DriftError("ngspice exited 1")
         # the view is its corner

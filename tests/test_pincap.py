@@ -276,17 +276,25 @@ def test_clamp_current_just_inside_the_limit_passes(current):
 
 
 @pytest.mark.parametrize("text, expected", [("", ""), ("reltol=1e-4  abstol=1e-14", "reltol=1e-4 abstol=1e-14")])
-def test_ngspice_options_reach_the_deck_as_name_value_words(monkeypatch, text, expected):
+def test_ngspice_options_reach_the_deck_as_name_value_words(tmp_path, text, expected):
     from uxmal_drift import cells
 
-    monkeypatch.setenv("UXMAL_SPICE_OPTIONS", text)
-    assert cells.spice_options() == expected
+    assert cells.spice_options(text) == expected
+    # the cell view that every bench deck takes its .option line from, as the CLI passes them down
+    view = cells.setup(Kit(), NAND3, "tt", "trap", Kit().cell_netlist, tmp_path, text)
+    assert view.options == expected
 
 
 @pytest.mark.parametrize("text", ["reltol", "reltol=1e-4\n.include x", "reltol=1e-4 .end"])
-def test_a_garbled_ngspice_option_fails(monkeypatch, text):
-    from uxmal_drift import cells
+def test_a_garbled_ngspice_option_fails(tmp_path, monkeypatch, capsys, text):
+    from uxmal_drift import cells, cli
 
-    monkeypatch.setenv("UXMAL_SPICE_OPTIONS", text)
     with pytest.raises(DriftError, match="is not name=value"):
-        cells.spice_options()
+        cells.spice_options(text)
+    with pytest.raises(DriftError, match="is not name=value"):
+        cells.setup(Kit(), NAND3, "tt", "trap", Kit().cell_netlist, tmp_path, text)
+    # the command stops before any job with the option named
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    assert cli.main(["--spice-options", text, "pincap", "--cells", "nand3_1", "--corners", "tt"]) == 1
+    assert "is not name=value" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()

@@ -64,6 +64,12 @@ def test_each_lap_takes_the_end_slew_of_its_own_edge_in_both_orders(rise_gain, f
     assert found["lap_rise"] == pytest.approx(1e-9 + 2 * rise)
     assert found["lap_fall"] == pytest.approx(0.8e-9 + 3 * fall)
     assert (rise > fall) == (rise_gain > fall_gain)
+    # the input transitions given are those the last pass was timed with, and every pass is kept
+    assert (found["input_rise_slew"], found["input_fall_slew"]) == (rise, fall)
+    assert [(each["input_rise_slew"], each["input_fall_slew"]) for each in found["passes"]] == calls
+    for before, after in zip(found["passes"], found["passes"][1:]):
+        assert after["input_rise_slew"] == before["end_rise_slew"]
+        assert after["input_fall_slew"] == before["end_fall_slew"]
 
 
 # The error figure and its bound
@@ -200,3 +206,82 @@ def test_one_lap_by_hand_against_opensta_and_a_swapped_edge_fails(tmp_path):
     assert abs(values["out_rise"] - hand) <= 0.1e-3
     swapped = by_hand(path, "cell_rise", "cell_fall")
     assert abs(values["out_rise"] - swapped) > 0.1e-3
+
+
+# ring.csv: its rows keyed by what they measure, so that trap and gear meet (design review C3)
+
+# the tt periods of baseline/tt-trap and tt-gear, in ns
+PERIODS = {"trap": (1.71102, 1.74199), "gear": (1.71103, 1.74192)}
+
+
+def fake_corner(tmp_path, monkeypatch):
+    """cli.ring_corner with its runs replaced by the periods above, and our timing Liberty of
+    each method where the build keeps it, build/lib/timing/ and build/lib/timing/gear/."""
+    from uxmal_drift import cli
+
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    for method in PERIODS:
+        path = cli.timing_library_path("tt", method)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text('/* a stand-in */\nlibrary ("uxmal_timing_tt") {\n}\n')
+    monkeypatch.setattr(cli, "ring_sides", lambda corner, method: ({}, {"u2": ("A21B11B20C10", "A21B10B20C10")}))
+    monkeypatch.setattr(cli, "ring_left_out", lambda corner: [ring.EBUFN])
+
+    def period(kit, corner, method, sides, run_dir, models=None, options=""):
+        return PERIODS[method][0] * 1e-9
+
+    def prediction(kit, corner, sides, run_dir, with_figures=True, method="trap"):
+        total = PERIODS[method][1] * 1e-9
+        passes = [{"lap_rise": 0.55 * total, "lap_fall": 0.45 * total, "input_rise_slew": rise,
+                   "input_fall_slew": fall, "end_rise_slew": 60e-12, "end_fall_slew": 40e-12}
+                  for rise, fall in ((50e-12, 50e-12), (60e-12, 40e-12), (60e-12, 40e-12))]
+        ours = ring.Prediction(0.55 * total, 0.45 * total, 60e-12, 40e-12, [], passes)
+        figures = {"kit": ring.Prediction(0.5 * total, 0.5 * total, 60e-12, 40e-12, ["a warning"]),
+                   "z_zero": ring.Prediction(0.5 * total, 0.45 * total, 60e-12, 40e-12, [])}
+        return ours, (0.55 * total, 0.45 * total), figures
+
+    monkeypatch.setattr(cli, "ring_period", period)
+    monkeypatch.setattr(cli, "ring_prediction", prediction)
+    return cli
+
+
+def test_the_trap_and_gear_ring_rows_of_a_corner_meet_and_give_their_difference(tmp_path, monkeypatch):
+    from uxmal_drift import baseline, results
+    from uxmal_drift.kit import Kit
+
+    cli = fake_corner(tmp_path, monkeypatch)
+    for method in PERIODS:
+        rows, _ = cli.ring_corner(Kit(), "tt", method)
+        results.write_csv(cli.results_dir("tt", method) / "ring.csv", cli.RING_FIELDS, rows)
+    scope = baseline.scope_of(["ring"], ["ring"], ["tt"], list(PERIODS))
+    rows, absent = cli.run_rows(Kit(), scope)
+    assert absent == []
+    by_method = {method: {baseline.key(row)[:2] + baseline.key(row)[3:]: row for row in rows if row["method"] == method}
+                 for method in PERIODS}
+    assert sorted(by_method["trap"]) == sorted(by_method["gear"])
+    assert {row["quantity"] for row in by_method["trap"].values()} == {"period_ngspice", "period_predicted"}
+    (predicted,) = [row for row in by_method["trap"].values() if row["quantity"] == "period_predicted"]
+    assert predicted["conditions"] == "liberty=uxmal_timing_tt"
+
+    differences = baseline.method_differences(rows, vdd_of=lambda corner: 1.8)
+    ratio, row_key = differences["ring", "-", "tt"]
+    # the larger of the two differences over its threshold, 1% of trap's period, is the predicted one's
+    assert row_key[5] == "period_predicted"
+    assert ratio == pytest.approx(abs(1.74192 - 1.74199) / (0.01 * 1.74199))
+
+
+def test_the_ring_rows_keep_every_pass_of_the_slew_iteration(tmp_path, monkeypatch):
+    from uxmal_drift.kit import Kit
+
+    cli = fake_corner(tmp_path, monkeypatch)
+    rows, _ = cli.ring_corner(Kit(), "tt", "trap")
+    slews = [(row["quantity"], row["edge"], row["conditions"], row["value"]) for row in rows
+             if row["quantity"].endswith("_slew")]
+    assert slews == [(f"{which}_slew", edge, f"pass={number}", value)
+                     for number, (inputs, ends) in enumerate(((("0.05", "0.05"), ("0.06", "0.04")),
+                                                              (("0.06", "0.04"), ("0.06", "0.04")),
+                                                              (("0.06", "0.04"), ("0.06", "0.04"))), start=1)
+                     for which, values in (("input", inputs), ("end", ends))
+                     for edge, value in zip(("rise", "fall"), values)]
+    (left,) = [row for row in rows if row["quantity"] == "left_out"]
+    assert left["value"] == "ebufn_4"

@@ -1,7 +1,6 @@
 """The cell setup that every bench takes its cells from."""
 
 import functools
-import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -157,10 +156,12 @@ class Cell:
         return name, internal, path
 
 
-def setup(kit, cell, corner_name, method, extracted, derived_dir):
-    """A kit cell's extraction at a corner, with the kit's Liberty header and cell indices."""
+def setup(kit, cell, corner_name, method, extracted, derived_dir, options=""):
+    """A kit cell's extraction at a corner, with the kit's Liberty header and cell indices.
+    options, the run's ngspice options (spice_options), go into each deck of this view only."""
     from . import kit as kits, liberty
 
+    options = spice_options(options)
     corner = kits.corner(corner_name)
     kit_lib = kit.liberty(corner_name)
     header = liberty.read_header(kit_lib)
@@ -184,18 +185,18 @@ def setup(kit, cell, corner_name, method, extracted, derived_dir):
         cell=cell, subckt=netlist.read_subckt(extracted, cell), netlist=Path(extracted),
         outputs=[flop.pin] if flop else [output], supplies=dict(SUPPLIES), vdd=corner.vdd, temp=corner.temp,
         method=method, models=f'.lib "{kit.models}" {corner.process}', thresholds=thresholds,
-        options=spice_options(), derived_dir=Path(derived_dir), kit_cell=kit_cell)
+        options=options, derived_dir=Path(derived_dir), kit_cell=kit_cell)
 
 
 OPTION = re.compile(r"^[A-Za-z]\w*=[\w.+-]+$")
 
 
-def spice_options():
-    """ngspice options added to every bench deck's .option line, from UXMAL_SPICE_OPTIONS
-    (uxmal-drift --spice-options), such as "reltol=1e-4"; empty by default. Anything but
-    name=value words fails."""
-    text = os.environ.get("UXMAL_SPICE_OPTIONS", "").strip()
-    words = text.split()
+def spice_options(text=""):
+    """The run's ngspice options for every bench deck's .option line, as uxmal-drift
+    --spice-options gives them (such as "reltol=1e-4"), in single spaces; empty by default.
+    Anything but name=value words fails. The CLI passes them down as an argument, never
+    through the environment, so that nothing keeps them after the call."""
+    words = (text or "").split()
     bad = [word for word in words if not OPTION.match(word)]
     if bad:
         raise DriftError(f"ngspice option {bad[0]!r} is not name=value")

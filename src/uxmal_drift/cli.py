@@ -11,7 +11,7 @@ import time
 from pathlib import Path
 
 from . import DriftError, jobs, kit as kits, logic, pincap
-from .cells import devices, job_weight
+from .cells import devices, job_weight, spice_options
 
 BUILD = Path("build")
 
@@ -61,7 +61,7 @@ def do_extract(kit, cells, workers):
 
 # Pin capacitance
 
-def do_pincap(kit, cells, corners, methods, workers):
+def do_pincap(kit, cells, corners, methods, workers, options=""):
     """Pin capacitance of the cells at each corner and method, one job a cell, corner and method,
     all in one pool. pincap.csv keeps the rows of the cells not rebuilt, so that a build of one
     cell leaves the others as they were; a cell whose job fails has no rows."""
@@ -75,7 +75,7 @@ def do_pincap(kit, cells, corners, methods, workers):
         # The derived netlists go into the job's own run folder: the three corners of a cell
         # run at once, and a shared file could be read while another job rewrites it
         return lambda: pincap.run_cell(kit, cell, corner, method, extracted_path(cell),
-                                       run_dir, run_dir)
+                                       run_dir, run_dir, options)
 
     keys = [(cell, corner, method) for method in methods for corner in corners for cell in cells]
     for method in methods:
@@ -181,13 +181,13 @@ PLAYBACK = Path("grids") / "vivo_playback.csv"
 SAMPLE = Path("ci") / "sample.toml"
 
 
-def vivo_cell_view(kit, cell, corner, method, run_dir):
+def vivo_cell_view(kit, cell, corner, method, run_dir, options=""):
     from . import cells
 
-    return cells.setup(kit, cell, corner, method, extracted_path(cell), run_dir)
+    return cells.setup(kit, cell, corner, method, extracted_path(cell), run_dir, options)
 
 
-def do_grids(kit, cells, corners, workers):
+def do_grids(kit, cells, corners, workers, options=""):
     """The state choice of every cell and corner, then each table's refinement as a job of its
     own, so that the workers share out the tables of the large cells."""
     from . import vivo
@@ -197,7 +197,7 @@ def do_grids(kit, cells, corners, workers):
 
     def state_job(cell, corner):
         run_dir = folder(corner, kits.short_name(cell))
-        return lambda: vivo.grid_states(vivo_cell_view(kit, cell, corner, "trap", run_dir), run_dir)
+        return lambda: vivo.grid_states(vivo_cell_view(kit, cell, corner, "trap", run_dir, options), run_dir)
 
     keys = [(cell, corner) for corner in corners for cell in cells]
     chosen, failures = jobs.run_all([(key, state_job(*key)) for key in keys], workers, cost=job_weight)
@@ -207,8 +207,8 @@ def do_grids(kit, cells, corners, workers):
     def table_job(cell, corner, pin, sense):
         run_dir = folder(corner, kits.short_name(cell), pin, sense)
         state = chosen[cell, corner][0][pin, sense]
-        return lambda: vivo.grid_table(vivo_cell_view(kit, cell, corner, "trap", run_dir), corner, (pin, sense),
-                                       state, run_dir)
+        return lambda: vivo.grid_table(vivo_cell_view(kit, cell, corner, "trap", run_dir, options), corner,
+                                       (pin, sense), state, run_dir)
 
     tables = [(cell, corner, pin, sense) for (cell, corner), (states, _) in chosen.items() for pin, sense in states]
     progress = Progress(len(tables))
@@ -254,7 +254,7 @@ def kept_vivo_rows(folder, rebuilt):
                                               ("vivo_failed.csv", VIVO_FAILED_FIELDS)), vivo.read_csv)
 
 
-def do_vivo(kit, cells, corners, method, workers):
+def do_vivo(kit, cells, corners, method, workers, options=""):
     from . import results as results_file, vivo
 
     grids = vivo.read_grids(GRIDS)
@@ -263,7 +263,7 @@ def do_vivo(kit, cells, corners, method, workers):
         run_dir = BUILD / "runs" / f"vivo-{corner}-{method}-{kits.short_name(cell)}"
 
         def work():
-            cell_view = vivo_cell_view(kit, cell, corner, method, run_dir)
+            cell_view = vivo_cell_view(kit, cell, corner, method, run_dir, options)
             build = vivo.build_cell(cell_view, corner, grids, run_dir)
             return build, vivo.result_rows(build, cell_view.vdd)
         return work
@@ -329,7 +329,7 @@ def do_vivo(kit, cells, corners, method, workers):
     return failed
 
 
-def do_firststage(kit, cells, corners, method, workers):
+def do_firststage(kit, cells, corners, method, workers, options=""):
     """First-stage models of every input pin and sense, in the side states of the committed
     VIVO grids; one ngspice process a cell and corner."""
     from . import firststage, vivo
@@ -341,7 +341,7 @@ def do_firststage(kit, cells, corners, method, workers):
 
         def work():
             start = time.monotonic()
-            cell_view = vivo_cell_view(kit, cell, corner, method, run_dir)
+            cell_view = vivo_cell_view(kit, cell, corner, method, run_dir, options)
             requests = firststage.requests(cell_view, corner, grids)
             rows = firststage.measure(cell_view, requests, firststage.reference_load(cell_view), run_dir)
             # read back at once, so that a model the bench cannot read fails the build
@@ -490,7 +490,7 @@ def write_timing_library(kit, corner, method):
                                  generator)
 
 
-def do_timing_grids(kit, cells, corners, workers):
+def do_timing_grids(kit, cells, corners, workers, options=""):
     """Each combinational arc's axes refined from the kit's index, one job an arc and corner."""
     from . import cells as cell_setup, logic, timing
 
@@ -508,7 +508,7 @@ def do_timing_grids(kit, cells, corners, workers):
     def job(cell, corner, pin, sense):
         def work():
             run_dir = folder(corner, cell, pin, sense)
-            view = cell_setup.setup(kit, cell, corner, "trap", extracted_path(cell), run_dir)
+            view = cell_setup.setup(kit, cell, corner, "trap", extracted_path(cell), run_dir, options)
             (arc,) = [arc for arc in timing.arcs(view) if (arc.pin, arc.sense) == (pin, sense)]
             slews, loads = timing.kit_axes(view, *kit_scales(kit, corner))
             passes = itertools.count()
@@ -555,7 +555,7 @@ def _raw_rows_from(handle, fields, path):
     return list(reader)
 
 
-def do_timing(kit, cells, corners, method, workers, with_written=True, partial=None):
+def do_timing(kit, cells, corners, method, workers, with_written=True, partial=None, options=""):
     """Delay and transition of every combinational arc on the committed grids; one job a cell
     and corner, each side state of an arc in a process of its own. partial, {cell: pins}, builds
     only those arcs of a cell; such a cell goes into build/lib/timing/ only."""
@@ -571,7 +571,7 @@ def do_timing(kit, cells, corners, method, workers, with_written=True, partial=N
         run_dir = BUILD / "runs" / f"timing-{corner}-{method}-{kits.short_name(cell)}"
 
         def work():
-            cell_view = cell_setup.setup(kit, cell, corner, method, extracted_path(cell), run_dir)
+            cell_view = cell_setup.setup(kit, cell, corner, method, extracted_path(cell), run_dir, options)
             points = {(pin, sense): [timing.Point(slew, load) for slew in grid["slews"] for load in grid["loads"]]
                       for (grid_corner, grid_cell, pin, sense), grid in grids.items()
                       if (grid_corner, grid_cell) == (corner, cell)}
@@ -905,8 +905,8 @@ def ring_sides(corner, method):
     return sides, states
 
 
-def ring_period(kit, corner, method, sides, run_dir, models=None):
-    """The ngspice period of the closed ring on the extracted netlists."""
+def ring_period(kit, corner, method, sides, run_dir, models=None, options=""):
+    """The ngspice period of the closed ring on the extracted netlists, with the run's ngspice options."""
     from . import netlist, ring, spice
 
     cells = sorted({stage.cell for stage in ring.STAGES})
@@ -915,7 +915,7 @@ def ring_period(kit, corner, method, sides, run_dir, models=None):
     models = models or f'.lib "{kit.models}" {corner_view.process}'
     template = spice.repo_root() / "decks" / "ring.sp"
     return ring.simulate(template, subckts, sides, models, corner_view.temp, corner_view.vdd, method,
-                         {extracted_path(cell).resolve() for cell in cells}, run_dir)
+                         {extracted_path(cell).resolve() for cell in cells}, run_dir, options)
 
 
 def ring_prediction(kit, corner, sides, run_dir, with_figures=True, method="trap"):
@@ -954,41 +954,22 @@ def ring_left_out(corner):
     return [cell for cell in cells if not decision.get((cell, corner), (None, False))[1]]
 
 
-def ring_corner(kit, corner, method):
+def ring_corner(kit, corner, method, options=""):
     """One corner of make ring: ring.csv's rows and the lines to print."""
     from . import ring
 
     run_dir = BUILD / "runs" / f"ring-{corner}-{method}"
     sides, states = ring_sides(corner, method)
-    simulated = ring_period(kit, corner, method, sides, run_dir / "ngspice")
+    simulated = ring_period(kit, corner, method, sides, run_dir / "ngspice", options=options)
     ours, replayed, figures = ring_prediction(kit, corner, sides, run_dir, method=method)
     error = ring.error_pct(ours.period, simulated)
-    rows = []
-
-    def add(quantity, value, unit, edge="-", conditions="-"):
-        text = value if isinstance(value, str) else f"{value:.6g}"
-        rows.append({"cell": "ring", "pin": "-", "quantity": quantity, "edge": edge, "conditions": conditions,
-                     "value": text, "unit": unit})
-
-    add("period_ngspice", simulated * 1e9, "ns", conditions=f"cycles={ring.FIRST_CYCLE}-{ring.LAST_CYCLE}")
-    add("period_predicted", ours.period * 1e9, "ns", conditions=f"liberty={timing_library_path(corner, method)}")
-    add("period_error_pct", error, "%", conditions=f"limit={ring.PERIOD_LIMIT_PCT:g}")
-    add("lap", ours.lap_rise * 1e9, "ns", "rise", "launched_by=rising input")
-    add("lap", ours.lap_fall * 1e9, "ns", "fall", "launched_by=falling input")
-    add("input_slew", ours.input_rise_slew * 1e9, "ns", "rise", f"iterations={ring.SLEW_ITERATIONS}")
-    add("input_slew", ours.input_fall_slew * 1e9, "ns", "fall", f"iterations={ring.SLEW_ITERATIONS}")
-    add("period_predicted_sdf", sum(replayed) * 1e9, "ns", conditions="sdf=write_sdf -digits 6")
-    kit_run = figures["kit"]
-    add("period_predicted_kit", kit_run.period * 1e9, "ns", conditions=f"liberty={kit.liberty(corner).name}")
-    add("period_error_kit_pct", ring.error_pct(kit_run.period, simulated), "%",
-        conditions=f"warnings={len(kit_run.warnings)}")
-    z_share = 100.0 * (ours.period - figures["z_zero"].period) / ours.period
-    add("z_capacitance_share_pct", z_share, "%", conditions="against=ebufn_4 Z capacitance at zero")
-    for instance, (rise, fall) in sorted(states.items()):
-        add("side_state", rise, "-", conditions=f"instance={instance};fall_state={fall}")
     left = ring_left_out(corner)
-    add("left_out", " ".join(kits.short_name(cell) for cell in left) or "none", "-",
-        conditions=f"by={TIMING_WRITE}")
+    libraries = {"ours": ring.library_name(timing_library_path(corner, method)),
+                 "kit": ring.library_name(kit.liberty(corner))}
+    rows = ring.result_rows(simulated, ours, replayed, figures, states, [kits.short_name(cell) for cell in left],
+                            libraries)
+    kit_run = figures["kit"]
+    z_share = ring.z_share_pct(ours, figures["z_zero"])
     lines = [f"ring {corner}-{method}: ngspice {simulated * 1e9:.4f} ns, OpenSTA {ours.period * 1e9:.4f} ns "
              f"({ours.lap_rise * 1e9:.4f} + {ours.lap_fall * 1e9:.4f}), error {error:.2f}%, SDF "
              f"{sum(replayed) * 1e9:.4f} ns, kit's Liberty {kit_run.period * 1e9:.4f} ns "
@@ -1000,13 +981,13 @@ def ring_corner(kit, corner, method):
     return rows, lines
 
 
-def do_ring(kit, corners, method, workers):
+def do_ring(kit, corners, method, workers, options=""):
     """make ring: both periods, the laps and the figures beside them, into ring.csv; a job a corner."""
     from . import results as results_file
 
     for corner in corners:
         write_scope("ring", corner, method, ["ring"])
-    jobs_list = [(corner, lambda corner=corner: ring_corner(kit, corner, method)) for corner in corners]
+    jobs_list = [(corner, lambda corner=corner: ring_corner(kit, corner, method, options)) for corner in corners]
     results, failures = jobs.run_all(jobs_list, workers)
     for corner in corners:
         if corner in failures:
@@ -1018,7 +999,7 @@ def do_ring(kit, corners, method, workers):
     return failures
 
 
-def bench_ring(kit, corner, method):
+def bench_ring(kit, corner, method, options=""):
     """Signoff bench: the ring's deck and OpenSTA again at the corner signoff names."""
     from . import ring
 
@@ -1033,7 +1014,7 @@ def bench_ring(kit, corner, method):
             if given is None or not math.isclose(float(given), ours, rel_tol=1e-9, abs_tol=1e-9):
                 raise DriftError(f"{name}={given} does not match corner {corner} ({ours})")
         models = f'.include "{header}"'
-    simulated = ring_period(kit, corner, method, sides, run_dir / "ngspice", models)
+    simulated = ring_period(kit, corner, method, sides, run_dir / "ngspice", models, options)
     ours, replayed, _ = ring_prediction(kit, corner, sides, run_dir, with_figures=False, method=method)
     left = ring_left_out(corner)
     print(f"ring at {corner}-{method}: models from {'$SIGNOFF_HEADER' if header else 'the kit model library'}, "
@@ -1080,14 +1061,14 @@ def print_vivo_cost(corners, method, out=None):
           f"; {sum(totals.values()) / 60:.1f} CPU minutes in all", file=out)
 
 
-def do_kitvivo(kit, cells, corners, workers, progress_out=None):
+def do_kitvivo(kit, cells, corners, workers, progress_out=None, options=""):
     """Our VIVO deck at every propagated-noise point of the kit's ccsnoise Liberty, a job per cell
     and corner, longest first; returns the summary of each corner. progress_out, where given,
     gets a line as each job finishes."""
     from . import kitvivo
 
     runs = BUILD / "runs" / "kitvivo"
-    reading = kitvivo.width_reading(kit, BUILD / "extracted", runs / "width")
+    reading = kitvivo.width_reading(kit, BUILD / "extracted", runs / "width", options)
     peaks = ", ".join(f"{name} {peak:.4g} ns" for name, peak in reading["our_peak_ns"].items())
     print(f"Width reading at {reading['corner']}: the kit's peak at {reading['kit_peak_ns']:.4g} ns "
           f"({kits.short_name(reading['cell'])} {reading['pin']}, line {reading['line']}), ours {peaks}; "
@@ -1095,7 +1076,8 @@ def do_kitvivo(kit, cells, corners, workers, progress_out=None):
     print()
 
     def job(corner, cell):
-        return lambda: kitvivo.compare(kit, corner, [cell], BUILD / "extracted", runs, reading=reading)
+        return lambda: kitvivo.compare(kit, corner, [cell], BUILD / "extracted", runs, reading=reading,
+                                       options=options)
 
     keys = [(corner, cell) for corner in corners for cell in cells]
     progress = Progress(len(keys))
@@ -1507,7 +1489,7 @@ def bench_pincap(kit, corner, method, cells):
     print(f"kit_median_error_pct = {median_error(comparison):.3f}")
 
 
-def bench_vivo(kit, corner, method, cells, workers=None, pending_path=None):
+def bench_vivo(kit, corner, method, cells, workers=None, pending_path=None, options=""):
     """Signoff bench: direct runs at the committed playback points against the built tables.
 
     Every cell given must have been built at the corner. A table left out of vivo.csv must
@@ -1564,7 +1546,7 @@ def bench_vivo(kit, corner, method, cells, workers=None, pending_path=None):
     def job(cell):
         def run():
             run_dir = runs / f"vivo-playback-{corner}-{kits.short_name(cell)}"
-            cell_view = vivo_cell_view(kit, cell, corner, method, run_dir)
+            cell_view = vivo_cell_view(kit, cell, corner, method, run_dir, options)
             signoff_models(cell_view, corner)
             runner = vivo.Runner(cell_view, run_dir)
             records = []
@@ -1615,7 +1597,7 @@ def signoff_models(cell_view, corner):
     return "$SIGNOFF_HEADER"
 
 
-def bench_victim(kit, corner, method, cells, workers=None):
+def bench_victim(kit, corner, method, cells, workers=None, options=""):
     """Signoff bench: the victim solver on the built first-stage models against ngspice on the
     extracted receivers, over the fixed grid of attacks."""
     from . import firststage, victim
@@ -1627,7 +1609,7 @@ def bench_victim(kit, corner, method, cells, workers=None):
     def job(cell):
         def run():
             run_dir = runs / f"victim-{corner}-{method}-{kits.short_name(cell)}"
-            cell_view = vivo_cell_view(kit, cell, corner, method, run_dir)
+            cell_view = vivo_cell_view(kit, cell, corner, method, run_dir, options)
             source = signoff_models(cell_view, corner)
             receivers = firststage.receivers_from_rows(rows, cell_view.vdd, cell, cell_view.subckt.ports)
             missing = [f"{pin} {sense}" for pin in logic.FUNCTIONS[cell].inputs for sense in victim.SENSES
@@ -1681,7 +1663,7 @@ def bench_victim(kit, corner, method, cells, workers=None):
 
 # make kit: the kit comparisons, full tables under build/report/, summaries printed
 
-def do_kit(kit, cells, corners, workers):
+def do_kit(kit, cells, corners, workers, options=""):
     """Our pin capacitance against the kit's Liberty at every corner, and our Miller parts,
     propagated noise and first-stage DC tables against the kit's ccsnoise data at ss and ff, all
     on the trap build. Each full table goes to build/report/kit_*.txt; only summaries and a
@@ -1726,7 +1708,7 @@ def do_kit(kit, cells, corners, workers):
 
     path = report / "kit_propagated_noise.txt"
     with path.open("w") as handle, redirect_stdout(handle):
-        summaries = do_kitvivo(kit, cells, noise_corners, workers, progress_out=out)
+        summaries = do_kitvivo(kit, cells, noise_corners, workers, progress_out=out, options=options)
     for corner, entry in summaries.items():
         peak, height = entry["peak"], entry["height"]
         peak_text = "-" if peak is None else f"median |error| {peak['median_abs_pct']:.2f}%, worst {peak['worst_pct']:+.2f}%"
@@ -2057,9 +2039,9 @@ def main(argv=None):
     bench.add_argument("--cells", nargs="+", help="the cells to judge; bench vivo needs them named")
 
     args = parser.parse_args(argv)
-    if args.spice_options is not None:
-        os.environ["UXMAL_SPICE_OPTIONS"] = args.spice_options
     try:
+        # the run's ngspice options go down to every deck as an argument; nothing keeps them
+        options = spice_options(args.spice_options)
         kit = kits.Kit(args.kit)
         if args.cells is None and args.command == "bench" and args.name == "vivo":
             raise DriftError("bench vivo judges the cells it is given: name them with --cells")
@@ -2077,12 +2059,12 @@ def main(argv=None):
                 kitnoise.print_rst(comparison, f"{corner} ({kits.corner(corner).liberty}_ccsnoise, {args.method})")
             return 0
         if args.command == "kitvivo":
-            do_kitvivo(kit, cells, args.corners, args.jobs)
+            do_kitvivo(kit, cells, args.corners, args.jobs, options=options)
             return 0
         if args.command == "kit":
             for corner in args.corners:
                 kits.corner(corner)
-            do_kit(kit, cells, args.corners, args.jobs)
+            do_kit(kit, cells, args.corners, args.jobs, options)
             return 0
         if args.command == "kitdc":
             do_kitdc(kit, cells, args.corners, args.method, args.rst)
@@ -2092,7 +2074,7 @@ def main(argv=None):
                 kits.corner(corner)
             failed = False
             for method in args.method:
-                failed |= bool(timed(f"ring {method}", lambda: do_ring(kit, args.corners, method, args.jobs)))
+                failed |= bool(timed(f"ring {method}", lambda: do_ring(kit, args.corners, method, args.jobs, options)))
             return 1 if failed else 0
         if args.command == "ring-files":
             for path in write_ring_files():
@@ -2118,11 +2100,11 @@ def main(argv=None):
                 raise DriftError("no corner given (--corner or SIGNOFF_CORNER)")
             kits.corner(args.corner)
             if args.name == "vivo":
-                bench_vivo(kit, args.corner, args.method, cells, args.jobs)
+                bench_vivo(kit, args.corner, args.method, cells, args.jobs, options=options)
             elif args.name == "victim":
-                bench_victim(kit, args.corner, args.method, cells, args.jobs)
+                bench_victim(kit, args.corner, args.method, cells, args.jobs, options)
             elif args.name == "ring":
-                bench_ring(kit, args.corner, args.method)
+                bench_ring(kit, args.corner, args.method, options)
             else:
                 bench_pincap(kit, args.corner, args.method, cells)
             return 0
@@ -2135,7 +2117,7 @@ def main(argv=None):
             cells, failures = do_extract(kit, cells, args.jobs)
             failed |= bool(failures)
         if args.command in ("pincap", "lib"):
-            failed |= bool(do_pincap(kit, cells, args.corners, args.method, args.jobs))
+            failed |= bool(do_pincap(kit, cells, args.corners, args.method, args.jobs, options))
         if args.command == "liberty":
             do_liberty(kit, args.corners, args.method)
         if args.command == "lib" and "trap" in args.method:
@@ -2157,17 +2139,18 @@ def main(argv=None):
             if args.sample is not None:
                 cells, corners = read_sample(args.sample)
             for method in args.method:
-                failed |= bool(timed(f"vivo {method}", lambda: do_vivo(kit, cells, corners, method, args.jobs)))
+                failed |= bool(timed(f"vivo {method}",
+                                     lambda: do_vivo(kit, cells, corners, method, args.jobs, options)))
         if args.command == "vivo-table":
             for corner in args.corners:
                 print_vivo_summary(vivo_summary(corner, args.method, cells), f"{corner} ({args.method})", args.rst)
             print_vivo_cost(args.corners, args.method)
         if args.command == "grids":
-            failed |= bool(do_grids(kit, cells, args.corners, args.jobs))
+            failed |= bool(do_grids(kit, cells, args.corners, args.jobs, options))
         if args.command == "firststage":
             for method in args.method:
                 failed |= bool(timed(f"firststage {method}",
-                                     lambda: do_firststage(kit, cells, args.corners, method, args.jobs)))
+                                     lambda: do_firststage(kit, cells, args.corners, method, args.jobs, options)))
         if args.command == "timing":
             corners, partial = args.corners, {}
             if args.sample is not None:
@@ -2175,11 +2158,11 @@ def main(argv=None):
             for method in args.method:
                 failed |= bool(timed(f"timing {method}", lambda: do_timing(
                     kit, cells, corners, method, args.jobs, with_written=not args.timing_library_only,
-                    partial=partial)))
+                    partial=partial, options=options)))
         if args.command == "timing-write":
             do_timing_write(args.corners)
         if args.command == "timing-grids":
-            failed |= bool(do_timing_grids(kit, cells, args.corners, args.jobs))
+            failed |= bool(do_timing_grids(kit, cells, args.corners, args.jobs, options))
         if args.command == "timing-table":
             if args.sample is not None:
                 cells, _, corners = read_timing_sample(args.sample)

@@ -223,7 +223,7 @@ def row(plan, state, runner, failure=None):
 
 # Width reading
 
-def width_reading(kit, extracted_dir, run_dir):
+def width_reading(kit, extracted_dir, run_dir, options=""):
     """Which reading of the kit's input_noise_width puts our output peak where the kit's is.
 
     Runs the first propagated_noise_high vector of nand3_1 A at ss with our width at half height
@@ -241,7 +241,7 @@ def width_reading(kit, extracted_dir, run_dir):
     if vector is None:
         raise DriftError(f"{short_name(cell)} {pin} at {corner}: no propagated_noise_{kind} vector")
 
-    view = cells.setup(kit, cell, corner, "trap", Path(extracted_dir) / f"{cell}.spice", run_dir)
+    view = cells.setup(kit, cell, corner, "trap", Path(extracted_dir) / f"{cell}.spice", run_dir, options)
     states, reason = candidate_states(view, group, f"{short_name(cell)} {pin}")
     if states is None:
         raise DriftError(f"{short_name(cell)} {pin} at {corner}: {reason}")
@@ -295,7 +295,7 @@ def run_with_retry(runner, points, name="kitvivo"):
     return failures, shared
 
 
-def compare_cell(kit, cell, corner, extracted, run_dir, divisor):
+def compare_cell(kit, cell, corner, extracted, run_dir, divisor, options=""):
     """Every kit vector of one cell at one corner against our deck.
 
     Returns rows, the items not compared with their reasons, and the runner's facts. The kit
@@ -305,7 +305,7 @@ def compare_cell(kit, cell, corner, extracted, run_dir, divisor):
     again are not compared, with the failure as the reason.
     """
     path = noise_path(kit, corner)
-    view = cells.setup(kit, cell, corner, "trap", extracted, run_dir)
+    view = cells.setup(kit, cell, corner, "trap", extracted, run_dir, options)
     runner = vivo.Runner(view, run_dir)
     plans, skipped = [], []
 
@@ -354,20 +354,20 @@ def compare_cell(kit, cell, corner, extracted, run_dir, divisor):
     return rows, skipped, runner.facts() | {"retried": retried}
 
 
-def compare(kit, corner, cell_names, extracted_dir, run_root, reading=None, progress=None):
+def compare(kit, corner, cell_names, extracted_dir, run_root, reading=None, progress=None, options=""):
     """All cells at one corner; the width reading is confirmed first unless given.
 
     progress, where given, is called with each cell and its facts as the cell finishes.
     """
     noise_path(kit, corner)
     run_root = Path(run_root)
-    reading = reading or width_reading(kit, extracted_dir, run_root / "width")
+    reading = reading or width_reading(kit, extracted_dir, run_root / "width", options)
     rows, skipped, facts = [], [], {}
     for cell in cell_names:
         cell = full_name(cell)
         start = time.monotonic()
         found, left, cell_facts = compare_cell(kit, cell, corner, Path(extracted_dir) / f"{cell}.spice",
-                                               run_root / corner / short_name(cell), reading["divisor"])
+                                               run_root / corner / short_name(cell), reading["divisor"], options)
         rows += found
         skipped += left
         facts[cell] = cell_facts | {"wall_seconds": time.monotonic() - start}

@@ -440,8 +440,8 @@ def slew_points(index):
     return [index[0] * 1e-9, index[middle] * 1e-9, index[-1] * 1e-9], 1
 
 
-def cell_setup(kit, cell, corner_name, method, extracted, derived_dir):
-    cell_view = cells.setup(kit, cell, corner_name, method, extracted, derived_dir)
+def cell_setup(kit, cell, corner_name, method, extracted, derived_dir, options=""):
+    cell_view = cells.setup(kit, cell, corner_name, method, extracted, derived_dir, options)
     inputs, _, _ = cell_view.function
     output = cell_view.outputs[0]
 
@@ -507,8 +507,8 @@ def result_rows(setup, records):
     return rows
 
 
-def run_cell(kit, cell, corner_name, method, extracted, derived_dir, run_dir):
-    setup, arcs = cell_setup(kit, cell, corner_name, method, extracted, derived_dir)
+def run_cell(kit, cell, corner_name, method, extracted, derived_dir, run_dir, options=""):
+    setup, arcs = cell_setup(kit, cell, corner_name, method, extracted, derived_dir, options)
     records, facts = measure(setup, arcs, run_dir)
     return result_rows(setup, records), facts
 

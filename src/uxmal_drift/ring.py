@@ -11,10 +11,10 @@ import math
 import os
 import re
 import statistics
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import DriftError, spice, tools, waveform
+from . import DriftError, cells, spice, tools, waveform
 
 NAND3 = "sky130_fd_sc_hd__nand3_1"
 A221OI = "sky130_fd_sc_hd__a221oi_1"
@@ -137,18 +137,21 @@ def instance_line(name, subckt, stage, sides, input_net, output_net):
     return f"x{name} {' '.join(nets)} {subckt.name}"
 
 
-def deck_text(template, subckts, sides, models, temp, vdd, method, includes):
-    """The closed ring: stage k drives n<k>, stage 1's input is n6, a 2 fF capacitor on each net."""
+def deck_text(template, subckts, sides, models, temp, vdd, method, includes, options=""):
+    """The closed ring: stage k drives n<k>, stage 1's input is n6, a 2 fF capacitor on each net.
+    options, the run's ngspice options (cells.spice_options), follow the method on the .option
+    line; without them the line is the method alone."""
     instances = []
     for index, stage in enumerate(STAGES, start=1):
         input_net = net(len(STAGES)) if index == 1 else net(index - 1)
         instances.append(instance_line(stage.instance, subckts[stage.cell], stage, sides[stage.instance],
                                        input_net, net(index)))
+    words = cells.spice_options(options)
     wires = [f"cw{index} {net(index)} 0 {spice.number(WIRE_CAP)}" for index in range(1, len(STAGES) + 1)]
     return spice.render(template, {
         "title": f"{len(STAGES)} stages, {method}",
         "models": models, "includes": "\n".join(f'.include "{path}"' for path in sorted(includes)),
-        "temp": temp, "method": method, "vdd": spice.number(vdd),
+        "temp": temp, "method": method, "options": f" {words}" if words else "", "vdd": spice.number(vdd),
         "start": spice.number(START), "start_end": spice.number(START + START_RAMP),
         "instances": "\n".join(instances), "wires": "\n".join(wires),
         "step": spice.number(STOP / STEPS), "stop": spice.number(STOP), "node": net(1),
@@ -171,9 +174,9 @@ def period(times, values, vdd, label="ring"):
     return statistics.fmean(cycles)
 
 
-def simulate(template, subckts, sides, models, temp, vdd, method, includes, run_dir):
+def simulate(template, subckts, sides, models, temp, vdd, method, includes, run_dir, options=""):
     """The ngspice period of the closed ring, in seconds."""
-    deck = deck_text(template, subckts, sides, models, temp, vdd, method, includes)
+    deck = deck_text(template, subckts, sides, models, temp, vdd, method, includes, options)
     output = spice.run(deck, run_dir, name="ring")
     data = waveform.read_wrdata(Path(run_dir) / "ring.dat")
     column = net(1)
@@ -258,19 +261,23 @@ def spef(path, generator):
 
 def iterate_slews(measure, first=FIRST_SLEW, count=SLEW_ITERATIONS):
     """Laps of the opened ring with each lap's input transition set to the slew that arrives at
-    the end of the other lap, a fixed count of times.
+    the end of the other lap, a fixed count of passes.
 
     measure(rise_slew, fall_slew) times both laps with those input transitions and returns
     {"lap_rise": s, "lap_fall": s, "end_rise_slew": s, "end_fall_slew": s}: lap_rise is launched
     by a rising input and ends in a falling edge at u7/A, lap_fall the other. A rising edge at
     stage 1 is the end of lap_fall, so the input's rise transition is the end's rise slew.
+
+    Returns the last pass's figures with the input transitions it was timed with, and under
+    "passes" every pass's, in order, each with its input transitions.
     """
     rise, fall = first, first
-    found = None
+    passes = []
     for _ in range(count):
         found = measure(rise, fall)
+        passes.append(dict(found, input_rise_slew=rise, input_fall_slew=fall))
         rise, fall = found["end_rise_slew"], found["end_fall_slew"]
-    return dict(found, input_rise_slew=rise, input_fall_slew=fall)
+    return dict(passes[-1], passes=passes)
 
 
 def error_pct(predicted, simulated):
@@ -378,11 +385,14 @@ def tcl_script():
 
 @dataclass
 class Prediction:
+    """The laps of the last pass of the slew iteration, the input transitions that pass was timed
+    with, and every pass's figures (iterate_slews)."""
     lap_rise: float
     lap_fall: float
     input_rise_slew: float
     input_fall_slew: float
     warnings: list
+    passes: list = field(default_factory=list)
 
     @property
     def period(self):
@@ -409,7 +419,8 @@ def predict(liberty, netlist_path, spef_path, cases, run_dir, sdf_out="", strict
         return {name: values[name] * 1e-9 for name in LAP_NAMES}
 
     found = iterate_slews(measure)
-    return Prediction(found["lap_rise"], found["lap_fall"], found["input_rise_slew"], found["input_fall_slew"], seen)
+    return Prediction(found["lap_rise"], found["lap_fall"], found["input_rise_slew"], found["input_fall_slew"], seen,
+                      found["passes"])
 
 
 def replay_sdf(liberty, netlist_path, sdf_path, cases, prediction, run_dir):
@@ -421,6 +432,62 @@ def replay_sdf(liberty, netlist_path, sdf_path, cases, prediction, run_dir):
     if warnings:
         raise DriftError(f"ring: OpenSTA warns on {sdf_path}: {'; '.join(warnings)}")
     return values["lap_rise"] * 1e-9, values["lap_fall"] * 1e-9
+
+
+# ring.csv
+
+LIBRARY_GROUP = re.compile(r'^\s*library\s*\(\s*"?([^")\s]+)"?\s*\)')
+
+
+def library_name(liberty):
+    """The name in a Liberty's library group, as OpenSTA reports it: one for both methods, where
+    the file's path is not (build/lib/timing/ and build/lib/timing/gear/)."""
+    with Path(liberty).open() as handle:
+        for line in handle:
+            match = LIBRARY_GROUP.match(line)
+            if match:
+                return match.group(1)
+    raise DriftError(f"{liberty}: no library group")
+
+
+def z_share_pct(ours, z_zero):
+    """The share of our predicted period that ebufn_4 Z's own capacitance adds, in percent."""
+    return 100.0 * (ours.period - z_zero.period) / ours.period
+
+
+def result_rows(simulated, ours, replayed, figures, states, left_out, libraries):
+    """The rows of ring.csv. A row is keyed by what it measures and never by a path or a method,
+    so that the trap and gear rows of a corner meet in the comparison: the predicted periods
+    name the library that OpenSTA read by its library name (libraries: {"ours": name, "kit":
+    name}). The slew iteration gives a row pair of each pass, the input transitions the pass
+    was timed with and the slews that arrived at u7/A; the laps are the last pass's."""
+    rows = []
+
+    def add(quantity, value, unit, edge="-", conditions="-"):
+        text = value if isinstance(value, str) else f"{value:.6g}"
+        rows.append({"cell": "ring", "pin": "-", "quantity": quantity, "edge": edge, "conditions": conditions,
+                     "value": text, "unit": unit})
+
+    add("period_ngspice", simulated * 1e9, "ns", conditions=f"cycles={FIRST_CYCLE}-{LAST_CYCLE}")
+    add("period_predicted", ours.period * 1e9, "ns", conditions=f"liberty={libraries['ours']}")
+    add("period_error_pct", error_pct(ours.period, simulated), "%", conditions=f"limit={PERIOD_LIMIT_PCT:g}")
+    add("lap", ours.lap_rise * 1e9, "ns", "rise", "launched_by=rising input")
+    add("lap", ours.lap_fall * 1e9, "ns", "fall", "launched_by=falling input")
+    for number, found in enumerate(ours.passes, start=1):
+        for which in ("input", "end"):
+            for edge in ("rise", "fall"):
+                add(f"{which}_slew", found[f"{which}_{edge}_slew"] * 1e9, "ns", edge, f"pass={number}")
+    add("period_predicted_sdf", sum(replayed) * 1e9, "ns", conditions="sdf=write_sdf -digits 6")
+    kit_run = figures["kit"]
+    add("period_predicted_kit", kit_run.period * 1e9, "ns", conditions=f"liberty={libraries['kit']}")
+    add("period_error_kit_pct", error_pct(kit_run.period, simulated), "%",
+        conditions=f"warnings={len(kit_run.warnings)}")
+    add("z_capacitance_share_pct", z_share_pct(ours, figures["z_zero"]), "%",
+        conditions="against=ebufn_4 Z capacitance at zero")
+    for instance, (rise, fall) in sorted(states.items()):
+        add("side_state", rise, "-", conditions=f"instance={instance};fall_state={fall}")
+    add("left_out", " ".join(left_out) or "none", "-", conditions="by=committed write decision")
+    return rows
 
 
 def without_z_capacitance(liberty, path):
