@@ -216,7 +216,7 @@ def test_the_write_rule_rows_of_a_build(monkeypatch, errors, grid, median, writt
     rows = cli.write_rule_results(None, "tt", "trap", [NAND3])
     assert [(row["quantity"], row["value"]) for row in rows] == [("median_pct", median), ("written", written)]
     assert baseline.threshold(dict(rows[1], bench="write"), 1.8) == "state"
-    assert baseline.threshold(dict(rows[0], bench="write"), 1.8) is None
+    assert baseline.threshold(dict(rows[0], bench="write"), 1.8) == pytest.approx(1.0)
 
 
 def test_the_bench_without_a_corner_compares_every_corner(two_builds, tmp_path, monkeypatch, capsys, nand3_only):
