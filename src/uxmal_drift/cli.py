@@ -80,7 +80,7 @@ def do_pincap(kit, cells, corners, methods, workers):
     keys = [(cell, corner, method) for method in methods for corner in corners for cell in cells]
     for method in methods:
         for corner in corners:
-            write_scope("pincap", corner, method, cells)
+            start_jobs("pincap", corner, method, cells)
     progress = Progress(len(keys))
 
     def done(key, result, error):
@@ -124,8 +124,19 @@ PINCAP_FAILED_FIELDS = ("cell", "reason")
 
 def kept_pincap_rows(folder, rebuilt):
     """The rows of pincap.csv, pincap_runs.csv and pincap_failed.csv of the cells not rebuilt."""
-    return kept_rows(folder, rebuilt, "pincap", (("pincap.csv", pincap.FIELDS), ("pincap_runs.csv", PINCAP_RUN_FIELDS),
-                                                 ("pincap_failed.csv", PINCAP_FAILED_FIELDS)), pincap.read_csv)
+    return kept_rows(folder, rebuilt, "pincap", *merged_files("pincap"))
+
+
+def merged_files(bench):
+    """The table, run and failed-job files of a bench of MERGED_BENCHES with their headers, and
+    the table's own reader."""
+    from . import vivo
+
+    if bench == "pincap":
+        return ((("pincap.csv", pincap.FIELDS), ("pincap_runs.csv", PINCAP_RUN_FIELDS),
+                 ("pincap_failed.csv", PINCAP_FAILED_FIELDS)), pincap.read_csv)
+    return ((("vivo.csv", vivo.FIELDS), ("vivo_runs.csv", VIVO_RUN_FIELDS), ("vivo_failed.csv", VIVO_FAILED_FIELDS)),
+            vivo.read_csv)
 
 
 def kept_rows(folder, rebuilt, bench, files, read_table):
@@ -172,6 +183,33 @@ def write_scope(bench, corner, method, cells, pins=None):
         entries.append({"bench": bench, "corner": corner, "method": method, "cell": cell,
                         "pins": " ".join(sorted(narrowed)) if narrowed else "*"})
     baseline.write_scope(scope_path(), entries)
+
+
+# A job's rows leave the results before it runs, and the bench's failed-job file names it as
+# unfinished until the bench writes its outcome, so that a job that fails, or a build that stops,
+# leaves those rows missing rather than an earlier build's rows in their place
+UNFINISHED = "unfinished: the build stopped before this job ended"
+
+
+def start_jobs(bench, corner, method, cells, pins=None):
+    """write_scope, then the rows of these cells taken out of the bench's results at that corner
+    and method: out of a merged file (MERGED_BENCHES), or the whole file for the others."""
+    from . import results as results_file
+
+    write_scope(bench, corner, method, cells, pins)
+    folder = results_dir(corner, method)
+    failed_name, failed_fields = FAILED_FILES[FAILED_BY.get(bench, bench)]
+    unfinished = [{field: "-" for field in failed_fields} | {"cell": cell, "reason": UNFINISHED} for cell in cells]
+    if bench in MERGED_BENCHES:
+        files, read_table = merged_files(bench)
+        kept = kept_rows(folder, cells, bench, files, read_table)
+        kept[-1] += unfinished
+        for (name, fields), rows in zip(files, kept):
+            results_file.write_csv(folder / name, fields, rows)
+        return
+    (folder / result_files()[bench][0]).unlink(missing_ok=True)
+    if bench not in FAILED_BY:
+        results_file.write_csv(folder / failed_name, failed_fields, unfinished)
 
 
 # VIVO tables
@@ -248,10 +286,7 @@ def _raw_rows(path, fields):
 
 def kept_vivo_rows(folder, rebuilt):
     """The rows of vivo.csv, vivo_runs.csv and vivo_failed.csv of the cells that are not rebuilt."""
-    from . import vivo
-
-    return kept_rows(folder, rebuilt, "VIVO", (("vivo.csv", vivo.FIELDS), ("vivo_runs.csv", VIVO_RUN_FIELDS),
-                                              ("vivo_failed.csv", VIVO_FAILED_FIELDS)), vivo.read_csv)
+    return kept_rows(folder, rebuilt, "VIVO", *merged_files("vivo"))
 
 
 def do_vivo(kit, cells, corners, method, workers):
@@ -270,7 +305,7 @@ def do_vivo(kit, cells, corners, method, workers):
 
     keys = [(cell, corner) for corner in corners for cell in cells]
     for corner in corners:
-        write_scope("vivo", corner, method, cells)
+        start_jobs("vivo", corner, method, cells)
     progress = Progress(len(keys))
 
     def cost(key):
@@ -332,7 +367,7 @@ def do_vivo(kit, cells, corners, method, workers):
 def do_firststage(kit, cells, corners, method, workers):
     """First-stage models of every input pin and sense, in the side states of the committed
     VIVO grids; one ngspice process a cell and corner."""
-    from . import firststage, vivo
+    from . import firststage, results as results_file, vivo
 
     grids = vivo.read_grids(GRIDS)
 
@@ -351,7 +386,7 @@ def do_firststage(kit, cells, corners, method, workers):
 
     keys = [(cell, corner) for corner in corners for cell in cells]
     for corner in corners:
-        write_scope("firststage", corner, method, cells)
+        start_jobs("firststage", corner, method, cells)
     progress = Progress(len(keys))
 
     def done(key, result, error):
@@ -363,6 +398,8 @@ def do_firststage(kit, cells, corners, method, workers):
     for corner in corners:
         rows = [row for cell in cells if (cell, corner) in results for row in results[cell, corner][0]]
         path = firststage.write_csv(results_dir(corner, method) / "firststage.csv", rows)
+        lost = [{"cell": cell, "reason": failures[cell, corner]} for cell in cells if (cell, corner) in failures]
+        results_file.write_csv(results_dir(corner, method) / "firststage_failed.csv", JOB_FAILED_FIELDS, lost)
         print(f"firststage {corner}-{method}: {path}")
     for key, reason in failures.items():
         print(f"firststage FAILED {' '.join(key)}: {reason}", file=sys.stderr)
@@ -581,8 +618,8 @@ def do_timing(kit, cells, corners, method, workers, with_written=True, partial=N
     keys = [(cell, corner) for corner in corners for cell in cells]
     whole = [cell for cell in cells if cell not in partial]
     for corner in corners:
-        write_scope("timing", corner, method, cells, pins=partial)
-        write_scope("write", corner, method, whole)
+        start_jobs("timing", corner, method, cells, pins=partial)
+        start_jobs("write", corner, method, whole)
     progress = Progress(len(keys))
 
     def done(key, result, error):
@@ -1005,15 +1042,18 @@ def do_ring(kit, corners, method, workers):
     from . import results as results_file
 
     for corner in corners:
-        write_scope("ring", corner, method, ["ring"])
+        start_jobs("ring", corner, method, ["ring"])
     jobs_list = [(corner, lambda corner=corner: ring_corner(kit, corner, method)) for corner in corners]
     results, failures = jobs.run_all(jobs_list, workers)
     for corner in corners:
+        failed = results_dir(corner, method) / "ring_failed.csv"
         if corner in failures:
+            results_file.write_csv(failed, JOB_FAILED_FIELDS, [{"cell": "ring", "reason": failures[corner]}])
             print(f"ring {corner}-{method}: FAILED: {failures[corner]}", file=sys.stderr)
             continue
         rows, lines = results[corner]
         results_file.write_csv(results_dir(corner, method) / "ring.csv", RING_FIELDS, rows)
+        results_file.write_csv(failed, JOB_FAILED_FIELDS, [])
         print("\n".join(lines))
     return failures
 
@@ -1921,31 +1961,76 @@ def matrix_scope():
             + baseline.scope_of({"ring"}, ["ring"], kits.CORNERS, kits.METHODS))
 
 
-FAILED_FILES = ("pincap_failed.csv", "vivo_failed.csv", "timing_failed.csv")
+# Each bench's failed-job file beside its results, with its header; the write rule's rows come of
+# the timing jobs, so their failures stand in timing_failed.csv
+JOB_FAILED_FIELDS = ("cell", "reason")
+FAILED_FILES = {"pincap": ("pincap_failed.csv", PINCAP_FAILED_FIELDS), "vivo": ("vivo_failed.csv", VIVO_FAILED_FIELDS),
+                "firststage": ("firststage_failed.csv", JOB_FAILED_FIELDS),
+                "timing": ("timing_failed.csv", TIMING_FAILED_FIELDS), "ring": ("ring_failed.csv", JOB_FAILED_FIELDS)}
+FAILED_BY = {"write": "timing"}
 
 
-def do_baseline(kit, store):
-    """make baseline: baseline/ rewritten from the whole matrix of the last make drift."""
+def job_label(bench, cell, pin="-", sense="-"):
+    """A job in words: nand3_1 of timing with its pin and sense where it has them, the ring alone."""
+    return " ".join([bench] + [kits.short_name(name) for name in (cell, pin, sense) if name not in ("-", bench)])
+
+
+def job_problems(scope):
+    """The failed or missing jobs of a scope, in words, and the (bench, corner, method, cell)
+    entries whose tables were all left out for a committed grid that misses."""
+    problems, left_out, read = [], set(), {}
+    for bench, corner, method in sorted({(entry["bench"], entry["corner"], entry["method"]) for entry in scope}):
+        owner = FAILED_BY.get(bench, bench)
+        name, fields = FAILED_FILES[owner]
+        path = results_dir(corner, method) / name
+        if path in read:
+            rows = read[path]
+        elif not path.is_file():
+            problems.append(f"{owner} at {corner}-{method} never ended ({path} not found)")
+            rows = read[path] = []
+        else:
+            rows = read[path] = _raw_rows(path, fields)
+            problems += [f"{job_label(owner, row['cell'], row.get('pin', '-'), row.get('sense', '-'))} at "
+                         f"{corner}-{method}: {row['reason']}" for row in rows if not row["reason"].startswith("left out:")]
+        left_out |= {(bench, corner, method, row["cell"]) for row in rows if row["reason"].startswith("left out:")}
+    return problems, left_out
+
+
+def do_baseline(kit, store, benches=None):
+    """make baseline: baseline/ rewritten from the whole matrix of the last make drift. With
+    benches, only their files are rewritten, each bench from its own whole matrix, and every
+    other file is left as it is."""
     from . import baseline
 
-    scope = baseline.read_scope(scope_path())
+    whole = benches is None
+    benches = sorted(set(benches or result_files()))
+    named = f" of {' '.join(benches)}" if not whole else ""
+    scope = [entry for entry in baseline.read_scope(scope_path()) if entry["bench"] in benches]
     have = {tuple(entry[name] for name in baseline.SCOPE_FIELDS) for entry in scope}
-    lacking = [entry for entry in matrix_scope() if tuple(entry[name] for name in baseline.SCOPE_FIELDS) not in have]
+    lacking = [entry for entry in matrix_scope()
+               if entry["bench"] in benches and tuple(entry[name] for name in baseline.SCOPE_FIELDS) not in have]
     if lacking:
         first = lacking[0]
-        raise DriftError(f"make baseline needs the whole matrix of make drift; the build's scope lacks {len(lacking)} "
-                         f"entries, the first {first['bench']} {first['cell']} at {first['corner']}-{first['method']}")
-    for corner in kits.CORNERS:
-        for method in kits.METHODS:
-            for name in FAILED_FILES:
-                rows = _raw_rows_any(results_dir(corner, method) / name)
-                lost = [row for row in rows if not row.get("reason", "").startswith("left out:")]
-                if lost:
-                    raise DriftError(f"{results_dir(corner, method) / name} lists {len(lost)} failed jobs or arcs; "
-                                     f"a baseline is made from a build with none")
+        raise DriftError(f"make baseline needs the whole matrix{named} of make drift; the build's scope lacks "
+                         f"{len(lacking)} entries, the first {job_label(first['bench'], first['cell'])} at "
+                         f"{first['corner']}-{first['method']}")
+    problems, left_out = job_problems(scope)
+    if problems:
+        more = f", and {len(problems) - 5} more" if len(problems) > 5 else ""
+        raise DriftError(f"make baseline needs a build with no failed or missing job, and {len(problems)} failed or "
+                         f"never ended: {'; '.join(problems[:5])}{more}")
     rows, absent = run_rows(kit, scope)
     if absent:
         raise DriftError(f"results not written: {', '.join(absent)}")
+    built = {(row["bench"], row["corner"], row["method"], row["cell"]) for row in rows}
+    empty = [entry for entry in scope if (entry["bench"], entry["corner"], entry["method"], entry["cell"]) not in
+             built | left_out]
+    if empty:
+        first = empty[0]
+        raise DriftError(f"make baseline needs a build with no failed or missing job, and {len(empty)} left no rows "
+                         f"and no failure, the first {job_label(first['bench'], first['cell'])} at "
+                         f"{first['corner']}-{first['method']} "
+                         f"({results_dir(first['corner'], first['method']) / result_files()[first['bench']][0]})")
     groups = {}
     for row in rows:
         groups.setdefault((row["bench"], row["corner"], row["method"]), []).append(row)
@@ -1955,18 +2040,12 @@ def do_baseline(kit, store):
         written.add(path.resolve())
         print(f"baseline: {path}, {len(found)} rows, {path.stat().st_size} bytes")
     for path in sorted(Path(store).glob(f"*-*/*{baseline.SUFFIX}")):
-        if path.resolve() not in written:
+        if path.resolve() not in written and (whole or path.name[:-len(baseline.SUFFIX)] in benches):
             path.unlink()
             print(f"baseline: {path} removed, no such bench, corner and method in the build")
     total = sum(path.stat().st_size for path in Path(store).glob(f"*-*/*{baseline.SUFFIX}"))
-    print(f"baseline: {len(written)} files, {len(rows)} rows, {total} bytes")
-
-
-def _raw_rows_any(path):
-    if not path.is_file():
-        raise DriftError(f"results file not found: {path}")
-    with path.open(newline="") as handle:
-        return list(csv.DictReader(handle))
+    print(f"baseline: {len(written)} files{named}, {len(rows)} rows, {total} bytes in {store}" if named else
+          f"baseline: {len(written)} files, {len(rows)} rows, {total} bytes")
 
 
 # Command line
@@ -2049,6 +2128,8 @@ def main(argv=None):
     compare.set_defaults(cells=None)
     baseline_command = commands.add_parser("baseline", help="rewrite baseline/ from the whole matrix of make drift")
     baseline_command.add_argument("--baseline", type=Path, default=BASELINE)
+    baseline_command.add_argument("--bench", nargs="+", choices=sorted(result_files()),
+                                  help="rewrite only these benches' files, each from its whole matrix")
     baseline_command.set_defaults(cells=None)
     bench = commands.add_parser("bench")
     bench.add_argument("name", choices=["pincap", "vivo", "victim", "ring", "drift"])
@@ -2105,7 +2186,7 @@ def main(argv=None):
         if args.command == "compare":
             return 1 if do_compare(kit, args.baseline, args.report or report_dir()) else 0
         if args.command == "baseline":
-            do_baseline(kit, args.baseline)
+            do_baseline(kit, args.baseline, args.bench)
             return 0
         if args.command == "bench" and args.name == "drift":
             corners = [args.corner] if args.corner else list(kits.CORNERS)
