@@ -376,9 +376,25 @@ Every build is compared with a stored baseline of numbers, row by row, and the r
 
 **Scope.** Each build command writes what it was asked to build into build/results/scope.csv, one entry for each bench, corner, method and cell, before its jobs run; a timing build of some arcs of a cell names those related pins. A job that then fails leaves its cell in the scope with no rows, so its rows are reported missing, never out of scope. ``uxmal-drift pincap --cells CELL`` keeps the other cells' rows in pincap.csv, as ``vivo`` already did, so that one cell can be built again alone, and their scope entries with them; the first-stage, timing and ring builds write their results afresh, and their scope entries at that corner and method are replaced whole.
 
-**Rows kept.** The baseline keeps, by bench, never bulk tables: every pincap row; of the VIVO tables, rop_at_rip_limit, noise immunity and the noise check; of the first-stage models, the quiet levels, the node's own capacitance and the Miller capacitance with the input at its quiet rail; every delay and slew at the kit's own index points, which every refined grid holds (the index is read from the kit's Liberty of the corner); the ring's ngspice and predicted periods; and, as the bench ``write``, each whole cell's median error against the kit's tables and the state the write rule gives it at that median (written.csv of each corner and method, from the build's own timing rows; the written library itself still follows grids/timing_write.csv). A side state that each build chooses afresh, the worst state of a Liberty capacitance or the slowest of a delay or slew, stays out of the row's key, so that a near tie that flips is compared by value; the Liberty capacitance's state is kept as a recorded row, liberty_state. The store is baseline/CORNER-METHOD/BENCH.csv.gz, each file the results' long format (cell, pin, quantity, edge or sense, conditions, value, unit) with the bench, corner and method in its path, compressed with gzip and no time stamp, so that the same rows give the same bytes. The plain CSV of the whole matrix would take several megabytes, over the 2 MB that the plan allows; doc/results.rst gives the sizes. ``make baseline`` writes it from the results of the last ``make drift``, and refuses a build whose scope is not the whole matrix or whose failed-job files list a failure (a VIVO table left out because its committed grid misses is not a failure).
+**Rows kept.** The baseline keeps, by bench, never bulk tables: every pincap row; of the VIVO tables, rop_at_rip_limit, noise immunity and the noise check; of the first-stage models, the quiet levels, the node's own capacitance and the Miller capacitance with the input at its quiet rail; every delay and slew at the kit's own index points, which every refined grid holds (the index is read from the kit's Liberty of the corner); the ring's ngspice and predicted periods; and, as the bench ``write``, each whole cell's median error against the kit's tables and the state the write rule gives it at that median (written.csv of each corner and method, from the build's own timing rows; the written library itself still follows grids/timing_write.csv). A side state that each build chooses afresh, the worst state of a Liberty capacitance or the slowest of a delay or slew, stays out of the row's key, so that a near tie that flips is compared by value; the Liberty capacitance's state is kept as a recorded row, liberty_state. The store is baseline/CORNER-METHOD/BENCH.csv.gz, each file the results' long format (cell, pin, quantity, edge or sense, conditions, value, unit) with the bench, corner and method in its path, compressed with gzip and no time stamp, so that the same rows give the same bytes. The plain CSV of the whole matrix would take several megabytes, over the 2 MB that the plan allows; doc/results.rst gives the sizes. ``make baseline`` writes it from the results of the last ``make drift``. Before a build command runs its jobs, it takes their rows out of the bench's results (out of pincap.csv and vivo.csv, which keep the other cells, or the whole file of the other benches), and the bench's failed-job file lists each job as unfinished until the bench writes its outcome. The files are pincap_failed.csv, vivo_failed.csv, firststage_failed.csv, timing_failed.csv, which also stands for the write rule's rows, and ring_failed.csv. A job that fails, or a build that stops, therefore leaves its rows missing. Before this, a failed ring job left the ring.csv of an earlier build in place, and the comparison read it as steady. ``make baseline`` refuses a build whose scope is not the whole matrix, whose failed-job files are absent or list a failed or unfinished job, or in which a job of the scope left no rows, and it names the job (a VIVO table left out because its committed grid misses is not a failure). ``uxmal-drift baseline --bench ring`` (one or more bench names) rewrites only baseline/CORNER-METHOD/ring.csv.gz. It needs that bench's whole matrix, every corner and method, in the scope under the same rules, and leaves every other file of baseline/ as it is, byte for byte, so that one bench can be taken again without rebuilding the others.
 
-**Comparison.** A row is keyed by bench, corner, method, cell, pin, quantity, edge or sense, and conditions, and has moved when its change exceeds the threshold of its quantity, taken on the baseline's value: capacitance 1% or 0.01 fF, whichever is larger; VIVO ROP 2% or 2 mV; noise immunity 0.01 VDD, and any change between a number and a recorded state such as "above 1.0 VDD"; delay and slew 1% or 0.5 ps; ring period 1%. A state (the noise check, a cell's written state) moves on any change, so a cell whose kit median crosses 10% shows as drift even where none of its timing rows moves past its threshold (review T3). A quantity the design gives no threshold (a clamp current, a settled gap, a kit median) is recorded and never judged. A baseline row outside the build's scope is "not compared", and the report names the bench, cell, corner and method it lacks; inside the scope, a baseline row the build lacks is "missing" and a build row the baseline lacks "extra", each an error of its own and never drift (review R2). A results file that the scope names but the build did not write counts as missing too. The largest move over its threshold is reported per pin, corner and method, and the largest difference between the trap and gear rows of the same bench, corner and conditions of this build per pin.
+**Comparison.** A row is keyed by bench, corner, method, cell, pin, quantity, edge or sense, and conditions, and has moved when its change exceeds the threshold of its quantity, taken on the baseline's value:
+
+======================================== ================================================
+Quantity                                 Threshold
+======================================== ================================================
+capacitance                              1% or 0.01 fF, whichever is larger
+VIVO ROP                                 2% or 2 mV
+noise immunity                           0.01 VDD, and any change between a number and
+                                         a recorded state such as "above 1.0 VDD"
+delay and slew                           1% or 0.5 ps
+ring period                              1%
+first-stage quiet level, clamp level     2 mV
+kit median of a cell (write rule)        1 percentage point
+noise check, written state of a cell     any change
+======================================== ================================================
+
+The capacitances are the pin's total, static, Miller, settled and Liberty values and the first-stage node and Miller capacitances. Because a cell's written state moves on any change, a cell whose kit median crosses 10% shows as drift even where none of its timing rows moves past its threshold (review T3). The clamp level is the DC level of a first-stage output with the pin at a rail, the same quantity as the first-stage quiet level, so it takes the same threshold. Every clamp level of the committed baseline lies within 0.1 uV of a rail. Four quantities are kept but only recorded, never judged: the side state a Liberty capacitance took (liberty_state), whose value is judged as liberty; the clamp current, which the pin-capacitance bench itself fails above 1 nA; and the settled gaps of the output-free and static runs, which it fails above 0.5%. They stand on one list in the code, each with its reason. A quantity with neither a threshold nor a place on that list stops the comparison with its bench and name, so a quantity that a bench starts to write must be given one or the other before the baseline keeps it. Until this was checked, every first-stage row was recorded, because the threshold table named capacitances that the first-stage bench never writes (tests ``test_baseline.py::test_every_quantity_a_bench_writes_is_judged_recorded_or_left_out``, ``::test_every_quantity_of_the_committed_baseline_is_judged_or_recorded``). A baseline row outside the build's scope is "not compared", and the report names the bench, cell, corner and method it lacks; inside the scope, a baseline row the build lacks is "missing" and a build row the baseline lacks "extra", each an error of its own and never drift (review R2). A results file that the scope names but the build did not write counts as missing too. The largest move over its threshold is reported per pin, corner and method, and the largest difference between the trap and gear rows of the same bench, corner and conditions of this build per pin.
 
 **Report.** ``uxmal-drift compare`` (``make compare``, the last step of ``make drift`` and of ``make test``) writes build/report/drift.md (per pin every row that moved, with old and new value, change, corner and method; the missing and extra rows with their reason; one line of steady pins; the not-compared rows counted by bench, corner and method with the reason; the trap-gear differences), drift.json with the same content, and drift.png, the largest move over its threshold of each pin, one series per corner and method on a log scale. It prints each moved pin with its largest move, the largest move of each cell with whether it is over ten times its threshold, the missing and extra rows, the steady pins and the report's paths, and exits 1 when a row moved or is missing or extra.
 

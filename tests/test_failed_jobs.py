@@ -12,6 +12,7 @@ from uxmal_drift.kit import Kit
 
 NAND3 = "sky130_fd_sc_hd__nand3_1"
 CLKINV = "sky130_fd_sc_hd__clkinv_8"
+MATRIX = cli.matrix_scope
 
 
 @pytest.fixture
@@ -84,9 +85,6 @@ def ring_and_stage(folder, monkeypatch):
     assert cli.main(["baseline"]) == 0
     assert cli.main(["compare"]) == 0
     return folder
-
-
-MATRIX = cli.matrix_scope
 
 
 def test_a_failed_ring_job_leaves_its_rows_missing_and_make_baseline_refuses(ring_and_stage, monkeypatch, capsys):

@@ -22,7 +22,7 @@ The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv, and those of s
 | `make drift` | builds the whole matrix for the built-in cell list, three corners and both methods (extraction, LVS, pin capacitance, Liberty, the VIVO tables, the first-stage models, the timing tables of every cell and the ring oscillator), with a line for each finished job and the wall time of each method's half of each step, then compares every number with baseline/ and prints each pin that moved, the steady pins and the paths of build/report/drift.md, drift.json and drift.png; it fails when a number moved or is missing |
 | `make test` | runs pytest (on the cores make is given, with pytest-xdist), then `make lib` (both methods), `make vivo-sample`, `make firststage`, `make timing-sample` and `make ring` (trap), `make compare`, then `signoff run signoff/drift.toml`, prints signoff/pending, and fails when the comparison or sign-off fails |
 | `make compare` | this build against baseline/, into build/report/; exits 1 when a row moved or is missing or extra. Baseline rows outside what the build built are listed as not compared |
-| `make baseline` | rewrites baseline/ from the results of the last `make drift` (the whole matrix); commit it with the reason for the change |
+| `make baseline` | rewrites baseline/ from the results of the last `make drift` (the whole matrix); commit it with the reason for the change. It refuses a build with a failed or unfinished job and names the job. `uxmal-drift baseline --bench ring` (one or more benches) rewrites only that bench's files, from its own whole matrix, and leaves the other files as they are |
 | `make kit` | the kit comparisons, after `make drift`: our pin capacitance against the kit's Liberty at every corner, and our Miller parts, propagated noise and first-stage DC currents against the kit's ccsnoise data at ss and ff. Full tables go to build/report/kit_*.txt, and only their summaries and a line per finished propagated-noise job are printed |
 | `make lib` | extraction, LVS, the pin-capacitance bench with both methods and the Liberty writer (from trap), into build/ |
 | `make vivo` | the VIVO tables of every cell on the committed grids, after `make lib`, with METHOD (trap unless given; also for `make firststage`, `make timing` and `make ring`) |
