@@ -261,7 +261,7 @@ def bench_rows(monkeypatch):
     from pathlib import Path
     from types import SimpleNamespace
 
-    from uxmal_drift import cli, firststage, pincap, timing, vivo, waveform
+    from uxmal_drift import cli, firststage, pincap, ring, timing, vivo, waveform
 
     setup = SimpleNamespace(cell=NAND3, load=8e-15, slews=[1e-11, 1.2e-10, 1.5e-9], reference=1)
     record = {"pin": "A", "state": "B1C1", "slew": 1.2e-10, "point": 1, "total_rise": 2e-15, "total_fall": 2e-15,
@@ -283,14 +283,17 @@ def bench_rows(monkeypatch):
     figures = {timing.Point(1e-11, 5e-16): {"rise": (5e-11, 4e-11), "fall": (3e-11, 2e-11)}}
 
     def prediction(period):
+        passes = [{"input_rise_slew": 5e-11, "input_fall_slew": 4e-11, "end_rise_slew": 6e-11,
+                   "end_fall_slew": 3e-11}]
         return SimpleNamespace(period=period, lap_rise=period / 2, lap_fall=period / 2, input_rise_slew=5e-11,
-                               input_fall_slew=4e-11, warnings=[])
+                               input_fall_slew=4e-11, passes=passes, warnings=[])
 
     monkeypatch.setattr(cli, "ring_sides", lambda corner, method: ({}, {"x2": ("A21B11B20C10", "A21B10B20C10")}))
     monkeypatch.setattr(cli, "ring_period", lambda *args, **named: 1.7e-9)
     monkeypatch.setattr(cli, "ring_prediction", lambda *args, **named: (
         prediction(1.71e-9), (0.855e-9, 0.855e-9), {"kit": prediction(1.8e-9), "z_zero": prediction(1.6e-9)}))
     monkeypatch.setattr(cli, "ring_left_out", lambda corner: [])
+    monkeypatch.setattr(ring, "library_name", lambda path: Path(path).stem)
     kit = SimpleNamespace(liberty=lambda corner: Path(f"nokit_{corner}.lib"))
 
     monkeypatch.setattr(cli, "timing_errors", lambda kit, corner, method: {NAND3: [(None, None, 4.0)]})
@@ -303,7 +306,7 @@ def bench_rows(monkeypatch):
 
 # Bulk tables and figures of a bench that the baseline leaves out
 LEFT_OUT = {"vivo": {"state_rop", "rop", "output_width"}, "firststage": {"clamped_charge", "dc_current"},
-            "ring": {"period_error_pct", "lap", "input_slew", "period_predicted_sdf", "period_predicted_kit",
+            "ring": {"period_error_pct", "lap", "input_slew", "end_slew", "period_predicted_sdf", "period_predicted_kit",
                      "period_error_kit_pct", "z_capacitance_share_pct", "side_state", "left_out"}}
 
 

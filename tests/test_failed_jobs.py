@@ -59,7 +59,7 @@ def build_firststage(monkeypatch, cells, failing=()):
         return stage_rows(cell_view.cell)
 
     monkeypatch.setattr(vivo, "read_grids", lambda path: {})
-    monkeypatch.setattr(cli, "vivo_cell_view", lambda kit, cell, corner, method, run_dir: SimpleNamespace(
+    monkeypatch.setattr(cli, "vivo_cell_view", lambda kit, cell, corner, method, run_dir, options="": SimpleNamespace(
         cell=cell, corner=corner, vdd=1.8, subckt=SimpleNamespace(ports=[])))
     monkeypatch.setattr(firststage, "requests", lambda cell_view, corner, grids: [])
     monkeypatch.setattr(firststage, "reference_load", lambda cell_view: 5e-15)
