@@ -270,7 +270,7 @@ The three findings of the reviews about the baseline comparison (R2 of the first
 Reading of the landed arcs, ring and baseline
 ---------------------------------------------
 
-A reading of the baseline, ring and mapping code at 5adeb9b, a clean-clone CI run on two cores and a probe on the timing tables found these cases. Only H1 and C5 to C8 are repaired here. C1 to C4 and L1 to L4 are the subject of later issues and are not built yet.
+A reading of the baseline, ring and mapping code at 5adeb9b, a reading of the written Liberty with OpenSTA and Yosys, a clean-clone CI run on two cores and a probe on the timing tables found these cases. H1 and C5 to C8 were repaired first, then C1 to C4 and L1 to L4.
 
 .. list-table::
    :header-rows: 1
@@ -284,6 +284,38 @@ A reading of the baseline, ring and mapping code at 5adeb9b, a clean-clone CI ru
      - Every Yosys mapping run of one pytest worker hung in a clean-clone CI run on two cores, with yosys waiting on its pipe from yosys-abc and yosys-abc at its prompt. Traced here: Yosys 0.69 starts ``yosys-abc -s`` and feeds it ``source SCRIPT`` through ABC's readline prompt. With TERM unset or dumb, as in CI, readline scrolls a command line longer than 80 columns, and once the run folder's TMPDIR is about 40 characters long, ABC prints its end marker and waits at its prompt while Yosys goes on reading the pipe. With TERM=xterm, or a short TMPDIR, the same script finishes. pytest's folders are that long, so the test hung wherever its folder name was long enough.
      - yosys/map.ys runs synth with ``-noabc`` and then synth's own abc step, and both abc calls name ``-exe yosys/abc_fresh.sh``, a wrapper that execs yosys-abc. Yosys then starts ``yosys-abc -s -f SCRIPT`` afresh for each call, with no prompt. The mapped netlists are equal under ``cmp`` to those of the old script (run with TERM=xterm) on the test's timed library and on lib/uxmal_tt.lib. At ss and ff ABC still stops, now with its own words in the fault (a segmentation fault in ``&nf`` at ss, "Library with only 2 cell classes cannot be used" at ff) where the old script gave "status B". Every ngspice, Magic, netgen, OpenSTA and Yosys run goes through ``tools.run``, which holds each tool's wall-clock guard in one table (4 hours for ngspice, 30 minutes for Magic and netgen, 10 minutes for OpenSTA and Yosys) and runs the tool in a process group of its own. A run that reaches its guard is stopped with its children and fails with the tool, the job and the log named.
      - ``test_tools.py::test_a_tool_that_never_exits_fails_within_its_guard`` (each of the five tools), ``::test_a_tool_inside_its_guard_gives_its_output_and_status``, ``::test_a_tool_without_a_guard_or_not_on_path_fails``, ``::test_an_ngspice_run_that_never_ends_fails_with_its_deck_named``, ``::test_a_run_stopped_from_outside_stops_its_tool``; ``test_mapping.py::test_a_yosys_that_never_exits_fails_within_its_guard``. The mapping tests ran twenty times across two pytest workers with TERM unset (doc/results.rst, run 66)
+   * - C1
+     - The first-stage rows (node_capacitance, miller_capacitance and quiet_level, 756 a build) had no threshold, because the comparison's capacitance list named quantities that the first-stage bench never writes, so every such row was recorded and a first-stage drift could never fail. The committed baseline also held clamp_level and median_pct rows with neither a threshold nor a reason.
+     - Node and Miller capacitance are judged as capacitance (1% or 0.01 fF), the quiet level and the clamp level at 2 mV (the clamp level is the same DC level with the pin at a rail), and the kit median at 1 percentage point, with any change of written state as drift. One list, ``baseline.RECORDED_QUANTITIES``, holds each recorded quantity with its reason (liberty_state, clamp_current, settled_gap, static_settled_gap). A quantity with neither stops the comparison with its bench and name.
+     - ``test_baseline.py::test_a_first_stage_row_just_inside_and_just_past_its_threshold``, ``::test_the_kit_median_just_inside_and_just_past_one_point``, ``::test_each_threshold_just_inside_and_just_past``, ``::test_a_quantity_with_no_threshold_and_not_recorded_fails_with_its_name``, ``::test_a_recorded_quantity_gives_its_reason``, ``::test_every_quantity_a_bench_writes_is_judged_recorded_or_left_out``, ``::test_every_quantity_of_the_committed_baseline_is_judged_or_recorded``
+   * - C2
+     - A ring or first-stage job that failed left the ring.csv or first-stage rows of an earlier build in place. The comparison read them as steady, and ``make baseline`` took the build.
+     - Before its jobs run, each build command writes its scope, takes those jobs' rows out of the results and lists each job as unfinished in its bench's failed-job file, which every bench now has. A job that fails or never ends leaves its rows missing. ``make baseline`` refuses a build with a failed or unfinished job, a missing failed-job file or a job with no rows, and names it. ``uxmal-drift baseline --bench NAME`` rewrites one bench's files from that bench's whole matrix and leaves every other file byte for byte.
+     - ``test_failed_jobs.py::test_a_failed_ring_job_leaves_its_rows_missing_and_make_baseline_refuses``, ``::test_a_failed_first_stage_job_leaves_its_rows_missing_and_make_baseline_refuses``, ``::test_a_build_that_stops_before_its_jobs_end_leaves_their_rows_missing``, ``::test_a_failed_job_file_that_is_missing_refuses_make_baseline``, ``::test_a_job_with_no_rows_and_no_failure_refuses_make_baseline``, ``::test_make_baseline_of_one_bench_leaves_every_other_file_as_it_was``, ``::test_make_baseline_of_one_bench_needs_its_whole_matrix``
+   * - C3
+     - The ring's predicted period was keyed by the path of a method's own Liberty (build/lib/timing/ or build/lib/timing/gear/), so the trap and gear rows never met and the ring's trap-gear difference was never computed.
+     - Ring rows name the library that OpenSTA read by its library group (uxmal_timing_tt for both methods), never by a path. No row key of any bench holds a path or a method name. The ring keeps the input and end slews of each of its three passes, where it kept the end slews of the third alone under the name input_slew. The six ring files of baseline/ were written again from a run of the ring bench (doc/results.rst, run 71).
+     - ``test_ring.py::test_the_trap_and_gear_ring_rows_of_a_corner_meet_and_give_their_difference``, ``::test_the_ring_rows_keep_every_pass_of_the_slew_iteration``; ``test_keys.py::test_no_ring_row_key_holds_a_path_or_a_method``, ``::test_no_key_of_the_committed_baseline_holds_a_path_or_a_method``, ``::test_the_check_finds_the_old_ring_key_and_a_method_name``
+   * - C4
+     - decks/ring.sp ignored the run's ngspice options, and the CLI set them in the process environment, where they stayed for later work in the same process.
+     - ``--spice-options`` is checked once and passed down as an argument to every deck, the ring's included. Nothing is set in the environment. Every deck renders byte for byte as before when no option is given.
+     - ``test_spice_options.py::test_the_ring_deck_takes_the_run_s_options_and_the_next_call_none``, ``::test_a_pincap_deck_takes_the_run_s_options_and_the_next_call_none``, ``::test_every_deck_template_puts_the_run_s_options_on_its_option_line``; ``test_pincap.py::test_ngspice_options_reach_the_deck_as_name_value_words``, ``::test_a_garbled_ngspice_option_fails``
+   * - L1
+     - The three written libraries differ in which cells carry timing. OpenSTA reading them as corners of one analysis warns (1111) and times a cell left out at one corner with another corner's tables.
+     - Each corner is timed on its own, as the README says. The test reads lib/ as three corners of one analysis and fails on any warning. It is a listed miss while the write decisions differ (clkinv_8 and nand3_1 in CI's libraries, a221oi_1 and mux2i_2 in the full build), and signoff/pending holds ``missed:sta:multi_corner``.
+     - ``test_sta_corners.py::test_the_three_written_libraries_read_as_corners_of_one_analysis`` (listed), ``::test_the_listed_cells_are_those_whose_decisions_differ``
+   * - L2
+     - A cell's median hid a one-sided error. At ss, 263 of nand3_1's 588 entries were more than 10% fast against the kit while its median was 8.6%.
+     - ``uxmal-drift timing-table`` gives, per cell and corner, the signed median and the entries more than 10% fast and more than 10% slow, as reported figures that gate nothing (doc/results.rst, Delay and transition against the kit).
+     - L2_TESTS
+   * - L3
+     - No output pin carried max_capacitance, so OpenSTA extrapolated a load past the characterised range without a word.
+     - Every output pin with timing carries max_capacitance, the least over its tables of each table's largest load. A pin without timing tables gets none. A table without index_2, or with a garbled one, fails the writer. OpenSTA reports no violation for an overload below 1 fF, so the tests load 2 fF either side.
+     - ``test_liberty.py::test_max_capacitance_is_the_least_largest_load_of_the_pin`` (unequal loads in both orders), ``::test_a_missing_or_garbled_table_fails_the_writer``, ``::test_opensta_reports_a_load_just_past_max_capacitance_and_not_just_inside``, ``::test_the_committed_library_bounds_each_timed_output_by_its_tables``
+   * - L4
+     - ebufn_4 Z's driver-off capacitance is 65 to 76% above the kit's capacitance of Z.
+     - None in the model. Z is measured as the method says, with the driver off in both states of A, and a hand sum of the device and extracted capacitances agrees with it within 6% once the internal node that the off stack connects to Z is counted. The kit's Liberty gives Z one capacitance and does not say how it was taken, so the difference is reported beside the kit's value with that reason and not gated.
+     - The pin capacitance tables against the kit in doc/results.rst (runs 1 and 8); ``test_threestate.py::test_z_capacitance_by_hand`` (run 5)
    * - C5
      - The mapping cases were strict expected failures with no exception and no reason check, so a Yosys run that hangs and is killed counted as the expected failure.
      - Each listed miss of ``test_mapping.py`` names the faults that make it (LISTED_MISSES), and the test marks itself as an expected failure only when every one of them is found. A run stopped by its hang guard raises and is never a fault of the mapping, and any other outcome fails the test, as does a listed miss that passes. The other strict expected failures (``test_flop.py`` and ``test_threestate.py``) name AssertionError, so an error of another kind, a time-out among them, fails them.

@@ -1,6 +1,7 @@
 """A job that fails or never ends leaves its rows missing, and make baseline refuses the build
 (doc/method.rst, Baseline comparison); make baseline --bench rewrites one bench's files alone."""
 
+import gzip
 import json
 from types import SimpleNamespace
 
@@ -195,6 +196,9 @@ def test_make_baseline_of_one_bench_leaves_every_other_file_as_it_was(folder, mo
     assert changed == {path.relative_to(folder) for path in (folder / "baseline").glob("*/ring.csv.gz")}
     assert len(changed) == 4
     assert {row["value"] for row in baseline.read_store("baseline") if row["bench"] == "ring"} == {"1.7"}
+    first_lines = {gzip.decompress(path.read_bytes()).decode().splitlines()[0]
+                   for path in (folder / "baseline").glob("*/ring.csv.gz")}
+    assert first_lines == {baseline.BENCH_HEADER.format(bench="ring")}
     # the whole matrix is still needed without --bench
     assert cli.main(["baseline"]) == 1
     assert "needs the whole matrix of make drift; the build's scope lacks" in capsys.readouterr().err

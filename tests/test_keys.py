@@ -52,13 +52,9 @@ def test_no_ring_row_key_holds_a_path_or_a_method(tmp_path):
 
 
 STORE = sorted((ROOT / "baseline").glob(f"*-*/*{baseline.SUFFIX}"))
-# the committed ring rows keep the key of a path until the lead writes them again from a ring run
-STALE = pytest.mark.xfail(strict=True, reason="baseline ring rows written before C3; remove this mark once "
-                                              "they are written again")
 
 
-@pytest.mark.parametrize("path", [pytest.param(path, marks=STALE if path.name.startswith("ring.") else ())
-                                  for path in STORE], ids=lambda path: f"{path.parent.name}/{path.name}")
+@pytest.mark.parametrize("path", STORE, ids=lambda path: f"{path.parent.name}/{path.name}")
 def test_no_key_of_the_committed_baseline_holds_a_path_or_a_method(path):
     faults = sorted({fault for row in baseline.read(path) for fault in key_faults(row)})
     assert faults == []

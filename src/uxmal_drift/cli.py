@@ -2019,7 +2019,7 @@ def do_baseline(kit, store, benches=None):
         groups.setdefault((row["bench"], row["corner"], row["method"]), []).append(row)
     written = set()
     for (bench, corner, method), found in sorted(groups.items()):
-        path = baseline.write(baseline.store_path(store, bench, corner, method), found)
+        path = baseline.write(baseline.store_path(store, bench, corner, method), found, one_bench=not whole)
         written.add(path.resolve())
         print(f"baseline: {path}, {len(found)} rows, {path.stat().st_size} bytes")
     for path in sorted(Path(store).glob(f"*-*/*{baseline.SUFFIX}")):
