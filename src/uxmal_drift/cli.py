@@ -1306,15 +1306,15 @@ def noise_groups(corner, method):
             loads = [load * 1e12 for load in one.loads]
             columns = immunity.get((cell, pin, name), {})
             missing = [(width, load) for width in one.widths for load in one.loads
-                       if (vivo._key(width), vivo._key(load)) not in
-                       {(vivo._key(w), vivo._key(c)) for w, c in columns}]
+                       if (vivo.grid_key(width), vivo.grid_key(load)) not in
+                       {(vivo.grid_key(w), vivo.grid_key(c)) for w, c in columns}]
             if missing:
                 raise DriftError(f"{path}: {cell} {pin} {name} has no noise immunity at width "
                                  f"{missing[0][0] * 1e12:.6g} ps, load {missing[0][1] * 1e15:.6g} fF")
-            by_column = {(vivo._key(w), vivo._key(c)): value for (w, c), value in columns.items()}
+            by_column = {(vivo.grid_key(w), vivo.grid_key(c)): value for (w, c), value in columns.items()}
             rest = "high" if name == "VH" else "low"
             built[f"noise_immunity_{rest}"] = (
-                widths, loads, [[by_column[vivo._key(width), vivo._key(load)] for load in one.loads]
+                widths, loads, [[by_column[vivo.grid_key(width), vivo.grid_key(load)] for load in one.loads]
                                 for width in one.widths])
             built[name] = (widths, [height * vdd for height in one.heights], loads,
                            [[[one.at((height, width, load)).rop for load in one.loads] for height in one.heights]

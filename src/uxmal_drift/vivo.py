@@ -493,7 +493,9 @@ def total_facts(runners):
     return {name: sum(item[name] for item in facts) for name in ("points", "transients", "processes", "seconds")}
 
 
-def _key(value):
+def grid_key(value):
+    """A grid coordinate rounded to 9 significant figures, so that a midpoint, or a value read back
+    from text, finds the same entry as the coordinate it stands for."""
     return float(f"{value:.9g}")
 
 
@@ -512,13 +514,13 @@ def refine(runner, tables, halvings=HALVINGS):
         checks, needed = [], []
         for key, table in tables.items():
             # the centres run with the grid, so that only the face centres of a miss take a process of their own
-            needed += table.points() + [point(table.pin, table.sense, table.state, *[_key((low + high) / 2)
-                                                                                    for low, high in cell])
+            needed += table.points() + [point(table.pin, table.sense, table.state, *[grid_key((low + high) / 2)
+                                                                                       for low, high in cell])
                                         for cell in _cells(table)]
             for number, axis in enumerate(table.axes):
                 others = [other for position, other in enumerate(table.axes) if position != number]
                 for low, high in zip(axis, axis[1:]):
-                    middle = _key((low + high) / 2)
+                    middle = grid_key((low + high) / 2)
                     for first in others[0]:
                         for second in others[1]:
                             coordinates = [first, second]
@@ -557,7 +559,7 @@ def refine(runner, tables, halvings=HALVINGS):
                 level = depth[key][number][low, high]
                 if level >= halvings:
                     continue
-                middle = _key((low + high) / 2)
+                middle = grid_key((low + high) / 2)
                 axis.append(middle)
                 del depth[key][number][low, high]
                 depth[key][number][low, middle] = depth[key][number][middle, high] = level + 1
@@ -607,7 +609,7 @@ def centre_misses(runner, table, found):
 
     centres = {}
     for cell in _cells(table):
-        centres[cell] = at([_key((low + high) / 2) for low, high in cell])
+        centres[cell] = at([grid_key((low + high) / 2) for low, high in cell])
     ran = runner(list(centres.values()))
     worst, missed = 0.0, []
     for cell, centre in centres.items():
@@ -623,7 +625,7 @@ def centre_misses(runner, table, found):
 
     faces = {}
     for cell in missed:
-        middle = [_key((low + high) / 2) for low, high in cell]
+        middle = [grid_key((low + high) / 2) for low, high in cell]
         for number, interval in enumerate(cell):
             for end in interval:
                 faces[cell, number, end] = at(middle[:number] + [end] + middle[number + 1:])
@@ -658,12 +660,12 @@ def _axis_text(values, scale):
 
 def _axis_values(text, scale, item, name, base):
     try:
-        values = [_key(float(word) / scale) for word in text.split()]
+        values = [grid_key(float(word) / scale) for word in text.split()]
     except ValueError:
         raise DriftError(f"{item}: {name} {text!r} is not a list of numbers") from None
     if len(values) < 2 or any(low >= high for low, high in zip(values, values[1:])):
         raise DriftError(f"{item}: {name} {text!r} is not ascending with two or more values")
-    missing = [value for value in base if _key(value) not in values]
+    missing = [value for value in base if grid_key(value) not in values]
     if missing:
         raise DriftError(f"{item}: {name} lacks the base grid value {missing[0] * scale:.6g}")
     return values
@@ -903,7 +905,7 @@ def tables_from_rows(rows):
         entry = grouped.setdefault(key, {"state": state, "values": {}})
         if entry["state"] != state:
             raise DriftError(f"{item}: rop rows in two states")
-        entry["values"][_key(height), _key(width), _key(load)] = (row["value"], fields.get("node", "-"))
+        entry["values"][grid_key(height), grid_key(width), grid_key(load)] = (row["value"], fields.get("node", "-"))
 
     tables = {}
     for (cell, pin, sense), entry in grouped.items():
