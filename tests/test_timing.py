@@ -298,8 +298,8 @@ def test_timing_table_prints_the_signed_median_of_a_cell(monkeypatch, tmp_path, 
     cli.print_timing_table(Kit(), ["tt"], "trap", rst=False)
     lines = capsys.readouterr().out.splitlines()
     # errors +10, -3 and +5: the median magnitude is 5, and the median signed error positive
-    assert lines[1].split() == ["nand3_1", "+5.0"]
-    assert lines[2].split() == ["all", "+5.0"]
+    assert lines[1].split()[:5] == ["nand3_1", "tt", "3", "+5.0", "+5.0"]
+    assert lines[2].split()[:5] == ["all", "tt", "3", "+5.0", "+5.0"]
 
 
 # Refinement

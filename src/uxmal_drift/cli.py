@@ -663,16 +663,39 @@ def timing_errors(kit, corner, method):
     """Our timing rows of a corner against the kit's tables, by cell."""
     from . import liberty, results as results_file, timing
 
-    rows = results_file.read_csv(results_dir(corner, method) / "timing.csv", timing.FIELDS)
+    path = results_dir(corner, method) / "timing.csv"
+    rows = results_file.read_csv(path, timing.FIELDS)
     by_cell = {}
-    for row in rows:
+    for line, row in enumerate(rows, start=2):
+        where = results_file.conditions(row, f"{path} line {line}")
+        try:
+            point = [float(where[name]) for name in ("slew_ns", "load_pf")]
+        except (KeyError, ValueError):
+            point = []
+        if len(point) != 2 or not all(map(math.isfinite, point)) or not {"related_pin", "timing_sense"} <= set(where):
+            raise DriftError(f"{path} line {line}: conditions {row['conditions']!r} do not give related_pin, "
+                             f"timing_sense and a number for slew_ns and load_pf")
         by_cell.setdefault(row["cell"], []).append(row)
     return {cell: timing.kit_errors(cell_rows, liberty.read_timing(kit.liberty(corner), cell))
             for cell, cell_rows in by_cell.items()}
 
 
+OFF_BY_PCT = 10.0
+
+
+def error_spread(errors):
+    """(signed median, entries more than 10% fast, entries more than 10% slow) of errors in %.
+    Fast is ours below the kit's, slow above it; an entry at exactly 10% is neither."""
+    if not errors:
+        raise DriftError("no error to take the spread of")
+    fast = sum(1 for error in errors if error < -OFF_BY_PCT)
+    slow = sum(1 for error in errors if error > OFF_BY_PCT)
+    return statistics.median(errors), fast, slow
+
+
 def print_timing_table(kit, corners, method, rst, cells=None):
-    """Median error of delays and slews against the kit's tables, by cell and by arc and corner,
+    """Median error of delays and slews against the kit's tables, by cell and corner with the
+    signed median and the entries more than 10% off each way beside it, then by arc and corner,
     of the given cells (default: every cell with rows in timing.csv)."""
     from . import timing
 
@@ -694,11 +717,19 @@ def print_timing_table(kit, corners, method, rst, cells=None):
         print("\n".join(text) if rst else "\n".join(text[1:2] + text[3:-1]))
         print()
 
-    lines = [[kits.short_name(cell)] + [figure([error for _, _, error in errors[corner].get(cell, [])])
-                                        for corner in corners] for cell in cells]
-    lines.append(["all"] + [figure([error for found in errors[corner].values() for _, _, error in found])
-                            for corner in corners])
-    table(["Cell"] + list(corners), lines)
+    def spread(name, corner, values):
+        if not values:
+            return [name, corner, "0", "-", "-", "-", "-"]
+        signed, fast, slow = error_spread(values)
+        return [name, corner, str(len(values)), figure(values), f"{signed:+.1f}",
+                f"{fast} ({100 * fast / len(values):.1f}%)", f"{slow} ({100 * slow / len(values):.1f}%)"]
+
+    lines = [spread(kits.short_name(cell), corner, [error for _, _, error in errors[corner].get(cell, [])])
+             for cell in cells for corner in corners]
+    lines += [spread("all", corner, [error for found in errors[corner].values() for _, _, error in found])
+              for corner in corners]
+    table(["Cell", "Corner", "Entries", "Median", "Signed median", f"Fast >{OFF_BY_PCT:g}%",
+           f"Slow >{OFF_BY_PCT:g}%"], lines)
 
     lines = []
     for cell in cells:
