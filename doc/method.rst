@@ -35,7 +35,7 @@ sdfxtp_1  CLK                        a_27_47#
 
 The flop's data pins end at the scan mux output a_556_369#, because the master's transmission gate behind it is gated by the internal clock nodes.
 
-To clamp an internal first-stage output, a derived netlist adds that node as a port. It is written by netlist.py next to the extraction (build/extracted/CELL__clamp_PIN.spice) and never edited by hand.
+To clamp an internal first-stage output, a derived netlist adds that node as a port. netlist.py writes it into the run folder of the job that uses it (build/runs/pincap-CORNER-METHOD-CELL/CELL__clamp_PIN.spice), because the corners of a cell run at once and one shared file could be read while another job rewrites it. The VIVO and first-stage decks expose their nodes the same way, and no derived netlist is edited by hand.
 
 Pin capacitance
 ---------------

@@ -28,7 +28,7 @@ The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv, and those of s
 | `make vivo` | the VIVO tables of every cell on the committed grids, after `make lib`, with METHOD (trap unless given; also for `make firststage`, `make timing` and `make ring`) |
 | `make vivo-sample` | the VIVO tables of the fixed sample in ci/sample.toml, whole cells: nand3_1, a single-stage cell, and sdfxtp_1, at tt, ss and ff. This is what `make test` and CI build; it took 535 s of CI's 25.5 minutes on two cores in run 40, against about 70 CPU minutes for every cell (run 39) |
 | `make firststage` | the first-stage models of every input pin and sense for the victim solver, after `make lib` |
-| `make timing` | cell_rise, cell_fall, rise_transition and fall_transition of every combinational arc on the committed grids, after `make lib`. Every table goes into build/lib/timing/uxmal_CORNER.lib, and the written library build/lib/uxmal_CORNER.lib gets the timing of the cells that grids/timing_write.csv writes, the others marked dont_use. `uxmal-drift timing-table` prints the median error against the kit's tables by cell and arc |
+| `make timing` | cell_rise, cell_fall, rise_transition and fall_transition of every combinational arc on the committed grids, after `make lib`. Every table goes into build/lib/timing/uxmal_CORNER.lib, and the written library build/lib/uxmal_CORNER.lib gets the timing of the cells that grids/timing_write.csv writes, the others marked dont_use. `uxmal-drift timing-table` prints the median error against the kit's tables by cell and arc, and beside each cell's median at a corner its signed median and the entries more than 10% fast and more than 10% slow |
 | `make timing-sample` | the timing tables of the fixed sample in ci/sample.toml, nand3_1 and clkinv_8 whole and the ring's arcs of the other cells, then their medians against the kit's tables. This is what `make test` and CI build; it took 733 s on two cores in run 50 |
 | `make ring` | the ring oscillator at tt, ss and ff: its period in ngspice on the extracted cells and from OpenSTA with build/lib/timing/ and ring/ring.spef, the SDF round trip, and the kit's Liberty beside it, into ring.csv; after `make timing` or `make timing-sample` |
 | `make map` | tests/cases/map_design.v mapped by Yosys onto lib/uxmal_CORNER.lib and timed by OpenSTA at every endpoint (T1); it fails at every corner for now, as signoff/pending says |
@@ -42,11 +42,11 @@ Both commands ran as the first command in a fresh clone, with HOME empty: `make 
 
 | Path | Contents |
 |---|---|
-| build/extracted/ | extracted netlists, LVS reports and the derived netlists with clamp ports |
+| build/extracted/ | extracted netlists and LVS reports |
 | build/results/CORNER-METHOD/pincap.csv | every measured number: cell, pin, quantity, edge, conditions, value, unit |
 | build/results/CORNER-METHOD/vivo.csv | the VIVO tables and their judgement: cell, pin, quantity, sense, conditions, value, unit |
 | build/results/CORNER-METHOD/firststage.csv | the first-stage model of each input pin and sense, in the same long format |
-| build/results/CORNER-METHOD/timing.csv | delays and transitions of every combinational arc at the points of the committed grids, each with the slowest side state, in the same long format; timing_failed.csv lists an arc whose measurement failed |
+| build/results/CORNER-METHOD/timing.csv | delays and transitions of every combinational arc at the points of the committed grids, each with the slowest side state, in the same long format; timing_failed.csv lists each arc whose measurement failed and each cell whose job failed as a whole (pin and sense `-`). A corner with any such row gets no written library from the trap build, and an earlier one is removed |
 | grids/timing.csv, grids/timing_write.csv | the refined axes of each combinational arc and corner, written by `make timing-grids`, and the write decision of each cell and corner, written by `make timing-write` |
 | build/lib/timing/uxmal_CORNER.lib | a Liberty with every timing group, including the cells left out of the written library; never copied to lib/ |
 | grids/vivo.csv, grids/vivo_playback.csv | the refined VIVO axes of each pin, sense and corner, and the playback points off the grid, both written by `make grids` |
@@ -60,7 +60,7 @@ Both commands ran as the first command in a fresh clone, with HOME empty: `make 
 | build/results/CORNER-METHOD/write.csv | each whole cell's median error against the kit's timing tables and the write rule's state at that median |
 | baseline/CORNER-METHOD/BENCH.csv.gz | the stored numbers, written by `make baseline` |
 | build/report/ | drift.md, drift.json and drift.png of `make compare`, and the kit tables of `make kit` |
-| build/runs/ | one folder per tool run, with its deck and log |
+| build/runs/ | one folder per tool run, with its deck and log, and the derived netlists that add internal nodes as ports (the clamps of the pin-capacitance bench, for example) |
 | lib/ | committed copies of the three Liberty files |
 
 ## Sign-off
