@@ -728,6 +728,33 @@ ebufn_4  1      49        91            37.9  49        91            34.7  49  
 
 That is 3,116 process-seconds in 14 min 9 s of wall time; run 49 gave 38.3 CPU minutes for the same work with fewer jobs beside it. A point takes more than one transient where its output had not settled in the first window or its edge was fast enough to run again with a finer step.
 
+A median can hide an error to one side. Run 70 built every arc of every cell again on the same grids, and ``uxmal-drift timing-table --rst`` on its trap results gives beside each cell's median at each corner the signed median and the entries more than 10% fast (ours below the kit's) and more than 10% slow. The median is the one above, the median magnitude with the sign of the signed median, and it is that of run 51 to the digit in every cell and corner. These figures are reported, and nothing is judged on them.
+
+======== ====== ======= ====== ============= ============ ============
+Cell     Corner Entries Median Signed median Fast >10%    Slow >10%
+======== ====== ======= ====== ============= ============ ============
+nand3_1  tt     648     +9.5   +9.5          0 (0.0%)     291 (44.9%)
+nand3_1  ss     1008    -8.7   -7.6          446 (44.2%)  21 (2.1%)
+nand3_1  ff     1008    +22.6  +22.6         0 (0.0%)     907 (90.0%)
+a221oi_1 tt     1072    +5.4   +5.3          0 (0.0%)     209 (19.5%)
+a221oi_1 ss     1104    -4.5   -3.9          411 (37.2%)  4 (0.4%)
+a221oi_1 ff     2544    +36.0  +36.0         0 (0.0%)     2209 (86.8%)
+mux2i_2  tt     784     -10.9  -10.7         415 (52.9%)  3 (0.4%)
+mux2i_2  ss     1160    -21.5  -21.5         957 (82.5%)  0 (0.0%)
+mux2i_2  ff     1276    -8.6   -5.4          295 (23.1%)  212 (16.6%)
+ebufn_4  tt     196     +13.4  +7.4          35 (17.9%)   84 (42.9%)
+ebufn_4  ss     196     -15.9  -7.8          89 (45.4%)   32 (16.3%)
+ebufn_4  ff     196     +18.4  +18.4         12 (6.1%)    125 (63.8%)
+clkinv_8 tt     400     -7.3   -7.3          156 (39.0%)  0 (0.0%)
+clkinv_8 ss     484     -14.2  -14.2         325 (67.1%)  0 (0.0%)
+clkinv_8 ff     528     -5.2   -2.2          118 (22.3%)  39 (7.4%)
+all      tt     3100    +8.2   +2.5          606 (19.5%)  587 (18.9%)
+all      ss     3952    -12.9  -12.6         2228 (56.4%) 57 (1.4%)
+all      ff     5552    +18.3  +17.4         425 (7.7%)   3492 (62.9%)
+======== ====== ======= ====== ============= ============ ============
+
+A cell written with a median inside 10% can still hold many entries past it. nand3_1 is written at ss with -8.7%, and 446 of its 1,008 entries are more than 10% fast. At tt, written with +9.5%, 291 of its 648 are more than 10% slow. a221oi_1 at ss (411 of 1,104 fast) and clkinv_8 at tt (156 of 400 fast) are written in the same way. Only ebufn_4, and mux2i_2 and clkinv_8 at ff, have many entries past 10% on both sides; in every other cell and corner the other side holds at most 2.1% of the entries. A cell's signed median lies within 1.1 points of its median except for ebufn_4 at tt and ss and mux2i_2 and clkinv_8 at ff, where it lies 3.0 to 8.1 points nearer zero. A separate script with its own interpolation of the kit's tables counted the same entries past 10% each way, and gave the same signed medians, in all 15 cells and corners.
+
 What CI builds
 ~~~~~~~~~~~~~~
 
