@@ -307,7 +307,7 @@ A reading of the baseline, ring and mapping code at 5adeb9b, a reading of the wr
    * - L2
      - A cell's median hid a one-sided error. At ss, 263 of nand3_1's 588 entries were more than 10% fast against the kit while its median was 8.6%.
      - ``uxmal-drift timing-table`` gives, per cell and corner, the signed median and the entries more than 10% fast and more than 10% slow, as reported figures that gate nothing (doc/results.rst, Delay and transition against the kit).
-     - L2_TESTS
+     - ``test_timing_table.py::test_an_entry_just_past_ten_percent_counts_and_one_just_inside_does_not``, ``::test_the_table_counts_fast_and_slow_entries_apart`` (unequal counts, each in both orders), ``::test_the_signed_median_is_not_the_median_magnitude``, ``::test_a_hand_count_on_nand3_at_ss``, ``::test_a_missing_results_file_fails``, ``::test_a_garbled_results_file_fails``, ``::test_a_missing_or_garbled_kit_fails``; doc/results.rst, run 70
    * - L3
      - No output pin carried max_capacitance, so OpenSTA extrapolated a load past the characterised range without a word.
      - Every output pin with timing carries max_capacitance, the least over its tables of each table's largest load. A pin without timing tables gets none. A table without index_2, or with a garbled one, fails the writer. OpenSTA reports no violation for an overload below 1 fF, so the tests load 2 fF either side.

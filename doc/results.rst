@@ -75,6 +75,8 @@ Run     What was run
 67      Probes of the Yosys hang on the session machine, 2026-12-24, on commit 5adeb9b and then on its working tree with the map.ys of commit c9af396 before it was committed: tests/test_mapping.py under two pytest workers with TERM unset, dumb and xterm; one mapping with TMPDIR folders of 14 to 74 characters; strace of yosys and of the yosys-abc it starts, with and without ``abc -exe``; then a scratch script that mapped tests/cases/map_design.v and map_nand_inv.v onto lib/uxmal_tt.lib, uxmal_ss.lib and uxmal_ff.lib and map_nand_inv.v onto the timed library of ``test_mapping.py::timed_library``, once with 5adeb9b's map.ys under TERM=xterm and once with c9af396's under TERM unset, and compared the two mapped.v files of each case with ``filecmp``; the script ran again on commit 80dcfaf, 2026-12-24 15:05, for the faults of each case. Its scripts were not committed
 68      ``bash .ci/run`` with CI=true on a clean clone of commit 80dcfaf, pinned to two cores (``taskset -c 0,1``), with HOME empty and TERM unset, 2026-12-24 10:55 to 11:53, while runs 66 and 67's last probes and other session work used other cores during its pytest step. It took 58 min 7 s and ended with exit status 0, SIGNOFF PASS and lock N/A (no ../shared/lock in the clone's parent)
 69      pytest's time, on the session machine, 2026-12-24 14:41 to 15:23, each run with TERM unset and HOME empty: ``python -m pytest -q -n 2 tests --durations`` in the clone of run 68 (commit 80dcfaf) on cores 0 and 1 with nothing else running, and again on cores 4 and 5 while the same command ran on commit 0080ffc on cores 2 and 3; the two slowest tests alone in one process on both commits; the .meas deck of ``test_timing.py::test_one_point_against_ngspice_measures`` (nand3_1 at tt) by ``ngspice -b`` alone on one core, two copies at once on two, on two free cores, and with a ``.spiceinit`` holding ``set num_threads=1``, with its threads read from /proc and ``strace -c`` on a copy inside pytest; then the pytest command on cores 4 and 5 with the working tree of the commit after 80dcfaf, which writes that ``.spiceinit``
+70      ``make lib JOBS=4`` (261 s) and ``uxmal-drift --jobs 4 timing --corners tt ss ff --method trap gear`` (1433 s for trap, 1124 s for gear) on a clean clone of commit ca11635, pinned to four cores (``taskset -c 4-7``), with TERM unset, 2026-12-24 15:10 to 16:02, while CI and test runs used the other cores; then ``uxmal-drift timing-table --corners tt ss ff --rst`` on a copy of its results with the tree of commit 0ed444b, and a separate scratch script with its own interpolation of the kit's tables on the same copy
+71      In the clone of run 70 at commit 84cc054: ``uxmal-drift --jobs 3 ring --corners tt ss ff --method trap gear`` (34 s and 35 s, pinned to cores 4 to 7), then ``uxmal-drift baseline --bench ring`` with the header of commit b927b2f, whose six ring files are committed in baseline/, and ``uxmal-drift compare`` against that baseline (24,684 rows steady, none moved, missing or extra), 2026-12-24 16:04 to 16:20
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -1493,7 +1495,7 @@ Every total, static and Liberty capacitance stayed inside its threshold. Five of
 * 10 are rop_at_rip_limit at 0.4 VDD, 1.18 to 1.82 times the 2 mV floor (clkinv_8 A at tt and ff, mux2i_2 A0, A1 and S at tt and ff, sdfxtp_1 SCE at ff and D at tt).
 * 3 are Miller parts of the pin capacitance: ebufn_4 TE_B fall at ff (0.153 fF with trap, 0.185 with gear, 3.17 times the floor) and tt (2.35 times), and clkinv_8 A fall at ss with a 5 ns input (1.30 times).
 
-No total, static or Liberty capacitance, no delay or slew and no ring period differs by as much as its threshold between the methods. The ring's periods agree to 0.1 ps in ngspice and in OpenSTA at every corner (1.7110 ns in ngspice at tt with both). ``uxmal-drift compare`` prints these per pin in build/report/drift.md (Trap against gear).
+No total, static or Liberty capacitance, no delay or slew and no ring period differs by as much as its threshold between the methods. The ring's periods agree to 0.1 ps in ngspice and in OpenSTA at every corner (1.7110 ns in ngspice at tt with both). Until the ring's rows were keyed by what they measure (design review C3), the comparison could not pair the predicted periods of the two methods, whose keys held the paths of their own libraries, so this figure came from the runs' printed lines and not from the report. Run 71 built the ring again with both methods on a whole-matrix timing build, and the report's trap-gear table now holds the ring: the predicted periods differ by 0.07 ps at tt (1.74199 and 1.74192 ns), 0.10 ps at ss and not at all at ff, and the ngspice periods by at most 0.1 ps, all under a hundredth of the 1% threshold. Only the keys of the six ring files of baseline/ changed when they were written again from that run; every value is as before. ``uxmal-drift compare`` prints these per pin in build/report/drift.md (Trap against gear).
 
 **Sign-off.** Run 62's first ``signoff run`` ended SIGNOFF FAIL: signoff refused the bench drift run once per corner, since it read no ``$SIGNOFF_HEADER`` and printed the same figure at each, and so the fault double_length had nothing to catch. The bench now runs once for every corner with ``no_corners`` and its reason, and at commit 00be322 the row pin_drift passed (0 pins moved) and the faults check passed 2 of 2.
 
