@@ -76,7 +76,7 @@ Run     What was run
 68      ``bash .ci/run`` with CI=true on a clean clone of commit 80dcfaf, pinned to two cores (``taskset -c 0,1``), with HOME empty and TERM unset, 2026-12-24 10:55 to 11:53, while runs 66 and 67's last probes and other session work used other cores during its pytest step. It took 58 min 7 s and ended with exit status 0, SIGNOFF PASS and lock N/A (no ../shared/lock in the clone's parent)
 69      pytest's time, on the session machine, 2026-12-24 14:41 to 15:23, each run with TERM unset and HOME empty: ``python -m pytest -q -n 2 tests --durations`` in the clone of run 68 (commit 80dcfaf) on cores 0 and 1 with nothing else running, and again on cores 4 and 5 while the same command ran on commit 0080ffc on cores 2 and 3; the two slowest tests alone in one process on both commits; the .meas deck of ``test_timing.py::test_one_point_against_ngspice_measures`` (nand3_1 at tt) by ``ngspice -b`` alone on one core, two copies at once on two, on two free cores, and with a ``.spiceinit`` holding ``set num_threads=1``, with its threads read from /proc and ``strace -c`` on a copy inside pytest; then the pytest command on cores 4 and 5 with the working tree of the commit after 80dcfaf, which writes that ``.spiceinit``
 70      ``make lib JOBS=4`` (261 s) and ``uxmal-drift --jobs 4 timing --corners tt ss ff --method trap gear`` (1433 s for trap, 1124 s for gear) on a clean clone of commit ca11635, pinned to four cores (``taskset -c 4-7``), with TERM unset, 2026-12-24 15:10 to 16:02, while CI and test runs used the other cores; then ``uxmal-drift timing-table --corners tt ss ff --rst`` on a copy of its results with the tree of commit 0ed444b, and a separate scratch script with its own interpolation of the kit's tables on the same copy
-71      In the clone of run 70 at commit 84cc054: ``uxmal-drift --jobs 3 ring --corners tt ss ff --method trap gear`` (34 s and 35 s, pinned to cores 4 to 7), then ``uxmal-drift baseline --bench ring`` with the header of commit b927b2f, whose six ring files are committed in baseline/, and ``uxmal-drift compare`` against that baseline (24,684 rows steady, none moved, missing or extra), 2026-12-24 16:04 to 16:20
+71      In the clone of run 70 at commit 84cc054: ``uxmal-drift --jobs 3 ring --corners tt ss ff --method trap gear`` (34 s and 35 s, pinned to cores 4 to 7), then ``uxmal-drift baseline --bench ring`` with the header of commit b927b2f, whose six ring files are committed in baseline/, and ``uxmal-drift compare`` against that baseline (24,684 rows steady, none moved, missing or extra), 2026-12-24 16:04 to 16:10
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
