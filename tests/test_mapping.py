@@ -8,6 +8,8 @@ from uxmal_drift import DriftError, liberty, mapping, tools
 from uxmal_drift import kit as kits
 from uxmal_drift.kit import Kit
 
+from test_tools import stand_in
+
 ROOT = Path(__file__).parents[1]
 CASES = ROOT / "tests" / "cases"
 NAND3 = "sky130_fd_sc_hd__nand3_1"
@@ -176,15 +178,6 @@ def test_mapping_onto_the_committed_library(corner, tmp_path):
 
 
 # Hang guard
-
-def stand_in(folder, name, body):
-    """An executable called `name` in `folder` that runs the shell lines of `body`."""
-    folder.mkdir(exist_ok=True)
-    path = folder / name
-    path.write_text("#!/bin/sh\n" + body)
-    path.chmod(0o755)
-    return path
-
 
 def test_a_yosys_that_never_exits_fails_within_its_guard(tmp_path, monkeypatch):
     bin_dir = tmp_path / "bin"
