@@ -77,6 +77,7 @@ Run     What was run
 69      pytest's time, on the session machine, 2026-12-24 14:41 to 15:23, each run with TERM unset and HOME empty: ``python -m pytest -q -n 2 tests --durations`` in the clone of run 68 (commit 80dcfaf) on cores 0 and 1 with nothing else running, and again on cores 4 and 5 while the same command ran on commit 0080ffc on cores 2 and 3; the two slowest tests alone in one process on both commits; the .meas deck of ``test_timing.py::test_one_point_against_ngspice_measures`` (nand3_1 at tt) by ``ngspice -b`` alone on one core, two copies at once on two, on two free cores, and with a ``.spiceinit`` holding ``set num_threads=1``, with its threads read from /proc and ``strace -c`` on a copy inside pytest; then the pytest command on cores 4 and 5 with the working tree of the commit after 80dcfaf, which writes that ``.spiceinit``
 70      ``make lib JOBS=4`` (261 s) and ``uxmal-drift --jobs 4 timing --corners tt ss ff --method trap gear`` (1433 s for trap, 1124 s for gear) on a clean clone of commit ca11635, pinned to four cores (``taskset -c 4-7``), with TERM unset, 2026-12-24 15:10 to 16:02, while CI and test runs used the other cores; then ``uxmal-drift timing-table --corners tt ss ff --rst`` on a copy of its results with the tree of commit 0ed444b, and a separate scratch script with its own interpolation of the kit's tables on the same copy
 71      In the clone of run 70 at commit 84cc054: ``uxmal-drift --jobs 3 ring --corners tt ss ff --method trap gear`` (34 s and 35 s, pinned to cores 4 to 7), then ``uxmal-drift baseline --bench ring`` with the header of commit b927b2f, whose six ring files are committed in baseline/, and ``uxmal-drift compare`` against that baseline (24,684 rows steady, none moved, missing or extra), 2026-12-24 16:04 to 16:10
+72      ``bash .ci/run`` with CI=true on a clean clone of commit 7cf64af (the repairs of design review C1 to C4 and L1 to L4), pinned to two cores (``taskset -c 0,1``), with HOME empty and TERM unset, 2026-12-24 16:16 to 17:04, alone on the machine but for short test runs on other cores. It took 47 min 13 s and ended with exit status 0, SIGNOFF PASS and lock PASS
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -1419,6 +1420,24 @@ two workers, the run folder's .spiceinit (next commit)     277 s       18.5 s   
 ========================================================== =========== ============================= ===============================
 
 Inside pytest the deck's ngspice had two threads with about 180 s of CPU each and spent its system calls on futex; alone, the same deck ran in 12.2 s on one core, 11.3 and 12.5 s as two copies on two cores, 7.8 s with two threads on two free cores and 10.4 s with the ``.spiceinit``, one thread. The same two tests on commit 0080ffc took 14.5 and 28.9 s alone, so the tests themselves did not grow between run 63 and run 68; why run 63's pytest step (270 s) met less of this was not traced. The pytest run of commit 0080ffc beside it hung in a Yosys mapping twice, ``yosys.bin`` and ``yosys-abc -s`` at no CPU for 530 s and 162 s until they were stopped with kill, the hang of design review H1 on the code before its repair, and gave no time. With the ``.spiceinit`` pytest took 277 s with two more tests (716 passed, 6 listed misses).
+
+Run 72 took the same job after the repairs of design review C1 to C4 and L1 to L4, alone on the machine:
+
+======================================================== ======
+Step                                                     Run 72
+======================================================== ======
+pytest (841 passed, 7 listed misses)                     243 s
+make lib (pincap with trap and gear, one pool)           487 s
+make vivo-sample (last job's end)                        736 s
+make firststage (last job's end)                         304 s
+make timing-sample (last job's end)                      539 s
+make ring                                                66 s
+make compare (18,392 rows steady, none moved or missing) 4.2 s
+signoff: logic, arcs, spec (side by side), faults        316, 342, 384 s; 48 s
+all, from the clone's .ci/run to its exit                2833 s
+======================================================== ======
+
+The whole run took 47 min 13 s, and its pytest step 243 s. It ended with SIGNOFF PASS, the lock check passing on the new row ``missed:sta:multi_corner``, and signoff's rebuilt check passing on lib/ with max_capacitance. The comparison judged 2,112 more rows than in run 68 and recorded as many fewer (18,392 steady and 4,260 recorded, against 16,280 and 6,372): the first-stage node and Miller capacitances and quiet levels, the clamp levels and the kit medians, which had no threshold before (design review C1).
 
 The written libraries of run 68 equal lib/ byte for byte at ss and ff. At tt one figure differs: ebufn_4 Z's fall_capacitance reads 0.00945803 pF against 0.00945804 pF in lib/ (run 52), and Z's capacitance, the mean of rise and fall, with it. It is a pin capacitance, which the repair of the timing tables does not touch, and every timing table and every other figure is the same, so reading the tables against their grids (C6) changed nothing that is written.
 
