@@ -310,7 +310,7 @@ A reading of the baseline, ring and mapping code at 5adeb9b, a reading of the wr
      - ``test_timing_table.py::test_an_entry_just_past_ten_percent_counts_and_one_just_inside_does_not``, ``::test_the_table_counts_fast_and_slow_entries_apart`` (unequal counts, each in both orders), ``::test_the_signed_median_is_not_the_median_magnitude``, ``::test_a_hand_count_on_nand3_at_ss``, ``::test_a_missing_results_file_fails``, ``::test_a_garbled_results_file_fails``, ``::test_a_missing_or_garbled_kit_fails``; doc/results.rst, run 70
    * - L3
      - No output pin carried max_capacitance, so OpenSTA extrapolated a load past the characterised range without a word.
-     - Every output pin with timing carries max_capacitance, the least over its tables of each table's largest load. A pin without timing tables gets none. A table without index_2, or with a garbled one, fails the writer. OpenSTA reports no violation for an overload below 1 fF, so the tests load 2 fF either side.
+     - Every output pin with timing carries max_capacitance, the least over its tables of each table's largest load. A pin without timing tables gets none. A table without index_2, or with a garbled one, fails the writer. The tests load 2 fF either side of the limit.
      - ``test_liberty.py::test_max_capacitance_is_the_least_largest_load_of_the_pin`` (unequal loads in both orders), ``::test_a_missing_or_garbled_table_fails_the_writer``, ``::test_opensta_reports_a_load_just_past_max_capacitance_and_not_just_inside``, ``::test_the_committed_library_bounds_each_timed_output_by_its_tables``
    * - L4
      - ebufn_4 Z's driver-off capacitance is 65 to 76% above the kit's capacitance of Z.

@@ -337,7 +337,7 @@ Every table is built at every corner, written or not, and ``make timing`` puts a
 
 The median is compared with 10% unrounded, as signoff's table gives it, and grids/timing_write.csv prints it with two decimals, or with as many more as it takes for the printed value to lie on the same side of 10 as the median itself: 10.004% is printed ``10.004`` and left out, where two decimals would print 10.00, which reads as written, and 9.996% is printed ``9.996`` and written. A median that is missing, not a number, not finite or below zero fails ``make timing-write``, and a row whose written column does not follow its printed median fails every step that reads the decision (``test_timing.py``).
 
-Every output pin with timing groups carries ``max_capacitance``, the largest load of its own tables at that corner in the library's capacitive_load_unit (pF): the last index_2 entry of its cell_rise, cell_fall, rise_transition and fall_transition tables, and where these disagree the least of them, so that no table is read past its end. OpenSTA then reports a load past the tables (``report_check_types -max_capacitance -violators``) where it would otherwise extrapolate them without a word; it counts a slack within 1 fF as none, so ``test_liberty.py`` loads a written cell 2 fF past and 2 fF inside its limit. An output pin without timing groups, as of a cell left out at that corner, gets none, for it has no table to bound, and the loads of the noise groups do not enter it. A table without index_2, or with one that is not an ascending list of two or more numbers, fails the writer, and nothing is written. The refined grids keep the kit's last load, and the kit's own max_capacitance equals it at tt and ff, but lies well below it at ss (nand3_1 Y: 0.066843 pF against 0.230418 pF); we bound our tables only and do not copy that limit.
+Every output pin with timing groups carries ``max_capacitance``, the largest load of its own tables at that corner in the library's capacitive_load_unit (pF): the last index_2 entry of its cell_rise, cell_fall, rise_transition and fall_transition tables, and where these disagree the least of them, so that no table is read past its end. OpenSTA then reports a load past the tables (``report_check_types -max_capacitance -violators``) where it would otherwise extrapolate them without a word. ``test_liberty.py`` loads a written cell 2 fF past and 2 fF inside its limit. An output pin without timing groups, as of a cell left out at that corner, gets none, for it has no table to bound, and the loads of the noise groups do not enter it. A table without index_2, or with one that is not an ascending list of two or more numbers, fails the writer, and nothing is written. The refined grids keep the kit's last load, and the kit's own max_capacitance equals it at tt and ff, but lies well below it at ss (nand3_1 Y: 0.066843 pF against 0.230418 pF); we bound our tables only and do not copy that limit.
 
 Since the decision is taken at each corner on its own, a cell may carry timing at one corner and none at another. OpenSTA, reading the three written libraries as corners of one analysis (``define_corners tt ss ff``, ``read_liberty -corner``), matches each cell's timing groups against the first library's, warns 1111 where one is missing, and times the cell at that corner with another corner's tables. Each corner is therefore timed in an analysis of its own, as the ring and the mapping do, and ``test_sta_corners.py`` keeps the three-corner reading as a listed miss (``missed:sta:multi_corner``) while the decisions differ.
 
@@ -410,7 +410,7 @@ The capacitances are the pin's total, static, Miller, settled and Liberty values
 
 **Extraction order.** Magic writes the coupling capacitors of a cell in the order of its hash tables, which changes from run to run, and ngspice's results then change in their last digits (a clamp current of 5.178e-09 nA against 5.175e-09 nA in one probe). The extraction step sorts them by their nodes and value and renames them in that order, so that two builds give the same numbers bit for bit (``test_drift.py::test_two_builds_of_nand3_1_at_tt_are_equal_bit_for_bit``).
 
-**ngspice options.** ``uxmal-drift --spice-options "reltol=1e-4"`` adds name=value options to the .option line of every deck of the command, the ring's and those of the signoff benches included, the everyday case of an option change; doc/results.rst shows one. The command checks the words once and passes them down to each bench as an argument, never through the environment, so that nothing in the process keeps them after the call (design review C4). Without options the .option line of every deck is what it was before (``test_spice_options.py``), and so is every deck, byte for byte.
+**ngspice options.** ``uxmal-drift --spice-options "reltol=1e-4"`` adds name=value options to the .option line of every deck of the command, the ring's and those of the signoff benches included, the everyday case of an option change; doc/results.rst shows one. The command checks the words once and passes them down to each bench as an argument, never through the environment, so that nothing in the process keeps them after the call (design review C4). Without options the .option line of every deck is what it was before (``test_spice_options.py``). The first deck of each of 15 bench commands, rendered with no options before and after this change, differs only in the include lines that name the netlists of the build folder it was rendered in (doc/results.rst, run 73).
 
 Tool runs
 ---------

@@ -78,6 +78,7 @@ Run     What was run
 70      ``make lib JOBS=4`` (261 s) and ``uxmal-drift --jobs 4 timing --corners tt ss ff --method trap gear`` (1433 s for trap, 1124 s for gear) on a clean clone of commit ca11635, pinned to four cores (``taskset -c 4-7``), with TERM unset, 2026-12-24 15:10 to 16:02, while CI and test runs used the other cores; then ``uxmal-drift timing-table --corners tt ss ff --rst`` on a copy of its results with the tree of commit 0ed444b, and a separate scratch script with its own interpolation of the kit's tables on the same copy
 71      In the clone of run 70 at commit 84cc054: ``uxmal-drift --jobs 3 ring --corners tt ss ff --method trap gear`` (34 s and 35 s, pinned to cores 4 to 7), then ``uxmal-drift baseline --bench ring`` with the header of commit b927b2f, whose six ring files are committed in baseline/, and ``uxmal-drift compare`` against that baseline (24,684 rows steady, none moved, missing or extra), 2026-12-24 16:04 to 16:10
 72      ``bash .ci/run`` with CI=true on a clean clone of commit 7cf64af (the repairs of design review C1 to C4 and L1 to L4), pinned to two cores (``taskset -c 0,1``), with HOME empty and TERM unset, 2026-12-24 16:16 to 17:04, alone on the machine but for short test runs on other cores. It took 47 min 13 s and ended with exit status 0, SIGNOFF PASS and lock PASS
+73      A scratch script (not committed) that stops ``spice.run`` before ngspice and keeps the first deck of each of 15 bench commands (pincap of nand3_1 at tt and of sdfxtp_1 at ff with gear, vivo, grids, firststage, three timing and three timing-grids decks of nand3_1, kitvivo's width deck, victim, and the ring at tt with trap and at ss with gear), with no ngspice options: once on an export of commit ca11635, 2026-12-24 about 15:40, and once on commit a8cc9d2, 2026-12-24 18:10, then ``diff -r`` of the two sets. Thirteen decks are equal byte for byte; the pincap deck of sdfxtp_1 and kitvivo's width deck differ only in their include lines, which name the netlists that each rendering's build folder gave (the clamp netlists of its run folder, and for the width deck the extracted nand3_1 in one and the kit's netlist in the other)
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
