@@ -101,7 +101,7 @@ The grid was checked in run 4 of doc/results.rst. a221oi_1 A1 and C1 at tt (12 s
 Reference slew and load
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The Liberty value of an edge is measured at the middle point of the kit's input-transition index (0.1224745 ns, the fourth of seven points) with the cell output loaded by the middle point of that cell's own load index in the kit's Liberty of the corner (for example 8.56 fF on nand3_1 and 26.3 fF on clkinv_8 at tt). The middle of both axes is where a cell is typically timed, and a load that scales with the drive strength makes every cell's output move at a comparable rate while its input is measured, which is what sets the Miller charge in the window. Both choices were made before any result was compared with the kit.
+The Liberty value of an edge is measured at the middle point of the kit's input-transition index (0.1224745 ns at tt and ff and 0.223607 ns at ss, the fourth of seven points) with the cell output loaded by the middle point of that cell's own load index in the kit's Liberty of the corner (for example 8.56 fF on nand3_1 and 26.3 fF on clkinv_8 at tt). The middle of both axes is where a cell is typically timed, and a load that scales with the drive strength makes every cell's output move at a comparable rate while its input is measured, which is what sets the Miller charge in the window. Both choices were made before any result was compared with the kit.
 
 The capacitance is also recorded at the first and the last point of the kit's index (0.01 ns and 1.5 ns), so that drift is seen at both ends of the slew range. All three slews of a cell run in one ngspice process as a ``.control`` loop that renders each point's values literally into ``alterparam`` and ``reset``.
 
@@ -348,7 +348,7 @@ Noise groups
 
 The written library carries the VIVO tables of each single-stage pin of a written cell in the timing group whose related_pin is that pin: propagated_noise_height_high and propagated_noise_height_low under a propagation_lut_template of input_noise_width, input_noise_height and total_output_net_capacitance, and noise_immunity_high and noise_immunity_low under a noise_lut_template of input_noise_width and total_output_net_capacitance. The template variables are those of the Liberty User Guide (Version 2020.09, Modeling Noise, the propagation and noise lookup table templates), as quoted in the source of the liberty-db crate; the same quoted text gives the library time unit for both input_noise_width and input_noise_height, which we take for a slip where the height is concerned, and we write heights in the library voltage unit. We did not find text of the Liberty Reference Manual that says what high and low mean in these four groups. We follow the reading taken for the kit's propagated_noise_high and propagated_noise_low (VIVO tables against the kit): high and low name the level the signal rests at. noise_immunity_high is the immunity of the input resting high (our VH), noise_immunity_low that of the input resting low (VL), and propagated_noise_height_high the output noise of the output resting high, which an inverting pin gives from VL. This reading stands in signoff/pending (``unbuilt:vivo:liberty_noise_groups``) until a manual text confirms it.
 
-Widths are written as the base of the input triangle, twice our width at half height, which is how the kit's ccsnoise widths read (run 16). Heights and noise immunity are in volts, loads in pF and widths in ns. A noise immunity recorded as "above 1.0 VDD" is written as VDD, a lower bound: the pin passes at every height of the grid, and the true immunity lies above it. An immunity below the grid's lowest height has no value to write and fails the build. A pin is single-stage where every point of both senses was judged on the cell's output; multi-stage pins (mux2i_2 S, ebufn_4 A and TE_B, sdfxtp_1) keep their tables in vivo.csv only. The noise groups of a cell left out of the written library are left out with it and named in its pending row. Where vivo.csv has no tables for a written cell (CI's VIVO sample holds nand3_1 and sdfxtp_1 only), the cell is written with its timing and no noise groups, and the header names it. OpenSTA reads the noise groups with no warning (``test_noise_groups.py::test_opensta_reads_the_noise_groups_with_no_warning``). One written entry, propagated_noise_height_high of nand3_1 A at tt (0.2 ns, 1.26 V, 8 fF), is read back as the Liberty gives it, a triangle of that base and height on A resting low, and agrees with ngspice's ``.meas`` on a deck of its own within 0.8% (0.2160 V against 0.2143 V, the larger excursion of Y either way, as the ROP is taken); the VH figure at the same point is 0.0752 V, and a base of 0.1 ns, the width at half height read as the base, gives 0.0999 V (``test_noise_groups.py::test_one_propagated_noise_entry_against_a_second_simulation``).
+Widths are written as the base of the input triangle, twice our width at half height, which is how the kit's ccsnoise widths read (run 16). Heights and noise immunity are in volts, loads in pF and widths in ns. A noise immunity recorded as "above 1.0 VDD" is written as VDD, a lower bound: the pin passes at every height of the grid, and the true immunity lies above it. An immunity below the grid's lowest height has no value to write and fails the build. A pin is single-stage where every point of both senses was judged on the cell's output; multi-stage pins (mux2i_2 S, ebufn_4 A and TE_B, sdfxtp_1) keep their tables in vivo.csv only. The noise groups of a cell left out of the written library are left out with it and named in its pending row. Where vivo.csv has no tables for a written cell (CI's VIVO sample holds nand3_1 and sdfxtp_1 only), the cell is written with its timing and no noise groups, and the header names it. OpenSTA reads the noise groups with no warning (``test_noise_groups.py::test_opensta_reads_the_noise_groups_with_no_warning``). The writer is checked on one entry built from the kit's plain netlist of nand3_1, not from our extraction: propagated_noise_height_high of A at tt (0.2 ns, 1.26 V, 8 fF) is read back as the Liberty gives it, a triangle of that base and height on A resting low, and agrees with ngspice's ``.meas`` on a deck of its own within 0.8% (0.2160 V against 0.2143 V, the larger excursion of Y either way, as the ROP is taken); the VH figure at the same point is 0.0752 V, and a base of 0.1 ns, the width at half height read as the base, gives 0.0999 V (``test_noise_groups.py::test_one_propagated_noise_entry_against_a_second_simulation``). These are the figures of that check only; the entry in lib/uxmal_tt.lib, from the extracted cell, is 0.1791 V.
 
 Mapping with Yosys
 ~~~~~~~~~~~~~~~~~~
@@ -408,7 +408,7 @@ The capacitances are the pin's total, static, Miller, settled and Liberty values
 
 **The planted fault.** tests/faults/double_length.py, a deliberate test bug, doubles the length of the PMOS of nand3_1 whose gate is A, found by gate and type, in the copy's extracted netlist after LVS has passed. Two ``[[fault]]`` entries of signoff/drift.toml damage the copy and build the pin capacitance of nand3_1 again at every corner with both methods: double_length must fail spec:pin_drift, and double_length_largest runs ``uxmal-drift compare``, which must fail and print that A's static part is the largest move in nand3_1 and over ten times its threshold.
 
-**Extraction order.** Magic writes the coupling capacitors of a cell in the order of its hash tables, which changes from run to run, and ngspice's results then change in their last digits (a clamp current of 5.178e-09 nA against 5.175e-09 nA in one probe). The extraction step sorts them by their nodes and value and renames them in that order, so that two builds give the same numbers bit for bit (``test_drift.py::test_two_builds_of_nand3_1_at_tt_are_equal_bit_for_bit``).
+**Extraction order.** Magic writes the coupling capacitors of a cell in the order of its hash tables, which changes from run to run, and ngspice's results then change in their last digits. The extraction step sorts them by their nodes and value and renames them in that order, so that two builds give the same numbers bit for bit (``test_drift.py::test_two_builds_of_nand3_1_at_tt_are_equal_bit_for_bit``).
 
 **ngspice options.** ``uxmal-drift --spice-options "reltol=1e-4"`` adds name=value options to the .option line of every deck of the command, the ring's and those of the signoff benches included, the everyday case of an option change; doc/results.rst shows one. The command checks the words once and passes them down to each bench as an argument, never through the environment, so that nothing in the process keeps them after the call (design review C4). Without options the .option line of every deck is what it was before (``test_spice_options.py``). The first deck of each of 15 bench commands, rendered with no options before and after this change, differs only in the include lines that name the netlists of the build folder it was rendered in (doc/results.rst, run 73).
 

@@ -84,7 +84,7 @@ Run     What was run
 Pin capacitance against the kit
 -------------------------------
 
-Capacitances are in fF, at the reference slew (0.1224745 ns) and the reference load of each cell (the middle of its load index in the kit's Liberty of the corner). Rise and Fall are the values written to the Liberty, the largest total over the side states. Static and Miller are the parts of the same state. Kit is the kit's rise_capacitance or fall_capacitance of the same corner, and the error is ours against the kit's. The tables are printed by ``uxmal-drift table --rst`` from the results of run 8, and run 1 printed the same values to the digits shown.
+Capacitances are in fF, at the reference slew (0.1224745 ns at tt and ff, 0.223607 ns at ss) and the reference load of each cell (the middle of its load index in the kit's Liberty of the corner). Rise and Fall are the values written to the Liberty, the largest total over the side states. Static and Miller are the parts of the same state. Kit is the kit's rise_capacitance or fall_capacitance of the same corner, and the error is ours against the kit's. The tables are printed by ``uxmal-drift table --rst`` from the results of run 8, and run 1 printed the same values to the digits shown.
 
 tt (tt_025C_1v80, trap)
 ~~~~~~~~~~~~~~~~~~~~~~~
