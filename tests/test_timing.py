@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from uxmal_drift import DriftError, cells, spice, timing, waveform
+from uxmal_drift import DriftError, cells, driver, spice, timing, waveform
 from uxmal_drift.kit import Kit
 
 NAND3 = "sky130_fd_sc_hd__nand3_1"
@@ -108,7 +108,7 @@ SECOND_DECK = """* {cell} A to Y by .meas
 .temp {temp}
 .option method=trap
 vvdd vdd 0 {vdd}
-vin in 0 pwl(0 0 100p 0 {rise_end} {vdd} {fall_start} {vdd} {fall_end} 0)
+vin in 0 pwl(0 0 {edges})
 x1 {ports} {cell}
 cl y 0 {load}
 .tran 0.1p {stop} 0 0.1p
@@ -131,15 +131,17 @@ def test_one_point_against_ngspice_measures(tmp_path, cell, corner, vdd, temp, p
     point = timing.Point(slew, load)
     figures, _ = timing.run_state(view, arc, arc.states[0], [point], tmp_path / "bench")
 
-    # the slew is read between 20% and 80%, so the full ramp is the slew / 0.6; 0.1 ps steps
-    ramp = slew / 0.6
+    # the driver waveform's 20% and 80% points lie one slew apart; 0.1 ps steps
+    times = {share: time for time, share in driver.SHAPE}
+    unit = slew / (times[0.8] - times[0.2])
+    edge = driver.SHAPE[-1][0] * unit
     window = timing.first_window(point)
-    rise_end = 100e-12 + ramp
-    fall_start = rise_end + window
+    fall_start = 100e-12 + edge + window
+    points = [(100e-12 + time * unit, share * vdd) for time, share in driver.SHAPE]
+    points += [(fall_start + time * unit, (1 - share) * vdd) for time, share in driver.SHAPE]
     deck = SECOND_DECK.format(cell=cell, models=Kit().models, corner=corner, netlist=Kit().cell_netlist, temp=temp,
-                              vdd=vdd, ports=ports, load=load, rise_end=rise_end, fall_start=fall_start,
-                              fall_end=fall_start + ramp, stop=fall_start + ramp + window, half=0.5 * vdd,
-                              lower=0.2 * vdd, upper=0.8 * vdd)
+                              vdd=vdd, ports=ports, load=load, edges=" ".join(f"{a:.9g} {b:.9g}" for a, b in points),
+                              stop=fall_start + edge + window, half=0.5 * vdd, lower=0.2 * vdd, upper=0.8 * vdd)
     output = spice.run(deck, tmp_path / "meas", name="meas")
     measured = spice.parse_values(output, ["fall_delay", "fall_slew", "rise_delay", "rise_slew"])
 

@@ -1077,19 +1077,11 @@ def bench_ring(kit, corner, method, options=""):
 
     run_dir = BUILD / "runs" / f"bench-ring-{corner}-{method}"
     sides, states = ring_sides(corner, method)
-    header = os.environ.get("SIGNOFF_HEADER")
-    models = None
-    if header:
-        corner_view = kits.corner(corner)
-        for name, ours in (("SIGNOFF_VDD", corner_view.vdd), ("SIGNOFF_TEMP", corner_view.temp)):
-            given = os.environ.get(name)
-            if given is None or not math.isclose(float(given), ours, rel_tol=1e-9, abs_tol=1e-9):
-                raise DriftError(f"{name}={given} does not match corner {corner} ({ours})")
-        models = f'.include "{header}"'
+    models = signoff_header_models(corner)
     simulated = ring_period(kit, corner, method, sides, run_dir / "ngspice", models, options)
     ours, replayed, _ = ring_prediction(kit, corner, sides, run_dir, with_figures=False, method=method)
     left = ring_left_out(corner)
-    print(f"ring at {corner}-{method}: models from {'$SIGNOFF_HEADER' if header else 'the kit model library'}, "
+    print(f"ring at {corner}-{method}: models from {'$SIGNOFF_HEADER' if models else 'the kit model library'}, "
           f"OpenSTA on {timing_library_path(corner, method)}")
     print(f"ring cells left out of the written library: {', '.join(kits.short_name(c) for c in left) or 'none'}")
     print(f"lap_rise_ns = {ours.lap_rise * 1e9:.6f}")
@@ -1098,6 +1090,152 @@ def bench_ring(kit, corner, method, options=""):
     print(f"period_ngspice_ns = {simulated * 1e9:.6f}")
     print(f"period_predicted_ns = {ours.period * 1e9:.6f}")
     print(f"period_error_pct = {ring.error_pct(ours.period, simulated):.4f}")
+
+
+def path_chains(corner):
+    """The chains whose cell carries timing in the written library at a corner."""
+    from . import liberty, path
+
+    library = library_path(corner)
+    if not library.is_file():
+        raise DriftError(f"{library} not found: run make lib and make timing or make timing-sample first")
+    return [chain for chain in path.CHAINS if liberty.read_timing(library, chain.cell)]
+
+
+def path_corner(kit, corner, method, models=None, options=""):
+    """{(cell, stages, input edge): (OpenSTA s, ngspice s, error %)} of every chain at a corner."""
+    from . import liberty, netlist, path, pincap as pins, spice
+
+    chains = path_chains(corner)
+    if not chains:
+        raise DriftError(f"no chained cell carries timing in {library_path(corner)}")
+    corner_view = kits.corner(corner)
+    thresholds = kit_thresholds(kit, corner)
+    _, load_scale = kit_scales(kit, corner)
+    models = models or f'.lib "{kit.models}" {corner_view.process}'
+    found = {}
+    for chain in chains:
+        run_dir = BUILD / "runs" / f"path-{corner}-{method}" / kits.short_name(chain.cell)
+        loads = liberty.read_cell(kit.liberty(corner), chain.cell)["load_index"]
+        receiver_load = loads[pins.reference_point(loads)] * load_scale
+        predicted = path.predict(chain, library_path(corner), receiver_load, run_dir / "sta")
+        window = path.WINDOW_FACTOR * max(predicted.values()) + path.WINDOW_EXTRA
+        subckt = netlist.read_subckt(extracted_path(chain.cell), chain.cell)
+        deck = path.deck_text(chain, subckt, models, {extracted_path(chain.cell).resolve()}, corner_view.temp,
+                              corner_view.vdd, method, receiver_load, window, thresholds, options=options)
+        output = spice.run(deck, run_dir / "ngspice", name="path")
+        columns = waveform_columns(run_dir / "ngspice" / "path.dat", output.log)
+        simulated = path.simulated_delays(columns, chain, corner_view.vdd, thresholds, window)
+        for key in sorted(simulated):
+            found[(chain.cell,) + key] = (predicted[key], simulated[key],
+                                          path.error_pct(predicted[key], simulated[key]))
+    return found
+
+
+def kit_thresholds(kit, corner):
+    from . import liberty
+
+    header = liberty.read_header(kit.liberty(corner))
+    names = {"slew_lower_rise": "slew_lower_threshold_pct_rise", "slew_upper_rise": "slew_upper_threshold_pct_rise",
+             "slew_lower_fall": "slew_lower_threshold_pct_fall", "slew_upper_fall": "slew_upper_threshold_pct_fall",
+             "slew_derate": "slew_derate_from_library", "input_rise": "input_threshold_pct_rise",
+             "input_fall": "input_threshold_pct_fall", "output_rise": "output_threshold_pct_rise",
+             "output_fall": "output_threshold_pct_fall"}
+    return {key: header[name] for key, name in names.items()}
+
+
+def waveform_columns(path, log):
+    from . import waveform
+
+    try:
+        return waveform.read_wrdata(path)
+    except DriftError as error:
+        raise DriftError(f"{error} (log {log})") from None
+
+
+def path_lines(corner, method, found):
+    from . import path
+
+    lines = []
+    for (cell, stages, edge), (predicted, simulated, error) in sorted(found.items()):
+        verdict = "" if path.within_bound(error) else f", over {path.LIMIT_PCT:g}%"
+        lines.append(f"path {corner}-{method}: {kits.short_name(cell)} {stages} stages, input {edge}: OpenSTA "
+                     f"{predicted * 1e12:.1f} ps, ngspice {simulated * 1e12:.1f} ps, error {error:+.2f}%{verdict}")
+    return lines
+
+
+def do_path(kit, corners, method, options=""):
+    """uxmal-drift path: every chain at each corner; fails where any path is over its bound."""
+    from . import path
+
+    failed = False
+    for corner in corners:
+        found = path_corner(kit, corner, method, options=options)
+        print("\n".join(path_lines(corner, method, found)))
+        key, error = path.worst({key: value[2] for key, value in found.items()})
+        failed |= not path.within_bound(error)
+    return failed
+
+
+def bench_path(kit, corner, method, options=""):
+    """Signoff bench: the chains again at the corner signoff names, with its models."""
+    from . import path
+
+    found = path_corner(kit, corner, method, models=signoff_header_models(corner), options=options)
+    print("\n".join(path_lines(corner, method, found)))
+    (cell, stages, edge), error = path.worst({key: value[2] for key, value in found.items()})
+    print(f"worst path: {kits.short_name(cell)} {stages} stages, input {edge}")
+    print(f"worst_error_pct = {abs(error):.4f}")
+
+
+def signoff_header_models(corner):
+    """The .include of $SIGNOFF_HEADER where signoff runs the bench, after checking its corner."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        return None
+    corner_view = kits.corner(corner)
+    for name, ours in (("SIGNOFF_VDD", corner_view.vdd), ("SIGNOFF_TEMP", corner_view.temp)):
+        given = os.environ.get(name)
+        if given is None or not math.isclose(float(given), ours, rel_tol=1e-9, abs_tol=1e-9):
+            raise DriftError(f"{name}={given} does not match corner {corner} ({ours})")
+    return f'.include "{header}"'
+
+
+DRIVER_CELL = "sky130_fd_sc_hd__inv_1"
+DRIVER_STAGES = range(5, 12)
+DRIVER_WINDOW = 3e-9
+
+
+def do_driver_waveform(kit):
+    """The driver waveform's points from a fanout-of-4 chain of the kit's inv_1 at tt, on the kit's
+    own netlist, so that no cell we characterise or chain sets its own input edge."""
+    from . import driver, liberty, netlist, path, pincap as pins, spice
+
+    corner_view = kits.corner("tt")
+    thresholds = kit_thresholds(kit, "tt")
+    _, load_scale = kit_scales(kit, "tt")
+    loads = liberty.read_cell(kit.liberty("tt"), DRIVER_CELL)["load_index"]
+    chain = path.Chain(DRIVER_CELL, ("A",), (), "Y")
+    subckt = netlist.read_subckt(kit.cell_netlist, DRIVER_CELL)
+    run_dir = BUILD / "runs" / "driver-waveform"
+    deck = path.deck_text(chain, subckt, f'.lib "{kit.models}" {corner_view.process}', {kit.cell_netlist},
+                          corner_view.temp, corner_view.vdd, "trap", loads[pins.reference_point(loads)] * load_scale,
+                          DRIVER_WINDOW, thresholds, measured=tuple(range(1, path.STAGES + 1)),
+                          shape=driver.RAMP)
+    output = spice.run(deck, run_dir, name="path")
+    columns = waveform_columns(run_dir / "path.dat", output.log)
+    edges = []
+    for input_edge, begin, end in path.edges(DRIVER_WINDOW, path.INPUT_SLEW, thresholds, driver.RAMP):
+        for stage in DRIVER_STAGES:
+            rising = path.output_edge(stage, input_edge) == "rise"
+            inside = [index for index, time in enumerate(columns["time"]) if begin <= time <= end]
+            values = [columns[path.stage_net(stage)][index] / corner_view.vdd for index in inside]
+            edges.append(([columns["time"][index] for index in inside],
+                          values if rising else [1.0 - value for value in values]))
+    shape = driver.check(driver.mean_shape(edges))
+    print(f"driver waveform of {kits.short_name(DRIVER_CELL)}, stages {DRIVER_STAGES[0]} to {DRIVER_STAGES[-1]}, "
+          f"{len(edges)} edges, from {run_dir / 'path.sp'}:")
+    print("SHAPE = (" + ", ".join(f"({time:g}, {share:g})" for time, share in shape) + ")")
 
 
 def print_vivo_cost(corners, method, out=None):
@@ -2127,6 +2265,12 @@ def main(argv=None):
     ring_command.add_argument("--corners", nargs="+", default=list(kits.CORNERS))
     ring_command.add_argument("--method", nargs="+", default=["trap"], choices=kits.METHODS)
     ring_command.set_defaults(cells=None)
+    driver_command = commands.add_parser("driver-waveform", help="print the driver waveform's points")
+    driver_command.set_defaults(cells=None)
+    path_command = commands.add_parser("path", help="fanout-of-4 chains: OpenSTA on the written library against ngspice")
+    path_command.add_argument("--corners", nargs="+", default=list(kits.CORNERS))
+    path_command.add_argument("--method", default="trap", choices=kits.METHODS)
+    path_command.set_defaults(cells=None)
     ring_files = commands.add_parser("ring-files", help="write ring/ring_open.v and ring/ring.spef")
     ring_files.set_defaults(cells=None)
     map_command = commands.add_parser("map", help="map a design onto our written libraries with Yosys, time it with OpenSTA")
@@ -2146,7 +2290,7 @@ def main(argv=None):
                                   help="rewrite only these benches' files, each from its whole matrix")
     baseline_command.set_defaults(cells=None)
     bench = commands.add_parser("bench")
-    bench.add_argument("name", choices=["pincap", "vivo", "victim", "ring", "drift"])
+    bench.add_argument("name", choices=["pincap", "vivo", "victim", "ring", "path", "drift"])
     bench.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     bench.add_argument("--method", default="trap", choices=kits.METHODS)
     bench.add_argument("--cells", nargs="+", help="the cells to judge; bench vivo needs them named")
@@ -2189,6 +2333,13 @@ def main(argv=None):
             for method in args.method:
                 failed |= bool(timed(f"ring {method}", lambda: do_ring(kit, args.corners, method, args.jobs, options)))
             return 1 if failed else 0
+        if args.command == "driver-waveform":
+            do_driver_waveform(kit)
+            return 0
+        if args.command == "path":
+            for corner in args.corners:
+                kits.corner(corner)
+            return 1 if do_path(kit, args.corners, args.method, options) else 0
         if args.command == "ring-files":
             for path in write_ring_files():
                 print(f"ring-files: {path}")
@@ -2218,6 +2369,8 @@ def main(argv=None):
                 bench_victim(kit, args.corner, args.method, cells, args.jobs, options)
             elif args.name == "ring":
                 bench_ring(kit, args.corner, args.method, options)
+            elif args.name == "path":
+                bench_path(kit, args.corner, args.method, options)
             else:
                 bench_pincap(kit, args.corner, args.method, cells)
             return 0

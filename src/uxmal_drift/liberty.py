@@ -1132,6 +1132,44 @@ def _timing_lines(group, where):
     return lines
 
 
+DRIVER_TEMPLATE = "uxmal_driver_waveform"
+
+
+def _driver_waveform_lines(header, cells):
+    """The library's default normalized_driver_waveform, the input edge its tables were measured
+    with (driver.SHAPE), at the least and the greatest input transition of its tables; none for a
+    library without timing."""
+    from . import driver
+
+    slews = sorted({slew for cell in cells for pin in (cell.get("pins") or {}).values()
+                    for group in pin.get("timing") or [] for table in group.get("tables", {}).values()
+                    for slew in table[0]})
+    if not slews:
+        return []
+    thresholds = {"slew_derate": header["slew_derate_from_library"]}
+    for bound in ("lower", "upper"):
+        rise, fall = (header[f"slew_{bound}_threshold_pct_{edge}"] for edge in ("rise", "fall"))
+        if rise != fall:
+            raise DriftError(f"slew_{bound}_threshold_pct differs between rise ({rise:g}) and fall ({fall:g}), "
+                             f"where one driver waveform serves both edges")
+        thresholds[f"slew_{bound}_rise"] = rise
+    index = [slews[0], slews[-1]]
+    shares = [share for _, share in driver.check(driver.SHAPE)]
+    rows = [", ".join(_format_number(round(time * driver.scale(slew, thresholds, "rise"), 9), "driver waveform")
+                      for time, _ in driver.SHAPE) for slew in index]
+    return [f'    lu_table_template ("{DRIVER_TEMPLATE}") {{',
+            '        variable_1 : "input_net_transition";',
+            '        variable_2 : "normalized_voltage";',
+            '        index_1 ("1, 2");',
+            f'        index_2 ("{", ".join(str(step) for step in range(1, len(shares) + 1))}");',
+            "    }",
+            f'    normalized_driver_waveform ("{DRIVER_TEMPLATE}") {{',
+            f'        index_1 ("{", ".join(_format_number(slew, "input transition") for slew in index)}");',
+            f'        index_2 ("{", ".join(_format_number(share, "share") for share in shares)}");',
+            "        values (" + ", \\\n                ".join(f'"{row}"' for row in rows) + ");",
+            "    }"]
+
+
 def write_library(path, name, header, cells, generator):
     """Write our Liberty for the given cells; the file is built in full before anything is written."""
     path = Path(path)
@@ -1156,6 +1194,7 @@ def write_library(path, name, header, cells, generator):
         cell_lines.extend(_cell_lines(cell, supplies))
     # the templates follow the tables' sizes, read once the cells have checked every table
     lines.extend(_template_lines(_table_sizes(cells)))
+    lines.extend(_driver_waveform_lines(header, cells))
     lines.extend(cell_lines)
     lines.append("}")
     text = "\n".join(lines) + "\n"

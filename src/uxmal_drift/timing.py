@@ -5,7 +5,7 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import DriftError, spice, waveform
+from . import DriftError, driver, spice, waveform
 from .states import state_name
 from .vivo import interpolate
 
@@ -166,23 +166,22 @@ class Deck:
         self.windows = windows
         self.steps = steps or {}
 
-    def ramps(self, point):
-        return self.cell.ramp(point.slew, "rise"), self.cell.ramp(point.slew, "fall")
+    def durations(self, point):
+        return tuple(driver.duration(point.slew, self.cell.thresholds, edge) for edge in ("rise", "fall"))
 
     def edges(self, point):
         """(input edge, begin, end) of the two edges of a point's transient."""
-        rise, fall = self.ramps(point)
+        rise, fall = self.durations(point)
         window = self.windows[point]
         fall_start = START + rise + window
         return [("rise", START, fall_start), ("fall", fall_start, fall_start + fall + window)]
 
     def pwl(self, point):
-        rise, fall = self.ramps(point)
         fall_start = self.edges(point)[0][2]
-        vdd = self.cell.vdd
-        times = [0.0, START, START + rise, fall_start, fall_start + fall]
-        levels = [0.0, 0.0, vdd, vdd, 0.0]
-        return " ".join(f"{spice.number(time)} {spice.number(level)}" for time, level in zip(times, levels))
+        vdd, thresholds = self.cell.vdd, self.cell.thresholds
+        points = [(0.0, 0.0)] + driver.edge_points(START, point.slew, vdd, thresholds, "rise")
+        points += driver.edge_points(fall_start, point.slew, vdd, thresholds, "fall")
+        return " ".join(f"{spice.number(time)} {spice.number(level)}" for time, level in points)
 
     def stop(self, point):
         return self.edges(point)[-1][2]

@@ -1,0 +1,110 @@
+import math
+
+import pytest
+
+from uxmal_drift import DriftError, driver
+from uxmal_drift.cells import default_thresholds
+from uxmal_drift.kit import Kit
+
+
+def crossing(points, level, falling=False):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 > level >= v1) if falling else (v0 < level <= v1):
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise AssertionError(f"no crossing of {level}")
+
+
+def test_a_ramp_lasts_its_slew_over_the_threshold_span_by_hand():
+    # 20% to 80% in 100 ps: the whole ramp is 100 / 0.6 ps
+    thresholds = default_thresholds()
+    assert driver.duration(100e-12, thresholds, "rise", driver.RAMP) == pytest.approx(100e-12 / 0.6)
+    thresholds["slew_derate"] = 0.5
+    assert driver.duration(100e-12, thresholds, "fall", driver.RAMP) == pytest.approx(50e-12 / 0.6)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_the_shape_passes_the_thresholds_one_slew_apart_on_both_edges(edge):
+    thresholds = default_thresholds()
+    points = driver.edge_points(1e-9, 80e-12, 1.8, thresholds, edge)
+    falling = edge == "fall"
+    assert points[0] == (1e-9, 0.0 if edge == "rise" else 1.8)
+    assert points[-1][1] == pytest.approx(1.8 if edge == "rise" else 0.0)
+    low, high = crossing(points, 0.36, falling), crossing(points, 1.44, falling)
+    assert abs(high - low) == pytest.approx(80e-12, rel=1e-9)
+    # a fall passes 80% before 20%, a rise the other way
+    assert (high < low) == falling
+
+
+def test_the_shape_s_tail_is_longer_than_a_ramp_s():
+    thresholds = default_thresholds()
+    shaped = driver.duration(100e-12, thresholds, "rise")
+    assert shaped > 3 * driver.duration(100e-12, thresholds, "rise", driver.RAMP)
+
+
+@pytest.mark.parametrize("shape, message", [
+    (((0.0, 0.0),), "at least 2"),
+    (((0.1, 0.0), (1.0, 1.0)), "from share 0 at time 0"),
+    (((0.0, 0.0), (1.0, 0.9)), "to share 1"),
+    (((0.0, 0.0), (1.0, 0.5), (0.9, 1.0)), "not strictly rising"),
+    (((0.0, 0.0), (1.0, 0.5), (1.5, 0.4), (2.0, 1.0)), "not strictly rising"),
+    (((0.0, 0.0), (math.nan, 0.5), (2.0, 1.0)), "not strictly rising"),
+])
+def test_a_garbled_shape_fails(shape, message):
+    with pytest.raises(DriftError, match=message):
+        driver.duration(100e-12, default_thresholds(), "rise", shape)
+
+
+def ramp_edge(start, width, step=1e-12, stop=2e-9):
+    times = [step * index for index in range(int(stop / step))]
+    return times, [min(max((time - start) / width, 0.0), 1.0) for time in times]
+
+
+def test_the_mean_of_two_ramps_is_a_ramp():
+    shape = driver.mean_shape([ramp_edge(100e-12, 200e-12), ramp_edge(300e-12, 500e-12)])
+    found = dict((share, time) for time, share in shape)
+    assert found[0.0] == 0.0
+    # a ramp's share s lies s / 0.6 slews after its start, within the 0.01-slew grid
+    for share in (0.2, 0.5, 0.8, 0.99):
+        assert found[share] == pytest.approx(share / 0.6, abs=0.02)
+    assert found[1.0] == pytest.approx(1 / 0.6, abs=0.02)
+
+
+def test_an_edge_that_never_reaches_eighty_percent_fails():
+    times, shares = ramp_edge(100e-12, 200e-12)
+    with pytest.raises(DriftError, match="does not pass 20% and 80%"):
+        driver.mean_shape([(times, [0.7 * share for share in shares])])
+    with pytest.raises(DriftError, match="no edge"):
+        driver.mean_shape([])
+
+
+def test_signoff_simulates_the_arcs_with_the_shape_the_tables_are_measured_with():
+    import tomllib
+    from pathlib import Path
+
+    config = tomllib.loads((Path(__file__).parents[1] / "signoff" / "drift.toml").read_text())
+    assert [tuple(point) for point in config["models"]["waveform"]] == list(driver.SHAPE)
+
+
+def test_the_written_driver_waveform_is_the_shape_at_both_ends_of_the_slews(tmp_path):
+    from uxmal_drift import liberty
+
+    header = liberty.read_header(Kit().liberty("tt"))
+    table = ([0.01, 1.5], [0.0005, 0.1], [[0.1, 0.2], [0.3, 0.4]])
+    cells = [{"name": "nokit_inv", "area": 1.0, "pins": {
+        "A": {"direction": "input", "capacitance": 0.002},
+        "Y": {"direction": "output", "function": "!A", "timing": [{
+            "related_pin": "A", "timing_sense": "negative_unate",
+            "tables": dict.fromkeys(("cell_rise", "cell_fall", "rise_transition", "fall_transition"), table)}]}}}]
+    text = liberty._driver_waveform_lines(header, cells)
+    assert 'normalized_driver_waveform ("uxmal_driver_waveform") {' in "\n".join(text)
+    (index,) = [line for line in text if "index_1 (\"0.01" in line]
+    assert index.strip() == 'index_1 ("0.01, 1.5");'
+    values = "\n".join(text).split("values (")[1]
+    rows = values.split('"')[1::2]
+    assert len(rows) == 2
+    last = [float(value) for value in rows[-1].split(",")]
+    # 20% to 80% of the 1.5 ns row lies 1.5 ns apart, and the edge ends 6.17 / 1.0 slews after its start
+    shares = [share for _, share in driver.SHAPE]
+    assert last[shares.index(0.8)] - last[shares.index(0.2)] == pytest.approx(1.5, abs=1e-6)
+    assert last[-1] == pytest.approx(driver.SHAPE[-1][0] * 1.5 / (1.58 - 0.58), rel=1e-6)
+    assert liberty._driver_waveform_lines(header, [{"name": "nokit_tie", "pins": {}}]) == []
