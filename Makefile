@@ -12,7 +12,7 @@ METHOD ?= trap
 # signoff runs the bench commands of signoff/drift.toml, which name uxmal-drift
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all drift kit compare baseline lib vivo vivo-sample firststage timing timing-sample timing-write timing-grids grids samples map ring test pytest signoff clean lock
+.PHONY: all drift kit compare baseline lib vivo vivo-sample firststage timing timing-sample timing-write timing-grids grids samples map ring path driver-waveform test pytest signoff clean lock
 
 all: lib
 
@@ -98,6 +98,16 @@ grids: $(VENV)/installed
 # the timing tables of make timing or make timing-sample
 ring: $(VENV)/installed
 	$(DRIFT) --jobs $(JOBS) ring --corners $(CORNERS) --method $(METHOD)
+
+# Fanout-of-4 chains of each cell that carries timing in build/lib/uxmal_CORNER.lib, OpenSTA against
+# ngspice on the extracted cells; needs make timing or make timing-sample
+path: $(VENV)/installed
+	$(DRIFT) path --corners $(CORNERS) --method $(METHOD)
+
+# Prints the driver waveform's points from a chain of the kit's inv_1 at tt, for driver.py and
+# signoff/drift.toml; CI never runs it
+driver-waveform: $(VENV)/installed
+	$(DRIFT) driver-waveform
 
 # tests/cases/map_design.v mapped by Yosys onto lib/uxmal_CORNER.lib and timed by OpenSTA;
 # test_mapping.py runs the same check in CI

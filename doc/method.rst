@@ -321,9 +321,25 @@ Delay and transition
 
 Every combinational arc is measured over input transition and output load on a grid that starts from the kit's own index of the cell and corner (7 by 7): nand3_1 A, B and C to Y, a221oi_1 A1, A2, B1, B2 and C1 to Y, mux2i_2 A0, A1 and S to Y, clkinv_8 A to Y and ebufn_4 A to Z with TE_B low. ``uxmal-drift timing`` (``make timing``) writes cell_rise, cell_fall, rise_transition and fall_transition to build/results/CORNER-METHOD/timing.csv, with the related pin, timing sense, side state, transition (ns) and load (pF) in the conditions. The flop's clock-to-Q, setup and hold and the three-state enable arcs are not built yet and stand in signoff/pending under ``unbuilt:timing:arcs``.
 
-The input is a straight ramp whose 20 to 80% time is the index value, so the full ramp is the index value divided by 0.6, with the thresholds and ``slew_derate_from_library`` read from the kit's Liberty of the corner. Delays run from 50% of the input to 50% of the output and transitions from 20% to 80% of the output. A pin is grouped by its timing sense in each sensitizing side state. mux2i_2 S inverts A1 with A0 low and follows A0 with A1 low, so it has a negative_unate and a positive_unate group, as the kit writes it. The kit gives these arcs no ``when``, so each entry carries the slowest side state of its group at that point, and the row names the state.
+The input edge is the driver waveform of the next section, stretched so that its time between the slew thresholds of the kit's Liberty of the corner (20% and 80%, with ``slew_derate_from_library``) is the index value. Delays run from 50% of the input to 50% of the output and transitions from 20% to 80% of the output. A pin is grouped by its timing sense in each sensitizing side state. mux2i_2 S inverts A1 with A0 low and follows A0 with A1 low, so it has a negative_unate and a positive_unate group, as the kit writes it. The kit gives these arcs no ``when``, so each entry carries the slowest side state of its group at that point, and the row names the state.
 
-Each side state of an arc is one DUT copy in a process of its own (decks/delay.sp), and the points of its grid run one to a transient, with ``alter`` changing the ramp and the load between them, as in the VIVO deck. A transient rises the input, waits for the output to settle, and falls it again, so it gives both edges. The output must rest within 10% of VDD of its starting rail when an edge starts, and must be within 2% of VDD of the other rail when the edge's window ends. The first window is 2 ns plus 50 kOhm times the load, and a point whose output has not settled runs again with its window doubled, at most three times. The maximum time step is 10 ps, and a point whose faster output transition spans fewer than 40 steps runs once more with the step at a 40th of that transition, no less than 0.1 ps. With 10 ps steps throughout, clkinv_8's rise transition at ff (53 ps slew, 0.5 fF) came out at 19.55 ps against 16.34 ps with 0.5 ps steps, and signoff's arcs check failed it (doc/results.rst, run 46). Any other failed measurement stops its arc, which writes nothing and is listed in timing_failed.csv with its reason, and the cell's other arcs are written. On nand3_1 A at tt (0.122474 ns, 8.55846 fF) and on that clkinv_8 point, the bench's delays and transitions agree within 0.2% with ngspice's own ``.meas`` on a separate deck with 0.1 ps steps (``test_timing.py::test_one_point_against_ngspice_measures``).
+Each side state of an arc is one DUT copy in a process of its own (decks/delay.sp), and the points of its grid run one to a transient, with ``alter`` changing the input edge and the load between them, as in the VIVO deck. A transient rises the input, waits for the output to settle, and falls it again, so it gives both edges. The output must rest within 10% of VDD of its starting rail when an edge starts, and must be within 2% of VDD of the other rail when the edge's window ends. The first window is 2 ns plus 50 kOhm times the load, and a point whose output has not settled runs again with its window doubled, at most three times. The maximum time step is 10 ps, and a point whose faster output transition spans fewer than 40 steps runs once more with the step at a 40th of that transition, no less than 0.1 ps. With 10 ps steps throughout, clkinv_8's rise transition at ff (53 ps slew, 0.5 fF) came out at 19.55 ps against 16.34 ps with 0.5 ps steps, and signoff's arcs check failed it (doc/results.rst, run 46). Any other failed measurement stops its arc, which writes nothing and is listed in timing_failed.csv with its reason, and the cell's other arcs are written. On nand3_1 A at tt (0.122474 ns, 8.55846 fF) and on that clkinv_8 point, the bench's delays and transitions agree within 0.2% with ngspice's own ``.meas`` on a separate deck with 0.1 ps steps (``test_timing.py::test_one_point_against_ngspice_measures``).
+
+Driver waveform
+~~~~~~~~~~~~~~~
+
+A cell's input is driven by another cell, whose output edge rounds off at its start and comes to the rail slowly: in a fanout-of-4 chain an edge takes about 1.5 times its 20 to 80% time to go on from 80% to 99% of the swing, where a straight ramp takes 0.32 times it. A cell driven by such an edge switches later than one driven by a ramp with the same 20 to 80% time, so tables measured with straight ramps time real paths fast. The kit's Liberty declares its tables measured with a straight ramp (its ``normalized_driver_waveform`` named ``ramp``), and our tables were measured that way too until a fanout-of-4 chain of nand3_1 at ss came out 10.3% fast over 15 stages (doc/results.rst, run 74).
+
+Every table input edge is now one fixed shape, driver.SHAPE, which ``uxmal-drift driver-waveform`` prints. It is the mean of 14 edges, the rising and falling outputs of stages 5 to 11 of a fanout-of-4 chain of the kit's inv_1 at tt on the kit's own netlist, built as the timed paths below are. Each edge is taken in units of its own 20 to 80% time from its 20% point, clipped to the rails and made monotonic, so that the Miller kick before an edge does not enter it. The mean is sampled at 20 shares of the swing, and the shape starts where the mean last lies within 0.1% of its first rail and ends where it first comes within 0.1% of the other:
+
+===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+Share 0     0.02  0.05  0.1   0.2   0.3   0.4   0.5   0.6   0.7
+Time  0     0.183 0.293 0.405 0.580 0.738 0.895 1.058 1.224 1.391
+Share 0.8   0.85  0.9   0.93  0.95  0.97  0.98  0.99  0.995 1
+Time  1.580 1.701 1.876 2.071 2.264 2.508 2.696 3.060 3.832 6.170
+===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+
+Time is in units of the table's input transition, so a whole edge lasts 6.17 times it, and a falling edge is the rising one mirrored. The shape comes from a cell that we neither characterise nor chain, at one corner, and serves every cell and corner; the chains of nand3_1 and clkinv_8 give edges of nearly the same shape at tt, ss and ff (run 75). The written library declares it as its default ``normalized_driver_waveform`` at the least and greatest input transition of its tables, and signoff/drift.toml gives the same points to signoff as ``[models] waveform``, so that signoff's arcs check drives each arc with the edge that its table was measured with (``test_driver.py``). Pin capacitance is still measured with straight ramps (Pin capacitance). The kit's tables stay ramp-measured, and the reference check compares ours with them point by point, so the waveform moves our medians against the kit by up to a few points (doc/results.rst, Delay and transition against the kit).
 
 Timing grids
 ~~~~~~~~~~~~
@@ -372,6 +388,15 @@ The prediction comes from OpenSTA (tcl/ring.tcl) with build/lib/timing/uxmal_COR
 Two laps are read as the arrivals at u7/A, which is no timing endpoint: lap_rise, launched by a rising edge at ``in`` and arriving as a fall, and lap_fall. A rising edge at stage 1 is the end of lap_fall, so the input's rise transition is the rise slew arriving at u7/A, and the fall transition the fall slew. Both start at 50 ps, and this is repeated a fixed three times. The period is the sum of the third pass's laps; ring.csv keeps each pass's input transitions and the slews that arrive at u7/A (input_slew and end_slew, pass=1 to 3), so that whether three passes settle can be read, and a pass's end slews are the next pass's input transitions. OpenSTA then writes the annotated delays with ``write_sdf -digits 6``, and a fresh OpenSTA reads the Verilog, the Liberty and that SDF alone, with the third pass's input transitions; the ring fails where a lap differs from the SPEF's by more than 0.1 ps (review D3).
 
 The figure judged is ``ring.period_error_pct``, \|predicted - ngspice\| / ngspice in percent, at most 10 at tt, ss and ff. The signoff bench ``ring`` (``uxmal-drift bench ring``) runs the deck with ``$SIGNOFF_HEADER`` and OpenSTA again at the corner that signoff names and prints it; it is an accuracy gate and never stands in signoff/pending. Beside it, ring.csv gives two figures that gate nothing: the same ring predicted with the kit's own Liberty of the corner against the same ngspice period, and the share of our predicted period that OpenSTA adds by loading ebufn_4 Z's arc with Z's own driver-off capacitance, taken once more with Z's capacitances at zero (review D5). It also names the ring cells that the written library leaves out at that corner. A row of ring.csv is keyed by what it measures: a predicted period names the Liberty that OpenSTA read by its library name (uxmal_timing_CORNER, or the kit's), never by its path, which differs between trap and gear (build/lib/timing/ and build/lib/timing/gear/), so that the trap and gear rows of a corner meet and their difference is taken (design review C3; ``test_ring.py::test_the_trap_and_gear_ring_rows_of_a_corner_meet_and_give_their_difference``). No row key of any bench holds a path or a method's name (``test_keys.py``). The lap of two clkinv_8 stages into 5 fF, which OpenSTA gives from lib/uxmal_tt.lib, agrees with our own interpolation of the same tables to 0.1 ps, and the same sum with rise and fall swapped does not (``test_ring.py::test_one_lap_by_hand_against_opensta_and_a_swapped_edge_fails``).
+
+Timed paths
+-----------
+
+The ring drives each stage with a single pin through 2 fF, so its edges are fast and it says little about a loaded path. ``uxmal-drift path`` (``make path``, and the signoff bench ``path``) times a fanout-of-4 chain of every cell in path.py that carries timing in the written library of the corner, nand3_1 and clkinv_8. Stage k of nand3_1 takes its input on A, B and C in turn, with the other two inputs high; clkinv_8 takes it on A. Each stage net carries 2 fF of wire to ground and drives the next stage and three more pins of the same cell (A, B and C for nand3_1), and the last of 15 stages drives one more pin in place of a stage. The output of every receiver that is not a stage carries the middle point of the kit's load index of the cell at the corner (10.7335 fF for nand3_1 at ss). The chain input is a straight ramp with a 20 to 80% time of 0.1224745 ns at every corner.
+
+OpenSTA (tcl/path.tcl) reads the written library alone with the chain's Verilog, holds the side inputs high by ``set_case_analysis``, puts ``set_load`` on every stage net and receiver output, and reports the arrivals at the outputs of stages 9 and 15 for both input edges; any warning fails the run. ngspice runs decks/path.sp on the extracted cells with the corner's models, or ``$SIGNOFF_HEADER`` under signoff, in one transient: the input rises, holds for twice OpenSTA's longest delay plus 2 ns, and falls. The stage outputs must have settled within 2% of VDD by the end of each window. The maximum time step is 4 ps, which moves the delays of the clkinv_8 chain at tt by 0.16 ps at most against 1 ps steps (run 76). Delays run from the input's 50% point to the stage output's.
+
+The figure judged is ``path.worst_error_pct``, the largest \|OpenSTA - ngspice\| / ngspice in percent over both lengths, both input edges and every chain at the corner, at most 10 at tt, ss and ff (``[[spec]] path_delay`` in signoff/drift.toml). It is an accuracy gate and never stands in signoff/pending. A corner at which no chained cell carries timing fails. The delay of one stage of clkinv_8 that OpenSTA gives from lib/uxmal_tt.lib agrees with our own interpolation of cell_fall (a rising input) and cell_rise at the summed pin capacitance to 0.05 ps, and the other table does not (``test_path.py::test_one_stage_in_opensta_against_the_table_by_hand``); the one-stage delays that the bench reads from ngspice's waveforms agree with ngspice's own ``.meas`` on the same run within 0.2 ps (``::test_one_stage_in_ngspice_against_its_own_meas``).
 
 Baseline comparison
 -------------------

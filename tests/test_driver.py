@@ -17,9 +17,9 @@ def crossing(points, level, falling=False):
 def test_a_ramp_lasts_its_slew_over_the_threshold_span_by_hand():
     # 20% to 80% in 100 ps: the whole ramp is 100 / 0.6 ps
     thresholds = default_thresholds()
-    assert driver.duration(100e-12, thresholds, "rise", driver.RAMP) == pytest.approx(100e-12 / 0.6)
+    assert driver.duration(100e-12, thresholds, "rise", driver.RAMP) == pytest.approx(100e-12 / 0.6, rel=1e-9, abs=0)
     thresholds["slew_derate"] = 0.5
-    assert driver.duration(100e-12, thresholds, "fall", driver.RAMP) == pytest.approx(50e-12 / 0.6)
+    assert driver.duration(100e-12, thresholds, "fall", driver.RAMP) == pytest.approx(50e-12 / 0.6, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -30,7 +30,7 @@ def test_the_shape_passes_the_thresholds_one_slew_apart_on_both_edges(edge):
     assert points[0] == (1e-9, 0.0 if edge == "rise" else 1.8)
     assert points[-1][1] == pytest.approx(1.8 if edge == "rise" else 0.0)
     low, high = crossing(points, 0.36, falling), crossing(points, 1.44, falling)
-    assert abs(high - low) == pytest.approx(80e-12, rel=1e-9)
+    assert abs(high - low) == pytest.approx(80e-12, rel=1e-9, abs=0)
     # a fall passes 80% before 20%, a rise the other way
     assert (high < low) == falling
 

@@ -89,9 +89,9 @@ def sta_text(value="2.41", done=True, warning=False):
 
 def test_the_arrivals_are_read_by_edge_and_each_input_edge_takes_the_inverted_one():
     delays = path.sta_delays(path.read_sta(sta_text()))
-    assert delays[9, "rise"] == pytest.approx(2.41e-9)
-    assert delays[9, "fall"] == pytest.approx(2.52e-9)
-    assert delays[15, "rise"] == pytest.approx(4.09e-9)
+    assert delays[9, "rise"] == pytest.approx(2.41e-9, rel=1e-9, abs=0)
+    assert delays[9, "fall"] == pytest.approx(2.52e-9, rel=1e-9, abs=0)
+    assert delays[15, "rise"] == pytest.approx(4.09e-9, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -187,21 +187,20 @@ def test_one_stage_in_ngspice_against_its_own_meas(tmp_path):
 
 
 def test_one_stage_in_opensta_against_the_table_by_hand(tmp_path):
-    """A rising input makes nand3_1's output fall: OpenSTA's delay is cell_fall at the input
-    slew and the load of 2 fF plus the fall capacitance of the pins it drives."""
+    """A rising input makes clkinv_8's output fall: OpenSTA's delay is cell_fall at the input
+    slew and the load of 2 fF plus the fall capacitance of the four pins it drives."""
     library = ROOT / "lib" / "uxmal_tt.lib"
     (cell,) = [group for group in liberty.parse(library.read_text(), str(library)).children("cell")
-               if group.names[0] == NAND3.cell]
-    pins = {pin.names[0]: pin for pin in cell.children("pin")}
-    tables = {group["related_pin"]: group["tables"] for group in liberty.read_timing(library, NAND3.cell)}
-    found = path.predict(NAND3, library, 8.56e-15, tmp_path, stages=1, measured=(1,))
+               if group.names[0] == CLKINV.cell]
+    (pin,) = [pin for pin in cell.children("pin") if pin.names[0] == "A"]
+    (group,) = liberty.read_timing(library, CLKINV.cell)
+    found = path.predict(CLKINV, library, 26.3e-15, tmp_path, stages=1, measured=(1,))
     for input_edge, table, capacitance in (("rise", "cell_fall", "fall_capacitance"),
                                            ("fall", "cell_rise", "rise_capacitance")):
-        # receivers on A, B and C, and the end receiver on stage 2's pin B
-        load = 0.002 + sum(pins[pin].number(capacitance) for pin in ("A", "B", "C", "B"))
-        slews, loads, values = tables["A"][table]
+        load = 0.002 + 4 * pin.number(capacitance)
+        slews, loads, values = group["tables"][table]
         by_hand = bilinear(slews, loads, values, 0.1224745, load) * 1e-9
         assert found[1, input_edge] == pytest.approx(by_hand, abs=0.05e-12)
         other = "cell_rise" if table == "cell_fall" else "cell_fall"
-        swapped = bilinear(slews, loads, tables["A"][other][2], 0.1224745, load) * 1e-9
+        swapped = bilinear(slews, loads, group["tables"][other][2], 0.1224745, load) * 1e-9
         assert abs(found[1, input_edge] - swapped) > 1e-12

@@ -145,10 +145,10 @@ def test_one_point_against_ngspice_measures(tmp_path, cell, corner, vdd, temp, p
     output = spice.run(deck, tmp_path / "meas", name="meas")
     measured = spice.parse_values(output, ["fall_delay", "fall_slew", "rise_delay", "rise_slew"])
 
-    assert figures[point]["fall"][0] == pytest.approx(measured["fall_delay"], rel=2e-3)
-    assert figures[point]["fall"][1] == pytest.approx(measured["fall_slew"], rel=2e-3)
-    assert figures[point]["rise"][0] == pytest.approx(measured["rise_delay"], rel=2e-3)
-    assert figures[point]["rise"][1] == pytest.approx(measured["rise_slew"], rel=2e-3)
+    assert figures[point]["fall"][0] == pytest.approx(measured["fall_delay"], rel=2e-3, abs=0)
+    assert figures[point]["fall"][1] == pytest.approx(measured["fall_slew"], rel=2e-3, abs=0)
+    assert figures[point]["rise"][0] == pytest.approx(measured["rise_delay"], rel=2e-3, abs=0)
+    assert figures[point]["rise"][1] == pytest.approx(measured["rise_slew"], rel=2e-3, abs=0)
 
 
 # Failures

@@ -13,7 +13,7 @@ This release characterises six cells with both ngspice integration methods, trap
 | sky130_fd_sc_hd__ebufn_4 | three-state buffer | A, TE_B, and the output Z with the driver off |
 | sky130_fd_sc_hd__sdfxtp_1 | scan flop | CLK, D, SCD, SCE |
 
-The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv, and those of single-stage pins are written into the timing groups of written cells as Liberty noise groups; the tables of multi-stage pins (mux2i_2 S, ebufn_4 A and TE_B, the four sdfxtp_1 pins) stay in vivo.csv only. The delay and transition tables of the combinational arcs are measured by `make timing` and written for each cell whose own median error against the kit's tables is at most 10% at that corner, as grids/timing_write.csv records. A cell above it is written without timing, marked dont_use, and stands in signoff/pending. CI builds a fixed sample of them (ci/sample.toml), and lib/ holds the library that CI writes. Each corner's library is timed in an analysis of its own: the decision differs between corners for some cells, and OpenSTA, reading the three as corners of one analysis, warns (1111) and times a cell left out at one corner with another corner's tables (`missed:sta:multi_corner` in signoff/pending). A ring oscillator of the five combinational cells is simulated in ngspice and predicted by OpenSTA from our Liberty and a SPEF of its wires. Every build is compared row by row with the stored baseline in baseline/, and the report says per pin what moved, for each corner and method. The written library is made from the trap build; gear's numbers are compared, with trap's and with the baseline, and never written. The flop and three-state arcs are not built yet, and stand as a row of signoff/pending.
+The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv, and those of single-stage pins are written into the timing groups of written cells as Liberty noise groups; the tables of multi-stage pins (mux2i_2 S, ebufn_4 A and TE_B, the four sdfxtp_1 pins) stay in vivo.csv only. The delay and transition tables of the combinational arcs are measured by `make timing` and written for each cell whose own median error against the kit's tables is at most 10% at that corner, as grids/timing_write.csv records. A cell above it is written without timing, marked dont_use, and stands in signoff/pending. CI builds a fixed sample of them (ci/sample.toml), and lib/ holds the library that CI writes. Each corner's library is timed in an analysis of its own: the decision differs between corners for some cells, and OpenSTA, reading the three as corners of one analysis, warns (1111) and times a cell left out at one corner with another corner's tables (`missed:sta:multi_corner` in signoff/pending). A ring oscillator of the five combinational cells is simulated in ngspice and predicted by OpenSTA from our Liberty and a SPEF of its wires, and fanout-of-4 chains of the written cells are timed by OpenSTA on the written library against ngspice. The timing tables are measured with a driver waveform, the edge of a real cell output, which the written library declares as its normalized_driver_waveform. Every build is compared row by row with the stored baseline in baseline/, and the report says per pin what moved, for each corner and method. The written library is made from the trap build; gear's numbers are compared, with trap's and with the baseline, and never written. The flop and three-state arcs are not built yet, and stand as a row of signoff/pending.
 
 ## Commands
 
@@ -31,6 +31,8 @@ The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv, and those of s
 | `make timing` | cell_rise, cell_fall, rise_transition and fall_transition of every combinational arc on the committed grids, after `make lib`. Every table goes into build/lib/timing/uxmal_CORNER.lib, and the written library build/lib/uxmal_CORNER.lib gets the timing of the cells that grids/timing_write.csv writes, the others marked dont_use. `uxmal-drift timing-table` prints the median error against the kit's tables by cell and arc, and beside each cell's median at a corner its signed median and the entries more than 10% fast and more than 10% slow |
 | `make timing-sample` | the timing tables of the fixed sample in ci/sample.toml, nand3_1 and clkinv_8 whole and the ring's arcs of the other cells, then their medians against the kit's tables. This is what `make test` and CI build; it took 733 s on two cores in run 50 |
 | `make ring` | the ring oscillator at tt, ss and ff: its period in ngspice on the extracted cells and from OpenSTA with build/lib/timing/ and ring/ring.spef, the SDF round trip, and the kit's Liberty beside it, into ring.csv; after `make timing` or `make timing-sample` |
+| `make path` | the timed paths at tt, ss and ff: fanout-of-4 chains of every chained cell that carries timing in build/lib/uxmal_CORNER.lib, OpenSTA on that library against ngspice on the extracted cells, 9 and 15 stages, both input edges; it fails where a path is more than 10% off. After `make timing` or `make timing-sample` |
+| `make driver-waveform` | prints the driver waveform's points, from a fanout-of-4 chain of the kit's inv_1 at tt, for src/uxmal_drift/driver.py and signoff/drift.toml (CI never runs it) |
 | `make map` | tests/cases/map_design.v mapped by Yosys onto lib/uxmal_CORNER.lib and timed by OpenSTA at every endpoint (T1); it fails at every corner for now, as signoff/pending says |
 | `make timing-write` | the write decision: signoff's reference check on build/lib/timing/, then each cell's own median against 10%, into grids/timing_write.csv (CI never runs it) |
 | `make timing-grids` | refines the timing grids from the kit's index at edge midpoints and cell centres, into grids/timing.csv (CI never runs it) |
@@ -52,8 +54,9 @@ Both commands ran as the first command in a fresh clone, with HOME empty: `make 
 | grids/vivo.csv, grids/vivo_playback.csv | the refined VIVO axes of each pin, sense and corner, and the playback points off the grid, both written by `make grids` |
 | ci/sample.toml | the cells and corners of the VIVO build and the cells and arcs of the timing build that CI runs |
 | build/results/CORNER-METHOD/ring.csv | the ring's ngspice and OpenSTA periods, laps, input slews, SDF period, the kit's Liberty's period, ebufn_4 Z's share, the tied states and the ring cells left out of the written library |
+| build/runs/path-CORNER-METHOD/ | each chain's Verilog, OpenSTA log and ngspice deck and log of `make path` |
 | ring/ring_open.v, ring/ring.spef | the opened ring and its wires, written by `uxmal-drift ring-files` |
-| yosys/, tcl/map_sta.tcl, tcl/ring.tcl | the Yosys mapping script with its techmaps and ABC's helper cells, and the OpenSTA scripts of the mapping check and the ring |
+| yosys/, tcl/map_sta.tcl, tcl/ring.tcl, tcl/path.tcl | the Yosys mapping script with its techmaps and ABC's helper cells, and the OpenSTA scripts of the mapping check, the ring and the timed paths |
 | build/lib/uxmal_CORNER.lib | the written Liberty, one file per corner, from the trap build |
 | build/lib/timing/gear/uxmal_CORNER.lib | gear's timing tables, read by the ring of the gear half only |
 | build/results/scope.csv | what the build was asked to build, by bench, corner, method and cell |
@@ -65,6 +68,6 @@ Both commands ran as the first command in a fresh clone, with HOME empty: `make 
 
 ## Sign-off
 
-The project needs the `signoff` tool of the machine. `signoff run signoff/drift.toml` reads the Liberty we write, simulates the cells again, runs our own benches and compares the locked files with the lock. Its last line is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints. Since the baseline comparison landed, CI's run ends with SIGNOFF PASS (run 63 of doc/results.rst): every check that signoff makes passed on what CI builds. That is not a release: signoff/pending still lists the project's own open items, which signoff does not judge (cells left out of the written library at some corners with their kit medians, the three-state and flop arcs, the Yosys mapping and the later release), and no release is cut while it holds a row. Its bench `vivo` plays back the VIVO tables of exactly the cells it is given, and fails on a given cell that has no tables. signoff/drift.toml gives it the CI sample of ci/sample.toml through its variable `vivo_cells`, and `make signoff` gives it every cell, for use after `make vivo`. A table that the build leaves out because its grid still misses its bound must stand in signoff/pending as `missed:vivo:CELL/PIN/SENSE/CORNER`, and the bench prints it as not played back. With every cell built on the committed grids the bench passes at tt, ss and ff (0.7252, 0.6494 and 0.8810 of the bound in run 39 of doc/results.rst), and no table is left out. Its bench `victim` runs the victim solver on the first-stage models of `make firststage` against ngspice on the extracted receivers, for every input pin and sense of the six cells. Its bench `ring` runs the ring oscillator's deck and OpenSTA again at each corner and prints `ring.period_error_pct`, at most 10%; its checks `liberty`, `arcs` and `reference` judge the timing that CI's library holds. Its bench `drift` compares the build with baseline/ at each corner, both methods, and prints `drift.pins_moved`, which the row pin_drift holds at 0. Its fault `double_length` doubles the length of the PMOS of nand3_1 A in a copy of the extracted netlist, builds that cell's pin capacitance again, and must fail pin_drift; `double_length_largest` checks that the comparison names A's static part as the largest move in nand3_1, over ten times its threshold.
+The project needs the `signoff` tool of the machine. `signoff run signoff/drift.toml` reads the Liberty we write, simulates the cells again, runs our own benches and compares the locked files with the lock. Its last line is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which CI prints. Since the baseline comparison landed, CI's run ends with SIGNOFF PASS (run 63 of doc/results.rst): every check that signoff makes passed on what CI builds. That is not a release: signoff/pending still lists the project's own open items, which signoff does not judge (cells left out of the written library at some corners with their kit medians, the three-state and flop arcs, the Yosys mapping and the later release), and no release is cut while it holds a row. Its bench `vivo` plays back the VIVO tables of exactly the cells it is given, and fails on a given cell that has no tables. signoff/drift.toml gives it the CI sample of ci/sample.toml through its variable `vivo_cells`, and `make signoff` gives it every cell, for use after `make vivo`. A table that the build leaves out because its grid still misses its bound must stand in signoff/pending as `missed:vivo:CELL/PIN/SENSE/CORNER`, and the bench prints it as not played back. With every cell built on the committed grids the bench passes at tt, ss and ff (0.7252, 0.6494 and 0.8810 of the bound in run 39 of doc/results.rst), and no table is left out. Its bench `victim` runs the victim solver on the first-stage models of `make firststage` against ngspice on the extracted receivers, for every input pin and sense of the six cells. Its bench `ring` runs the ring oscillator's deck and OpenSTA again at each corner and prints `ring.period_error_pct`, at most 10%; its checks `liberty`, `arcs` and `reference` judge the timing that CI's library holds. Its bench `path` times the fanout-of-4 chains again at each corner and prints `path.worst_error_pct`, at most 10% (the row path_delay). Its bench `drift` compares the build with baseline/ at each corner, both methods, and prints `drift.pins_moved`, which the row pin_drift holds at 0. Its fault `double_length` doubles the length of the PMOS of nand3_1 A in a copy of the extracted netlist, builds that cell's pin capacitance again, and must fail pin_drift; `double_length_largest` checks that the comparison names A's static part as the largest move in nand3_1, over ten times its threshold.
 
 The method is described in doc/method.rst, the measured results in doc/results.rst, and the findings of the design review with the tests that cover them in doc/design_review.rst.
