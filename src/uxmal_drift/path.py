@@ -43,7 +43,7 @@ LIMIT_PCT = 10.0
 # ngspice: the input rises at START and falls once the rising edge has crossed the chain; each
 # window is twice OpenSTA's delay of the longest path plus 2 ns, and the end of each window must
 # have settled within 2% of VDD. Steps of 4 ps move the delays of the clkinv_8 chain at tt by
-# 0.16 ps at most against 1 ps steps, at a quarter of the run time.
+# 0.14 ps at most against 1 ps steps, in half the run time (79 s against 156 s).
 START = 100e-12
 WINDOW_FACTOR = 2.0
 WINDOW_EXTRA = 2e-9
