@@ -1092,33 +1092,36 @@ def bench_ring(kit, corner, method, options=""):
     print(f"period_error_pct = {ring.error_pct(ours.period, simulated):.4f}")
 
 
-def path_chains(corner):
-    """The chains whose cell carries timing in the written library at a corner."""
+def path_chains(corner, library=None):
+    """The chains whose cell carries timing in a library of the corner, the written one unless given."""
     from . import liberty, path
 
-    library = library_path(corner)
+    library = library or library_path(corner)
     if not library.is_file():
         raise DriftError(f"{library} not found: run make lib and make timing or make timing-sample first")
     return [chain for chain in path.CHAINS if liberty.read_timing(library, chain.cell)]
 
 
-def path_corner(kit, corner, method, models=None, options=""):
-    """{(cell, stages, input edge): (OpenSTA s, ngspice s, error %)} of every chain at a corner."""
+def path_corner(kit, corner, method, models=None, options="", library=None):
+    """{(cell, stages, input edge): (OpenSTA s, ngspice s, error %)} of every chain at a corner,
+    timed on the written library unless another is given."""
     from . import liberty, netlist, path, pincap as pins, spice
 
-    chains = path_chains(corner)
+    library = library or library_path(corner)
+    chains = path_chains(corner, library)
     if not chains:
-        raise DriftError(f"no chained cell carries timing in {library_path(corner)}")
+        raise DriftError(f"no chained cell carries timing in {library}")
     corner_view = kits.corner(corner)
     thresholds = kit_thresholds(kit, corner)
     _, load_scale = kit_scales(kit, corner)
     models = models or f'.lib "{kit.models}" {corner_view.process}'
     found = {}
     for chain in chains:
-        run_dir = BUILD / "runs" / f"path-{corner}-{method}" / kits.short_name(chain.cell)
+        folder = f"path-{corner}-{method}" + ("" if Path(library) == library_path(corner) else "-every-group")
+        run_dir = BUILD / "runs" / folder / kits.short_name(chain.cell)
         loads = liberty.read_cell(kit.liberty(corner), chain.cell)["load_index"]
         receiver_load = loads[pins.reference_point(loads)] * load_scale
-        predicted = path.predict(chain, library_path(corner), receiver_load, run_dir / "sta")
+        predicted = path.predict(chain, library, receiver_load, run_dir / "sta")
         window = path.WINDOW_FACTOR * max(predicted.values()) + path.WINDOW_EXTRA
         subckt = netlist.read_subckt(extracted_path(chain.cell), chain.cell)
         deck = path.deck_text(chain, subckt, models, {extracted_path(chain.cell).resolve()}, corner_view.temp,
@@ -1164,13 +1167,15 @@ def path_lines(corner, method, found):
     return lines
 
 
-def do_path(kit, corners, method, options=""):
-    """uxmal-drift path: every chain at each corner; fails where any path is over its bound."""
+def do_path(kit, corners, method, options="", every_group=False):
+    """uxmal-drift path: every chain at each corner; fails where any path is over its bound. With
+    every_group, the chains time build/lib/timing/, which holds the cells left out too."""
     from . import path
 
     failed = False
     for corner in corners:
-        found = path_corner(kit, corner, method, options=options)
+        library = timing_library_path(corner, method) if every_group else None
+        found = path_corner(kit, corner, method, options=options, library=library)
         print("\n".join(path_lines(corner, method, found)))
         key, error = path.worst({key: value[2] for key, value in found.items()})
         failed |= not path.within_bound(error)
@@ -2270,6 +2275,8 @@ def main(argv=None):
     path_command = commands.add_parser("path", help="fanout-of-4 chains: OpenSTA on the written library against ngspice")
     path_command.add_argument("--corners", nargs="+", default=list(kits.CORNERS))
     path_command.add_argument("--method", default="trap", choices=kits.METHODS)
+    path_command.add_argument("--every-group", action="store_true",
+                              help="time build/lib/timing/, with the cells the written library leaves out")
     path_command.set_defaults(cells=None)
     ring_files = commands.add_parser("ring-files", help="write ring/ring_open.v and ring/ring.spef")
     ring_files.set_defaults(cells=None)
@@ -2339,7 +2346,7 @@ def main(argv=None):
         if args.command == "path":
             for corner in args.corners:
                 kits.corner(corner)
-            return 1 if do_path(kit, args.corners, args.method, options) else 0
+            return 1 if do_path(kit, args.corners, args.method, options, args.every_group) else 0
         if args.command == "ring-files":
             for path in write_ring_files():
                 print(f"ring-files: {path}")
