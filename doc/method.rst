@@ -339,7 +339,7 @@ Share 0.8   0.85  0.9   0.93  0.95  0.97  0.98  0.99  0.995 1
 Time  1.580 1.701 1.876 2.071 2.264 2.508 2.696 3.060 3.832 6.170
 ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 
-Time is in units of the table's input transition, so a whole edge lasts 6.17 times it, and a falling edge is the rising one mirrored. The shape comes from a cell that we neither characterise nor chain, at one corner, and serves every cell and corner; the chains of nand3_1 and clkinv_8 give edges of nearly the same shape at tt, ss and ff (run 75). The written library declares it as its default ``normalized_driver_waveform`` at the least and greatest input transition of its tables, and signoff/drift.toml gives the same points to signoff as ``[models] waveform``, so that signoff's arcs check drives each arc with the edge that its table was measured with (``test_driver.py``). Pin capacitance is still measured with straight ramps (Pin capacitance). The kit's tables stay ramp-measured, and the reference check compares ours with them point by point, so the waveform moves our medians against the kit by up to a few points (doc/results.rst, Delay and transition against the kit).
+Time is in units of the table's input transition, so a whole edge lasts 6.17 times it, and a falling edge is the rising one mirrored. The shape comes from a cell that we neither characterise nor chain, at one corner, and serves every cell and corner; the edges of the nand3_1 chains at tt and ss and of the clkinv_8 chains at tt and ff lie within 0.029 of it in share (doc/results.rst, Timed paths). The written library declares it as its default ``normalized_driver_waveform`` at the least and greatest input transition of its tables, and signoff/drift.toml gives the same points to signoff as ``[models] waveform``, so that signoff's arcs check drives each arc with the edge that its table was measured with (``test_driver.py``). Pin capacitance is still measured with straight ramps (Pin capacitance). The kit's tables stay ramp-measured, and the reference check compares ours with them point by point, so the waveform moves our medians against the kit by up to a few points (doc/results.rst, Delay and transition against the kit).
 
 Timing grids
 ~~~~~~~~~~~~

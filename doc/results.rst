@@ -79,6 +79,13 @@ Run     What was run
 71      In the clone of run 70 at commit 84cc054: ``uxmal-drift --jobs 3 ring --corners tt ss ff --method trap gear`` (34 s and 35 s, pinned to cores 4 to 7), then ``uxmal-drift baseline --bench ring`` with the header of commit b927b2f, whose six ring files are committed in baseline/, and ``uxmal-drift compare`` against that baseline (24,684 rows steady, none moved, missing or extra), 2026-12-24 16:04 to 16:10
 72      ``bash .ci/run`` with CI=true on a clean clone of commit 7cf64af (the repairs of design review C1 to C4 and L1 to L4), pinned to two cores (``taskset -c 0,1``), with HOME empty and TERM unset, 2026-12-24 16:16 to 17:04, alone on the machine but for short test runs on other cores. It took 47 min 13 s and ended with exit status 0, SIGNOFF PASS and lock PASS
 73      A scratch script (not committed) that stops ``spice.run`` before ngspice and keeps the first deck of each of 15 bench commands (pincap of nand3_1 at tt and of sdfxtp_1 at ff with gear, vivo, grids, firststage, three timing and three timing-grids decks of nand3_1, kitvivo's width deck, victim, and the ring at tt with trap and at ss with gear), with no ngspice options: once on an export of commit ca11635, 2026-12-24 about 15:40, and once on commit a8cc9d2, 2026-12-24 18:10, then ``diff -r`` of the two sets. Thirteen decks are equal byte for byte; the pincap deck of sdfxtp_1 and kitvivo's width deck differ only in their include lines, which name the netlists that each rendering's build folder gave (the clamp netlists of its run folder, and for the width deck the extracted nand3_1 in one and the kit's netlist in the other)
+74      ``make lib JOBS=6`` on a clean clone of commit 64938eb (168 s, cores 2 to 7), lib/uxmal_*.lib copied to build/lib/, then ``uxmal-drift path --corners ss`` and ``--corners tt ff`` with the path code of commit 8892b84 before it was committed (1 ps steps), 2026-12-25 00:00 to 00:07: the fault of design review P1, on the libraries that CI wrote until then
+75      ``uxmal-drift driver-waveform`` in the clone of run 74 (code of commit 8892b84 before it was committed), 2026-12-25, which printed driver.SHAPE; and copies of run 74's decks of nand3_1 at tt and ss and clkinv_8 at tt and ff that write every stage net, read by scratch scripts (not committed) that normalize each stage edge by its own 20 to 80% time and compare it with driver.SHAPE
+76      Run 74's deck of the clkinv_8 chain at tt with maximum steps of 1, 2 and 4 ps, each alone on a core of the session machine, 2026-12-25: 156 s, 95 s and 79 s, and the delays at stages 9 and 15 of both input edges within 0.14 ps of the 1 ps run
+77      ``uxmal-drift --jobs 6 timing --sample ci/sample.toml`` with the driver waveform on the grids of run 48 (301 s on cores 2 to 7), ``uxmal-drift timing-table --sample ci/sample.toml``, ``uxmal-drift path`` at tt, ss and ff, and ``signoff run signoff/drift.toml --only liberty,arcs`` with the ``[models] waveform`` of commit 8892b84, in the clone of run 74, 2026-12-25 00:10 to 00:25
+78      ``uxmal-drift --jobs 6 timing-grids --corners tt ss ff`` on commit 8892b84 in the clone of run 74, pinned to cores 2 to 7, 2026-12-25 00:20 to 01:11 (50 min 41 s), which wrote grids/timing.csv
+79      In the same clone on the grids of run 78: ``uxmal-drift --jobs 6 timing --corners tt ss ff --timing-library-only`` (927 s, 3,594 process-seconds), ``signoff run signoff/drift.toml --only reference -D lib_dir=build/lib/timing`` and ``uxmal-drift timing-write --corners tt ss ff``, which wrote grids/timing_write.csv, then ``uxmal-drift timing-table --corners tt ss ff --rst``, 2026-12-25 01:12 to 01:30
+80      ``uxmal-drift path --corners tt``, ``ss`` and ``ff --every-group`` on run 79's build/lib/timing/, with the code of commit 8892b84 and the ``--every-group`` option before it was committed, each on a core of its own, 2026-12-25 01:30 to 01:40
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -613,6 +620,66 @@ The waveform reading, the peak bound and the state names moved out of vivo.py in
 Delay and transition against the kit
 ------------------------------------
 
+The tables are measured with the driver waveform (doc/method.rst, Driver waveform) on the grids of run 78. Run 79 built every arc at every corner and took the write decision from signoff's reference check on that library; ``uxmal-drift timing-table --rst`` on the same results gives each cell's median error of delays and slews against the kit's tables at our points, the signed median and the entries more than 10% fast (ours below the kit's) and more than 10% slow, and then the median and worst entry of each arc:
+
+======== ====== ======= ====== ============= ============ ============
+Cell     Corner Entries Median Signed median Fast >10%    Slow >10%
+======== ====== ======= ====== ============= ============ ============
+nand3_1  tt     588     +12.0  +12.0         0 (0.0%)     383 (65.1%)
+nand3_1  ss     712     -11.2  -1.5          250 (35.1%)  154 (21.6%)
+nand3_1  ff     900     +25.9  +25.9         0 (0.0%)     810 (90.0%)
+a221oi_1 tt     1072    +7.6   +7.6          0 (0.0%)     361 (33.7%)
+a221oi_1 ss     1104    -6.7   -2.7          326 (29.5%)  103 (9.3%)
+a221oi_1 ff     2124    +37.9  +37.9         0 (0.0%)     1924 (90.6%)
+mux2i_2  tt     784     -7.5   -7.5          317 (40.4%)  3 (0.4%)
+mux2i_2  ss     1064    -18.9  -18.9         725 (68.1%)  0 (0.0%)
+mux2i_2  ff     1276    -8.2   -3.5          231 (18.1%)  248 (19.4%)
+ebufn_4  tt     196     +14.3  +8.5          34 (17.3%)   94 (48.0%)
+ebufn_4  ss     196     -17.1  -4.8          84 (42.9%)   51 (26.0%)
+ebufn_4  ff     196     +19.4  +19.4         11 (5.6%)    128 (65.3%)
+clkinv_8 tt     360     -4.2   -3.9          72 (20.0%)   4 (1.1%)
+clkinv_8 ss     360     -7.3   -5.1          146 (40.6%)  8 (2.2%)
+clkinv_8 ff     484     -6.0   -1.0          70 (14.5%)   53 (11.0%)
+all      tt     3000    +8.6   +3.9          423 (14.1%)  845 (28.2%)
+all      ss     3436    -11.3  -6.7          1531 (44.6%) 316 (9.2%)
+all      ff     4980    +19.8  +19.2         312 (6.3%)   3163 (63.5%)
+======== ====== ======= ====== ============= ============ ============
+
+======== === ============== ================= ================= =================
+Cell     Pin Sense          tt median (worst) ss median (worst) ff median (worst)
+======== === ============== ================= ================= =================
+nand3_1  A   negative_unate +13.0 (+36.9)     -10.9 (-44.9)     +27.8 (+1443.6)
+nand3_1  B   negative_unate +10.4 (+30.0)     -10.3 (-35.2)     +25.1 (+37872.1)
+nand3_1  C   negative_unate +13.5 (+37.0)     +13.3 (+45.1)     +24.9 (+14887.2)
+a221oi_1 A1  negative_unate +6.7 (+16.9)      -5.9 (-38.9)      +29.6 (+3502.6)
+a221oi_1 A2  negative_unate +6.4 (+18.9)      -6.6 (-34.7)      +33.0 (+48095.0)
+a221oi_1 B1  negative_unate +8.3 (+18.0)      -7.0 (-40.8)      +38.2 (+2816.6)
+a221oi_1 B2  negative_unate +8.3 (+21.4)      -5.6 (-33.2)      +37.3 (+2513.3)
+a221oi_1 C1  negative_unate +9.9 (+23.3)      +7.7 (-46.7)      +59.4 (+1684.1)
+mux2i_2  A0  negative_unate -7.1 (-17.1)      -17.3 (-44.6)     -10.0 (+956.2)
+mux2i_2  A1  negative_unate -5.4 (-17.5)      -16.2 (-42.1)     -9.1 (+3495.5)
+mux2i_2  S   negative_unate -8.1 (-20.0)      -19.2 (-34.5)     -6.0 (+3331.6)
+mux2i_2  S   positive_unate -12.6 (-17.5)     -21.6 (-32.4)     -8.3 (+200.0)
+ebufn_4  A   positive_unate +14.3 (+56.5)     -17.1 (+53.0)     +19.4 (+139.9)
+clkinv_8 A   negative_unate -4.2 (-18.1)      -7.3 (-27.9)      -6.0 (+673.6)
+======== === ============== ================= ================= =================
+
+The write decision of run 79 (grids/timing_write.csv), medians in % of \|ours - kit\| / \|kit\| as signoff's reference check gives them:
+
+======== ============== ============== ==============
+Cell     tt             ss             ff
+======== ============== ============== ==============
+a221oi_1 7.60 written   6.73 written   37.91 left out
+clkinv_8 4.18 written   7.25 written   5.99 written
+ebufn_4  14.30 left out 17.06 left out 19.38 left out
+mux2i_2  7.55 written   18.91 left out 8.24 written
+nand3_1  11.97 left out 11.21 left out 25.90 left out
+======== ============== ============== ==============
+
+Against the straight ramps of run 70 the waveform moved every cell's median the way its delays grew: cells that were faster than the kit came nearer (clkinv_8 at ss from 14.2 to 7.3%, mux2i_2 at tt from 10.9 to 7.5%), and those that were slower went further (nand3_1 at tt from 9.5 to 12.0%). nand3_1 at ss went from -8.7% to -11.2% with its signed median from -7.6 to -1.5%: A and B stay about 10% fast against the kit while C turned 13% slow. So clkinv_8 is now written at ss and mux2i_2 at tt, and nand3_1 is written at no corner. The kit's own tables are measured with a straight ramp (its ``normalized_driver_waveform`` is named ``ramp``), so part of each median is the difference of the two input edges. Run 79 took 3,594 process-seconds over the 15 cells and corners, 927 s on six workers.
+
+The rest of this section and the next record the runs with straight ramps that came before, on their own grids.
+
 Run 42 measured every combinational arc at the kit's own 7 by 7 index of each cell and corner (doc/method.rst, Delay and transition). The median error of delays and slews together against the kit's tables at the same points, in %, with the sign of the median signed error (+ is ours slower or slower to switch), printed by ``uxmal-drift timing-table --rst``:
 
 ======== ===== ===== =====
@@ -782,6 +849,26 @@ ff     1.2455  1.2927 (0.6937 + 0.5990) 3.79  0.9966 (19.99)        +4.69       
 The SDF round trip gave the same laps to 0.1 ps at every corner, and OpenSTA printed no warning, with no unannotated driver and 2 fF on every stage net. The input transitions after three passes were 100.2 and 51.4 ps at tt, 182.8 and 68.3 ps at ss, and 81.5 and 40.6 ps at ff (rise and fall). The kit's Liberty, read with the same netlist and SPEF, predicts this ring 17.6% slow at ss and 20.0% fast at ff, against our 0.5% and 3.8%: a user who correlates a ring against sky130_fd_sc_hd sees these figures, which follow the sign of the kit's table errors of run 51 (slow at ss, fast at ff, where our tables are faster and slower than the kit's). ebufn_4 Z's driver-off capacitance adds 4.7% of the period at every corner (review D5), more than the 2.6 to 2.9% that the review found with the kit's Liberty; our Z capacitance lies 65 to 76% above the kit's (Pin capacitance against the kit), which would account for it, but the two were not run apart. Neither figure widens the 10% bound.
 
 Run 54, the bench ``ring`` at ss through signoff, gave 3.1762 ns in ngspice with ``$SIGNOFF_HEADER`` against 3.1688 ns with the kit's model library in run 53, the same prediction, and ``ring.period_error_pct`` 0.3087. In CI (run 57) the bench gave 1.4738% at tt (1.7110 ns, the same as run 53), 0.3087% at ss and 4.8658% at ff, where signoff's models give 1.2327 ns against 1.2455 ns with the kit's model library, 1.0% apart. Which part of signoff's header makes that difference was not traced. ``make ring`` in the same run printed the figures of run 53 to the last digit.
+
+Timed paths
+-----------
+
+The fanout-of-4 chains of doc/method.rst, Timed paths, as (OpenSTA - ngspice) / ngspice in %, at the outputs of stages 9 and 15 for a rising and a falling chain input. Run 74 timed the libraries that CI wrote with tables measured with straight ramps, which held nand3_1 at tt and ss and clkinv_8 at tt and ff. Run 80 timed build/lib/timing/, every table measured with the driver waveform, for both cells at every corner:
+
+====== ======== ===================================== =====================================
+\                Straight ramps (run 74)               Driver waveform (run 80)
+-------------------------- ------------------------------------- -------------------------------------
+Corner Cell     9 rise   9 fall   15 rise  15 fall    9 rise   9 fall   15 rise  15 fall
+====== ======== ======== ======== ======== ========== ======== ======== ======== ==========
+tt     nand3_1  -8.52    -8.32    -9.05    -8.76      -1.79    -1.39    -2.25    -1.83
+tt     clkinv_8 -9.27    -9.85    -10.26   -10.59     +0.27    +0.08    -0.60    -0.70
+ss     nand3_1  -9.90    -9.40    -10.33   -9.88      +0.21    +1.33    +0.06    +0.89
+ss     clkinv_8 \-       \-       \-       \-         -1.24    -0.46    -1.88    -1.39
+ff     nand3_1  \-       \-       \-       \-         -0.39    -0.11    -0.76    -0.45
+ff     clkinv_8 -3.63    -4.22    -4.47    -4.81      +3.39    +3.29    +2.80    +2.75
+====== ======== ======== ======== ======== ========== ======== ======== ======== ==========
+
+A dash marks a cell that the library of run 74 left out at that corner. With straight ramps the error grew with the length of the chain and passed 10% at 15 stages at ss and tt. In run 74 the ngspice delay of the 15-stage nand3_1 chain at ss was 4560.2 ps for a rising input and OpenSTA's 4089.2 ps; in run 80 ngspice gave 4560.0 ps and OpenSTA 4563.0 ps. OpenSTA printed no warning in either run. The edges of stages 3 to 15 of the chains of run 75 (nand3_1 at tt and ss, clkinv_8 at tt and ff), normalized as the driver waveform is, lie within 0.029 of its share at every time from 0.25 slews before their 20% point to 3 slews after it, though the waveform comes from inv_1 at tt alone.
 
 Mapping with Yosys
 ------------------
