@@ -357,14 +357,14 @@ Every output pin with timing groups carries ``max_capacitance``, the largest loa
 
 Since the decision is taken at each corner on its own, a cell may carry timing at one corner and none at another. OpenSTA, reading the three written libraries as corners of one analysis (``define_corners tt ss ff``, ``read_liberty -corner``), matches each cell's timing groups against the first library's, warns 1111 where one is missing, and times the cell at that corner with another corner's tables. Each corner is therefore timed in an analysis of its own, as the ring and the mapping do, and ``test_sta_corners.py`` keeps the three-corner reading as a listed miss (``missed:sta:multi_corner``) while the decisions differ.
 
-CI builds the fixed sample of ci/sample.toml (``make timing-sample``): nand3_1 and clkinv_8 whole, every arc of each, and the ring oscillator's arcs of the other three cells (a221oi_1 A1, mux2i_2 A0, ebufn_4 A). The full build costs about 38 CPU minutes (doc/results.rst, run 49), and the sample about 12 minutes of wall time on two cores (run 50). A sampled cell is built whole so that its median against the kit is the full build's, and CI writes with the committed decision, so at each corner CI's library holds the timing of the sampled cells that the decision writes. A cell of which only some arcs were built goes into build/lib/timing/ and into the written library without timing and with ``dont_use``, and the library's header names it. ``make timing-sample`` then prints the sampled cells' medians against the kit's tables (``uxmal-drift timing-table --sample``). lib/ holds what CI writes (``make samples`` runs the sample), so that signoff's ``[[rebuilt]]`` compares like with like; ``make drift`` and ``make timing`` build every arc.
+CI builds the fixed sample of ci/sample.toml (``make timing-sample``): nand3_1 and clkinv_8 whole, every arc of each, and the ring oscillator's arcs of the other three cells (a221oi_1 A1, mux2i_2 A0, ebufn_4 A). With the driver waveform the full build costs about 60 CPU minutes (doc/results.rst, run 79) and the sample about 17 (run 82). A sampled cell is built whole so that its median against the kit is the full build's, and CI writes with the committed decision, so at each corner CI's library holds the timing of the sampled cells that the decision writes. A cell of which only some arcs were built goes into build/lib/timing/ and into the written library without timing and with ``dont_use``, and the library's header names it. ``make timing-sample`` then prints the sampled cells' medians against the kit's tables (``uxmal-drift timing-table --sample``). lib/ holds what CI writes (``make samples`` runs the sample), so that signoff's ``[[rebuilt]]`` compares like with like; ``make drift`` and ``make timing`` build every arc.
 
 Noise groups
 ~~~~~~~~~~~~
 
 The written library carries the VIVO tables of each single-stage pin of a written cell in the timing group whose related_pin is that pin: propagated_noise_height_high and propagated_noise_height_low under a propagation_lut_template of input_noise_width, input_noise_height and total_output_net_capacitance, and noise_immunity_high and noise_immunity_low under a noise_lut_template of input_noise_width and total_output_net_capacitance. The template variables are those of the Liberty User Guide (Version 2020.09, Modeling Noise, the propagation and noise lookup table templates), as quoted in the source of the liberty-db crate; the same quoted text gives the library time unit for both input_noise_width and input_noise_height, which we take for a slip where the height is concerned, and we write heights in the library voltage unit. We did not find text of the Liberty Reference Manual that says what high and low mean in these four groups. We follow the reading taken for the kit's propagated_noise_high and propagated_noise_low (VIVO tables against the kit): high and low name the level the signal rests at. noise_immunity_high is the immunity of the input resting high (our VH), noise_immunity_low that of the input resting low (VL), and propagated_noise_height_high the output noise of the output resting high, which an inverting pin gives from VL. This reading stands in signoff/pending (``unbuilt:vivo:liberty_noise_groups``) until a manual text confirms it.
 
-Widths are written as the base of the input triangle, twice our width at half height, which is how the kit's ccsnoise widths read (run 16). Heights and noise immunity are in volts, loads in pF and widths in ns. A noise immunity recorded as "above 1.0 VDD" is written as VDD, a lower bound: the pin passes at every height of the grid, and the true immunity lies above it. An immunity below the grid's lowest height has no value to write and fails the build. A pin is single-stage where every point of both senses was judged on the cell's output; multi-stage pins (mux2i_2 S, ebufn_4 A and TE_B, sdfxtp_1) keep their tables in vivo.csv only. The noise groups of a cell left out of the written library are left out with it and named in its pending row. Where vivo.csv has no tables for a written cell (CI's VIVO sample holds nand3_1 and sdfxtp_1 only), the cell is written with its timing and no noise groups, and the header names it. OpenSTA reads the noise groups with no warning (``test_noise_groups.py::test_opensta_reads_the_noise_groups_with_no_warning``). The writer is checked on one entry built from the kit's plain netlist of nand3_1, not from our extraction: propagated_noise_height_high of A at tt (0.2 ns, 1.26 V, 8 fF) is read back as the Liberty gives it, a triangle of that base and height on A resting low, and agrees with ngspice's ``.meas`` on a deck of its own within 0.8% (0.2160 V against 0.2143 V, the larger excursion of Y either way, as the ROP is taken); the VH figure at the same point is 0.0752 V, and a base of 0.1 ns, the width at half height read as the base, gives 0.0999 V (``test_noise_groups.py::test_one_propagated_noise_entry_against_a_second_simulation``). These are the figures of that check only; the entry in lib/uxmal_tt.lib, from the extracted cell, is 0.1791 V.
+Widths are written as the base of the input triangle, twice our width at half height, which is how the kit's ccsnoise widths read (run 16). Heights and noise immunity are in volts, loads in pF and widths in ns. A noise immunity recorded as "above 1.0 VDD" is written as VDD, a lower bound: the pin passes at every height of the grid, and the true immunity lies above it. An immunity below the grid's lowest height has no value to write and fails the build. A pin is single-stage where every point of both senses was judged on the cell's output; multi-stage pins (mux2i_2 S, ebufn_4 A and TE_B, sdfxtp_1) keep their tables in vivo.csv only. The noise groups of a cell left out of the written library are left out with it and named in its pending row. Where vivo.csv has no tables for a written cell (CI's VIVO sample holds nand3_1 and sdfxtp_1 only), the cell is written with its timing and no noise groups, and the header names it. OpenSTA reads the noise groups with no warning (``test_noise_groups.py::test_opensta_reads_the_noise_groups_with_no_warning``). The writer is checked on one entry built from the kit's plain netlist of nand3_1, not from our extraction: propagated_noise_height_high of A at tt (0.2 ns, 1.26 V, 8 fF) is read back as the Liberty gives it, a triangle of that base and height on A resting low, and agrees with ngspice's ``.meas`` on a deck of its own within 0.8% (0.2160 V against 0.2143 V, the larger excursion of Y either way, as the ROP is taken); the VH figure at the same point is 0.0752 V, and a base of 0.1 ns, the width at half height read as the base, gives 0.0999 V (``test_noise_groups.py::test_one_propagated_noise_entry_against_a_second_simulation``). These are the figures of that check only; the same entry built from the extracted cell's vivo.csv at tt is 0.1791 V (run 82), and lib/ no longer holds it, since nand3_1 is left out at tt.
 
 Mapping with Yosys
 ~~~~~~~~~~~~~~~~~~

@@ -86,6 +86,8 @@ Run     What was run
 78      ``uxmal-drift --jobs 6 timing-grids --corners tt ss ff`` on commit 8892b84 in the clone of run 74, pinned to cores 2 to 7, 2026-12-25 00:20 to 01:11 (50 min 41 s), which wrote grids/timing.csv
 79      In the same clone on the grids of run 78: ``uxmal-drift --jobs 6 timing --corners tt ss ff --timing-library-only`` (927 s, 3,594 process-seconds), ``signoff run signoff/drift.toml --only reference -D lib_dir=build/lib/timing`` and ``uxmal-drift timing-write --corners tt ss ff``, which wrote grids/timing_write.csv, then ``uxmal-drift timing-table --corners tt ss ff --rst``, 2026-12-25 01:12 to 01:30
 80      ``uxmal-drift path --corners tt``, ``ss`` and ``ff --every-group`` on run 79's build/lib/timing/, with the code of commit 8892b84 and the ``--every-group`` option before it was committed, each on a core of its own, 2026-12-25 01:30 to 01:40
+81      In the clone of run 79: ``uxmal-drift --jobs 6 timing --corners tt ss ff --method gear --timing-library-only`` (953 s), ``uxmal-drift --jobs 3 ring --corners tt ss ff --method trap gear`` (37 s for trap), ``uxmal-drift compare`` against the baseline of commit 64938eb (15,984 rows steady, 8,700 moved, none missing or extra), and ``uxmal-drift baseline --bench timing ring write``, whose 18 files are committed in baseline/, 2026-12-25 01:28 to 01:50
+82      In the clone of run 79 on the decision of run 79: ``uxmal-drift --jobs 6 vivo --sample ci/sample.toml`` (820 s) and ``uxmal-drift --jobs 6 timing --sample ci/sample.toml`` (219 s, 1,030 process-seconds), whose build/lib/uxmal_*.lib are committed in lib/; then ``uxmal-drift path`` at tt, ss and ff on that library, ``signoff run signoff/drift.toml --only liberty,arcs,reference,rebuilt``, and pytest's test_mapping.py and test_sta_corners.py on the new lib/ in the session work tree; then ``cli.noise_groups("tt", "trap")`` on its vivo.csv for the propagated_noise_height_high entry of nand3_1 A, 2026-12-25 01:46 to 02:25
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -829,12 +831,24 @@ A cell written with a median inside 10% can still hold many entries past it. nan
 What CI builds
 ~~~~~~~~~~~~~~
 
-CI builds the sample of ci/sample.toml (doc/method.rst, What is written): nand3_1 and clkinv_8 whole, with a221oi_1 A1, mux2i_2 A0 and ebufn_4 A for the ring oscillator. On two cores it took 733 s (run 50), of which nand3_1 and clkinv_8 took 38.6 to 110 s a corner and a221oi_1 A1 at ff, on its refined grid of 504 points, 127.7 s. CI writes with the committed decision, so its library holds the timing of nand3_1 at tt and ss and of clkinv_8 at tt and ff. a221oi_1, which the decision writes at tt and ss, is built by one arc only, so CI writes it without timing and dont_use, and the header says so. The sampled medians that CI prints are the full build's for these two cells (run 50 printed the nand3_1 and clkinv_8 rows of the table above to the digit).
+CI builds the sample of ci/sample.toml (doc/method.rst, What is written): nand3_1 and clkinv_8 whole, with a221oi_1 A1, mux2i_2 A0 and ebufn_4 A for the ring oscillator. With the driver waveform it took 219 s on six workers and 1,030 process-seconds in run 82, of which clkinv_8 took 77 to 119 s a corner and a221oi_1 A1 at ff 120 s. CI writes with the committed decision, so its library holds the timing of clkinv_8 at every corner. nand3_1 is built whole and left out at every corner. a221oi_1 and mux2i_2, which the decision writes at some corners, are built by one arc only, so CI writes them without timing and dont_use, and the header says so. The sampled medians that CI prints are the full build's for nand3_1 and clkinv_8.
 
-signoff's checks on that library (run 55): liberty passed 66 of 66 items, reference 3 of 3 (one a corner), and arcs 118 of 118, of which 64 are delays and slews against signoff's own ngspice on and between grid points. The worst of those is nand3_1 C to Y's fall delay at tt between grid points, 207.8 ps in the table against 218.0 ps (-4.69%, 0.937 of the bound of 5% or 2 ps), then nand3_1 B to Y's at tt (-4.11%); the others lie within 2.4%. signoff notes that it does not simulate the noise tables (the noise groups are checked in ``test_noise_groups.py``, doc/method.rst, Noise groups).
+signoff's checks on that library (run 82): rebuilt passed 3 of 3 items, liberty 66 of 66, reference 3 of 3 and arcs 78 of 78. signoff notes that it does not simulate the noise tables, and CI's library now holds none (signoff/pending, ``unbuilt:vivo:liberty_noise_groups``). The same checks on the straight-ramp library of run 50 are recorded in run 55: arcs passed 118 of 118, the worst nand3_1 C to Y's fall delay at tt between grid points at 0.937 of the bound.
 
 Ring oscillator
 ---------------
+
+Run 81 ran the ring at each corner with the tables of run 79, measured with the driver waveform. Periods in ns, errors in % of the ngspice period:
+
+====== ======= ======================== ===== ===================== =============== ===============================
+Corner ngspice OpenSTA (laps)           Error Kit's Liberty (error) ebufn_4 Z share Left out of the written library
+====== ======= ======================== ===== ===================== =============== ===============================
+tt     1.7110  1.8156 (0.9882 + 0.8274) 6.11  1.6896 (1.25)         +4.65           ebufn_4, nand3_1
+ss     3.1688  3.3756 (1.8159 + 1.5597) 6.53  3.7250 (17.55)        +4.62           ebufn_4, mux2i_2, nand3_1
+ff     1.2455  1.3359 (0.7126 + 0.6233) 7.25  0.9966 (19.99)        +4.57           a221oi_1, ebufn_4, nand3_1
+====== ======= ======================== ===== ===================== =============== ===============================
+
+The gear half gave the same periods to 0.1 ps. Our prediction is now 6 to 7% slow, where it was 0.5 to 3.8% slow with straight ramps (run 53 below), while the fanout-of-4 chains lie within 3.4% (Timed paths). Each ring stage drives one pin through 2 fF, so its edges are fast and its stages are partly of other kinds (a221oi_1, mux2i_2 and ebufn_4, whose Z capacitance adds 4.6% of the period); which of these sets the difference was not run apart. The bound of 10% is unchanged.
 
 Run 53 ran the ring at each corner (doc/method.rst, Ring oscillator), with OpenSTA on the library with every timing group that CI's sample builds, which holds every arc the ring uses. Periods in ns, errors in % of the ngspice period:
 
@@ -873,7 +887,7 @@ A dash marks a cell that the library of run 74 left out at that corner. With str
 Mapping with Yosys
 ------------------
 
-Run 52 ran ``uxmal-drift map`` (doc/method.rst, Mapping with Yosys) on lib/, the library that CI writes, at each corner. It fails at all three, and ``test_mapping.py::test_mapping_onto_the_committed_library`` keeps the three as listed misses:
+Since lib/ was written again with the driver waveform (run 82), its written cells are clkinv_8 alone at every corner, and ABC stops at all three with "Library with only 2 cell classes cannot be used"; ``test_mapping.py::test_mapping_onto_the_committed_library`` keeps the three as listed misses. Run 52 ran ``uxmal-drift map`` (doc/method.rst, Mapping with Yosys) on the lib/ of straight ramps, and it failed at all three:
 
 * tt: the design maps onto nand3_1 (11, with the NAND2 helper's), clkinv_8 (9) and sdfxtp_1, with a221oi_1 and mux2i_2 dont_use. ebufn_4 is dont_use, so the three-state buffer stays ``$_TBUF_`` and OpenSTA makes it a black box (warning 198). The five combinational outputs have paths; the flop's D, q and z have none, as sdfxtp_1 has no timing yet.
 * ss: the written cells are nand3_1 alone, with no inverter among them, and ABC stops with status B, a segmentation fault in its mapper; since the repair of the hang (below) the fault reads "ABC: Segmentation fault" with return code 139 (run 67).

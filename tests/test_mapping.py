@@ -139,15 +139,9 @@ def test_a_library_without_timing_leaves_every_endpoint_without_path(tmp_path):
 # guard among them, fails the test.
 
 LISTED_MISSES = {
-    "tt": ("ebufn_4 is dont_use, so the three-state buffer stays $_TBUF_, and sdfxtp_1 has no timing, so no path "
-           "reaches the flop's D or q (run 52)",
-           ["\\$_TBUF_ is not one of our cells", "no path to q", "no path to z"]),
-    "ss": ("the written cells at ss in lib/ are nand3_1 alone, with no inverter, and ABC's mapper stops with a "
-           "segmentation fault (run 52)",
-           ["Yosys could not map: ABC: Segmentation fault"]),
-    "ff": ("the written cells at ff in lib/ are clkinv_8 alone, and ABC stops: library with only 2 cell classes "
-           "(run 52)",
-           ["Yosys could not map: ABC: Library with only 2 cell classes cannot be used."]),
+    corner: (f"the written cells at {corner} in lib/ are clkinv_8 alone, and ABC stops: library with only 2 cell "
+             f"classes (run 82)", ["Yosys could not map: ABC: Library with only 2 cell classes cannot be used."])
+    for corner in ("tt", "ss", "ff")
 }
 
 
@@ -158,12 +152,15 @@ def listed_miss(corner, faults):
     return reason if found else None
 
 
-def test_a_listed_miss_needs_every_fault_it_names():
+def test_a_listed_miss_needs_every_fault_it_names(monkeypatch):
     reason, named = LISTED_MISSES["tt"]
     assert listed_miss("tt", named + ["no path to _36_/D"]) == reason
-    assert listed_miss("tt", named[:-1]) is None
-    assert listed_miss("ss", ["Yosys could not map: exit 1 with no error line (log nokit)"]) is None
+    assert listed_miss("tt", ["Yosys could not map: ABC: Segmentation fault"]) is None
     assert listed_miss("ff", []) is None
+    monkeypatch.setitem(LISTED_MISSES, "nokit", ("two faults", ["no path to q", "no path to z"]))
+    assert listed_miss("nokit", ["no path to q", "no path to z", "no path to y"]) == "two faults"
+    assert listed_miss("nokit", ["no path to z"]) is None
+    assert listed_miss("nokit", ["no path to q"]) is None
 
 
 @pytest.mark.parametrize("corner", sorted(LISTED_MISSES))
