@@ -25,7 +25,7 @@ set_input_transition $env(UXMAL_SLEW) [get_ports in]
 report_checks -unconstrained -format end
 foreach net $env(UXMAL_ENDS) {
     set driver [get_pins -of_objects [get_nets $net] -filter "direction == output"]
-    puts "uxmal $net rise [get_property $driver arrival_max_rise]"
-    puts "uxmal $net fall [get_property $driver arrival_max_fall]"
+    puts "uxmal ${net}_rise [get_property $driver arrival_max_rise]"
+    puts "uxmal ${net}_fall [get_property $driver arrival_max_fall]"
 }
 puts "uxmal done"

@@ -78,8 +78,8 @@ def test_no_path_to_judge_fails():
 # OpenSTA's output
 
 def sta_text(value="2.41", done=True, warning=False):
-    lines = ["Startpoint: in", "uxmal n9 rise 2.52", f"uxmal n9 fall {value}", "uxmal n15 rise 4.19",
-             "uxmal n15 fall 4.09"]
+    lines = ["Startpoint: in", "uxmal n9_rise 2.52", f"uxmal n9_fall {value}", "uxmal n15_rise 4.19",
+             "uxmal n15_fall 4.09"]
     if warning:
         lines.insert(0, "Warning: path_chain.v line 3, module nokit not found.")
     if done:
@@ -95,11 +95,11 @@ def test_the_arrivals_are_read_by_edge_and_each_input_edge_takes_the_inverted_on
 
 
 @pytest.mark.parametrize("text, message", [
-    (sta_text(value="INF"), "not finite|no fall arrival"),
-    (sta_text(value="2.4e"), "gave '2.4e'"),
-    (sta_text(done=False), "stopped before the end"),
+    (sta_text(value="inf"), "gave inf for n9_fall"),
+    (sta_text(value="2.4e"), "no number for n9_fall"),
+    (sta_text(done=False), "stopped before the end of tcl/path.tcl"),
     (sta_text(warning=True), "OpenSTA warns"),
-    ("uxmal n9 rise 2.5\nuxmal done", "no fall arrival at n9"),
+    ("uxmal n9_rise 2.5\nuxmal done", "no number for n9_fall, n15_rise, n15_fall"),
 ])
 def test_garbled_or_partial_sta_output_fails(text, message):
     with pytest.raises(DriftError, match=message):

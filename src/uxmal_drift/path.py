@@ -10,11 +10,10 @@ is not switched is held at the level that lets the output follow.
 
 import math
 import os
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import DriftError, driver, logic, spice, tools, waveform
+from . import DriftError, driver, logic, spice, timing, tools, waveform
 
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
@@ -145,28 +144,13 @@ def deck_text(chain, subckt, models, includes, temp, vdd, method, receiver_load,
     })
 
 
-def first_crossing(times, values, level, rising, begin, end):
-    previous = None
-    for index, time in enumerate(times):
-        if time < begin:
-            continue
-        if time > end:
-            break
-        if previous is not None:
-            before, after = values[previous], values[index]
-            if (before < level <= after) if rising else (before > level >= after):
-                return waveform.crossing(times[previous], before, time, after, level)
-        previous = index
-    return None
-
-
 def simulated_delays(columns, chain, vdd, thresholds, window, slew=INPUT_SLEW, measured=MEASURED):
     """{(stages, input edge): delay in s} from the input's threshold crossing to stage k's; the
     output must have left its rail and settled within 2% of VDD at the other by the window's end."""
     delays = {}
     for input_edge, begin, end in edges(window, slew, thresholds):
         level = thresholds[f"input_{input_edge}"] / 100.0 * vdd
-        start = first_crossing(columns["time"], columns["in"], level, input_edge == "rise", begin, end)
+        start = timing.first_crossing(columns["time"], columns["in"], level, input_edge == "rise", begin, end)
         if start is None:
             raise DriftError(f"{chain.cell}: the chain input has no {input_edge} crossing")
         for count in measured:
@@ -180,7 +164,7 @@ def simulated_delays(columns, chain, vdd, thresholds, window, slew=INPUT_SLEW, m
                 raise DriftError(f"{chain.cell}: stage {count} at {settled:.4f} V at the end of the {input_edge} "
                                  f"window, not within 2% of VDD of {final:g} V")
             level = thresholds[f"output_{edge}"] / 100.0 * vdd
-            arrival = first_crossing(columns["time"], columns[node], level, edge == "rise", begin, end)
+            arrival = timing.first_crossing(columns["time"], columns[node], level, edge == "rise", begin, end)
             if arrival is None:
                 raise DriftError(f"{chain.cell}: stage {count} has no {edge} crossing")
             delays[count, input_edge] = arrival - start
@@ -211,37 +195,21 @@ def verilog(chain, stages=STAGES):
     return "\n".join(lines) + "\n"
 
 
-LINE = re.compile(r"^uxmal (\S+) (\S+) (\S+)$")
-
-
 def read_sta(output, measured=MEASURED):
-    """{(stages, output edge): arrival in s} at each measured stage output; fails on a warning,
-    an unparsed value or a script that stopped early."""
-    values, warnings, finished = {}, [], False
-    for line in output.splitlines():
-        text = line.strip()
-        if text.startswith(("Warning", "Error")):
-            warnings.append(text)
-        if text == "uxmal done":
-            finished = True
-        match = LINE.match(text)
-        if match:
-            node, edge, value = match.groups()
-            try:
-                values[node, edge] = float(value) * 1e-9
-            except ValueError:
-                raise DriftError(f"OpenSTA gave {value!r} for the {edge} arrival at {node}") from None
+    """{(stages, output edge): arrival in s} at each measured stage output, from the
+    "uxmal NET_EDGE ns" lines of tcl/path.tcl; fails on a warning, a missing or garbled value or
+    a script that stopped early."""
+    from .ring import read_sta as read_lines
+
+    names = {(count, edge): f"{stage_net(count)}_{edge}" for count in measured for edge in ("rise", "fall")}
+    values, warnings = read_lines(output, list(names.values()), "tcl/path.tcl")
     if warnings:
         raise DriftError(f"OpenSTA warns: {'; '.join(warnings)}")
-    if not finished:
-        raise DriftError("OpenSTA stopped before the end of tcl/path.tcl")
     arrivals = {}
-    for count in measured:
-        for edge in ("rise", "fall"):
-            value = values.get((stage_net(count), edge))
-            if value is None or not math.isfinite(value):
-                raise DriftError(f"OpenSTA gave no {edge} arrival at {stage_net(count)}")
-            arrivals[count, edge] = value
+    for key, name in names.items():
+        if not math.isfinite(values[name]):
+            raise DriftError(f"OpenSTA gave {values[name]} for {name}")
+        arrivals[key] = values[name] * 1e-9
     return arrivals
 
 

@@ -293,9 +293,10 @@ def within_bound(error):
 LINE = re.compile(r"^uxmal (\S+) (\S+)$")
 
 
-def read_sta(output, names):
-    """{name: value} of the "uxmal NAME VALUE" lines of tcl/ring.tcl, and its warning lines;
-    fails where the script did not finish or a value is missing or not a number."""
+def read_sta(output, names, script="tcl/ring.tcl"):
+    """{name: value} of the "uxmal NAME VALUE" lines of an OpenSTA script (tcl/ring.tcl, and
+    tcl/path.tcl), and its warning lines; fails where the script did not finish or a value is
+    missing or not a number."""
     values, warnings = {}, []
     finished = False
     for line in output.splitlines():
@@ -312,7 +313,7 @@ def read_sta(output, names):
             except ValueError:
                 values[match.group(1)] = match.group(2)
     if not finished:
-        raise DriftError("OpenSTA stopped before the end of tcl/ring.tcl")
+        raise DriftError(f"OpenSTA stopped before the end of {script}")
     missing = [name for name in names if not isinstance(values.get(name), float)]
     if missing:
         raise DriftError(f"OpenSTA gave no number for {', '.join(missing)}")
