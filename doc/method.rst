@@ -328,9 +328,9 @@ Each side state of an arc is one DUT copy in a process of its own (decks/delay.s
 Driver waveform
 ~~~~~~~~~~~~~~~
 
-A cell's input is driven by another cell, whose output edge rounds off at its start and comes to the rail slowly: in a fanout-of-4 chain an edge takes about 1.5 times its 20 to 80% time to go on from 80% to 99% of the swing, where a straight ramp takes 0.32 times it. A cell driven by such an edge switches later than one driven by a ramp with the same 20 to 80% time, so tables measured with straight ramps time real paths fast. The kit's Liberty declares its tables measured with a straight ramp (its ``normalized_driver_waveform`` named ``ramp``), and our tables were measured that way too until a fanout-of-4 chain of nand3_1 at ss came out 10.3% fast over 15 stages (doc/results.rst, run 74).
+A cell's input is driven by another cell, whose output edge rounds off at its start and comes to the rail slowly: in a fanout-of-4 chain an edge takes about 1.5 times its 20 to 80% time to go on from 80% to 99% of the swing, where a straight ramp takes 0.32 times it. A cell driven by such an edge switches later than one driven by a ramp with the same 20 to 80% time, so tables measured with straight ramps time real paths fast. The kit's Liberty declares its tables measured with a straight ramp (its ``normalized_driver_waveform`` named ``ramp``).
 
-Every table input edge is now one fixed shape, driver.SHAPE, which ``uxmal-drift driver-waveform`` prints. It is the mean of 14 edges, the rising and falling outputs of stages 5 to 11 of a fanout-of-4 chain of the kit's inv_1 at tt on the kit's own netlist, built as the timed paths below are. Each edge is taken in units of its own 20 to 80% time from its 20% point, clipped to the rails and made monotonic, so that the Miller kick before an edge does not enter it. The mean is sampled at 20 shares of the swing, and the shape starts where the mean last lies within 0.1% of its first rail and ends where it first comes within 0.1% of the other:
+Every table input edge is one fixed shape, driver.SHAPE, which ``uxmal-drift driver-waveform`` prints. It is the mean of 14 edges, the rising and falling outputs of stages 5 to 11 of a fanout-of-4 chain of the kit's inv_1 at tt on the kit's own netlist, built as the timed paths below are. Each edge is taken in units of its own 20 to 80% time from its 20% point, clipped to the rails and made monotonic, so that the Miller kick before an edge does not enter it. The mean is sampled at 20 shares of the swing, and the shape starts where the mean last lies within 0.1% of its first rail and ends where it first comes within 0.1% of the other:
 
 ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 Share 0     0.02  0.05  0.1   0.2   0.3   0.4   0.5   0.6   0.7
@@ -339,7 +339,7 @@ Share 0.8   0.85  0.9   0.93  0.95  0.97  0.98  0.99  0.995 1
 Time  1.580 1.701 1.876 2.071 2.264 2.508 2.696 3.060 3.832 6.170
 ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 
-Time is in units of the table's input transition, so a whole edge lasts 6.17 times it, and a falling edge is the rising one mirrored. The shape comes from a cell that we neither characterise nor chain, at one corner, and serves every cell and corner; the edges of the nand3_1 chains at tt and ss and of the clkinv_8 chains at tt and ff lie within 0.029 of it in share (doc/results.rst, Timed paths). The written library declares it as its default ``normalized_driver_waveform`` at the least and greatest input transition of its tables, and signoff/drift.toml gives the same points to signoff as ``[models] waveform``, so that signoff's arcs check drives each arc with the edge that its table was measured with (``test_driver.py``). Pin capacitance is still measured with straight ramps (Pin capacitance). The kit's tables stay ramp-measured, and the reference check compares ours with them point by point, so the waveform moves our medians against the kit by up to a few points (doc/results.rst, Delay and transition against the kit).
+Time is in units of the table's input transition, so a whole edge lasts 6.17 times it, and a falling edge is the rising one mirrored. The shape comes from a cell that we neither characterise nor chain, at one corner, and serves every cell and corner; the edges of the nand3_1 chains at tt and ss and of the clkinv_8 chains at tt and ff lie within 0.029 of it in share (doc/results.rst, Timed paths). The written library declares it as its default ``normalized_driver_waveform`` at the least and greatest input transition of its tables, and signoff/drift.toml gives the same points to signoff as ``[models] waveform``, so that signoff's arcs check drives each arc with the edge that its table was measured with (``test_driver.py``). Pin capacitance is still measured with straight ramps (Pin capacitance). The kit's tables stay ramp-measured, and the reference check compares ours with them point by point, so part of each median against the kit is the difference of the two input edges (doc/results.rst, Delay and transition against the kit).
 
 Timing grids
 ~~~~~~~~~~~~

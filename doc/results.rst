@@ -678,7 +678,7 @@ mux2i_2  7.55 written   18.91 left out 8.24 written
 nand3_1  11.97 left out 11.21 left out 25.90 left out
 ======== ============== ============== ==============
 
-Against the straight ramps of run 70 the waveform moved every cell's median the way its delays grew: cells that were faster than the kit came nearer (clkinv_8 at ss from 14.2 to 7.3%, mux2i_2 at tt from 10.9 to 7.5%), and those that were slower went further (nand3_1 at tt from 9.5 to 12.0%). nand3_1 at ss went from -8.7% to -11.2% with its signed median from -7.6 to -1.5%: A and B stay about 10% fast against the kit while C turned 13% slow. So clkinv_8 is now written at ss and mux2i_2 at tt, and nand3_1 is written at no corner. The kit's own tables are measured with a straight ramp (its ``normalized_driver_waveform`` is named ``ramp``), so part of each median is the difference of the two input edges. Run 79 took 3,594 process-seconds over the 15 cells and corners, 927 s on six workers.
+nand3_1 is written at no corner. At ss its A and B arcs are about 10% fast against the kit and its C arc 13% slow, so its median is 11.2% while its signed median is -1.5%. The kit's own tables are measured with a straight ramp (its ``normalized_driver_waveform`` is named ``ramp``), so part of each median is the difference of the two input edges. Run 79 took 3,594 process-seconds over the 15 cells and corners, 927 s on six workers.
 
 The rest of this section and the next record the runs with straight ramps that came before, on their own grids.
 
@@ -848,7 +848,7 @@ ss     3.1688  3.3756 (1.8159 + 1.5597) 6.53  3.7250 (17.55)        +4.62       
 ff     1.2455  1.3359 (0.7126 + 0.6233) 7.25  0.9966 (19.99)        +4.57           a221oi_1, ebufn_4, nand3_1
 ====== ======= ======================== ===== ===================== =============== ===============================
 
-The gear half gave the same periods to 0.1 ps. Our prediction is now 6 to 7% slow, where it was 0.5 to 3.8% slow with straight ramps (run 53 below), while the fanout-of-4 chains lie within 3.4% (Timed paths). Each ring stage drives one pin through 2 fF, so its edges are fast and its stages are partly of other kinds (a221oi_1, mux2i_2 and ebufn_4, whose Z capacitance adds 4.6% of the period); which of these sets the difference was not run apart. The bound of 10% is unchanged.
+The gear half gave the same periods to 0.1 ps. Our prediction is 6 to 7% slow, while the fanout-of-4 chains lie within 3.4% (Timed paths). Each ring stage drives one pin through 2 fF, so its edges are fast and its stages are partly of other kinds (a221oi_1, mux2i_2 and ebufn_4, whose Z capacitance adds 4.6% of the period); which of these sets the difference was not run apart. The bound of 10% is unchanged.
 
 Run 53 ran the ring at each corner (doc/method.rst, Ring oscillator), with OpenSTA on the library with every timing group that CI's sample builds, which holds every arc the ring uses. Periods in ns, errors in % of the ngspice period:
 
@@ -867,22 +867,20 @@ Run 54, the bench ``ring`` at ss through signoff, gave 3.1762 ns in ngspice with
 Timed paths
 -----------
 
-The fanout-of-4 chains of doc/method.rst, Timed paths, as (OpenSTA - ngspice) / ngspice in %, at the outputs of stages 9 and 15 for a rising and a falling chain input. Run 74 timed the libraries that CI wrote with tables measured with straight ramps, which held nand3_1 at tt and ss and clkinv_8 at tt and ff. Run 80 timed build/lib/timing/, every table measured with the driver waveform, for both cells at every corner:
+The fanout-of-4 chains of doc/method.rst, Timed paths, as (OpenSTA - ngspice) / ngspice in %, at the outputs of stages 9 and 15 for a rising and a falling chain input. Run 80 timed build/lib/timing/, which holds both cells at every corner; run 82 timed the written library of CI's sample, which holds clkinv_8 alone and gave its figures to the digit:
 
-====== ======== ===================================== =====================================
-\                Straight ramps (run 74)               Driver waveform (run 80)
--------------------------- ------------------------------------- -------------------------------------
-Corner Cell     9 rise   9 fall   15 rise  15 fall    9 rise   9 fall   15 rise  15 fall
-====== ======== ======== ======== ======== ========== ======== ======== ======== ==========
-tt     nand3_1  -8.52    -8.32    -9.05    -8.76      -1.79    -1.39    -2.25    -1.83
-tt     clkinv_8 -9.27    -9.85    -10.26   -10.59     +0.27    +0.08    -0.60    -0.70
-ss     nand3_1  -9.90    -9.40    -10.33   -9.88      +0.21    +1.33    +0.06    +0.89
-ss     clkinv_8 \-       \-       \-       \-         -1.24    -0.46    -1.88    -1.39
-ff     nand3_1  \-       \-       \-       \-         -0.39    -0.11    -0.76    -0.45
-ff     clkinv_8 -3.63    -4.22    -4.47    -4.81      +3.39    +3.29    +2.80    +2.75
-====== ======== ======== ======== ======== ========== ======== ======== ======== ==========
+====== ======== ======== ======== ======== ========
+Corner Cell     9 rise   9 fall   15 rise  15 fall
+====== ======== ======== ======== ======== ========
+tt     nand3_1  -1.79    -1.39    -2.25    -1.83
+tt     clkinv_8 +0.27    +0.08    -0.60    -0.70
+ss     nand3_1  +0.21    +1.33    +0.06    +0.89
+ss     clkinv_8 -1.24    -0.46    -1.88    -1.39
+ff     nand3_1  -0.39    -0.11    -0.76    -0.45
+ff     clkinv_8 +3.39    +3.29    +2.80    +2.75
+====== ======== ======== ======== ======== ========
 
-A dash marks a cell that the library of run 74 left out at that corner. With straight ramps the error grew with the length of the chain and passed 10% at 15 stages at ss and tt. In run 74 the ngspice delay of the 15-stage nand3_1 chain at ss was 4560.2 ps for a rising input and OpenSTA's 4089.2 ps; in run 80 ngspice gave 4560.0 ps and OpenSTA 4563.0 ps. OpenSTA printed no warning in either run. The edges of stages 3 to 15 of the chains of run 75 (nand3_1 at tt and ss, clkinv_8 at tt and ff), normalized as the driver waveform is, lie within 0.029 of its share at every time from 0.25 slews before their 20% point to 3 slews after it, though the waveform comes from inv_1 at tt alone.
+The 15-stage nand3_1 chain at ss takes 4560.0 ps in ngspice and 4563.0 ps in OpenSTA for a rising input. OpenSTA printed no warning. The edges of stages 3 to 15 of the chains of run 75 (nand3_1 at tt and ss, clkinv_8 at tt and ff), normalized as the driver waveform is, lie within 0.029 of its share at every time from 0.25 slews before their 20% point to 3 slews after it, though the waveform comes from inv_1 at tt alone. Run 74 timed the same chains on the libraries of straight-ramp tables (design review P1).
 
 Mapping with Yosys
 ------------------
