@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own table of the findings of the design review of the plan (R1 to R7), of the cases of its second review (S1 to S4), of the review of the VIVO tables and the victim solver (V1 to V5) of a reading of the built VIVO and victim benches and of their grids (B1 to B8), and of the review of the timing arcs' write rule (T1 to T5), and of a reading of the landed arcs, ring and baseline (H1, C5 to C8 and P1). Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it. Tests are named as ``file::test``. Where the part is not built yet, the row says so and names the row of signoff/pending that holds it open.
+This is the project's own table of the findings of the design review of the plan (R1 to R7), of the cases of its second review (S1 to S4), of the review of the VIVO tables and the victim solver (V1 to V5) of a reading of the built VIVO and victim benches and of their grids (B1 to B8), and of the review of the timing arcs' write rule (T1 to T5), and of a reading of the landed arcs, ring and baseline (H1, C5 to C8, P1 and K1). Each row gives the failing case, its severity, the fix in the design, and the test or run that covers it. Tests are named as ``file::test``. Where the part is not built yet, the row says so and names the row of signoff/pending that holds it open.
 
 First review
 ------------
@@ -336,3 +336,7 @@ A reading of the baseline, ring and mapping code at 5adeb9b, a reading of the wr
      - Straight-ramp tables timed fanout-of-4 chains 10.3% fast (nand3_1, ss) and 10.6% fast (clkinv_8, tt) (run 74).
      - Tables use the driver waveform (doc/method.rst); nand3_1 then misses the kit median at tt and ss.
      - ``path_delay`` (bench ``path``), ``test_path.py``, ``test_driver.py``
+   * - K1
+     - The driver-waveform tables put nand3_1's kit median over 10% at tt (11.97%) and ss (11.21%), so a cell written at tt before was left out (run 79).
+     - Not mended yet; both corners are listed misses.
+     - ``test_nand3_median.py``
