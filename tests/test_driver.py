@@ -77,12 +77,23 @@ def test_an_edge_that_never_reaches_eighty_percent_fails():
         driver.mean_shape([])
 
 
-def test_signoff_simulates_the_arcs_with_the_shape_the_tables_are_measured_with():
+def test_signoff_reads_the_driver_waveforms_that_the_library_declares():
+    # signoff drives each arc with the pin's driver_waveform_rise and _fall, else the library's
+    # default, but a [models] waveform in the configuration overrides both (run 85)
     import tomllib
     from pathlib import Path
 
     config = tomllib.loads((Path(__file__).parents[1] / "signoff" / "drift.toml").read_text())
-    assert [tuple(point) for point in config["models"]["waveform"]] == list(driver.SHAPE)
+    assert "waveform" not in config.get("models", {})
+
+
+def test_each_cell_and_corner_takes_its_listed_edge():
+    assert driver.shape_of("sky130_fd_sc_hd__nand3_1", "tt") is driver.RAMP
+    assert driver.declared_name("sky130_fd_sc_hd__nand3_1", "tt") == "ramp"
+    for cell, corner in (("sky130_fd_sc_hd__nand3_1", "ff"), ("sky130_fd_sc_hd__clkinv_8", "tt"),
+                         ("nokit_inv", "tt")):
+        assert driver.shape_of(cell, corner) is driver.SHAPE
+        assert driver.declared_name(cell, corner) is None
 
 
 def test_the_written_driver_waveform_is_the_shape_at_both_ends_of_the_slews(tmp_path):
@@ -108,3 +119,56 @@ def test_the_written_driver_waveform_is_the_shape_at_both_ends_of_the_slews(tmp_
     assert last[shares.index(0.8)] - last[shares.index(0.2)] == pytest.approx(1.5, abs=1e-6)
     assert last[-1] == pytest.approx(driver.SHAPE[-1][0] * 1.5 / (1.58 - 0.58), rel=1e-6)
     assert liberty._driver_waveform_lines(header, [{"name": "nokit_tie", "pins": {}}]) == []
+
+
+def ramp_cells():
+    table = ([0.01, 1.5], [0.0005, 0.1], [[0.1, 0.2], [0.3, 0.4]])
+    timed = {"related_pin": "A", "timing_sense": "negative_unate",
+             "tables": dict.fromkeys(("cell_rise", "cell_fall", "rise_transition", "fall_transition"), table)}
+    return [
+        {"name": "nokit_inv", "area": 1.0, "pins": {
+            "A": {"direction": "input", "capacitance": 0.002, "rise_capacitance": 0.002, "fall_capacitance": 0.002},
+            "Y": {"direction": "output", "function": "!A", "timing": [timed]}}},
+        {"name": "nokit_inv_ramp", "area": 1.0, "pins": {
+            "A": {"direction": "input", "capacitance": 0.002, "rise_capacitance": 0.002, "fall_capacitance": 0.002,
+                  "driver_waveform_rise": "ramp", "driver_waveform_fall": "ramp"},
+            "Y": {"direction": "output", "function": "!A", "timing": [dict(timed)]}}},
+    ]
+
+
+def test_a_pin_that_declares_the_ramp_names_it_and_the_library_writes_it(tmp_path):
+    from uxmal_drift import liberty, tools
+
+    kit = Kit()
+    header = liberty.read_header(kit.liberty("tt"))
+    path = liberty.write_library(tmp_path / "ramp.lib", "nokit_ramp", header, ramp_cells(), "a test")
+    text = path.read_text()
+    assert text.count("normalized_driver_waveform (") == 2
+    ramp = text.split('driver_waveform_name : "ramp";')[1].split("}")[0]
+    # 20% to 80% in 1.5 ns: the ramp runs 0 to 2.5 ns, and 0.01 / 0.6 ns at the least slew
+    assert 'index_2 ("0, 1");' in ramp
+    assert '"0, 0.016666667"' in ramp and '"0, 2.5"' in ramp
+    second = text.split('cell ("nokit_inv_ramp")')[1]
+    assert 'driver_waveform_rise : "ramp";' in second and 'driver_waveform_fall : "ramp";' in second
+    assert "driver_waveform_rise" not in text.split('cell ("nokit_inv_ramp")')[0]
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"uxmal read\"\n")
+    run = tools.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], tmp_path, tmp_path / "sta.log", "read")
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and "uxmal read" in output
+    assert not [line for line in output.splitlines() if line.startswith(("Warning", "Error"))], output
+
+
+@pytest.mark.parametrize("pin, value, message", [
+    ("A", "nokit_edge", "not a driver waveform we write"),
+    ("Y", "ramp", "is an output with a driver_waveform_rise"),
+])
+def test_a_pin_naming_an_unknown_waveform_or_an_output_naming_one_fails(tmp_path, pin, value, message):
+    from uxmal_drift import liberty
+
+    cells = ramp_cells()
+    cells[1]["pins"]["A"].pop("driver_waveform_rise")
+    cells[1]["pins"][pin]["driver_waveform_rise"] = value
+    header = liberty.read_header(Kit().liberty("tt"))
+    with pytest.raises(DriftError, match=message):
+        liberty.write_library(tmp_path / "bad.lib", "nokit_bad", header, cells, "a test")

@@ -112,7 +112,7 @@ def chain_columns(delays, vdd=1.8, slew=100e-12, window=3e-9, step=1e-12, stuck=
     """A made-up chain whose stage k output is the input ramp, inverted k times, delayed by
     delays[k]; `stuck` leaves that stage at its first rail."""
     thresholds = default_thresholds()
-    edges = path.edges(window, slew, thresholds)
+    edges = path.edges(window, slew, thresholds, driver.RAMP)
     stop = edges[-1][2]
     times = [step * index for index in range(int(stop / step) + 1)]
     ramp = slew / 0.6
@@ -136,7 +136,7 @@ def chain_columns(delays, vdd=1.8, slew=100e-12, window=3e-9, step=1e-12, stuck=
 
 def test_the_simulated_delay_is_the_fifty_percent_crossing_by_hand():
     columns, thresholds, window = chain_columns({9: 1.234e-9, 15: 2.0e-9})
-    delays = path.simulated_delays(columns, NAND3, 1.8, thresholds, window)
+    delays = path.simulated_delays(columns, NAND3, 1.8, thresholds, window, driver.RAMP)
     assert delays[9, "rise"] == pytest.approx(1.234e-9, abs=1e-15)
     assert delays[9, "fall"] == pytest.approx(1.234e-9, abs=1e-15)
     assert delays[15, "fall"] == pytest.approx(2.0e-9, abs=1e-15)
@@ -145,10 +145,10 @@ def test_the_simulated_delay_is_the_fifty_percent_crossing_by_hand():
 def test_a_stage_that_never_switches_or_is_missing_fails():
     columns, thresholds, window = chain_columns({9: 1e-9, 15: 2e-9}, stuck=15)
     with pytest.raises(DriftError, match="stage 15 at 1.8000 V at the end of the rise window"):
-        path.simulated_delays(columns, NAND3, 1.8, thresholds, window)
+        path.simulated_delays(columns, NAND3, 1.8, thresholds, window, driver.RAMP)
     columns, thresholds, window = chain_columns({9: 1e-9})
     with pytest.raises(DriftError, match="n15 was not written"):
-        path.simulated_delays(columns, NAND3, 1.8, thresholds, window)
+        path.simulated_delays(columns, NAND3, 1.8, thresholds, window, driver.RAMP)
 
 
 # One stage against a second measurement and a hand calculation
@@ -173,13 +173,13 @@ def test_one_stage_in_ngspice_against_its_own_meas(tmp_path):
     kit = Kit()
     subckt = netlist.read_subckt(kit.cell_netlist, NAND3.cell)
     deck = path.deck_text(NAND3, subckt, f'.lib "{kit.models}" tt', {kit.cell_netlist}, 25, 1.8, "trap",
-                          8.56e-15, 1e-9, default_thresholds(), stages=1, measured=(1,))
+                          8.56e-15, 1e-9, default_thresholds(), driver.RAMP, stages=1, measured=(1,))
     deck = deck.replace("wrdata", MEASURE, 1)
     output = spice.run(deck, tmp_path, name="path")
     from uxmal_drift import waveform
 
     columns = waveform.read_wrdata(tmp_path / "path.dat")
-    ours = path.simulated_delays(columns, NAND3, 1.8, default_thresholds(), 1e-9, measured=(1,))
+    ours = path.simulated_delays(columns, NAND3, 1.8, default_thresholds(), 1e-9, driver.RAMP, measured=(1,))
     measured = spice.parse_values(output, ["ours_rise", "ours_fall"])
     assert ours[1, "rise"] == pytest.approx(measured["ours_rise"], abs=0.2e-12)
     assert ours[1, "fall"] == pytest.approx(measured["ours_fall"], abs=0.2e-12)

@@ -131,14 +131,16 @@ def test_one_point_against_ngspice_measures(tmp_path, cell, corner, vdd, temp, p
     point = timing.Point(slew, load)
     figures, _ = timing.run_state(view, arc, arc.states[0], [point], tmp_path / "bench")
 
-    # the driver waveform's 20% and 80% points lie one slew apart; 0.1 ps steps
-    times = {share: time for time, share in driver.SHAPE}
-    unit = slew / (times[0.8] - times[0.2])
-    edge = driver.SHAPE[-1][0] * unit
+    # the cell's driver waveform at the corner (the straight ramp for nand3_1 at tt, the shape for
+    # clkinv_8 at ff), whose 20% and 80% points lie one slew apart; 0.1 ps steps
+    shape = view.shape
+    assert shape is (driver.RAMP if (cell, corner) == (NAND3, "tt") else driver.SHAPE)
+    unit = slew / (driver.time_at(shape, 0.8) - driver.time_at(shape, 0.2))
+    edge = shape[-1][0] * unit
     window = timing.first_window(point)
     fall_start = 100e-12 + edge + window
-    points = [(100e-12 + time * unit, share * vdd) for time, share in driver.SHAPE]
-    points += [(fall_start + time * unit, (1 - share) * vdd) for time, share in driver.SHAPE]
+    points = [(100e-12 + time * unit, share * vdd) for time, share in shape]
+    points += [(fall_start + time * unit, (1 - share) * vdd) for time, share in shape]
     deck = SECOND_DECK.format(cell=cell, models=Kit().models, corner=corner, netlist=Kit().cell_netlist, temp=temp,
                               vdd=vdd, ports=ports, load=load, edges=" ".join(f"{a:.9g} {b:.9g}" for a, b in points),
                               stop=fall_start + edge + window, half=0.5 * vdd, lower=0.2 * vdd, upper=0.8 * vdd)

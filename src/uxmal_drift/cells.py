@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import DriftError, logic, netlist
+from . import DriftError, driver, logic, netlist
 from .spice import number as spice_number
 
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
@@ -34,6 +34,8 @@ class Cell:
     options: str = ""
     derived_dir: Path = None
     kit_cell: dict = None
+    # the input edge of the timing tables at this corner (driver.shape_of)
+    shape: tuple = driver.SHAPE
 
     def ramp(self, slew, edge="rise"):
         """Full ramp time of an input edge whose slew is read between the library's thresholds."""
@@ -185,7 +187,7 @@ def setup(kit, cell, corner_name, method, extracted, derived_dir, options=""):
         cell=cell, subckt=netlist.read_subckt(extracted, cell), netlist=Path(extracted),
         outputs=[flop.pin] if flop else [output], supplies=dict(SUPPLIES), vdd=corner.vdd, temp=corner.temp,
         method=method, models=f'.lib "{kit.models}" {corner.process}', thresholds=thresholds,
-        options=options, derived_dir=Path(derived_dir), kit_cell=kit_cell)
+        options=options, derived_dir=Path(derived_dir), kit_cell=kit_cell, shape=driver.shape_of(cell, corner_name))
 
 
 OPTION = re.compile(r"^[A-Za-z]\w*=[\w.+-]+$")

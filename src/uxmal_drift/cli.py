@@ -521,6 +521,7 @@ def write_timing_library(kit, corner, method):
     for cell in cells:
         for output, found in groups.get(cell["name"], {}).items():
             cell["pins"][output]["timing"] = found
+    declare_driver_waveforms(cells, corner)
     generator = (f"make timing (uxmal-drift timing --corners {corner} --method {method}) from "
                  f"build/results/{corner}-{method}/pincap.csv and timing.csv. It holds every timing group, those "
                  f"of cells left out of the written library too, and is never copied to lib/")
@@ -1105,7 +1106,7 @@ def path_chains(corner, library=None):
 def path_corner(kit, corner, method, models=None, options="", library=None):
     """{(cell, stages, input edge): (OpenSTA s, ngspice s, error %)} of every chain at a corner,
     timed on the written library unless another is given."""
-    from . import liberty, netlist, path, pincap as pins, spice
+    from . import driver, liberty, netlist, path, pincap as pins, spice
 
     library = library or library_path(corner)
     chains = path_chains(corner, library)
@@ -1124,11 +1125,13 @@ def path_corner(kit, corner, method, models=None, options="", library=None):
         predicted = path.predict(chain, library, receiver_load, run_dir / "sta")
         window = path.WINDOW_FACTOR * max(predicted.values()) + path.WINDOW_EXTRA
         subckt = netlist.read_subckt(extracted_path(chain.cell), chain.cell)
+        # the chain input is the edge that the chained cell's pins declare at this corner
+        shape = driver.shape_of(chain.cell, corner)
         deck = path.deck_text(chain, subckt, models, {extracted_path(chain.cell).resolve()}, corner_view.temp,
-                              corner_view.vdd, method, receiver_load, window, thresholds, options=options)
+                              corner_view.vdd, method, receiver_load, window, thresholds, shape, options=options)
         output = spice.run(deck, run_dir / "ngspice", name="path")
         columns = waveform_columns(run_dir / "ngspice" / "path.dat", output.log)
-        simulated = path.simulated_delays(columns, chain, corner_view.vdd, thresholds, window)
+        simulated = path.simulated_delays(columns, chain, corner_view.vdd, thresholds, window, shape)
         for key in sorted(simulated):
             found[(chain.cell,) + key] = (predicted[key], simulated[key],
                                           path.error_pct(predicted[key], simulated[key]))
@@ -1225,8 +1228,7 @@ def do_driver_waveform(kit):
     run_dir = BUILD / "runs" / "driver-waveform"
     deck = path.deck_text(chain, subckt, f'.lib "{kit.models}" {corner_view.process}', {kit.cell_netlist},
                           corner_view.temp, corner_view.vdd, "trap", loads[pins.reference_point(loads)] * load_scale,
-                          DRIVER_WINDOW, thresholds, measured=tuple(range(1, path.STAGES + 1)),
-                          shape=driver.RAMP)
+                          DRIVER_WINDOW, thresholds, driver.RAMP, measured=tuple(range(1, path.STAGES + 1)))
     output = spice.run(deck, run_dir, name="path")
     columns = waveform_columns(run_dir / "path.dat", output.log)
     edges = []
@@ -1454,6 +1456,22 @@ def liberty_cells(kit, corner, method, with_timing=False, partial=()):
                         group["noise"] = tables
             if not any(group.get("noise") for found in groups[entry["name"]].values() for group in found):
                 entry["noise_missing"] = True
+        declare_driver_waveforms(cells, corner)
+    return cells
+
+
+def declare_driver_waveforms(cells, corner):
+    """Each input pin of a cell's timing groups names the driver waveform that its tables were
+    measured with, where that is not the library's default (driver.declared_name)."""
+    from . import driver
+
+    for entry in cells:
+        name = driver.declared_name(entry["name"], corner)
+        timed = {group["related_pin"] for pin in entry["pins"].values() for group in pin.get("timing") or []}
+        if name is None:
+            continue
+        for pin in sorted(timed):
+            entry["pins"][pin]["driver_waveform_rise"] = entry["pins"][pin]["driver_waveform_fall"] = name
     return cells
 
 

@@ -50,7 +50,10 @@ CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 
 PIN_TEXT_FIELDS = ("function", "three_state", "related_power_pin", "related_ground_pin")
 
-PIN_FIELDS = {"direction", "clock", "timing", *CAPACITANCES, *PIN_TEXT_FIELDS}
+# the input edge a pin's tables were measured with, where it is not the library's default
+DRIVER_WAVEFORMS = ("driver_waveform_rise", "driver_waveform_fall")
+
+PIN_FIELDS = {"direction", "clock", "timing", *CAPACITANCES, *PIN_TEXT_FIELDS, *DRIVER_WAVEFORMS}
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 
 
@@ -982,6 +985,16 @@ def _pin_lines(name, pin, label, pg_pins):
         if value not in pg_pins:
             raise DriftError(f"{key} of {where} is {value}, which is not a pg_pin of the cell")
         lines.append(f"            {key} : {_quote(value, f'{key} of {where}')};")
+    for key in DRIVER_WAVEFORMS:
+        value = pin.get(key)
+        if value is None:
+            continue
+        if direction != "input":
+            raise DriftError(f"{where} is an {direction} with a {key}")
+        if value not in _named_waveforms():
+            raise DriftError(f"{key} of {where} is {value!r}, which is not a driver waveform we write "
+                             f"({', '.join(sorted(_named_waveforms()))})")
+        lines.append(f"            {key} : {_quote(value, f'{key} of {where}')};")
     groups = pin.get("timing") or []
     timing_lines = []
     for group in groups:
@@ -1135,10 +1148,17 @@ def _timing_lines(group, where):
 DRIVER_TEMPLATE = "uxmal_driver_waveform"
 
 
+def _named_waveforms():
+    """{driver_waveform_name: shape} of the waveforms that a pin may name."""
+    from . import driver
+
+    return {driver.RAMP_NAME: driver.RAMP}
+
+
 def _driver_waveform_lines(header, cells):
-    """The library's default normalized_driver_waveform, the input edge its tables were measured
-    with (driver.SHAPE), at the least and the greatest input transition of its tables; none for a
-    library without timing."""
+    """The library's default normalized_driver_waveform (driver.SHAPE) and each named one that a
+    pin declares, the input edges its tables were measured with, at the least and the greatest
+    input transition of its tables; none for a library without timing."""
     from . import driver
 
     slews = sorted({slew for cell in cells for pin in (cell.get("pins") or {}).values()
@@ -1154,20 +1174,28 @@ def _driver_waveform_lines(header, cells):
                              f"where one driver waveform serves both edges")
         thresholds[f"slew_{bound}_rise"] = rise
     index = [slews[0], slews[-1]]
-    shares = [share for _, share in driver.check(driver.SHAPE)]
-    rows = [", ".join(_format_number(round(time * driver.scale(slew, thresholds, "rise"), 9), "driver waveform")
-                      for time, _ in driver.SHAPE) for slew in index]
-    return [f'    lu_table_template ("{DRIVER_TEMPLATE}") {{',
-            '        variable_1 : "input_net_transition";',
-            '        variable_2 : "normalized_voltage";',
-            '        index_1 ("1, 2");',
-            f'        index_2 ("{", ".join(str(step) for step in range(1, len(shares) + 1))}");',
-            "    }",
-            f'    normalized_driver_waveform ("{DRIVER_TEMPLATE}") {{',
-            f'        index_1 ("{", ".join(_format_number(slew, "input transition") for slew in index)}");',
-            f'        index_2 ("{", ".join(_format_number(share, "share") for share in shares)}");',
-            "        values (" + ", \\\n                ".join(f'"{row}"' for row in rows) + ");",
-            "    }"]
+    named = sorted({pin[key] for cell in cells for pin in (cell.get("pins") or {}).values()
+                    for key in DRIVER_WAVEFORMS if pin.get(key) is not None})
+    waveforms = [(None, driver.SHAPE)] + [(name, _named_waveforms()[name]) for name in named]
+    points = max(len(shape) for _, shape in waveforms)
+    lines = [f'    lu_table_template ("{DRIVER_TEMPLATE}") {{',
+             '        variable_1 : "input_net_transition";',
+             '        variable_2 : "normalized_voltage";',
+             '        index_1 ("1, 2");',
+             f'        index_2 ("{", ".join(str(step) for step in range(1, points + 1))}");',
+             "    }"]
+    for name, shape in waveforms:
+        shares = [share for _, share in driver.check(shape)]
+        rows = [", ".join(_format_number(round(time * driver.scale(slew, thresholds, "rise", shape), 9),
+                                         "driver waveform") for time, _ in shape) for slew in index]
+        lines.append(f'    normalized_driver_waveform ("{DRIVER_TEMPLATE}") {{')
+        if name is not None:
+            lines.append(f'        driver_waveform_name : {_quote(name, "driver waveform name")};')
+        lines += [f'        index_1 ("{", ".join(_format_number(slew, "input transition") for slew in index)}");',
+                  f'        index_2 ("{", ".join(_format_number(share, "share") for share in shares)}");',
+                  "        values (" + ", \\\n                ".join(f'"{row}"' for row in rows) + ");",
+                  "    }"]
+    return lines
 
 
 def write_library(path, name, header, cells, generator):

@@ -111,14 +111,15 @@ def spice_line(name, subckt, chain, pin, input_net, output_net):
     return f"x{name} {' '.join(nets)} {subckt.name}"
 
 
-def edges(window, slew, thresholds, shape=driver.RAMP):
-    """(input edge, begin, end) of the rising and the falling input edge."""
+def edges(window, slew, thresholds, shape):
+    """(input edge, begin, end) of the rising and the falling input edge, each of the given shape
+    (driver.shape_of the chained cell: the edge that its pins declare)."""
     fall_start = START + driver.duration(slew, thresholds, "rise", shape) + window
     return [("rise", START, fall_start),
             ("fall", fall_start, fall_start + driver.duration(slew, thresholds, "fall", shape) + window)]
 
 
-def pwl(window, slew, thresholds, vdd, shape=driver.RAMP):
+def pwl(window, slew, thresholds, vdd, shape):
     (_, rise_start, fall_start), _ = edges(window, slew, thresholds, shape)
     points = [(0.0, 0.0)] + driver.edge_points(rise_start, slew, vdd, thresholds, "rise", shape)
     points += driver.edge_points(fall_start, slew, vdd, thresholds, "fall", shape)
@@ -126,7 +127,7 @@ def pwl(window, slew, thresholds, vdd, shape=driver.RAMP):
 
 
 def deck_text(chain, subckt, models, includes, temp, vdd, method, receiver_load, window, thresholds,
-              slew=INPUT_SLEW, stages=STAGES, measured=MEASURED, options="", shape=driver.RAMP):
+              shape, slew=INPUT_SLEW, stages=STAGES, measured=MEASURED, options=""):
     lines = [spice_line(name, subckt, chain, pin, input_net, output_net)
              for name, pin, input_net, output_net, _ in instances(chain, stages)]
     loads = [f"cw{stage} {stage_net(stage)} 0 {spice.number(WIRE_CAP)}" for stage in range(1, stages + 1)]
@@ -144,11 +145,11 @@ def deck_text(chain, subckt, models, includes, temp, vdd, method, receiver_load,
     })
 
 
-def simulated_delays(columns, chain, vdd, thresholds, window, slew=INPUT_SLEW, measured=MEASURED):
+def simulated_delays(columns, chain, vdd, thresholds, window, shape, slew=INPUT_SLEW, measured=MEASURED):
     """{(stages, input edge): delay in s} from the input's threshold crossing to stage k's; the
     output must have left its rail and settled within 2% of VDD at the other by the window's end."""
     delays = {}
-    for input_edge, begin, end in edges(window, slew, thresholds):
+    for input_edge, begin, end in edges(window, slew, thresholds, shape):
         level = thresholds[f"input_{input_edge}"] / 100.0 * vdd
         start = timing.first_crossing(columns["time"], columns["in"], level, input_edge == "rise", begin, end)
         if start is None:

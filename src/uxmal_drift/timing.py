@@ -167,7 +167,8 @@ class Deck:
         self.steps = steps or {}
 
     def durations(self, point):
-        return tuple(driver.duration(point.slew, self.cell.thresholds, edge) for edge in ("rise", "fall"))
+        return tuple(driver.duration(point.slew, self.cell.thresholds, edge, self.cell.shape)
+                     for edge in ("rise", "fall"))
 
     def edges(self, point):
         """(input edge, begin, end) of the two edges of a point's transient."""
@@ -179,8 +180,9 @@ class Deck:
     def pwl(self, point):
         fall_start = self.edges(point)[0][2]
         vdd, thresholds = self.cell.vdd, self.cell.thresholds
-        points = [(0.0, 0.0)] + driver.edge_points(START, point.slew, vdd, thresholds, "rise")
-        points += driver.edge_points(fall_start, point.slew, vdd, thresholds, "fall")
+        shape = self.cell.shape
+        points = [(0.0, 0.0)] + driver.edge_points(START, point.slew, vdd, thresholds, "rise", shape)
+        points += driver.edge_points(fall_start, point.slew, vdd, thresholds, "fall", shape)
         return " ".join(f"{spice.number(time)} {spice.number(level)}" for time, level in points)
 
     def stop(self, point):
