@@ -90,6 +90,11 @@ Run     What was run
 82      In the clone of run 79 on the decision of run 79: ``uxmal-drift --jobs 6 vivo --sample ci/sample.toml`` (820 s) and ``uxmal-drift --jobs 6 timing --sample ci/sample.toml`` (219 s, 1,030 process-seconds), whose build/lib/uxmal_*.lib are committed in lib/; then ``uxmal-drift path`` at tt, ss and ff on that library, ``signoff run signoff/drift.toml --only liberty,arcs,reference,rebuilt``, and pytest's test_mapping.py and test_sta_corners.py on the new lib/ in the session work tree; then ``cli.noise_groups("tt", "trap")`` on its vivo.csv for the propagated_noise_height_high entry of nand3_1 A, 2026-12-25 01:46 to 02:25
 83      ``bash .ci/run`` with CI=true on a clean clone of commit 563b1ad (the driver waveform, its grids, decision, baseline and lib/), pinned to two cores (``taskset -c 0,1``), with HOME empty and TERM unset, 2026-12-25 02:16 to 03:01, while run 84 ran on cores 2 and 3. It took 45 min 39 s and ended with exit status 0, SIGNOFF PASS and lock PASS: pytest 880 passed and 6 listed misses in 189 s, the timing sample 593 s, 18,392 rows steady and none moved or missing, path_delay 3.3895% at ff (0.6978 to 3.3895 over the corners) and ring_period 7.0259% at ff
 84      The same on a clean clone of commit 77c103d (path.py reading OpenSTA through ring.read_sta), pinned to cores 2 and 3, 2026-12-25 02:29 to 03:15, while run 83 ran on cores 0 and 1. It took 46 min 8 s and ended with exit status 0, SIGNOFF PASS and lock PASS, with the signoff figures of run 83 (pytest 198 s, the timing sample 601 s)
+85      ``signoff run --only arcs`` in a clean clone of commit b549a73 on copies of lib/uxmal_*.lib (``-D lib_dir``), in which the tt library declares a second ``normalized_driver_waveform`` named ``uxmal_probe_ramp``, a straight ramp, and clkinv_8 A names it in ``driver_waveform_rise`` and ``driver_waveform_fall``, 2026-12-25 05:20: once with a copy of signoff/drift.toml without ``[models] waveform``, whose arcs decks drive clkinv_8 A at tt with the ramp and at ss with the library's default waveform (and its four between-point items at tt fail, as the tables were measured with the shape), and once with signoff/drift.toml of that commit, whose decks drive A at tt with its ``[models] waveform`` (78 of 78 passed)
+86      In the clone of run 85 with the working tree of commit 847eab5 and ``driver.RAMP_CELLS`` holding nand3_1 at ss as well as at tt (not committed): ``uxmal-drift --jobs 6 timing-grids --cells sky130_fd_sc_hd__nand3_1 --corners tt ss`` (65 s), ``uxmal-drift --jobs 6 timing --cells sky130_fd_sc_hd__nand3_1 --corners tt ss --timing-library-only`` (49 s), ``signoff run signoff/drift.toml --only reference -D lib_dir=build/lib/timing`` (nand3_1's medians at tt and ss; the check errs at ff, whose library was not built) and ``uxmal-drift path --corners tt`` and ``ss --every-group``, 2026-12-25 05:24 to 05:30; its tt rows of grids/timing.csv are committed
+87      A scratch script (not committed) that runs nand3_1's fanout-of-4 chain of path.py on its extracted netlist at ss and tt and prints the mean edges of stages 5 to 11, as ``uxmal-drift driver-waveform`` takes them; then, with the mean ss edge as nand3_1's input edge at ss in the working tree, ``timing-grids`` and ``timing`` of nand3_1 at ss with trap and with gear, 2026-12-25 05:31 to 05:38. Every run stopped on ngspice's "Timestep too small" at the end of the transient of the entry at 5 ns and 0.5 fF, at 64.55 ns; that point's deck alone ran to its end. No table was measured with that edge
+88      The same scratch script on a fanout-of-4 chain of the kit's inv_1 on the kit's netlist at ss (and at tt, where it gives driver.SHAPE to within 0.013 of a slew), then with the mean ss edge as nand3_1's input edge at ss in the working tree (not committed): ``timing-grids`` (98 s), ``timing`` (68 s) and the reference check of run 86 for nand3_1 at ss, and ``uxmal-drift path --corners ss --every-group``, 2026-12-25 05:35 to 05:40
+89      In the clone of run 85 with commit 769f007: ``uxmal-drift --jobs 4 vivo --sample ci/sample.toml`` (867 s, cores 4 to 7), ``uxmal-drift --jobs 6 timing --corners tt ss ff --timing-library-only`` (864 s), ``signoff run signoff/drift.toml --only reference -D lib_dir=build/lib/timing`` and ``uxmal-drift timing-write --corners tt ss ff``, which wrote grids/timing_write.csv, then ``uxmal-drift timing-table --corners tt ss ff --rst`` and ``uxmal-drift path --corners tt``, ``ss`` and ``ff --every-group``, 2026-12-25 05:36 to 05:57
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -624,12 +629,12 @@ The waveform reading, the peak bound and the state names moved out of vivo.py in
 Delay and transition against the kit
 ------------------------------------
 
-The tables are measured with the driver waveform (doc/method.rst, Driver waveform) on the grids of run 78. Run 79 built every arc at every corner and took the write decision from signoff's reference check on that library; ``uxmal-drift timing-table --rst`` on the same results gives each cell's median error of delays and slews against the kit's tables at our points, the signed median and the entries more than 10% fast (ours below the kit's) and more than 10% slow, and then the median and worst entry of each arc:
+The tables are measured with the driver waveform (doc/method.rst, Driver waveform) on the grids of run 78, and nand3_1's at tt with the kit's straight ramp on the grids of run 86. Run 89 built every arc at every corner and took the write decision from signoff's reference check on that library; ``uxmal-drift timing-table --rst`` on the same results gives each cell's median error of delays and slews against the kit's tables at our points, the signed median and the entries more than 10% fast (ours below the kit's) and more than 10% slow, and then the median and worst entry of each arc:
 
 ======== ====== ======= ====== ============= ============ ============
 Cell     Corner Entries Median Signed median Fast >10%    Slow >10%
 ======== ====== ======= ====== ============= ============ ============
-nand3_1  tt     588     +12.0  +12.0         0 (0.0%)     383 (65.1%)
+nand3_1  tt     648     +9.5   +9.5          0 (0.0%)     291 (44.9%)
 nand3_1  ss     712     -11.2  -1.5          250 (35.1%)  154 (21.6%)
 nand3_1  ff     900     +25.9  +25.9         0 (0.0%)     810 (90.0%)
 a221oi_1 tt     1072    +7.6   +7.6          0 (0.0%)     361 (33.7%)
@@ -644,7 +649,7 @@ ebufn_4  ff     196     +19.4  +19.4         11 (5.6%)    128 (65.3%)
 clkinv_8 tt     360     -4.2   -3.9          72 (20.0%)   4 (1.1%)
 clkinv_8 ss     360     -7.3   -5.1          146 (40.6%)  8 (2.2%)
 clkinv_8 ff     484     -6.0   -1.0          70 (14.5%)   53 (11.0%)
-all      tt     3000    +8.6   +3.9          423 (14.1%)  845 (28.2%)
+all      tt     3060    +8.1   +3.9          423 (13.8%)  753 (24.6%)
 all      ss     3436    -11.3  -6.7          1531 (44.6%) 316 (9.2%)
 all      ff     4980    +19.8  +19.2         312 (6.3%)   3163 (63.5%)
 ======== ====== ======= ====== ============= ============ ============
@@ -652,9 +657,9 @@ all      ff     4980    +19.8  +19.2         312 (6.3%)   3163 (63.5%)
 ======== === ============== ================= ================= =================
 Cell     Pin Sense          tt median (worst) ss median (worst) ff median (worst)
 ======== === ============== ================= ================= =================
-nand3_1  A   negative_unate +13.0 (+36.9)     -10.9 (-44.9)     +27.8 (+1443.6)
-nand3_1  B   negative_unate +10.4 (+30.0)     -10.3 (-35.2)     +25.1 (+37872.1)
-nand3_1  C   negative_unate +13.5 (+37.0)     +13.3 (+45.1)     +24.9 (+14887.2)
+nand3_1  A   negative_unate +10.0 (+22.8)     -10.9 (-44.9)     +27.8 (+1443.6)
+nand3_1  B   negative_unate +7.3 (+28.0)      -10.3 (-35.2)     +25.1 (+37872.1)
+nand3_1  C   negative_unate +10.4 (+24.5)     +13.3 (+45.1)     +24.9 (+14887.2)
 a221oi_1 A1  negative_unate +6.7 (+16.9)      -5.9 (-38.9)      +29.6 (+3502.6)
 a221oi_1 A2  negative_unate +6.4 (+18.9)      -6.6 (-34.7)      +33.0 (+48095.0)
 a221oi_1 B1  negative_unate +8.3 (+18.0)      -7.0 (-40.8)      +38.2 (+2816.6)
@@ -668,7 +673,7 @@ ebufn_4  A   positive_unate +14.3 (+56.5)     -17.1 (+53.0)     +19.4 (+139.9)
 clkinv_8 A   negative_unate -4.2 (-18.1)      -7.3 (-27.9)      -6.0 (+673.6)
 ======== === ============== ================= ================= =================
 
-The write decision of run 79 (grids/timing_write.csv), medians in % of \|ours - kit\| / \|kit\| as signoff's reference check gives them:
+Every row but those of nand3_1 and of all cells at tt is as run 79 gave it. The write decision of run 89 (grids/timing_write.csv), medians in % of \|ours - kit\| / \|kit\| as signoff's reference check gives them:
 
 ======== ============== ============== ==============
 Cell     tt             ss             ff
@@ -677,10 +682,20 @@ a221oi_1 7.60 written   6.73 written   37.91 left out
 clkinv_8 4.18 written   7.25 written   5.99 written
 ebufn_4  14.30 left out 17.06 left out 19.38 left out
 mux2i_2  7.55 written   18.91 left out 8.24 written
-nand3_1  11.97 left out 11.21 left out 25.90 left out
+nand3_1  9.51 written   11.21 left out 25.90 left out
 ======== ============== ============== ==============
 
-nand3_1 is written at no corner. At ss its A and B arcs are about 10% fast against the kit and its C arc 13% slow, so its median is 11.2% while its signed median is -1.5%. The kit's own tables are measured with a straight ramp (its ``normalized_driver_waveform`` is named ``ramp``), so part of each median is the difference of the two input edges. Run 79 took 3,594 process-seconds over the 15 cells and corners, 927 s on six workers.
+nand3_1 is written at tt, with a median of 9.51% that sits close to the limit: 291 of its 648 entries are more than 10% slow. With the driver waveform its median there was 11.97% (run 79). At ss three input edges were tried, each on its own refined grid, and each misses one of the two bounds, so nand3_1 is left out at ss with the tables of the driver waveform. Medians as signoff's reference check gives them, and the worst of the chains of Timed paths, from build/lib/timing/:
+
+============================================== ============ ========== ======
+Input edge of nand3_1's tables at ss           Kit median   Worst path Run
+============================================== ============ ========== ======
+Driver waveform (inv_1 at tt)                  11.21        -0.37      79, 89
+Straight ramp                                  8.75         -10.33     86
+Fanout-of-4 edge of the kit's inv_1 at ss      10.58        -2.48      88
+============================================== ============ ========== ======
+
+At ss its A and B arcs are about 10% fast against the kit and its C arc 13% slow, so with the driver waveform its median is 11.2% while its signed median is -1.5%. The kit's own tables are measured with a straight ramp (its ``normalized_driver_waveform`` is named ``ramp``), so for every cell measured with the driver waveform part of each median is the difference of the two input edges. Run 89 took 864 s on six workers.
 
 The rest of this section and the next record the runs with straight ramps that came before, on their own grids.
 
@@ -869,20 +884,20 @@ Run 54, the bench ``ring`` at ss through signoff, gave 3.1762 ns in ngspice with
 Timed paths
 -----------
 
-The fanout-of-4 chains of doc/method.rst, Timed paths, as (OpenSTA - ngspice) / ngspice in %, at the outputs of stages 9 and 15 for a rising and a falling chain input. Run 80 timed build/lib/timing/, which holds both cells at every corner; run 82 timed the written library of CI's sample, which holds clkinv_8 alone and gave its figures to the digit:
+The fanout-of-4 chains of doc/method.rst, Timed paths, as (OpenSTA - ngspice) / ngspice in %, at the outputs of stages 9 and 15 for a rising and a falling chain input. Run 89 timed build/lib/timing/, which holds both cells at every corner; run 91 timed the written library of CI's sample, which holds nand3_1 at tt and clkinv_8 at every corner, and gave their figures to the digit:
 
 ====== ======== ======== ======== ======== ========
 Corner Cell     9 rise   9 fall   15 rise  15 fall
 ====== ======== ======== ======== ======== ========
-tt     nand3_1  -1.79    -1.39    -2.25    -1.83
-tt     clkinv_8 +0.27    +0.08    -0.60    -0.70
-ss     nand3_1  +0.21    +1.33    +0.06    +0.89
-ss     clkinv_8 -1.24    -0.46    -1.88    -1.39
-ff     nand3_1  -0.39    -0.11    -0.76    -0.45
-ff     clkinv_8 +3.39    +3.29    +2.80    +2.75
+tt     nand3_1  -8.54    -8.33    -9.06    -8.77
+tt     clkinv_8 -0.77    -1.34    -1.22    -1.55
+ss     nand3_1  -0.37    +0.02    -0.27    +0.11
+ss     clkinv_8 -2.39    -2.44    -2.56    -2.58
+ff     nand3_1  -0.95    -1.13    -1.09    -1.07
+ff     clkinv_8 +2.77    +2.03    +2.43    +1.98
 ====== ======== ======== ======== ======== ========
 
-The 15-stage nand3_1 chain at ss takes 4560.0 ps in ngspice and 4563.0 ps in OpenSTA for a rising input. OpenSTA printed no warning. The edges of stages 3 to 15 of the chains of run 75 (nand3_1 at tt and ss, clkinv_8 at tt and ff), normalized as the driver waveform is, lie within 0.029 of its share at every time from 0.25 slews before their 20% point to 3 slews after it, though the waveform comes from inv_1 at tt alone. Run 74 timed the same chains on the libraries of straight-ramp tables (design review P1).
+nand3_1 at tt, measured and driven with the straight ramp, is timed 8.3 to 9.1% fast, within the bound of 10% with 0.94 points to spare; elsewhere every chain lies within 2.8%. The 15-stage nand3_1 chain at ss takes 4575.4 ps in ngspice and 4563.0 ps in OpenSTA for a rising input. OpenSTA printed no warning. Each chain starts from the edge that its cell's pins declare, so clkinv_8's chains start from the driver waveform, where those of run 80 started from a straight ramp; that moved their errors by 0.4 to 2.0 points. The edges of stages 3 to 15 of the chains of run 75 (nand3_1 at tt and ss, clkinv_8 at tt and ff), normalized as the driver waveform is, lie within 0.029 of its share at every time from 0.25 slews before their 20% point to 3 slews after it, though the waveform comes from inv_1 at tt alone. Run 74 timed the same chains on the libraries of straight-ramp tables (design review P1).
 
 Mapping with Yosys
 ------------------

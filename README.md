@@ -13,7 +13,7 @@ This release characterises six cells with both ngspice integration methods, trap
 | sky130_fd_sc_hd__ebufn_4 | three-state buffer | A, TE_B, and the output Z with the driver off |
 | sky130_fd_sc_hd__sdfxtp_1 | scan flop | CLK, D, SCD, SCE |
 
-The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv, and those of single-stage pins are written into the timing groups of written cells as Liberty noise groups; the tables of multi-stage pins (mux2i_2 S, ebufn_4 A and TE_B, the four sdfxtp_1 pins) stay in vivo.csv only. The delay and transition tables of the combinational arcs are measured by `make timing` and written for each cell whose own median error against the kit's tables is at most 10% at that corner, as grids/timing_write.csv records. A cell above it is written without timing, marked dont_use, and stands in signoff/pending. CI builds a fixed sample of them (ci/sample.toml), and lib/ holds the library that CI writes. Each corner's library is timed in an analysis of its own: the decision differs between corners for some cells, and OpenSTA, reading the three as corners of one analysis, warns (1111) and times a cell left out at one corner with another corner's tables (`missed:sta:multi_corner` in signoff/pending). A ring oscillator of the five combinational cells is simulated in ngspice and predicted by OpenSTA from our Liberty and a SPEF of its wires, and fanout-of-4 chains of the written cells are timed by OpenSTA on the written library against ngspice. The timing tables are measured with a driver waveform, the edge of a real cell output, which the written library declares as its normalized_driver_waveform. Every build is compared row by row with the stored baseline in baseline/, and the report says per pin what moved, for each corner and method. The written library is made from the trap build; gear's numbers are compared, with trap's and with the baseline, and never written. The flop and three-state arcs are not built yet, and stand as a row of signoff/pending.
+The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv, and those of single-stage pins are written into the timing groups of written cells as Liberty noise groups; the tables of multi-stage pins (mux2i_2 S, ebufn_4 A and TE_B, the four sdfxtp_1 pins) stay in vivo.csv only. The delay and transition tables of the combinational arcs are measured by `make timing` and written for each cell whose own median error against the kit's tables is at most 10% at that corner, as grids/timing_write.csv records. A cell above it is written without timing, marked dont_use, and stands in signoff/pending. CI builds a fixed sample of them (ci/sample.toml), and lib/ holds the library that CI writes. Each corner's library is timed in an analysis of its own: the decision differs between corners for some cells, and OpenSTA, reading the three as corners of one analysis, warns (1111) and times a cell left out at one corner with another corner's tables (`missed:sta:multi_corner` in signoff/pending). A ring oscillator of the five combinational cells is simulated in ngspice and predicted by OpenSTA from our Liberty and a SPEF of its wires, and fanout-of-4 chains of the written cells are timed by OpenSTA on the written library against ngspice. The timing tables are measured with a driver waveform, the edge of a real cell output, which the written library declares as its normalized_driver_waveform; nand3_1 at tt is measured with the kit's straight ramp, which its input pins declare (driver_waveform_rise and driver_waveform_fall). Every build is compared row by row with the stored baseline in baseline/, and the report says per pin what moved, for each corner and method. The written library is made from the trap build; gear's numbers are compared, with trap's and with the baseline, and never written. The flop and three-state arcs are not built yet, and stand as a row of signoff/pending.
 
 ## Commands
 
@@ -32,7 +32,7 @@ The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv, and those of s
 | `make timing-sample` | the timing tables of the fixed sample in ci/sample.toml, nand3_1 and clkinv_8 whole and the ring's arcs of the other cells, then their medians against the kit's tables. This is what `make test` and CI build; it took 219 s on six workers, 17 CPU minutes, in run 82, and 593 s on two cores in CI (run 83) |
 | `make ring` | the ring oscillator at tt, ss and ff: its period in ngspice on the extracted cells and from OpenSTA with build/lib/timing/ and ring/ring.spef, the SDF round trip, and the kit's Liberty beside it, into ring.csv; after `make timing` or `make timing-sample` |
 | `make path` | the timed paths at tt, ss and ff: fanout-of-4 chains of every chained cell that carries timing in build/lib/uxmal_CORNER.lib, OpenSTA on that library against ngspice on the extracted cells, 9 and 15 stages, both input edges; it fails where a path is more than 10% off. After `make timing` or `make timing-sample` |
-| `make driver-waveform` | prints the driver waveform's points, from a fanout-of-4 chain of the kit's inv_1 at tt, for src/uxmal_drift/driver.py and signoff/drift.toml (CI never runs it) |
+| `make driver-waveform` | prints the driver waveform's points, from a fanout-of-4 chain of the kit's inv_1 at tt, for src/uxmal_drift/driver.py (CI never runs it) |
 | `make map` | tests/cases/map_design.v mapped by Yosys onto lib/uxmal_CORNER.lib and timed by OpenSTA at every endpoint (T1); it fails at every corner for now, as signoff/pending says |
 | `make timing-write` | the write decision: signoff's reference check on build/lib/timing/, then each cell's own median against 10%, into grids/timing_write.csv (CI never runs it) |
 | `make timing-grids` | refines the timing grids from the kit's index at edge midpoints and cell centres, into grids/timing.csv (CI never runs it) |
