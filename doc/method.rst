@@ -323,7 +323,7 @@ Every combinational arc is measured over input transition and output load on a g
 
 The input edge is the driver waveform of the next section, stretched so that its time between the slew thresholds of the kit's Liberty of the corner (20% and 80%, with ``slew_derate_from_library``) is the index value. Delays run from 50% of the input to 50% of the output and transitions from 20% to 80% of the output. A pin is grouped by its timing sense in each sensitizing side state. mux2i_2 S inverts A1 with A0 low and follows A0 with A1 low, so it has a negative_unate and a positive_unate group, as the kit writes it. The kit gives these arcs no ``when``, so each entry carries the slowest side state of its group at that point, and the row names the state.
 
-Each side state of an arc is one DUT copy in a process of its own (decks/delay.sp), and the points of its grid run one to a transient, with ``alter`` changing the input edge and the load between them, as in the VIVO deck. A transient rises the input, waits for the output to settle, and falls it again, so it gives both edges. The output must rest within 10% of VDD of its starting rail when an edge starts, and must be within 2% of VDD of the other rail when the edge's window ends. The first window is 2 ns plus 50 kOhm times the load, and a point whose output has not settled runs again with its window doubled, at most three times. The maximum time step is 10 ps, and a point whose faster output transition spans fewer than 40 steps runs once more with the step at a 40th of that transition, no less than 0.1 ps. With 10 ps steps throughout, clkinv_8's rise transition at ff (53 ps slew, 0.5 fF) came out at 19.55 ps against 16.34 ps with 0.5 ps steps, and signoff's arcs check failed it (doc/results.rst, run 46). Any other failed measurement stops its arc, which writes nothing and is listed in timing_failed.csv with its reason, and the cell's other arcs are written. On nand3_1 A at tt (0.122474 ns, 8.55846 fF) and on that clkinv_8 point, the bench's delays and transitions agree within 0.2% with ngspice's own ``.meas`` on a separate deck with 0.1 ps steps (``test_timing.py::test_one_point_against_ngspice_measures``).
+Each side state of an arc is one DUT copy in a process of its own (decks/delay.sp), and the points of its grid run one to a transient, with ``alter`` changing the input edge and the load between them, as in the VIVO deck. A transient rises the input, waits for the output to settle, and falls it again, so it gives both edges. The output must rest within 10% of VDD of its starting rail when an edge starts, and must be within 2% of VDD of the other rail when the edge's window ends. The first window is 2 ns plus 50 kOhm times the load, and a point whose output has not settled runs again with its window doubled, at most three times. The maximum time step is 10 ps, and a point whose faster output transition spans fewer than 40 steps runs once more with the step at a 40th of that transition, no less than 0.1 ps. With 10 ps steps throughout, clkinv_8's rise transition at ff (53 ps slew, 0.5 fF) came out at 19.55 ps against 16.34 ps with 0.5 ps steps, and signoff's arcs check failed it (doc/results.rst, run 46). Any other failed measurement stops its arc, which writes nothing and is listed in timing_failed.csv with its reason, and the cell's other arcs are written. On nand3_1 A at tt (0.122474 ns, 8.55846 fF), driven by the straight ramp, and on that clkinv_8 point, driven by the driver waveform (Driver waveform), the bench's delays and transitions agree within 0.2% with ngspice's own ``.meas`` on a separate deck of the same edge with 0.1 ps steps (``test_timing.py::test_one_point_against_ngspice_measures``).
 
 Driver waveform
 ~~~~~~~~~~~~~~~
@@ -368,7 +368,7 @@ Noise groups
 
 The written library carries the VIVO tables of each single-stage pin of a written cell in the timing group whose related_pin is that pin: propagated_noise_height_high and propagated_noise_height_low under a propagation_lut_template of input_noise_width, input_noise_height and total_output_net_capacitance, and noise_immunity_high and noise_immunity_low under a noise_lut_template of input_noise_width and total_output_net_capacitance. The template variables are those of the Liberty User Guide (Version 2020.09, Modeling Noise, the propagation and noise lookup table templates), as quoted in the source of the liberty-db crate; the same quoted text gives the library time unit for both input_noise_width and input_noise_height, which we take for a slip where the height is concerned, and we write heights in the library voltage unit. We did not find text of the Liberty Reference Manual that says what high and low mean in these four groups. We follow the reading taken for the kit's propagated_noise_high and propagated_noise_low (VIVO tables against the kit): high and low name the level the signal rests at. noise_immunity_high is the immunity of the input resting high (our VH), noise_immunity_low that of the input resting low (VL), and propagated_noise_height_high the output noise of the output resting high, which an inverting pin gives from VL. This reading stands in signoff/pending (``unbuilt:vivo:liberty_noise_groups``) until a manual text confirms it.
 
-Widths are written as the base of the input triangle, twice our width at half height, which is how the kit's ccsnoise widths read (run 16). Heights and noise immunity are in volts, loads in pF and widths in ns. A noise immunity recorded as "above 1.0 VDD" is written as VDD, a lower bound: the pin passes at every height of the grid, and the true immunity lies above it. An immunity below the grid's lowest height has no value to write and fails the build. A pin is single-stage where every point of both senses was judged on the cell's output; multi-stage pins (mux2i_2 S, ebufn_4 A and TE_B, sdfxtp_1) keep their tables in vivo.csv only. The noise groups of a cell left out of the written library are left out with it and named in its pending row. Where vivo.csv has no tables for a written cell (CI's VIVO sample holds nand3_1 and sdfxtp_1 only), the cell is written with its timing and no noise groups, and the header names it. OpenSTA reads the noise groups with no warning (``test_noise_groups.py::test_opensta_reads_the_noise_groups_with_no_warning``). The writer is checked on one entry built from the kit's plain netlist of nand3_1, not from our extraction: propagated_noise_height_high of A at tt (0.2 ns, 1.26 V, 8 fF) is read back as the Liberty gives it, a triangle of that base and height on A resting low, and agrees with ngspice's ``.meas`` on a deck of its own within 0.8% (0.2160 V against 0.2143 V, the larger excursion of Y either way, as the ROP is taken); the VH figure at the same point is 0.0752 V, and a base of 0.1 ns, the width at half height read as the base, gives 0.0999 V (``test_noise_groups.py::test_one_propagated_noise_entry_against_a_second_simulation``). These are the figures of that check only; the same entry built from the extracted cell's vivo.csv at tt is 0.1791 V (run 82), and lib/ no longer holds it, since nand3_1 is left out at tt.
+Widths are written as the base of the input triangle, twice our width at half height, which is how the kit's ccsnoise widths read (run 16). Heights and noise immunity are in volts, loads in pF and widths in ns. A noise immunity recorded as "above 1.0 VDD" is written as VDD, a lower bound: the pin passes at every height of the grid, and the true immunity lies above it. An immunity below the grid's lowest height has no value to write and fails the build. A pin is single-stage where every point of both senses was judged on the cell's output; multi-stage pins (mux2i_2 S, ebufn_4 A and TE_B, sdfxtp_1) keep their tables in vivo.csv only. The noise groups of a cell left out of the written library are left out with it and named in its pending row. Where vivo.csv has no tables for a written cell (CI's VIVO sample holds nand3_1 and sdfxtp_1 only), the cell is written with its timing and no noise groups, and the header names it. OpenSTA reads the noise groups with no warning (``test_noise_groups.py::test_opensta_reads_the_noise_groups_with_no_warning``). The writer is checked on one entry built from the kit's plain netlist of nand3_1, not from our extraction: propagated_noise_height_high of A at tt (0.2 ns, 1.26 V, 8 fF) is read back as the Liberty gives it, a triangle of that base and height on A resting low, and agrees with ngspice's ``.meas`` on a deck of its own within 0.8% (0.2160 V against 0.2143 V, the larger excursion of Y either way, as the ROP is taken); the VH figure at the same point is 0.0752 V, and a base of 0.1 ns, the width at half height read as the base, gives 0.0999 V (``test_noise_groups.py::test_one_propagated_noise_entry_against_a_second_simulation``). These are the figures of that check only; the same entry built from the extracted cell's vivo.csv at tt is 0.1791 V (run 82), and lib/uxmal_tt.lib holds it so (run 91).
 
 Mapping with Yosys
 ~~~~~~~~~~~~~~~~~~

@@ -95,6 +95,8 @@ Run     What was run
 87      A scratch script (not committed) that runs nand3_1's fanout-of-4 chain of path.py on its extracted netlist at ss and tt and prints the mean edges of stages 5 to 11, as ``uxmal-drift driver-waveform`` takes them; then, with the mean ss edge as nand3_1's input edge at ss in the working tree, ``timing-grids`` and ``timing`` of nand3_1 at ss with trap and with gear, 2026-12-25 05:31 to 05:38. Every run stopped on ngspice's "Timestep too small" at the end of the transient of the entry at 5 ns and 0.5 fF, at 64.55 ns; that point's deck alone ran to its end. No table was measured with that edge
 88      The same scratch script on a fanout-of-4 chain of the kit's inv_1 on the kit's netlist at ss (and at tt, where it gives driver.SHAPE to within 0.013 of a slew), then with the mean ss edge as nand3_1's input edge at ss in the working tree (not committed): ``timing-grids`` (98 s), ``timing`` (68 s) and the reference check of run 86 for nand3_1 at ss, and ``uxmal-drift path --corners ss --every-group``, 2026-12-25 05:35 to 05:40
 89      In the clone of run 85 with commit 769f007: ``uxmal-drift --jobs 4 vivo --sample ci/sample.toml`` (867 s, cores 4 to 7), ``uxmal-drift --jobs 6 timing --corners tt ss ff --timing-library-only`` (864 s), ``signoff run signoff/drift.toml --only reference -D lib_dir=build/lib/timing`` and ``uxmal-drift timing-write --corners tt ss ff``, which wrote grids/timing_write.csv, then ``uxmal-drift timing-table --corners tt ss ff --rst`` and ``uxmal-drift path --corners tt``, ``ss`` and ``ff --every-group``, 2026-12-25 05:36 to 05:57
+90      In the clone of run 89: ``uxmal-drift --jobs 4 timing --corners tt ss ff --method gear --timing-library-only`` (971 s, cores 4 to 7), ``uxmal-drift --jobs 3 ring --corners tt ss ff --method trap gear`` (26 s for each half), ``uxmal-drift compare`` against the baseline of commit 769f007 (29,757 rows steady, 659 moved, none missing or extra) and ``uxmal-drift baseline --bench timing ring write``, whose tt-trap and tt-gear files are committed in baseline/ (the ss and ff files came out the same byte for byte), 2026-12-25 05:51 to 06:12
+91      In the clone of run 89 on the decision of run 89: ``uxmal-drift --jobs 6 timing --sample ci/sample.toml`` (208 s) and ``uxmal-drift timing-table --sample ci/sample.toml``, whose build/lib/uxmal_*.lib, with the VIVO sample of run 89, are committed in lib/; then ``signoff run signoff/drift.toml --only liberty,arcs,reference,rebuilt``, ``uxmal-drift path`` at tt, ss and ff on that library, and pytest's test_mapping.py, test_sta_corners.py and test_nand3_median.py on the new lib/ in the session work tree, 2026-12-25 06:12 to 06:18
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -848,24 +850,24 @@ A cell written with a median inside 10% can still hold many entries past it. nan
 What CI builds
 ~~~~~~~~~~~~~~
 
-CI builds the sample of ci/sample.toml (doc/method.rst, What is written): nand3_1 and clkinv_8 whole, with a221oi_1 A1, mux2i_2 A0 and ebufn_4 A for the ring oscillator. With the driver waveform it took 219 s on six workers and 1,030 process-seconds in run 82, of which clkinv_8 took 77 to 119 s a corner and a221oi_1 A1 at ff 120 s. CI writes with the committed decision, so its library holds the timing of clkinv_8 at every corner. nand3_1 is built whole and left out at every corner. a221oi_1 and mux2i_2, which the decision writes at some corners, are built by one arc only, so CI writes them without timing and dont_use, and the header says so. The sampled medians that CI prints are the full build's for nand3_1 and clkinv_8.
+CI builds the sample of ci/sample.toml (doc/method.rst, What is written): nand3_1 and clkinv_8 whole, with a221oi_1 A1, mux2i_2 A0 and ebufn_4 A for the ring oscillator. It took 208 s on six workers in run 91, and 219 s and 1,030 process-seconds in run 82, of which clkinv_8 took 77 to 119 s a corner and a221oi_1 A1 at ff 120 s. CI writes with the committed decision, so its library holds the timing of clkinv_8 at every corner and of nand3_1 at tt, where nand3_1's pins declare the straight ramp. nand3_1 is built whole and left out at ss and ff. a221oi_1 and mux2i_2, which the decision writes at some corners, are built by one arc only, so CI writes them without timing and dont_use, and the header says so. The sampled medians that CI prints are the full build's for nand3_1 and clkinv_8.
 
-signoff's checks on that library (run 82): rebuilt passed 3 of 3 items, liberty 66 of 66, reference 3 of 3 and arcs 78 of 78. signoff notes that it does not simulate the noise tables, and CI's library now holds none (signoff/pending, ``unbuilt:vivo:liberty_noise_groups``). The same checks on the straight-ramp library of run 50 are recorded in run 55: arcs passed 118 of 118, the worst nand3_1 C to Y's fall delay at tt between grid points at 0.937 of the bound.
+signoff's checks on that library (run 91): rebuilt passed 3 of 3 items, liberty 66 of 66, reference 3 of 3 and arcs 102 of 102; signoff's decks drive nand3_1's arcs at tt with the straight ramp and clkinv_8's with the driver waveform. signoff notes that it does not simulate the noise tables, of which CI's library holds those of nand3_1 at tt (signoff/pending, ``unbuilt:vivo:liberty_noise_groups``). The same checks on the straight-ramp library of run 50 are recorded in run 55: arcs passed 118 of 118, the worst nand3_1 C to Y's fall delay at tt between grid points at 0.937 of the bound.
 
 Ring oscillator
 ---------------
 
-Run 81 ran the ring at each corner with the tables of run 79, measured with the driver waveform. Periods in ns, errors in % of the ngspice period:
+Run 90 ran the ring at each corner with the tables of run 89, measured with the driver waveform and, for nand3_1 at tt, with the straight ramp. Periods in ns, errors in % of the ngspice period:
 
 ====== ======= ======================== ===== ===================== =============== ===============================
 Corner ngspice OpenSTA (laps)           Error Kit's Liberty (error) ebufn_4 Z share Left out of the written library
 ====== ======= ======================== ===== ===================== =============== ===============================
-tt     1.7110  1.8156 (0.9882 + 0.8274) 6.11  1.6896 (1.25)         +4.65           ebufn_4, nand3_1
+tt     1.7110  1.7912 (0.9781 + 0.8130) 4.68  1.6896 (1.25)         +4.62           ebufn_4
 ss     3.1688  3.3756 (1.8159 + 1.5597) 6.53  3.7250 (17.55)        +4.62           ebufn_4, mux2i_2, nand3_1
 ff     1.2455  1.3359 (0.7126 + 0.6233) 7.25  0.9966 (19.99)        +4.57           a221oi_1, ebufn_4, nand3_1
 ====== ======= ======================== ===== ===================== =============== ===============================
 
-The gear half gave the same periods to 0.1 ps. Our prediction is 6 to 7% slow, while the fanout-of-4 chains lie within 3.4% (Timed paths). Each ring stage drives one pin through 2 fF, so its edges are fast and its stages are partly of other kinds (a221oi_1, mux2i_2 and ebufn_4, whose Z capacitance adds 4.6% of the period); which of these sets the difference was not run apart. The bound of 10% is unchanged.
+The gear half gave the same periods to 0.1 ps. At ss and ff the figures are those of run 81. At tt the ring's two nand3_1 stages take the ramp-measured tables, which shortens the prediction by 1.35% against run 81's 1.8156 ns. Our prediction is 4.7 to 7.3% slow. The fanout-of-4 chains lie within 2.8% but for nand3_1's at tt, which is 8.3 to 9.1% fast (Timed paths). Each ring stage drives one pin through 2 fF, so its edges are fast and its stages are partly of other kinds (a221oi_1, mux2i_2 and ebufn_4, whose Z capacitance adds 4.6% of the period); which of these sets the difference was not run apart. The bound of 10% is unchanged.
 
 Run 53 ran the ring at each corner (doc/method.rst, Ring oscillator), with OpenSTA on the library with every timing group that CI's sample builds, which holds every arc the ring uses. Periods in ns, errors in % of the ngspice period:
 
@@ -902,7 +904,7 @@ nand3_1 at tt, measured and driven with the straight ramp, is timed 8.3 to 9.1% 
 Mapping with Yosys
 ------------------
 
-Since lib/ was written again with the driver waveform (run 82), its written cells are clkinv_8 alone at every corner, and ABC stops at all three with "Library with only 2 cell classes cannot be used"; ``test_mapping.py::test_mapping_onto_the_committed_library`` keeps the three as listed misses. Run 52 ran ``uxmal-drift map`` (doc/method.rst, Mapping with Yosys) on the lib/ of straight ramps, and it failed at all three:
+Since lib/ was written again on the decision of run 89 (run 91), its written cells are nand3_1 and clkinv_8 at tt and clkinv_8 alone at ss and ff. At tt the design maps onto nand3_1, clkinv_8 and sdfxtp_1, ebufn_4 is dont_use, so the three-state buffer stays ``$_TBUF_`` and OpenSTA makes it a black box (warning 198), and sdfxtp_1 has no timing, so no path reaches the flop's D and q or the buffer's z. At ss and ff ABC stops with "Library with only 2 cell classes cannot be used". ``test_mapping.py::test_mapping_onto_the_committed_library`` keeps the three as listed misses. Run 52 ran ``uxmal-drift map`` (doc/method.rst, Mapping with Yosys) on the lib/ of straight ramps, and it failed at all three:
 
 * tt: the design maps onto nand3_1 (11, with the NAND2 helper's), clkinv_8 (9) and sdfxtp_1, with a221oi_1 and mux2i_2 dont_use. ebufn_4 is dont_use, so the three-state buffer stays ``$_TBUF_`` and OpenSTA makes it a black box (warning 198). The five combinational outputs have paths; the flop's D, q and z have none, as sdfxtp_1 has no timing yet.
 * ss: the written cells are nand3_1 alone, with no inverter among them, and ABC stops with status B, a segmentation fault in its mapper; since the repair of the hang (below) the fault reads "ABC: Segmentation fault" with return code 139 (run 67).
