@@ -85,7 +85,7 @@ Run     What was run
 77      ``uxmal-drift --jobs 6 timing --sample ci/sample.toml`` with the driver waveform on the grids of run 48 (301 s on cores 2 to 7), ``uxmal-drift timing-table --sample ci/sample.toml``, ``uxmal-drift path`` at tt, ss and ff, and ``signoff run signoff/drift.toml --only liberty,arcs`` with the ``[models] waveform`` of commit 8892b84, in the clone of run 74, 2026-12-25 00:10 to 00:25
 78      ``uxmal-drift --jobs 6 timing-grids --corners tt ss ff`` on commit 8892b84 in the clone of run 74, pinned to cores 2 to 7, 2026-12-25 00:20 to 01:11 (50 min 41 s), which wrote grids/timing.csv
 79      In the same clone on the grids of run 78: ``uxmal-drift --jobs 6 timing --corners tt ss ff --timing-library-only`` (927 s, 3,594 process-seconds), ``signoff run signoff/drift.toml --only reference -D lib_dir=build/lib/timing`` and ``uxmal-drift timing-write --corners tt ss ff``, which wrote grids/timing_write.csv, then ``uxmal-drift timing-table --corners tt ss ff --rst``, 2026-12-25 01:12 to 01:30
-80      ``uxmal-drift path --corners tt``, ``ss`` and ``ff --every-group`` on run 79's build/lib/timing/, with the code of commit 8892b84 and the ``--every-group`` option before it was committed, each on a core of its own, 2026-12-25 01:30 to 01:40
+80      ``uxmal-drift path --corners tt``, ``ss`` and ``ff --every-group`` on run 79's build/lib/timing/, with the code of commit 8892b84, the path.py of commit eb64b5f (4 ps steps) and the ``--every-group`` option before it was committed, each on a core of its own, 2026-12-25 01:30 to 01:40
 81      In the clone of run 79: ``uxmal-drift --jobs 6 timing --corners tt ss ff --method gear --timing-library-only`` (953 s), ``uxmal-drift --jobs 3 ring --corners tt ss ff --method trap gear`` (37 s for trap), ``uxmal-drift compare`` against the baseline of commit 64938eb (15,984 rows steady, 8,700 moved, none missing or extra), and ``uxmal-drift baseline --bench timing ring write``, whose 18 files are committed in baseline/, 2026-12-25 01:28 to 01:50
 82      In the clone of run 79 on the decision of run 79: ``uxmal-drift --jobs 6 vivo --sample ci/sample.toml`` (820 s) and ``uxmal-drift --jobs 6 timing --sample ci/sample.toml`` (219 s, 1,030 process-seconds), whose build/lib/uxmal_*.lib are committed in lib/; then ``uxmal-drift path`` at tt, ss and ff on that library, ``signoff run signoff/drift.toml --only liberty,arcs,reference,rebuilt``, and pytest's test_mapping.py and test_sta_corners.py on the new lib/ in the session work tree; then ``cli.noise_groups("tt", "trap")`` on its vivo.csv for the propagated_noise_height_high entry of nand3_1 A, 2026-12-25 01:46 to 02:25
 83      ``bash .ci/run`` with CI=true on a clean clone of commit 563b1ad (the driver waveform, its grids, decision, baseline and lib/), pinned to two cores (``taskset -c 0,1``), with HOME empty and TERM unset, 2026-12-25 02:16 to 03:01, while run 84 ran on cores 2 and 3. It took 45 min 39 s and ended with exit status 0, SIGNOFF PASS and lock PASS: pytest 880 passed and 6 listed misses in 189 s, the timing sample 593 s, 18,392 rows steady and none moved or missing, path_delay 3.3895% at ff (0.6978 to 3.3895 over the corners) and ring_period 7.0259% at ff
