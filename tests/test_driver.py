@@ -172,3 +172,23 @@ def test_a_pin_naming_an_unknown_waveform_or_an_output_naming_one_fails(tmp_path
     header = liberty.read_header(Kit().liberty("tt"))
     with pytest.raises(DriftError, match=message):
         liberty.write_library(tmp_path / "bad.lib", "nokit_bad", header, cells, "a test")
+
+
+def test_only_the_timed_pins_of_a_ramp_cell_declare_the_ramp():
+    from uxmal_drift import cli
+
+    def cells():
+        timed = {"related_pin": "A", "timing_sense": "negative_unate", "tables": {}}
+        return [{"name": "sky130_fd_sc_hd__nand3_1", "pins": {
+                    "A": {"direction": "input"}, "B": {"direction": "input"},
+                    "Y": {"direction": "output", "timing": [timed]}}},
+                {"name": "sky130_fd_sc_hd__clkinv_8", "pins": {
+                    "A": {"direction": "input"}, "Y": {"direction": "output", "timing": [dict(timed)]}}}]
+
+    at_tt = cli.declare_driver_waveforms(cells(), "tt")
+    assert at_tt[0]["pins"]["A"]["driver_waveform_rise"] == at_tt[0]["pins"]["A"]["driver_waveform_fall"] == "ramp"
+    assert "driver_waveform_rise" not in at_tt[0]["pins"]["B"]
+    assert "driver_waveform_rise" not in at_tt[1]["pins"]["A"]
+    at_ss = cli.declare_driver_waveforms(cells(), "ss")
+    assert not any(key.startswith("driver_waveform") for entry in at_ss for pin in entry["pins"].values()
+                   for key in pin)
