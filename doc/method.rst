@@ -348,7 +348,7 @@ The written library declares the shape as its default ``normalized_driver_wavefo
 Timing grids
 ~~~~~~~~~~~~
 
-``make timing-grids`` refines the kit's index of every arc and corner as VIVO refinement does, in two axes. The midpoint of every interval of each axis is run directly at every value of the other axis, and so is the centre of every grid cell, and each is compared with the bilinear interpolation of all four tables. A run misses where it is more than 5% of the direct value or 2 ps off, whichever is larger. A missing midpoint splits its interval. A missing centre is traced along the two lines of three through it, whose ends are the midpoints of the cell's edges, and splits each axis whose line misses, or both where neither misses alone. After three halvings the last pass's worst ratio is recorded, and a grid that still misses is marked ``misses``. The axes go to grids/timing.csv, and CI never refines.
+``make timing-grids`` refines the kit's index of every arc and corner as VIVO refinement does, in two axes. The midpoint of every interval of each axis is run directly at every value of the other axis, and so is the centre of every grid cell, and each is compared with the bilinear interpolation of all four tables. A run misses where it is more than 5% of the direct value or 2 ps off, whichever is larger. A missing midpoint splits its interval. A missing centre is traced along the two lines of three through it, whose ends are the midpoints of the cell's edges, and splits each axis whose line misses, or both where neither misses alone. After three halvings the last pass's worst ratio is recorded, and a grid that still misses is marked ``misses``. The axes go to grids/timing.csv, and CI never refines. Each arc is refined with the input edge that its cell is measured with at that corner (Driver waveform): nand3_1's grids at tt come from run 86, the others from run 78. grids/timing.csv does not record that edge, so a change of driver.RAMP_CELLS needs the grids of that cell and corner refined again, and nothing checks that it was done.
 
 What is written
 ~~~~~~~~~~~~~~~
