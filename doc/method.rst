@@ -341,7 +341,7 @@ Time  1.580 1.701 1.876 2.071 2.264 2.508 2.696 3.060 3.832 6.170
 
 Time is in units of the table's input transition, so a whole edge lasts 6.17 times it, and a falling edge is the rising one mirrored. The shape comes from a cell that we neither characterise nor chain, at one corner; the edges of the nand3_1 chains at tt and ss and of the clkinv_8 chains at tt and ff lie within 0.029 of it in share (doc/results.rst, Timed paths).
 
-One cell and corner is measured with the kit's straight ramp instead: nand3_1 at tt (driver.RAMP_CELLS). With the shape its median against the kit's tables is 11.97% (run 79), over the 10% of the write rule; with the ramp it is 9.51%, and its chains are timed within 9.06% (run 86). The rule for the exception is that a cell takes the ramp only where it misses the kit median with the shape and meets both the kit median and the path bound with the ramp. The edge is thus chosen with the kit median in view, so for nand3_1 at tt that median checks the tables but not the choice of edge; the path bound checks the choice. Each other cell and corner that misses the kit median with the shape misses it with the ramp too (run 42). At ss no edge tried meets both for nand3_1, and it is left out there (doc/results.rst, Delay and transition against the kit, runs 86 and 88).
+One cell and corner is measured with the kit's straight ramp instead: nand3_1 at tt (driver.RAMP_CELLS). With the shape its median against the kit's tables is 11.97% (run 79), over the 10% of the write rule; with the ramp it is 9.51%, and its chains are timed within 9.06% (run 86). The rule for the exception is that a cell takes the ramp only where it misses the kit median with the shape and meets both the kit median and the path bound with the ramp. The edge is thus chosen with the kit median in view, so for nand3_1 at tt that median checks the tables but not the choice of edge; the path bound checks the choice. Each other cell and corner that misses the kit median with the shape misses it with the ramp too, at the kit's own index points (run 42). At ss no edge tried meets both for nand3_1, and it is left out there (doc/results.rst, Delay and transition against the kit, runs 86 and 88).
 
 The written library declares the shape as its default ``normalized_driver_waveform`` at the least and greatest input transition of its tables. It declares the ramp as a second one, named ``ramp`` as the kit's is, where a written cell takes it, and each input pin of that cell's timing groups names it in ``driver_waveform_rise`` and ``driver_waveform_fall``. signoff/drift.toml gives signoff no ``[models] waveform``, so that signoff's arcs check drives each arc with the edge that its pin declares, or the library's default. A ``[models] waveform`` would override both: with one given, signoff drove a pin that declares the ramp with that waveform (run 85). Pin capacitance is still measured with straight ramps (Pin capacitance). The kit's tables stay ramp-measured, and the reference check compares ours with them point by point, so for every cell measured with the shape part of each median against the kit is the difference of the two input edges (doc/results.rst, Delay and transition against the kit).
 

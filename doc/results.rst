@@ -92,7 +92,7 @@ Run     What was run
 84      The same on a clean clone of commit 77c103d (path.py reading OpenSTA through ring.read_sta), pinned to cores 2 and 3, 2026-12-25 02:29 to 03:15, while run 83 ran on cores 0 and 1. It took 46 min 8 s and ended with exit status 0, SIGNOFF PASS and lock PASS, with the signoff figures of run 83 (pytest 198 s, the timing sample 601 s)
 85      ``signoff run --only arcs`` in a clean clone of commit b549a73 on copies of lib/uxmal_*.lib (``-D lib_dir``), in which the tt library declares a second ``normalized_driver_waveform`` named ``uxmal_probe_ramp``, a straight ramp, and clkinv_8 A names it in ``driver_waveform_rise`` and ``driver_waveform_fall``, 2026-12-25 05:20: once with a copy of signoff/drift.toml without ``[models] waveform``, whose arcs decks drive clkinv_8 A at tt with the ramp and at ss with the library's default waveform (and its four between-point items at tt fail, as the tables were measured with the shape), and once with signoff/drift.toml of that commit, whose decks drive A at tt with its ``[models] waveform`` (78 of 78 passed)
 86      In the clone of run 85 with the working tree of commit 847eab5 and ``driver.RAMP_CELLS`` holding nand3_1 at ss as well as at tt (not committed): ``uxmal-drift --jobs 6 timing-grids --cells sky130_fd_sc_hd__nand3_1 --corners tt ss`` (65 s), ``uxmal-drift --jobs 6 timing --cells sky130_fd_sc_hd__nand3_1 --corners tt ss --timing-library-only`` (49 s), ``signoff run signoff/drift.toml --only reference -D lib_dir=build/lib/timing`` (nand3_1's medians at tt and ss; the check errs at ff, whose library was not built) and ``uxmal-drift path --corners tt`` and ``ss --every-group``, 2026-12-25 05:24 to 05:30; its tt rows of grids/timing.csv are committed
-87      A scratch script (not committed) that runs nand3_1's fanout-of-4 chain of path.py on its extracted netlist at ss and tt and prints the mean edges of stages 5 to 11, as ``uxmal-drift driver-waveform`` takes them; then, with the mean ss edge as nand3_1's input edge at ss in the working tree, ``timing-grids`` and ``timing`` of nand3_1 at ss with trap and with gear, 2026-12-25 05:31 to 05:38. Every run stopped on ngspice's "Timestep too small" at the end of the transient of the entry at 5 ns and 0.5 fF, at 64.55 ns; that point's deck alone ran to its end. No table was measured with that edge
+87      A scratch script (not committed) that runs nand3_1's fanout-of-4 chain of path.py on its extracted netlist at ss and tt and prints the mean edges of stages 5 to 11, as ``uxmal-drift driver-waveform`` takes them; then, with the mean ss edge as nand3_1's input edge at ss in the working tree, ``timing-grids`` and ``timing`` of nand3_1 at ss with trap and with gear, 2026-12-25 05:31 to 05:38. Every run stopped on ngspice's "Timestep too small" at the end of the transient of the entry at 5 ns and 0.5 fF, at 64.55 ns, its stop time; that point alone, in a deck of its own, stops the same way, and the last point of the grid (5 ns, 0.230418 pF) alone runs to its end. No table was measured with that edge
 88      The same scratch script on a fanout-of-4 chain of the kit's inv_1 on the kit's netlist at ss (and at tt, where it gives driver.SHAPE to within 0.013 of a slew), then with the mean ss edge as nand3_1's input edge at ss in the working tree (not committed): ``timing-grids`` (98 s), ``timing`` (68 s) and the reference check of run 86 for nand3_1 at ss, and ``uxmal-drift path --corners ss --every-group``, 2026-12-25 05:35 to 05:40
 89      In the clone of run 85 with commit 769f007: ``uxmal-drift --jobs 4 vivo --sample ci/sample.toml`` (867 s, cores 4 to 7), ``uxmal-drift --jobs 6 timing --corners tt ss ff --timing-library-only`` (864 s), ``signoff run signoff/drift.toml --only reference -D lib_dir=build/lib/timing`` and ``uxmal-drift timing-write --corners tt ss ff``, which wrote grids/timing_write.csv, then ``uxmal-drift timing-table --corners tt ss ff --rst`` and ``uxmal-drift path --corners tt``, ``ss`` and ``ff --every-group``, 2026-12-25 05:36 to 05:57
 90      In the clone of run 89: ``uxmal-drift --jobs 4 timing --corners tt ss ff --method gear --timing-library-only`` (971 s, cores 4 to 7), ``uxmal-drift --jobs 3 ring --corners tt ss ff --method trap gear`` (26 s for each half), ``uxmal-drift compare`` against the baseline of commit 769f007 (29,757 rows steady, 659 moved, none missing or extra) and ``uxmal-drift baseline --bench timing ring write``, whose tt-trap and tt-gear files are committed in baseline/ (the ss and ff files came out the same byte for byte), 2026-12-25 05:51 to 06:12

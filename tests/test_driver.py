@@ -77,9 +77,9 @@ def test_an_edge_that_never_reaches_eighty_percent_fails():
         driver.mean_shape([])
 
 
-def test_signoff_reads_the_driver_waveforms_that_the_library_declares():
+def test_signoff_is_given_no_waveform_of_its_own():
     # signoff drives each arc with the pin's driver_waveform_rise and _fall, else the library's
-    # default, but a [models] waveform in the configuration overrides both (run 85)
+    # default, but a [models] waveform in the configuration overrides both (doc/results.rst, run 85)
     import tomllib
     from pathlib import Path
 

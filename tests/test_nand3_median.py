@@ -1,17 +1,18 @@
 """nand3_1's median against the kit's tables, on the tables that its chains are timed with.
 
 The row of doc/design_review.rst, K1: nand3_1 met the kit median at tt before the driver waveform
-and was written there, and is written there again, measured with the straight ramp. grids/timing_write.csv holds each cell's median from signoff's reference
-check on build/lib/timing/, the library that ``uxmal-drift path --every-group`` times the chains
-with. At most 10% at tt and at ss (the reference requirement of the specification); a corner that
-misses stays a listed miss, with its median, and its pending row names the same figure.
+and was written there, and is written there again, measured with the straight ramp.
+grids/timing_write.csv holds each cell's median from signoff's reference check on
+build/lib/timing/, the library that ``uxmal-drift path --every-group`` times the chains with. At
+most 10% at tt and at ss (the reference requirement of the specification); a corner that misses
+stays a listed miss, with its median, and its pending row names the same figure.
 """
 
 from pathlib import Path
 
 import pytest
 
-from uxmal_drift import pending, timing
+from uxmal_drift import DriftError, pending, timing
 
 ROOT = Path(__file__).parents[1]
 CELL = "sky130_fd_sc_hd__nand3_1"
@@ -38,12 +39,12 @@ def test_a_miss_is_listed_with_its_median_and_left_out():
 
 
 def test_a_missing_or_garbled_decision_fails(tmp_path):
-    with pytest.raises(Exception, match="not found"):
+    with pytest.raises(DriftError, match="not found"):
         decision(tmp_path / "timing_write.csv")
     garbled = tmp_path / "garbled.csv"
     garbled.write_text("# generator\ncell,corner,median_pct,grids,written\n"
                        f"{CELL},tt,eleven,fits,no\n")
-    with pytest.raises(Exception, match="not a number"):
+    with pytest.raises(DriftError, match="not a number"):
         decision(garbled)
 
 

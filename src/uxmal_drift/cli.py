@@ -1467,9 +1467,9 @@ def declare_driver_waveforms(cells, corner):
 
     for entry in cells:
         name = driver.declared_name(entry["name"], corner)
-        timed = {group["related_pin"] for pin in entry["pins"].values() for group in pin.get("timing") or []}
         if name is None:
             continue
+        timed = {group["related_pin"] for pin in entry["pins"].values() for group in pin.get("timing") or []}
         for pin in sorted(timed):
             entry["pins"][pin]["driver_waveform_rise"] = entry["pins"][pin]["driver_waveform_fall"] = name
     return cells
