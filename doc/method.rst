@@ -396,11 +396,11 @@ The figure judged is ``ring.period_error_pct``, \|predicted - ngspice\| / ngspic
 Timed paths
 -----------
 
-The ring drives each stage with a single pin through 2 fF, so its edges are fast and it says little about a loaded path. ``uxmal-drift path`` (``make path``, and the signoff bench ``path``) times a fanout-of-4 chain of every cell in path.py that carries timing in the written library of the corner, nand3_1 and clkinv_8. Stage k of nand3_1 takes its input on A, B and C in turn, with the other two inputs high; clkinv_8 takes it on A. Each stage net carries 2 fF of wire to ground and drives the next stage and three more pins of the same cell (A, B and C for nand3_1), and the last of 15 stages drives one more pin in place of a stage. The output of every receiver that is not a stage carries the middle point of the kit's load index of the cell at the corner (10.7335 fF for nand3_1 at ss). The chain input is the edge that the chained cell's pins declare at the corner (Driver waveform): the straight ramp for nand3_1 at tt and the shape elsewhere, with a 20 to 80% time of 0.1224745 ns at every corner.
+The ring drives each stage with a single pin through 2 fF, so its edges are fast and it says little about a loaded path. ``uxmal-drift path`` (``make path``, and the signoff bench ``path``) times the fanout-of-4 chains of path.py of every cell that carries timing in the written library of the corner, nand3_1 and clkinv_8. nand3_1 has four chains: stage k takes its input on A, B and C in turn (``nand3_1``), or on one pin throughout (``nand3_1_A``, ``nand3_1_B`` and ``nand3_1_C``), with the other two inputs high. A chain in turn averages the pins, and its stages on A can be timed further off than the chain. clkinv_8 takes its input on A. Each stage net carries 2 fF of wire to ground and drives the next stage and three more pins of the same cell (A, B and C for every nand3_1 chain), and the last of 15 stages drives one more pin in place of a stage. The output of every receiver that is not a stage carries the middle point of the kit's load index of the cell at the corner (10.7335 fF for nand3_1 at ss). The chain input is the edge that the chained cell's pins declare at the corner (Driver waveform): the straight ramp for nand3_1 at tt and the shape elsewhere, with a 20 to 80% time of 0.1224745 ns at every corner.
 
-OpenSTA (tcl/path.tcl) reads the written library alone with the chain's Verilog, holds the side inputs high by ``set_case_analysis``, puts ``set_load`` on every stage net and receiver output, and reports the arrivals at the outputs of stages 9 and 15 for both input edges; any warning fails the run. ngspice runs decks/path.sp on the extracted cells with the corner's models, or ``$SIGNOFF_HEADER`` under signoff, in one transient: the input rises, holds for twice OpenSTA's longest delay plus 2 ns, and falls. The stage outputs must have settled within 2% of VDD by the end of each window. The maximum time step is 4 ps, which moves the delays of the clkinv_8 chain at tt by 0.14 ps at most against 1 ps steps, in half the run time (run 76). Delays run from the input's 50% point to the stage output's.
+OpenSTA (tcl/path.tcl) reads the written library alone with the chain's Verilog, holds the side inputs high by ``set_case_analysis``, puts ``set_load`` on every stage net and receiver output, and reports the arrivals at the output of every stage from 9 to 15 for both input edges; any warning fails the run. The stages of a chain alternate between an output fall and an output rise, whose errors differ, so every length from 9 to 15 is judged, and paths end on both output edges. ngspice runs decks/path.sp on the extracted cells with the corner's models, or ``$SIGNOFF_HEADER`` under signoff, in one transient: the input rises, holds for twice OpenSTA's longest delay plus 2 ns, and falls. The stage outputs must have settled within 2% of VDD by the end of each window. The maximum time step is 4 ps, which moves the delays of the clkinv_8 chain at tt by 0.14 ps at most against 1 ps steps, in half the run time (run 76). Delays run from the input's 50% point to the stage output's.
 
-The figure judged is ``path.worst_error_pct``, the largest \|OpenSTA - ngspice\| / ngspice in percent over both lengths, both input edges and every chain at the corner, at most 10 at tt, ss and ff (``[[spec]] path_delay`` in signoff/drift.toml). It is an accuracy gate and never stands in signoff/pending. A corner at which no chained cell carries timing fails. The delay of one stage of clkinv_8 that OpenSTA gives from lib/uxmal_tt.lib agrees with our own interpolation of cell_fall (a rising input) and cell_rise at the summed pin capacitance to 0.05 ps, and the other table does not (``test_path.py::test_one_stage_in_opensta_against_the_table_by_hand``); the one-stage delays that the bench reads from ngspice's waveforms agree with ngspice's own ``.meas`` on the same run within 0.2 ps (``::test_one_stage_in_ngspice_against_its_own_meas``).
+The figure judged is ``path.worst_error_pct``, the largest \|OpenSTA - ngspice\| / ngspice in percent over the seven lengths, both input edges and every chain at the corner, at most 10 at tt, ss and ff (``[[spec]] path_delay`` in signoff/drift.toml). It is an accuracy gate and never stands in signoff/pending. A corner at which no chained cell carries timing fails. The delay of one stage of clkinv_8 that OpenSTA gives from lib/uxmal_tt.lib agrees with our own interpolation of cell_fall (a rising input) and cell_rise at the summed pin capacitance to 0.05 ps, and the other table does not (``test_path.py::test_one_stage_in_opensta_against_the_table_by_hand``); the one-stage delays that the bench reads from ngspice's waveforms agree with ngspice's own ``.meas`` on the same run within 0.2 ps (``::test_one_stage_in_ngspice_against_its_own_meas``).
 
 Baseline comparison
 -------------------

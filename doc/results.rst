@@ -97,6 +97,10 @@ Run     What was run
 89      In the clone of run 85 with commit 769f007: ``uxmal-drift --jobs 4 vivo --sample ci/sample.toml`` (867 s, cores 4 to 7), ``uxmal-drift --jobs 6 timing --corners tt ss ff --timing-library-only`` (864 s), ``signoff run signoff/drift.toml --only reference -D lib_dir=build/lib/timing`` and ``uxmal-drift timing-write --corners tt ss ff``, which wrote grids/timing_write.csv, then ``uxmal-drift timing-table --corners tt ss ff --rst`` and ``uxmal-drift path --corners tt``, ``ss`` and ``ff --every-group``, 2026-12-25 05:36 to 05:57
 90      In the clone of run 89: ``uxmal-drift --jobs 4 timing --corners tt ss ff --method gear --timing-library-only`` (971 s, cores 4 to 7), ``uxmal-drift --jobs 3 ring --corners tt ss ff --method trap gear`` (26 s for each half), ``uxmal-drift compare`` against the baseline of commit 769f007 (29,757 rows steady, 659 moved, none missing or extra) and ``uxmal-drift baseline --bench timing ring write``, whose tt-trap and tt-gear files are committed in baseline/ (the ss and ff files came out the same byte for byte), 2026-12-25 05:51 to 06:12
 91      In the clone of run 89 on the decision of run 89: ``uxmal-drift --jobs 6 timing --sample ci/sample.toml`` (208 s) and ``uxmal-drift timing-table --sample ci/sample.toml``, whose build/lib/uxmal_*.lib, with the VIVO sample of run 89, are committed in lib/; then ``signoff run signoff/drift.toml --only liberty,arcs,reference,rebuilt``, ``uxmal-drift path`` at tt, ss and ff on that library, and pytest's test_mapping.py, test_sta_corners.py and test_nand3_median.py on the new lib/ in the session work tree, 2026-12-25 06:12 to 06:18
+92      A clean clone of commit 778daa4 (``make lib JOBS=6``, 137 s) with the chains on one pin of path.py and cli.py of the first commit after 778daa4, read at stages 9 and 15 as in 778daa4, and lib/uxmal_tt.lib of 778daa4 copied to build/lib/: ``uxmal-drift path --corners tt`` (138 s), then a scratch script (not committed) that times the chain nand3_1_A on the same library at the output of every stage from 1 to 15 with path.py's OpenSTA and ngspice runs, 2026-12-25 09:02 to 09:08
+93      A clone of commit 778daa4 with the build of run 92 and a scratch patch of timing.Deck (not committed) that measures nand3_1's A arcs with driver.SHAPE and its B and C arcs with the straight ramp at tt: ``uxmal-drift --jobs 4 timing --cells nand3_1 --corners tt --timing-library-only`` (48 s) and ``signoff run signoff/drift.toml --only reference -D lib_dir=build/lib/timing`` (nand3_1's median at tt; the check errs at ss and ff, whose libraries were not built); then the same reference check with ``-D lib_dir=lib`` in the clone of run 92, for the entries of lib/ by pin and table, 2026-12-25 09:03 to 09:07
+94      A clone of commit 778daa4 with the build of run 92, the path.py and cli.py of run 92, and nand3_1's tt rows of grids/timing.csv as run 78 wrote them (not committed): ``uxmal-drift --jobs 3 timing --cells nand3_1 --corners tt --timing-library-only`` with the straight ramp (48 s) and ``uxmal-drift path --corners tt --every-group``, 2026-12-25 09:07 to 09:10
+95      The clone of run 92 with path.py of the first commit after 778daa4 (every length from 9 to 15): ``uxmal-drift path --corners tt`` on lib/uxmal_tt.lib of commit 778daa4, which exited 1, 2026-12-25 09:09 to 09:12
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -900,6 +904,8 @@ ff     clkinv_8 +2.77    +2.03    +2.43    +1.98
 ====== ======== ======== ======== ======== ========
 
 nand3_1 at tt, measured and driven with the straight ramp, is timed 8.3 to 9.1% fast, within the bound of 10% with 0.94 points to spare; elsewhere every chain lies within 2.8%. The 15-stage nand3_1 chain at ss takes 4575.4 ps in ngspice and 4563.0 ps in OpenSTA for a rising input. OpenSTA printed no warning. Each chain starts from the edge that its cell's pins declare, so clkinv_8's chains start from the driver waveform, where those of run 80 started from a straight ramp; that moved their errors by 0.4 to 2.0 points. The edges of stages 3 to 15 of the chains of run 75 (nand3_1 at tt and ss, clkinv_8 at tt and ff), normalized as the driver waveform is, lie within 0.029 of its share at every time from 0.25 slews before their 20% point to 3 slews after it, though the waveform comes from inv_1 at tt alone. Run 74 timed the same chains on the libraries of straight-ramp tables (design review P1).
+
+Run 95 timed lib/uxmal_tt.lib of commit 778daa4, in which nand3_1 carries the tables of the straight ramp, with the chains on one pin and every length from 9 to 15. The chain nand3_1_A misses the bound for a rising input at 10, 12 and 14 stages (-10.08, -10.18 and -10.26%), paths that end on an output rise, and lies within it at 9, 11, 13 and 15 stages (-9.96% at 15). Stage by stage (run 92), each stage of that chain after the first whose output rises is timed 30.7 ps fast against 204.3 ps in ngspice, and each whose output falls 9.0 ps fast against 167.6 ps, so the error of a longer chain tends to -10.7%. nand3_1_B and nand3_1_C lie within 9.41 and 8.90%, the chain in turn within 9.52% and clkinv_8 within 1.57%.
 
 Mapping with Yosys
 ------------------

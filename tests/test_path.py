@@ -8,8 +8,8 @@ from uxmal_drift.cells import default_thresholds
 from uxmal_drift.kit import Kit
 
 ROOT = Path(__file__).parents[1]
-NAND3 = path.chain_of("sky130_fd_sc_hd__nand3_1")
-CLKINV = path.chain_of("sky130_fd_sc_hd__clkinv_8")
+NAND3 = path.chain_of("nand3_1")
+CLKINV = path.chain_of("clkinv_8")
 
 
 # The chain
@@ -28,6 +28,38 @@ def test_every_stage_net_has_a_fanout_of_four_and_the_pins_take_turns():
                       if input_net == path.stage_net(stage) and not is_stage)
         assert pins == (["A", "B", "C"] if stage < 15 else ["A", "A", "B", "C"])
     assert [pin for _, pin, _, _, _ in path.instances(CLKINV)] == ["A"] * 61
+
+
+@pytest.mark.parametrize("pin", ["A", "B", "C"])
+def test_a_chain_on_one_pin_drives_every_stage_on_it_and_keeps_a_receiver_on_each_pin(pin):
+    chain = path.chain_of(f"nand3_1_{pin}")
+    found = path.instances(chain)
+    assert len(found) == 15 + 15 * 3 + 1
+    assert [stage_pin for _, stage_pin, _, _, is_stage in found if is_stage] == [pin] * 15
+    for stage in range(1, 16):
+        pins = sorted(receiver for _, receiver, input_net, _, is_stage in found
+                      if input_net == path.stage_net(stage) and not is_stage)
+        assert pins == (["A", "B", "C"] if stage < 15 else sorted(["A", "B", "C", pin]))
+    others = sorted({"A", "B", "C"} - {pin})
+    assert (f"sky130_fd_sc_hd__nand3_1 s2 (.{pin}(n1), .Y(n2), .{others[0]}(high), .{others[1]}(high));"
+            in path.verilog(chain))
+
+
+def test_every_cell_chained_in_turn_is_also_chained_on_each_pin_alone():
+    names = {chain.name for chain in path.CHAINS}
+    assert len(names) == len(path.CHAINS)
+    for chain in path.CHAINS:
+        if len(chain.pins) > 1:
+            assert {f"{chain.name}_{pin}" for pin in chain.pins} <= names
+
+
+def test_a_chain_without_three_receivers_a_stage_or_an_unknown_name_fails():
+    for receivers in (("A", "B"), ("A", "B", "C", "A")):
+        chain = path.Chain("nand3_1_bad", NAND3.cell, ("A",), receivers, NAND3.held, "Y")
+        with pytest.raises(DriftError, match="receivers a stage"):
+            path.instances(chain)
+    with pytest.raises(DriftError, match="no timed-path chain"):
+        path.chain_of("nand3_1_D")
 
 
 def test_the_verilog_holds_the_side_inputs_high_through_one_port():
@@ -78,8 +110,11 @@ def test_no_path_to_judge_fails():
 # OpenSTA's output
 
 def sta_text(value="2.41", done=True, warning=False):
-    lines = ["Startpoint: in", "uxmal n9_rise 2.52", f"uxmal n9_fall {value}", "uxmal n15_rise 4.19",
-             "uxmal n15_fall 4.09"]
+    # stage k's output rises at 0.27 k + 0.09 ns and falls at 0.27 k - 0.02 ns; n9_fall is `value`
+    lines = ["Startpoint: in"]
+    for stage in range(9, 16):
+        lines += [f"uxmal n{stage}_rise {0.27 * stage + 0.09:.2f}",
+                  f"uxmal n{stage}_fall {value if stage == 9 else f'{0.27 * stage - 0.02:.2f}'}"]
     if warning:
         lines.insert(0, "Warning: path_chain.v line 3, module nokit not found.")
     if done:
@@ -91,7 +126,11 @@ def test_the_arrivals_are_read_by_edge_and_each_input_edge_takes_the_inverted_on
     delays = path.sta_delays(path.read_sta(sta_text()))
     assert delays[9, "rise"] == pytest.approx(2.41e-9, rel=1e-9, abs=0)
     assert delays[9, "fall"] == pytest.approx(2.52e-9, rel=1e-9, abs=0)
-    assert delays[15, "rise"] == pytest.approx(4.09e-9, rel=1e-9, abs=0)
+    assert delays[15, "rise"] == pytest.approx(4.03e-9, rel=1e-9, abs=0)
+    # an even stage count ends on the input's own edge
+    assert delays[10, "rise"] == pytest.approx(2.79e-9, rel=1e-9, abs=0)
+    assert delays[10, "fall"] == pytest.approx(2.68e-9, rel=1e-9, abs=0)
+    assert sorted({stages for stages, _ in delays}) == list(range(9, 16))
 
 
 @pytest.mark.parametrize("text, message", [
@@ -99,7 +138,7 @@ def test_the_arrivals_are_read_by_edge_and_each_input_edge_takes_the_inverted_on
     (sta_text(value="2.4e"), "no number for n9_fall"),
     (sta_text(done=False), "stopped before the end of tcl/path.tcl"),
     (sta_text(warning=True), "OpenSTA warns"),
-    ("uxmal n9_rise 2.5\nuxmal done", "no number for n9_fall, n15_rise, n15_fall"),
+    ("uxmal n9_rise 2.5\nuxmal done", "no number for n9_fall, n10_rise, n10_fall, n11_rise"),
 ])
 def test_garbled_or_partial_sta_output_fails(text, message):
     with pytest.raises(DriftError, match=message):
@@ -135,19 +174,22 @@ def chain_columns(delays, vdd=1.8, slew=100e-12, window=3e-9, step=1e-12, stuck=
 
 
 def test_the_simulated_delay_is_the_fifty_percent_crossing_by_hand():
-    columns, thresholds, window = chain_columns({9: 1.234e-9, 15: 2.0e-9})
+    columns, thresholds, window = chain_columns({stage: 0.125e-9 * stage + 0.109e-9 for stage in range(9, 16)})
     delays = path.simulated_delays(columns, NAND3, 1.8, thresholds, window, driver.RAMP)
+    assert sorted({stages for stages, _ in delays}) == list(range(9, 16))
     assert delays[9, "rise"] == pytest.approx(1.234e-9, abs=1e-15)
     assert delays[9, "fall"] == pytest.approx(1.234e-9, abs=1e-15)
-    assert delays[15, "fall"] == pytest.approx(2.0e-9, abs=1e-15)
+    assert delays[10, "rise"] == pytest.approx(1.359e-9, abs=1e-15)
+    assert delays[15, "fall"] == pytest.approx(1.984e-9, abs=1e-15)
 
 
 def test_a_stage_that_never_switches_or_is_missing_fails():
-    columns, thresholds, window = chain_columns({9: 1e-9, 15: 2e-9}, stuck=15)
+    every = {stage: 0.125e-9 * stage for stage in range(9, 16)}
+    columns, thresholds, window = chain_columns(every, stuck=15)
     with pytest.raises(DriftError, match="stage 15 at 1.8000 V at the end of the rise window"):
         path.simulated_delays(columns, NAND3, 1.8, thresholds, window, driver.RAMP)
-    columns, thresholds, window = chain_columns({9: 1e-9})
-    with pytest.raises(DriftError, match="n15 was not written"):
+    columns, thresholds, window = chain_columns({stage: delay for stage, delay in every.items() if stage != 12})
+    with pytest.raises(DriftError, match="n12 was not written"):
         path.simulated_delays(columns, NAND3, 1.8, thresholds, window, driver.RAMP)
 
 

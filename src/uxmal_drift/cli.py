@@ -1104,7 +1104,7 @@ def path_chains(corner, library=None):
 
 
 def path_corner(kit, corner, method, models=None, options="", library=None):
-    """{(cell, stages, input edge): (OpenSTA s, ngspice s, error %)} of every chain at a corner,
+    """{(chain, stages, input edge): (OpenSTA s, ngspice s, error %)} of every chain at a corner,
     timed on the written library unless another is given."""
     from . import driver, liberty, netlist, path, pincap as pins, spice
 
@@ -1119,7 +1119,7 @@ def path_corner(kit, corner, method, models=None, options="", library=None):
     found = {}
     for chain in chains:
         folder = f"path-{corner}-{method}" + ("" if Path(library) == library_path(corner) else "-every-group")
-        run_dir = BUILD / "runs" / folder / kits.short_name(chain.cell)
+        run_dir = BUILD / "runs" / folder / chain.name
         loads = liberty.read_cell(kit.liberty(corner), chain.cell)["load_index"]
         receiver_load = loads[pins.reference_point(loads)] * load_scale
         predicted = path.predict(chain, library, receiver_load, run_dir / "sta")
@@ -1133,7 +1133,7 @@ def path_corner(kit, corner, method, models=None, options="", library=None):
         columns = waveform_columns(run_dir / "ngspice" / "path.dat", output.log)
         simulated = path.simulated_delays(columns, chain, corner_view.vdd, thresholds, window, shape)
         for key in sorted(simulated):
-            found[(chain.cell,) + key] = (predicted[key], simulated[key],
+            found[(chain.name,) + key] = (predicted[key], simulated[key],
                                           path.error_pct(predicted[key], simulated[key]))
     return found
 
@@ -1163,9 +1163,9 @@ def path_lines(corner, method, found):
     from . import path
 
     lines = []
-    for (cell, stages, edge), (predicted, simulated, error) in sorted(found.items()):
+    for (name, stages, edge), (predicted, simulated, error) in sorted(found.items()):
         verdict = "" if path.within_bound(error) else f", over {path.LIMIT_PCT:g}%"
-        lines.append(f"path {corner}-{method}: {kits.short_name(cell)} {stages} stages, input {edge}: OpenSTA "
+        lines.append(f"path {corner}-{method}: {name} {stages} stages, input {edge}: OpenSTA "
                      f"{predicted * 1e12:.1f} ps, ngspice {simulated * 1e12:.1f} ps, error {error:+.2f}%{verdict}")
     return lines
 
@@ -1191,8 +1191,8 @@ def bench_path(kit, corner, method, options=""):
 
     found = path_corner(kit, corner, method, models=signoff_header_models(corner), options=options)
     print("\n".join(path_lines(corner, method, found)))
-    (cell, stages, edge), error = path.worst({key: value[2] for key, value in found.items()})
-    print(f"worst path: {kits.short_name(cell)} {stages} stages, input {edge}")
+    (name, stages, edge), error = path.worst({key: value[2] for key, value in found.items()})
+    print(f"worst path: {name} {stages} stages, input {edge}")
     print(f"worst_error_pct = {abs(error):.4f}")
 
 
@@ -1223,7 +1223,7 @@ def do_driver_waveform(kit):
     thresholds = kit_thresholds(kit, "tt")
     _, load_scale = kit_scales(kit, "tt")
     loads = liberty.read_cell(kit.liberty("tt"), DRIVER_CELL)["load_index"]
-    chain = path.Chain(DRIVER_CELL, ("A",), (), "Y")
+    chain = path.Chain(kits.short_name(DRIVER_CELL), DRIVER_CELL, ("A",), ("A", "A", "A"), (), "Y")
     subckt = netlist.read_subckt(kit.cell_netlist, DRIVER_CELL)
     run_dir = BUILD / "runs" / "driver-waveform"
     deck = path.deck_text(chain, subckt, f'.lib "{kit.models}" {corner_view.process}', {kit.cell_netlist},

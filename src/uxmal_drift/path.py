@@ -1,11 +1,12 @@
 """Whole timed paths: a fanout-of-4 chain of one written cell, timed by OpenSTA on the written
 library against ngspice on the extracted cells.
 
-Stage k of a chain takes its input on the next pin of the cell's cycle and drives stage k+1 and
-three receivers of the same cell, one on each pin of the cycle (A, B and C for nand3_1), through a
-2 fF wire. The last stage drives one more receiver in place of a stage. Every receiver's output
-carries the middle point of the kit's load index of the cell at the corner, and every input that
-is not switched is held at the level that lets the output follow.
+Stage k of a chain takes its input on the next pin of the chain's cycle (A, B and C in turn, or one
+pin throughout) and drives stage k+1 and three receivers of the same cell, one on each of the
+chain's receiver pins (A, B and C for nand3_1), through a 2 fF wire. The last stage drives one more
+receiver in place of a stage. Every receiver's output carries the middle point of the kit's load
+index of the cell at the corner, and every input that is not switched is held at the level that
+lets the output follow.
 """
 
 import math
@@ -20,19 +21,29 @@ SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 @dataclass(frozen=True)
 class Chain:
+    name: str  # the chain's name in reports and its run folder
     cell: str
-    pins: tuple  # stage input pins in turn; receivers take one of each
+    pins: tuple  # stage input pins in turn
+    receivers: tuple  # the pins of the three receivers on each stage net
     held: tuple  # (pin, level) of the inputs that are never switched
     output: str
 
 
+NAND3_HELD = (("A", 1), ("B", 1), ("C", 1))
+# nand3_1 is chained with its pins in turn and on each pin alone: a chain in turn averages the
+# pins, and the stages driven on A are timed furthest from ngspice with straight-ramp tables
 CHAINS = (
-    Chain("sky130_fd_sc_hd__nand3_1", ("A", "B", "C"), (("A", 1), ("B", 1), ("C", 1)), "Y"),
-    Chain("sky130_fd_sc_hd__clkinv_8", ("A",), (), "Y"),
+    Chain("nand3_1", "sky130_fd_sc_hd__nand3_1", ("A", "B", "C"), ("A", "B", "C"), NAND3_HELD, "Y"),
+    Chain("nand3_1_A", "sky130_fd_sc_hd__nand3_1", ("A",), ("A", "B", "C"), NAND3_HELD, "Y"),
+    Chain("nand3_1_B", "sky130_fd_sc_hd__nand3_1", ("B",), ("A", "B", "C"), NAND3_HELD, "Y"),
+    Chain("nand3_1_C", "sky130_fd_sc_hd__nand3_1", ("C",), ("A", "B", "C"), NAND3_HELD, "Y"),
+    Chain("clkinv_8", "sky130_fd_sc_hd__clkinv_8", ("A",), ("A", "A", "A"), (), "Y"),
 )
 
 STAGES = 15
-MEASURED = (9, 15)
+# every path length from 9 to 15 stages, so that paths end on both output edges: the stages of
+# a chain alternate between an output fall and an output rise, whose errors differ
+MEASURED = tuple(range(9, STAGES + 1))
 FANOUT = 4
 WIRE_CAP = 2e-15
 # the middle of the kit's tt and ff input-transition index, at every corner
@@ -50,11 +61,11 @@ MAX_STEP = 4e-12
 SETTLED = 0.02
 
 
-def chain_of(cell):
+def chain_of(name):
     for chain in CHAINS:
-        if chain.cell == cell:
+        if chain.name == name:
             return chain
-    raise DriftError(f"{cell} has no timed-path chain")
+    raise DriftError(f"no timed-path chain is named {name}")
 
 
 def stage_pin(chain, stage):
@@ -67,10 +78,10 @@ def stage_net(stage):
 
 
 def receiver_pins(chain):
-    pins = list(chain.pins)
-    while len(pins) < FANOUT - 1:
-        pins.append(chain.pins[0])
-    return pins[:FANOUT - 1]
+    if len(chain.receivers) != FANOUT - 1:
+        raise DriftError(f"chain {chain.name} has {len(chain.receivers)} receivers a stage, "
+                         f"where a fanout of {FANOUT} needs {FANOUT - 1}")
+    return list(chain.receivers)
 
 
 def instances(chain, stages=STAGES):
@@ -107,7 +118,7 @@ def spice_line(name, subckt, chain, pin, input_net, output_net):
         elif port in held:
             nets.append("vdd" if held[port] else "0")
         else:
-            raise DriftError(f"{chain.cell} {name}: port {port} has no net in the chain")
+            raise DriftError(f"chain {chain.name} {name}: port {port} has no net in the chain")
     return f"x{name} {' '.join(nets)} {subckt.name}"
 
 
@@ -136,7 +147,7 @@ def deck_text(chain, subckt, models, includes, temp, vdd, method, receiver_load,
     stop = edges(window, slew, thresholds, shape)[-1][2]
     nodes = ["in"] + [stage_net(stage) for stage in measured]
     return spice.render(spice.repo_root() / "decks" / "path.sp", {
-        "title": f"{chain.cell}, {stages} stages of fanout {FANOUT}", "models": models,
+        "title": f"{chain.cell}, {stages} stages of fanout {FANOUT} on {', '.join(chain.pins)}", "models": models,
         "includes": "\n".join(f'.include "{path}"' for path in sorted(includes)), "temp": temp,
         "method": method, "options": f" {options}" if options else "", "vdd": spice.number(vdd),
         "pwl": pwl(window, slew, thresholds, vdd, shape), "instances": "\n".join(lines), "loads": "\n".join(loads),
@@ -153,21 +164,21 @@ def simulated_delays(columns, chain, vdd, thresholds, window, shape, slew=INPUT_
         level = thresholds[f"input_{input_edge}"] / 100.0 * vdd
         start = timing.first_crossing(columns["time"], columns["in"], level, input_edge == "rise", begin, end)
         if start is None:
-            raise DriftError(f"{chain.cell}: the chain input has no {input_edge} crossing")
+            raise DriftError(f"chain {chain.name}: the chain input has no {input_edge} crossing")
         for count in measured:
             node = stage_net(count)
             if node not in columns:
-                raise DriftError(f"{chain.cell}: {node} was not written")
+                raise DriftError(f"chain {chain.name}: {node} was not written")
             edge = output_edge(count, input_edge)
             final = vdd if edge == "rise" else 0.0
             settled = waveform.at(columns["time"], columns[node], end)
             if abs(settled - final) > SETTLED * vdd:
-                raise DriftError(f"{chain.cell}: stage {count} at {settled:.4f} V at the end of the {input_edge} "
+                raise DriftError(f"chain {chain.name}: stage {count} at {settled:.4f} V at the end of the {input_edge} "
                                  f"window, not within 2% of VDD of {final:g} V")
             level = thresholds[f"output_{edge}"] / 100.0 * vdd
             arrival = timing.first_crossing(columns["time"], columns[node], level, edge == "rise", begin, end)
             if arrival is None:
-                raise DriftError(f"{chain.cell}: stage {count} has no {edge} crossing")
+                raise DriftError(f"chain {chain.name}: stage {count} has no {edge} crossing")
             delays[count, input_edge] = arrival - start
     return delays
 
@@ -188,7 +199,7 @@ def verilog(chain, stages=STAGES):
         for other in inputs:
             if other != pin:
                 if other not in held or held[other] != 1:
-                    raise DriftError(f"{chain.cell}: input {other} is not held high")
+                    raise DriftError(f"chain {chain.name}: input {other} is not held high")
                 pins[other] = "high"
         connections = ", ".join(f".{key}({value})" for key, value in pins.items())
         lines.append(f"  {chain.cell} {name} ({connections});")

@@ -31,7 +31,7 @@ The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv, and those of s
 | `make timing` | cell_rise, cell_fall, rise_transition and fall_transition of every combinational arc on the committed grids, after `make lib`. Every table goes into build/lib/timing/uxmal_CORNER.lib, and the written library build/lib/uxmal_CORNER.lib gets the timing of the cells that grids/timing_write.csv writes, the others marked dont_use. `uxmal-drift timing-table` prints the median error against the kit's tables by cell and arc, and beside each cell's median at a corner its signed median and the entries more than 10% fast and more than 10% slow |
 | `make timing-sample` | the timing tables of the fixed sample in ci/sample.toml, nand3_1 and clkinv_8 whole and the ring's arcs of the other cells, then their medians against the kit's tables. This is what `make test` and CI build; it took 219 s on six workers, 17 CPU minutes, in run 82, and 593 s on two cores in CI (run 83) |
 | `make ring` | the ring oscillator at tt, ss and ff: its period in ngspice on the extracted cells and from OpenSTA with build/lib/timing/ and ring/ring.spef, the SDF round trip, and the kit's Liberty beside it, into ring.csv; after `make timing` or `make timing-sample` |
-| `make path` | the timed paths at tt, ss and ff: fanout-of-4 chains of every chained cell that carries timing in build/lib/uxmal_CORNER.lib, OpenSTA on that library against ngspice on the extracted cells, 9 and 15 stages, both input edges; it fails where a path is more than 10% off. After `make timing` or `make timing-sample` |
+| `make path` | the timed paths at tt, ss and ff: fanout-of-4 chains of every chained cell that carries timing in build/lib/uxmal_CORNER.lib, OpenSTA on that library against ngspice on the extracted cells, every length from 9 to 15 stages, both input edges (nand3_1 with its pins in turn and on each pin alone); it fails where a path is more than 10% off. After `make timing` or `make timing-sample` |
 | `make driver-waveform` | prints the driver waveform's points, from a fanout-of-4 chain of the kit's inv_1 at tt, for src/uxmal_drift/driver.py (CI never runs it) |
 | `make map` | tests/cases/map_design.v mapped by Yosys onto lib/uxmal_CORNER.lib and timed by OpenSTA at every endpoint (T1); it fails at every corner for now, as signoff/pending says |
 | `make timing-write` | the write decision: signoff's reference check on build/lib/timing/, then each cell's own median against 10%, into grids/timing_write.csv (CI never runs it) |
