@@ -337,6 +337,6 @@ A reading of the baseline, ring and mapping code at 5adeb9b, a reading of the wr
      - Tables use the driver waveform (doc/method.rst); nand3_1 then misses the kit median at tt and ss.
      - ``path_delay`` (bench ``path``), ``test_path.py``, ``test_driver.py``
    * - K1
-     - Driver-waveform tables put nand3_1's kit median at 11.97% (tt) and 11.21% (ss), leaving it out at tt (run 79).
-     - At tt it is measured with a declared straight ramp (9.51%, run 86); ss stays a listed miss.
-     - ``test_nand3_median.py``
+     - Shaped tables put nand3_1's kit median at 11.97% (tt) and 11.21% (ss) (run 79); ramp tables time its A chain 10.26% fast (run 95).
+     - Chains on each pin, every length from 9 to 15; nand3_1 stays out, listed.
+     - ``test_nand3_median.py``, ``test_path.py``

@@ -323,7 +323,7 @@ Every combinational arc is measured over input transition and output load on a g
 
 The input edge is the driver waveform of the next section, stretched so that its time between the slew thresholds of the kit's Liberty of the corner (20% and 80%, with ``slew_derate_from_library``) is the index value. Delays run from 50% of the input to 50% of the output and transitions from 20% to 80% of the output. A pin is grouped by its timing sense in each sensitizing side state. mux2i_2 S inverts A1 with A0 low and follows A0 with A1 low, so it has a negative_unate and a positive_unate group, as the kit writes it. The kit gives these arcs no ``when``, so each entry carries the slowest side state of its group at that point, and the row names the state.
 
-Each side state of an arc is one DUT copy in a process of its own (decks/delay.sp), and the points of its grid run one to a transient, with ``alter`` changing the input edge and the load between them, as in the VIVO deck. A transient rises the input, waits for the output to settle, and falls it again, so it gives both edges. The output must rest within 10% of VDD of its starting rail when an edge starts, and must be within 2% of VDD of the other rail when the edge's window ends. The first window is 2 ns plus 50 kOhm times the load, and a point whose output has not settled runs again with its window doubled, at most three times. The maximum time step is 10 ps, and a point whose faster output transition spans fewer than 40 steps runs once more with the step at a 40th of that transition, no less than 0.1 ps. With 10 ps steps throughout, clkinv_8's rise transition at ff (53 ps slew, 0.5 fF) came out at 19.55 ps against 16.34 ps with 0.5 ps steps, and signoff's arcs check failed it (doc/results.rst, run 46). Any other failed measurement stops its arc, which writes nothing and is listed in timing_failed.csv with its reason, and the cell's other arcs are written. On nand3_1 A at tt (0.122474 ns, 8.55846 fF), driven by the straight ramp, and on that clkinv_8 point, driven by the driver waveform (Driver waveform), the bench's delays and transitions agree within 0.2% with ngspice's own ``.meas`` on a separate deck of the same edge with 0.1 ps steps (``test_timing.py::test_one_point_against_ngspice_measures``).
+Each side state of an arc is one DUT copy in a process of its own (decks/delay.sp), and the points of its grid run one to a transient, with ``alter`` changing the input edge and the load between them, as in the VIVO deck. A transient rises the input, waits for the output to settle, and falls it again, so it gives both edges. The output must rest within 10% of VDD of its starting rail when an edge starts, and must be within 2% of VDD of the other rail when the edge's window ends. The first window is 2 ns plus 50 kOhm times the load, and a point whose output has not settled runs again with its window doubled, at most three times. The maximum time step is 10 ps, and a point whose faster output transition spans fewer than 40 steps runs once more with the step at a 40th of that transition, no less than 0.1 ps. With 10 ps steps throughout, clkinv_8's rise transition at ff (53 ps slew, 0.5 fF) came out at 19.55 ps against 16.34 ps with 0.5 ps steps, and signoff's arcs check failed it (doc/results.rst, run 46). Any other failed measurement stops its arc, which writes nothing and is listed in timing_failed.csv with its reason, and the cell's other arcs are written. On nand3_1 A at tt (0.122474 ns, 8.55846 fF), driven by the driver waveform (Driver waveform) and again with nand3_1 at tt put on driver.RAMP_CELLS and driven by the straight ramp, and on that clkinv_8 point, driven by the driver waveform, the bench's delays and transitions agree within 0.2% with ngspice's own ``.meas`` on a separate deck of the same edge with 0.1 ps steps (``test_timing.py::test_one_point_against_ngspice_measures``).
 
 Driver waveform
 ~~~~~~~~~~~~~~~
@@ -341,14 +341,14 @@ Time  1.580 1.701 1.876 2.071 2.264 2.508 2.696 3.060 3.832 6.170
 
 Time is in units of the table's input transition, so a whole edge lasts 6.17 times it, and a falling edge is the rising one mirrored. The shape comes from a cell that we neither characterise nor chain, at one corner; the edges of the nand3_1 chains at tt and ss and of the clkinv_8 chains at tt and ff lie within 0.029 of it in share (doc/results.rst, Timed paths).
 
-One cell and corner is measured with the kit's straight ramp instead: nand3_1 at tt (driver.RAMP_CELLS). With the shape its median against the kit's tables is 11.97% (run 79), over the 10% of the write rule; with the ramp it is 9.51%, and its chains are timed within 9.06% (run 86). The rule for the exception is that a cell takes the ramp only where it misses the kit median with the shape and meets both the kit median and the path bound with the ramp. The edge is thus chosen with the kit median in view, so for nand3_1 at tt that median checks the tables but not the choice of edge; the path bound checks the choice. Each other cell and corner that misses the kit median with the shape misses it with the ramp too, at the kit's own index points (run 42). At ss no edge tried meets both for nand3_1, and it is left out there (doc/results.rst, Delay and transition against the kit, runs 86 and 88).
+A cell and corner may be measured with the kit's straight ramp instead (driver.RAMP_CELLS), but only where it misses the kit median with the shape and meets both the kit median and the path bound with the ramp. The edge is then chosen with the kit median in view, so that median checks the tables but not the choice of edge, and the path bound checks the choice. No cell and corner meets that rule, and driver.RAMP_CELLS is empty. nand3_1 misses the kit median with the shape at tt and ss (11.97 and 11.21%, run 79). With the ramp its median is 9.51% at tt, but its chain driven on A alone (Timed paths) is timed 10.26% fast at 14 stages (run 95); at ss it is 8.75%, with a chain in turn 10.33% fast (run 86). Measured with the shape on A and the ramp on B and C, its median at tt is 10.58% (run 93). It is left out at tt and ss (doc/results.rst, Delay and transition against the kit). Each other cell and corner that misses the kit median with the shape misses it with the ramp too, at the kit's own index points (run 42).
 
-The written library declares the shape as its default ``normalized_driver_waveform`` at the least and greatest input transition of its tables. It declares the ramp as a second one, named ``ramp`` as the kit's is, where a written cell takes it, and each input pin of that cell's timing groups names it in ``driver_waveform_rise`` and ``driver_waveform_fall``. signoff/drift.toml gives signoff no ``[models] waveform``, so that signoff's arcs check drives each arc with the edge that its pin declares, or the library's default. A ``[models] waveform`` would override both: with one given, signoff drove a pin that declares the ramp with that waveform (run 85). Pin capacitance is still measured with straight ramps (Pin capacitance). The kit's tables stay ramp-measured, and the reference check compares ours with them point by point, so for every cell measured with the shape part of each median against the kit is the difference of the two input edges (doc/results.rst, Delay and transition against the kit).
+The written library declares the shape as its default ``normalized_driver_waveform`` at the least and greatest input transition of its tables. It would declare the ramp as a second one, named ``ramp`` as the kit's is, where a written cell takes it (none does now), and each input pin of that cell's timing groups would name it in ``driver_waveform_rise`` and ``driver_waveform_fall`` (``test_driver.py``). signoff/drift.toml gives signoff no ``[models] waveform``, so that signoff's arcs check drives each arc with the edge that its pin declares, or the library's default. A ``[models] waveform`` would override both: with one given, signoff drove a pin that declares the ramp with that waveform (run 85). Pin capacitance is still measured with straight ramps (Pin capacitance). The kit's tables stay ramp-measured, and the reference check compares ours with them point by point, so for every cell measured with the shape part of each median against the kit is the difference of the two input edges (doc/results.rst, Delay and transition against the kit).
 
 Timing grids
 ~~~~~~~~~~~~
 
-``make timing-grids`` refines the kit's index of every arc and corner as VIVO refinement does, in two axes. The midpoint of every interval of each axis is run directly at every value of the other axis, and so is the centre of every grid cell, and each is compared with the bilinear interpolation of all four tables. A run misses where it is more than 5% of the direct value or 2 ps off, whichever is larger. A missing midpoint splits its interval. A missing centre is traced along the two lines of three through it, whose ends are the midpoints of the cell's edges, and splits each axis whose line misses, or both where neither misses alone. After three halvings the last pass's worst ratio is recorded, and a grid that still misses is marked ``misses``. The axes go to grids/timing.csv, and CI never refines. Each arc is refined with the input edge that its cell is measured with at that corner (Driver waveform): nand3_1's grids at tt come from run 86, the others from run 78. grids/timing.csv does not record that edge, so a change of driver.RAMP_CELLS needs the grids of that cell and corner refined again, and nothing checks that it was done.
+``make timing-grids`` refines the kit's index of every arc and corner as VIVO refinement does, in two axes. The midpoint of every interval of each axis is run directly at every value of the other axis, and so is the centre of every grid cell, and each is compared with the bilinear interpolation of all four tables. A run misses where it is more than 5% of the direct value or 2 ps off, whichever is larger. A missing midpoint splits its interval. A missing centre is traced along the two lines of three through it, whose ends are the midpoints of the cell's edges, and splits each axis whose line misses, or both where neither misses alone. After three halvings the last pass's worst ratio is recorded, and a grid that still misses is marked ``misses``. The axes go to grids/timing.csv, and CI never refines. Each arc is refined with the input edge that its cell is measured with at that corner (Driver waveform), the shape for every grid, all from run 78. grids/timing.csv does not record that edge, so a change of driver.RAMP_CELLS needs the grids of that cell and corner refined again, and nothing checks that it was done.
 
 What is written
 ~~~~~~~~~~~~~~~
@@ -368,7 +368,7 @@ Noise groups
 
 The written library carries the VIVO tables of each single-stage pin of a written cell in the timing group whose related_pin is that pin: propagated_noise_height_high and propagated_noise_height_low under a propagation_lut_template of input_noise_width, input_noise_height and total_output_net_capacitance, and noise_immunity_high and noise_immunity_low under a noise_lut_template of input_noise_width and total_output_net_capacitance. The template variables are those of the Liberty User Guide (Version 2020.09, Modeling Noise, the propagation and noise lookup table templates), as quoted in the source of the liberty-db crate; the same quoted text gives the library time unit for both input_noise_width and input_noise_height, which we take for a slip where the height is concerned, and we write heights in the library voltage unit. We did not find text of the Liberty Reference Manual that says what high and low mean in these four groups. We follow the reading taken for the kit's propagated_noise_high and propagated_noise_low (VIVO tables against the kit): high and low name the level the signal rests at. noise_immunity_high is the immunity of the input resting high (our VH), noise_immunity_low that of the input resting low (VL), and propagated_noise_height_high the output noise of the output resting high, which an inverting pin gives from VL. This reading stands in signoff/pending (``unbuilt:vivo:liberty_noise_groups``) until a manual text confirms it.
 
-Widths are written as the base of the input triangle, twice our width at half height, which is how the kit's ccsnoise widths read (run 16). Heights and noise immunity are in volts, loads in pF and widths in ns. A noise immunity recorded as "above 1.0 VDD" is written as VDD, a lower bound: the pin passes at every height of the grid, and the true immunity lies above it. An immunity below the grid's lowest height has no value to write and fails the build. A pin is single-stage where every point of both senses was judged on the cell's output; multi-stage pins (mux2i_2 S, ebufn_4 A and TE_B, sdfxtp_1) keep their tables in vivo.csv only. The noise groups of a cell left out of the written library are left out with it and named in its pending row. Where vivo.csv has no tables for a written cell (CI's VIVO sample holds nand3_1 and sdfxtp_1 only), the cell is written with its timing and no noise groups, and the header names it. OpenSTA reads the noise groups with no warning (``test_noise_groups.py::test_opensta_reads_the_noise_groups_with_no_warning``). The writer is checked on one entry built from the kit's plain netlist of nand3_1, not from our extraction: propagated_noise_height_high of A at tt (0.2 ns, 1.26 V, 8 fF) is read back as the Liberty gives it, a triangle of that base and height on A resting low, and agrees with ngspice's ``.meas`` on a deck of its own within 0.8% (0.2160 V against 0.2143 V, the larger excursion of Y either way, as the ROP is taken); the VH figure at the same point is 0.0752 V, and a base of 0.1 ns, the width at half height read as the base, gives 0.0999 V (``test_noise_groups.py::test_one_propagated_noise_entry_against_a_second_simulation``). These are the figures of that check only; the same entry built from the extracted cell's vivo.csv at tt is 0.1791 V (run 82), and lib/uxmal_tt.lib holds it so (run 91).
+Widths are written as the base of the input triangle, twice our width at half height, which is how the kit's ccsnoise widths read (run 16). Heights and noise immunity are in volts, loads in pF and widths in ns. A noise immunity recorded as "above 1.0 VDD" is written as VDD, a lower bound: the pin passes at every height of the grid, and the true immunity lies above it. An immunity below the grid's lowest height has no value to write and fails the build. A pin is single-stage where every point of both senses was judged on the cell's output; multi-stage pins (mux2i_2 S, ebufn_4 A and TE_B, sdfxtp_1) keep their tables in vivo.csv only. The noise groups of a cell left out of the written library are left out with it and named in its pending row. Where vivo.csv has no tables for a written cell (CI's VIVO sample holds nand3_1 and sdfxtp_1 only), the cell is written with its timing and no noise groups, and the header names it. OpenSTA reads the noise groups with no warning (``test_noise_groups.py::test_opensta_reads_the_noise_groups_with_no_warning``). The writer is checked on one entry built from the kit's plain netlist of nand3_1, not from our extraction: propagated_noise_height_high of A at tt (0.2 ns, 1.26 V, 8 fF) is read back as the Liberty gives it, a triangle of that base and height on A resting low, and agrees with ngspice's ``.meas`` on a deck of its own within 0.8% (0.2160 V against 0.2143 V, the larger excursion of Y either way, as the ROP is taken); the VH figure at the same point is 0.0752 V, and a base of 0.1 ns, the width at half height read as the base, gives 0.0999 V (``test_noise_groups.py::test_one_propagated_noise_entry_against_a_second_simulation``). These are the figures of that check only; the same entry built from the extracted cell's vivo.csv at tt is 0.1791 V (run 82); lib/ holds no noise groups, as nand3_1 is left out at every corner.
 
 Mapping with Yosys
 ~~~~~~~~~~~~~~~~~~
@@ -396,7 +396,7 @@ The figure judged is ``ring.period_error_pct``, \|predicted - ngspice\| / ngspic
 Timed paths
 -----------
 
-The ring drives each stage with a single pin through 2 fF, so its edges are fast and it says little about a loaded path. ``uxmal-drift path`` (``make path``, and the signoff bench ``path``) times the fanout-of-4 chains of path.py of every cell that carries timing in the written library of the corner, nand3_1 and clkinv_8. nand3_1 has four chains: stage k takes its input on A, B and C in turn (``nand3_1``), or on one pin throughout (``nand3_1_A``, ``nand3_1_B`` and ``nand3_1_C``), with the other two inputs high. A chain in turn averages the pins, and its stages on A can be timed further off than the chain. clkinv_8 takes its input on A. Each stage net carries 2 fF of wire to ground and drives the next stage and three more pins of the same cell (A, B and C for every nand3_1 chain), and the last of 15 stages drives one more pin in place of a stage. The output of every receiver that is not a stage carries the middle point of the kit's load index of the cell at the corner (10.7335 fF for nand3_1 at ss). The chain input is the edge that the chained cell's pins declare at the corner (Driver waveform): the straight ramp for nand3_1 at tt and the shape elsewhere, with a 20 to 80% time of 0.1224745 ns at every corner.
+The ring drives each stage with a single pin through 2 fF, so its edges are fast and it says little about a loaded path. ``uxmal-drift path`` (``make path``, and the signoff bench ``path``) times the fanout-of-4 chains of path.py of every cell that carries timing in the written library of the corner, nand3_1 and clkinv_8. nand3_1 has four chains: stage k takes its input on A, B and C in turn (``nand3_1``), or on one pin throughout (``nand3_1_A``, ``nand3_1_B`` and ``nand3_1_C``), with the other two inputs high. A chain in turn averages the pins, and its stages on A can be timed further off than the chain. clkinv_8 takes its input on A. Each stage net carries 2 fF of wire to ground and drives the next stage and three more pins of the same cell (A, B and C for every nand3_1 chain), and the last of 15 stages drives one more pin in place of a stage. The output of every receiver that is not a stage carries the middle point of the kit's load index of the cell at the corner (10.7335 fF for nand3_1 at ss). The chain input is the edge that the chained cell's pins declare at the corner (Driver waveform), the shape for every cell now, with a 20 to 80% time of 0.1224745 ns at every corner.
 
 OpenSTA (tcl/path.tcl) reads the written library alone with the chain's Verilog, holds the side inputs high by ``set_case_analysis``, puts ``set_load`` on every stage net and receiver output, and reports the arrivals at the output of every stage from 9 to 15 for both input edges; any warning fails the run. The stages of a chain alternate between an output fall and an output rise, whose errors differ, so every length from 9 to 15 is judged, and paths end on both output edges. ngspice runs decks/path.sp on the extracted cells with the corner's models, or ``$SIGNOFF_HEADER`` under signoff, in one transient: the input rises, holds for twice OpenSTA's longest delay plus 2 ns, and falls. The stage outputs must have settled within 2% of VDD by the end of each window. The maximum time step is 4 ps, which moves the delays of the clkinv_8 chain at tt by 0.14 ps at most against 1 ps steps, in half the run time (run 76). Delays run from the input's 50% point to the stage output's.
 

@@ -97,10 +97,13 @@ Run     What was run
 89      In the clone of run 85 with commit 769f007: ``uxmal-drift --jobs 4 vivo --sample ci/sample.toml`` (867 s, cores 4 to 7), ``uxmal-drift --jobs 6 timing --corners tt ss ff --timing-library-only`` (864 s), ``signoff run signoff/drift.toml --only reference -D lib_dir=build/lib/timing`` and ``uxmal-drift timing-write --corners tt ss ff``, which wrote grids/timing_write.csv, then ``uxmal-drift timing-table --corners tt ss ff --rst`` and ``uxmal-drift path --corners tt``, ``ss`` and ``ff --every-group``, 2026-12-25 05:36 to 05:57
 90      In the clone of run 89: ``uxmal-drift --jobs 4 timing --corners tt ss ff --method gear --timing-library-only`` (971 s, cores 4 to 7), ``uxmal-drift --jobs 3 ring --corners tt ss ff --method trap gear`` (26 s for each half), ``uxmal-drift compare`` against the baseline of commit 769f007 (29,757 rows steady, 659 moved, none missing or extra) and ``uxmal-drift baseline --bench timing ring write``, whose tt-trap and tt-gear files are committed in baseline/ (the ss and ff files came out the same byte for byte), 2026-12-25 05:51 to 06:12
 91      In the clone of run 89 on the decision of run 89: ``uxmal-drift --jobs 6 timing --sample ci/sample.toml`` (208 s) and ``uxmal-drift timing-table --sample ci/sample.toml``, whose build/lib/uxmal_*.lib, with the VIVO sample of run 89, are committed in lib/; then ``signoff run signoff/drift.toml --only liberty,arcs,reference,rebuilt``, ``uxmal-drift path`` at tt, ss and ff on that library, and pytest's test_mapping.py, test_sta_corners.py and test_nand3_median.py on the new lib/ in the session work tree, 2026-12-25 06:12 to 06:18
-92      A clean clone of commit 778daa4 (``make lib JOBS=6``, 137 s) with the chains on one pin of path.py and cli.py of the first commit after 778daa4, read at stages 9 and 15 as in 778daa4, and lib/uxmal_tt.lib of 778daa4 copied to build/lib/: ``uxmal-drift path --corners tt`` (138 s), then a scratch script (not committed) that times the chain nand3_1_A on the same library at the output of every stage from 1 to 15 with path.py's OpenSTA and ngspice runs, 2026-12-25 09:02 to 09:08
+92      A clean clone of commit 778daa4 (``make lib JOBS=6``, 137 s) with the chains on one pin of path.py and cli.py of commit 62bbbed before it was committed, read at stages 9 and 15 as in 778daa4, and lib/uxmal_tt.lib of 778daa4 copied to build/lib/: ``uxmal-drift path --corners tt`` (138 s), then a scratch script (not committed) that times the chain nand3_1_A on the same library at the output of every stage from 1 to 15 with path.py's OpenSTA and ngspice runs, 2026-12-25 09:02 to 09:08
 93      A clone of commit 778daa4 with the build of run 92 and a scratch patch of timing.Deck (not committed) that measures nand3_1's A arcs with driver.SHAPE and its B and C arcs with the straight ramp at tt: ``uxmal-drift --jobs 4 timing --cells nand3_1 --corners tt --timing-library-only`` (48 s) and ``signoff run signoff/drift.toml --only reference -D lib_dir=build/lib/timing`` (nand3_1's median at tt; the check errs at ss and ff, whose libraries were not built); then the same reference check with ``-D lib_dir=lib`` in the clone of run 92, for the entries of lib/ by pin and table, 2026-12-25 09:03 to 09:07
 94      A clone of commit 778daa4 with the build of run 92, the path.py and cli.py of run 92, and nand3_1's tt rows of grids/timing.csv as run 78 wrote them (not committed): ``uxmal-drift --jobs 3 timing --cells nand3_1 --corners tt --timing-library-only`` with the straight ramp (48 s) and ``uxmal-drift path --corners tt --every-group``, 2026-12-25 09:07 to 09:10
-95      The clone of run 92 with path.py of the first commit after 778daa4 (every length from 9 to 15): ``uxmal-drift path --corners tt`` on lib/uxmal_tt.lib of commit 778daa4, which exited 1, 2026-12-25 09:09 to 09:12
+95      The clone of run 92 with path.py of commit 62bbbed before it was committed (every length from 9 to 15): ``uxmal-drift path --corners tt`` on lib/uxmal_tt.lib of commit 778daa4, which exited 1, 2026-12-25 09:09 to 09:12
+96      A clone of commit 62bbbed with the build of run 92 and the working tree of the next commit, in which driver.RAMP_CELLS is empty and nand3_1's tt rows of grids/timing.csv and grids/timing_write.csv and the tt files of baseline/ are as runs 78, 79 and 81 wrote them: ``uxmal-drift --jobs 6 timing --corners tt --method trap gear --timing-library-only`` (472 s and 514 s, cores 2 to 7), ``uxmal-drift --jobs 3 ring --corners tt --method trap gear``, ``uxmal-drift compare`` (13,660 rows steady, none moved, missing or extra, 49,508 not compared), ``signoff run signoff/drift.toml --only reference -D lib_dir=build/lib/timing`` (each cell's median at tt; the check errs at ss and ff, whose libraries were not built) and ``uxmal-drift path --corners tt --every-group``, 2026-12-25 09:13 to 09:34
+97      Another clone of commit 62bbbed with the same working tree and the build of run 92: ``uxmal-drift --jobs 2 timing --cells nand3_1 clkinv_8 --corners ss ff --timing-library-only`` (213 s, cores 0 and 1) and ``uxmal-drift path --corners ss ff --every-group``, 2026-12-25 09:26 to 09:35. A first start of the same commands in that clone ran twice at once on one build folder; it was stopped, and the build folder was copied again before this run
+98      lib/ of the next commit, in which lib/uxmal_tt.lib is again as run 82 wrote it: in the clone of run 97, ``signoff run signoff/drift.toml --only liberty,arcs,reference -D lib_dir=lib`` and ``uxmal-drift path --corners tt ss ff`` on copies of it in build/lib/; in the clone of run 96, ``uxmal-drift --jobs 6 timing --sample ci/sample.toml`` (234 s), whose build/lib/uxmal_*.lib, written without VIVO tables, equal lib/ under ``cmp`` at every corner, 2026-12-25 09:36 to 09:40
 ======= ==========================================================================================================================================
 
 Pin capacitance against the kit
@@ -635,12 +638,12 @@ The waveform reading, the peak bound and the state names moved out of vivo.py in
 Delay and transition against the kit
 ------------------------------------
 
-The tables are measured with the driver waveform (doc/method.rst, Driver waveform) on the grids of run 78, and nand3_1's at tt with the kit's straight ramp on the grids of run 86. Run 89 built every arc at every corner and took the write decision from signoff's reference check on that library; ``uxmal-drift timing-table --rst`` on the same results gives each cell's median error of delays and slews against the kit's tables at our points, the signed median and the entries more than 10% fast (ours below the kit's) and more than 10% slow, and then the median and worst entry of each arc:
+The tables are measured with the driver waveform (doc/method.rst, Driver waveform) on the grids of run 78. Run 79 built every arc at every corner and took the write decision from signoff's reference check on that library; ``uxmal-drift timing-table --rst`` on the same results gives each cell's median error of delays and slews against the kit's tables at our points, the signed median and the entries more than 10% fast (ours below the kit's) and more than 10% slow, and then the median and worst entry of each arc. Run 89 built them again and gave the same figures in every row but nand3_1's and the pooled row at tt, where nand3_1 was then measured with the straight ramp. Run 96 built every arc at tt again with the driver waveform, with both methods, and its delays and slews at the kit's index points were steady against the baseline of run 81:
 
 ======== ====== ======= ====== ============= ============ ============
 Cell     Corner Entries Median Signed median Fast >10%    Slow >10%
 ======== ====== ======= ====== ============= ============ ============
-nand3_1  tt     648     +9.5   +9.5          0 (0.0%)     291 (44.9%)
+nand3_1  tt     588     +12.0  +12.0         0 (0.0%)     383 (65.1%)
 nand3_1  ss     712     -11.2  -1.5          250 (35.1%)  154 (21.6%)
 nand3_1  ff     900     +25.9  +25.9         0 (0.0%)     810 (90.0%)
 a221oi_1 tt     1072    +7.6   +7.6          0 (0.0%)     361 (33.7%)
@@ -655,7 +658,7 @@ ebufn_4  ff     196     +19.4  +19.4         11 (5.6%)    128 (65.3%)
 clkinv_8 tt     360     -4.2   -3.9          72 (20.0%)   4 (1.1%)
 clkinv_8 ss     360     -7.3   -5.1          146 (40.6%)  8 (2.2%)
 clkinv_8 ff     484     -6.0   -1.0          70 (14.5%)   53 (11.0%)
-all      tt     3060    +8.1   +3.9          423 (13.8%)  753 (24.6%)
+all      tt     3000    +8.6   +3.9          423 (14.1%)  845 (28.2%)
 all      ss     3436    -11.3  -6.7          1531 (44.6%) 316 (9.2%)
 all      ff     4980    +19.8  +19.2         312 (6.3%)   3163 (63.5%)
 ======== ====== ======= ====== ============= ============ ============
@@ -663,9 +666,9 @@ all      ff     4980    +19.8  +19.2         312 (6.3%)   3163 (63.5%)
 ======== === ============== ================= ================= =================
 Cell     Pin Sense          tt median (worst) ss median (worst) ff median (worst)
 ======== === ============== ================= ================= =================
-nand3_1  A   negative_unate +10.0 (+22.8)     -10.9 (-44.9)     +27.8 (+1443.6)
-nand3_1  B   negative_unate +7.3 (+28.0)      -10.3 (-35.2)     +25.1 (+37872.1)
-nand3_1  C   negative_unate +10.4 (+24.5)     +13.3 (+45.1)     +24.9 (+14887.2)
+nand3_1  A   negative_unate +13.0 (+36.9)     -10.9 (-44.9)     +27.8 (+1443.6)
+nand3_1  B   negative_unate +10.4 (+30.0)     -10.3 (-35.2)     +25.1 (+37872.1)
+nand3_1  C   negative_unate +13.5 (+37.0)     +13.3 (+45.1)     +24.9 (+14887.2)
 a221oi_1 A1  negative_unate +6.7 (+16.9)      -5.9 (-38.9)      +29.6 (+3502.6)
 a221oi_1 A2  negative_unate +6.4 (+18.9)      -6.6 (-34.7)      +33.0 (+48095.0)
 a221oi_1 B1  negative_unate +8.3 (+18.0)      -7.0 (-40.8)      +38.2 (+2816.6)
@@ -679,7 +682,7 @@ ebufn_4  A   positive_unate +14.3 (+56.5)     -17.1 (+53.0)     +19.4 (+139.9)
 clkinv_8 A   negative_unate -4.2 (-18.1)      -7.3 (-27.9)      -6.0 (+673.6)
 ======== === ============== ================= ================= =================
 
-Every row but those of nand3_1 and of all cells at tt is as run 79 gave it. The write decision of run 89 (grids/timing_write.csv), medians in % of \|ours - kit\| / \|kit\| as signoff's reference check gives them:
+The write decision of run 79 (grids/timing_write.csv), medians in % of \|ours - kit\| / \|kit\| as signoff's reference check gives them; run 96 gave every cell the same median at tt:
 
 ======== ============== ============== ==============
 Cell     tt             ss             ff
@@ -688,20 +691,23 @@ a221oi_1 7.60 written   6.73 written   37.91 left out
 clkinv_8 4.18 written   7.25 written   5.99 written
 ebufn_4  14.30 left out 17.06 left out 19.38 left out
 mux2i_2  7.55 written   18.91 left out 8.24 written
-nand3_1  9.51 written   11.21 left out 25.90 left out
+nand3_1  11.97 left out 11.21 left out 25.90 left out
 ======== ============== ============== ==============
 
-nand3_1 is written at tt, with a median of 9.51% that sits close to the limit: 291 of its 648 entries are more than 10% slow. With the driver waveform its median there was 11.97% (run 79). At ss three input edges were tried, each on its own refined grid, and each misses one of the two bounds, so nand3_1 is left out at ss with the tables of the driver waveform. Medians as signoff's reference check gives them, and the worst of the chains of Timed paths, from build/lib/timing/:
+nand3_1 is written at no corner. At tt and ss three input edges were tried for its tables, and each misses one of the two bounds, so it is left out at both with the tables of the driver waveform. Medians as signoff's reference check gives them, and the worst of the chains of Timed paths from build/lib/timing/ at the corner; the chains on one pin and the lengths from 10 to 14 were timed in runs 95 to 97 only, so the worst path of the other runs is over the chain in turn at 9 and 15 stages:
 
-============================================== ============ ========== ======
-Input edge of nand3_1's tables at ss           Kit median   Worst path Run
-============================================== ============ ========== ======
-Driver waveform (inv_1 at tt)                  11.21        -0.37      79, 89
-Straight ramp                                  8.75         -10.33     86
-Fanout-of-4 edge of the kit's inv_1 at ss      10.58        -2.48      88
-============================================== ============ ========== ======
+====== ================================================ ============ ========== ======
+Corner Input edge of nand3_1's tables                   Kit median   Worst path Run
+====== ================================================ ============ ========== ======
+tt     Driver waveform (inv_1 at tt)                    11.97        -3.04      79, 96
+tt     Straight ramp                                    9.51         -10.26     86, 95
+tt     Driver waveform on A, straight ramp on B and C   10.58        not timed  93
+ss     Driver waveform (inv_1 at tt)                    11.21        -0.76      79, 97
+ss     Straight ramp                                    8.75         -10.33     86
+ss     Fanout-of-4 edge of the kit's inv_1 at ss        10.58        -2.48      88
+====== ================================================ ============ ========== ======
 
-At ss its A and B arcs are about 10% fast against the kit and its C arc 13% slow, so with the driver waveform its median is 11.2% while its signed median is -1.5%. The kit's own tables are measured with a straight ramp (its ``normalized_driver_waveform`` is named ``ramp``), so for every cell measured with the driver waveform part of each median is the difference of the two input edges. Run 89 took 864 s on six workers.
+With the straight ramp at tt, nand3_1's chain driven on A misses the path bound (Timed paths). Measured with the driver waveform on A alone, its A arcs move from 9.1 to 11.5% to 11.0 to 16.0% against the kit, by table, and its median from 9.51 to 10.58% (run 93); the B and C arcs are the same in both. At ss its A and B arcs are about 10% fast against the kit and its C arc 13% slow, so with the driver waveform its median is 11.2% while its signed median is -1.5%. The kit's own tables are measured with a straight ramp (its ``normalized_driver_waveform`` is named ``ramp``), so part of each median is the difference of the two input edges. Run 79 took 3,594 process-seconds over the 15 cells and corners, 927 s on six workers.
 
 The rest of this section and the next record the runs with straight ramps that came before, on their own grids.
 
@@ -854,24 +860,24 @@ A cell written with a median inside 10% can still hold many entries past it. nan
 What CI builds
 ~~~~~~~~~~~~~~
 
-CI builds the sample of ci/sample.toml (doc/method.rst, What is written): nand3_1 and clkinv_8 whole, with a221oi_1 A1, mux2i_2 A0 and ebufn_4 A for the ring oscillator. It took 208 s on six workers in run 91, and 219 s and 1,030 process-seconds in run 82, of which clkinv_8 took 77 to 119 s a corner and a221oi_1 A1 at ff 120 s. CI writes with the committed decision, so its library holds the timing of clkinv_8 at every corner and of nand3_1 at tt, where nand3_1's pins declare the straight ramp. nand3_1 is built whole and left out at ss and ff. a221oi_1 and mux2i_2, which the decision writes at some corners, are built by one arc only, so CI writes them without timing and dont_use, and the header says so. The sampled medians that CI prints are the full build's for nand3_1 and clkinv_8.
+CI builds the sample of ci/sample.toml (doc/method.rst, What is written): nand3_1 and clkinv_8 whole, with a221oi_1 A1, mux2i_2 A0 and ebufn_4 A for the ring oscillator. With the driver waveform it took 219 s on six workers and 1,030 process-seconds in run 82, of which clkinv_8 took 77 to 119 s a corner and a221oi_1 A1 at ff 120 s. CI writes with the committed decision, so its library holds the timing of clkinv_8 at every corner. nand3_1 is built whole and left out at every corner. a221oi_1 and mux2i_2, which the decision writes at some corners, are built by one arc only, so CI writes them without timing and dont_use, and the header says so. The sampled medians that CI prints are the full build's for nand3_1 and clkinv_8.
 
-signoff's checks on that library (run 91): rebuilt passed 3 of 3 items, liberty 66 of 66, reference 3 of 3 and arcs 102 of 102; signoff's decks drive nand3_1's arcs at tt with the straight ramp and clkinv_8's with the driver waveform. signoff notes that it does not simulate the noise tables, of which CI's library holds those of nand3_1 at tt (signoff/pending, ``unbuilt:vivo:liberty_noise_groups``). The same checks on the straight-ramp library of run 50 are recorded in run 55: arcs passed 118 of 118, the worst nand3_1 C to Y's fall delay at tt between grid points at 0.937 of the bound.
+signoff's checks on that library (run 82): rebuilt passed 3 of 3 items, liberty 66 of 66, reference 3 of 3 and arcs 78 of 78, and liberty, reference and arcs passed the same again in run 98. signoff notes that it does not simulate the noise tables, and CI's library now holds none (signoff/pending, ``unbuilt:vivo:liberty_noise_groups``). The same checks on the straight-ramp library of run 50 are recorded in run 55: arcs passed 118 of 118, the worst nand3_1 C to Y's fall delay at tt between grid points at 0.937 of the bound.
 
 Ring oscillator
 ---------------
 
-Run 90 ran the ring at each corner with the tables of run 89, measured with the driver waveform and, for nand3_1 at tt, with the straight ramp. Periods in ns, errors in % of the ngspice period:
+Run 81 ran the ring at each corner with the tables of run 79, measured with the driver waveform, and run 96 gave the same figures at tt with both methods. Periods in ns, errors in % of the ngspice period:
 
 ====== ======= ======================== ===== ===================== =============== ===============================
 Corner ngspice OpenSTA (laps)           Error Kit's Liberty (error) ebufn_4 Z share Left out of the written library
 ====== ======= ======================== ===== ===================== =============== ===============================
-tt     1.7110  1.7912 (0.9781 + 0.8130) 4.68  1.6896 (1.25)         +4.62           ebufn_4
+tt     1.7110  1.8156 (0.9882 + 0.8274) 6.11  1.6896 (1.25)         +4.65           ebufn_4, nand3_1
 ss     3.1688  3.3756 (1.8159 + 1.5597) 6.53  3.7250 (17.55)        +4.62           ebufn_4, mux2i_2, nand3_1
 ff     1.2455  1.3359 (0.7126 + 0.6233) 7.25  0.9966 (19.99)        +4.57           a221oi_1, ebufn_4, nand3_1
 ====== ======= ======================== ===== ===================== =============== ===============================
 
-The gear half gave the same periods to 0.1 ps. At ss and ff the figures are those of run 81. At tt the ring's two nand3_1 stages take the ramp-measured tables, which shortens the prediction by 1.35% against run 81's 1.8156 ns. Our prediction is 4.7 to 7.3% slow. The fanout-of-4 chains lie within 2.8% but for nand3_1's at tt, which is 8.3 to 9.1% fast (Timed paths). Each ring stage drives one pin through 2 fF, so its edges are fast and its stages are partly of other kinds (a221oi_1, mux2i_2 and ebufn_4, whose Z capacitance adds 4.6% of the period); which of these sets the difference was not run apart. The bound of 10% is unchanged.
+The gear half gave the same periods to 0.1 ps. Our prediction is 6 to 7% slow, while the fanout-of-4 chains lie within 3.04% (Timed paths). Each ring stage drives one pin through 2 fF, so its edges are fast and its stages are partly of other kinds (a221oi_1, mux2i_2 and ebufn_4, whose Z capacitance adds 4.6% of the period); which of these sets the difference was not run apart. The bound of 10% is unchanged.
 
 Run 53 ran the ring at each corner (doc/method.rst, Ring oscillator), with OpenSTA on the library with every timing group that CI's sample builds, which holds every arc the ring uses. Periods in ns, errors in % of the ngspice period:
 
@@ -890,27 +896,36 @@ Run 54, the bench ``ring`` at ss through signoff, gave 3.1762 ns in ngspice with
 Timed paths
 -----------
 
-The fanout-of-4 chains of doc/method.rst, Timed paths, as (OpenSTA - ngspice) / ngspice in %, at the outputs of stages 9 and 15 for a rising and a falling chain input. Run 89 timed build/lib/timing/, which holds both cells at every corner; run 91 timed the written library of CI's sample, which holds nand3_1 at tt and clkinv_8 at every corner, and gave their figures to the digit:
+The fanout-of-4 chains of doc/method.rst, Timed paths, as (OpenSTA - ngspice) / ngspice in %, for a rising and a falling chain input: the error of largest magnitude over the lengths from 9 to 15 stages, with its length in brackets, and the error at 15 stages. Runs 96 (tt) and 97 (ss and ff) timed build/lib/timing/, which holds both cells at every corner, every table measured with the driver waveform; run 98 timed the written library of CI's sample in lib/, which holds clkinv_8 alone at every corner, and gave its figures to the digit:
 
-====== ======== ======== ======== ======== ========
-Corner Cell     9 rise   9 fall   15 rise  15 fall
-====== ======== ======== ======== ======== ========
-tt     nand3_1  -8.54    -8.33    -9.06    -8.77
-tt     clkinv_8 -0.77    -1.34    -1.22    -1.55
-ss     nand3_1  -0.37    +0.02    -0.27    +0.11
-ss     clkinv_8 -2.39    -2.44    -2.56    -2.58
-ff     nand3_1  -0.95    -1.13    -1.09    -1.07
-ff     clkinv_8 +2.77    +2.03    +2.43    +1.98
-====== ======== ======== ======== ======== ========
+====== ========== ============= ============= ======== ========
+Corner Chain      Worst rise    Worst fall    15 rise  15 fall
+====== ========== ============= ============= ======== ========
+tt     nand3_1    -2.99 (12)    -2.45 (15)    -2.63    -2.45
+tt     nand3_1_A  -3.04 (14)    -2.84 (15)    -2.87    -2.84
+tt     nand3_1_B  -3.03 (14)    -2.49 (15)    -2.81    -2.49
+tt     nand3_1_C  -2.88 (10)    -2.04 (15)    -2.63    -2.04
+tt     clkinv_8   -1.57 (14)    -1.55 (15)    -1.22    -1.55
+ss     nand3_1    -0.62 (12)    +0.43 (12)    -0.27    +0.11
+ss     nand3_1_A  -0.15 (9)     +0.36 (15)    +0.02    +0.36
+ss     nand3_1_B  -0.76 (10)    -0.24 (9)     -0.65    -0.19
+ss     nand3_1_C  -0.74 (10)    +0.18 (10)    -0.59    +0.04
+ss     clkinv_8   -2.79 (14)    -2.58 (15)    -2.56    -2.58
+ff     nand3_1    -1.40 (12)    -1.13 (9)     -1.09    -1.07
+ff     nand3_1_A  -1.06 (10)    -1.03 (9)     -0.90    -0.98
+ff     nand3_1_B  -1.60 (10)    -1.21 (9)     -1.40    -1.21
+ff     nand3_1_C  -1.70 (10)    -1.09 (13)    -1.47    -1.09
+ff     clkinv_8   +2.77 (9)     +2.44 (10)    +2.43    +1.98
+====== ========== ============= ============= ======== ========
 
-nand3_1 at tt, measured and driven with the straight ramp, is timed 8.3 to 9.1% fast, within the bound of 10% with 0.94 points to spare; elsewhere every chain lies within 2.8%. The 15-stage nand3_1 chain at ss takes 4575.4 ps in ngspice and 4563.0 ps in OpenSTA for a rising input. OpenSTA printed no warning. Each chain starts from the edge that its cell's pins declare, so clkinv_8's chains start from the driver waveform, where those of run 80 started from a straight ramp; that moved their errors by 0.4 to 2.0 points. The edges of stages 3 to 15 of the chains of run 75 (nand3_1 at tt and ss, clkinv_8 at tt and ff), normalized as the driver waveform is, lie within 0.029 of its share at every time from 0.25 slews before their 20% point to 3 slews after it, though the waveform comes from inv_1 at tt alone. Run 74 timed the same chains on the libraries of straight-ramp tables (design review P1).
+Every chain lies within 3.04%. nand3_1's chains lie within 3.04% at tt, every one of them fast, within 0.76% at ss and within 1.70% at ff; the chain on A, timed furthest off with the tables of the straight ramp (run 95), is 0.05 points further off than the chain in turn at tt. The 15-stage nand3_1 chain in turn at ss takes 4575.4 ps in ngspice and 4563.0 ps in OpenSTA for a rising input. OpenSTA printed no warning. Each chain starts from the edge that its cell's pins declare, the driver waveform for every cell; the chains of run 80 started from a straight ramp, which moved clkinv_8's errors by 0.4 to 2.0 points (run 89). The edges of stages 3 to 15 of the chains of run 75 (nand3_1 at tt and ss, clkinv_8 at tt and ff), normalized as the driver waveform is, lie within 0.029 of its share at every time from 0.25 slews before their 20% point to 3 slews after it, though the waveform comes from inv_1 at tt alone. Run 74 timed the same chains on the libraries of straight-ramp tables (design review P1).
 
-Run 95 timed lib/uxmal_tt.lib of commit 778daa4, in which nand3_1 carries the tables of the straight ramp, with the chains on one pin and every length from 9 to 15. The chain nand3_1_A misses the bound for a rising input at 10, 12 and 14 stages (-10.08, -10.18 and -10.26%), paths that end on an output rise, and lies within it at 9, 11, 13 and 15 stages (-9.96% at 15). Stage by stage (run 92), each stage of that chain after the first whose output rises is timed 30.7 ps fast against 204.3 ps in ngspice, and each whose output falls 9.0 ps fast against 167.6 ps, so the error of a longer chain tends to -10.7%. nand3_1_B and nand3_1_C lie within 9.41 and 8.90%, the chain in turn within 9.52% and clkinv_8 within 1.57%.
+Run 95 timed lib/uxmal_tt.lib of commit 778daa4, in which nand3_1 carried the tables of the straight ramp, with the chains on one pin and every length from 9 to 15. The chain nand3_1_A misses the bound for a rising input at 10, 12 and 14 stages (-10.08, -10.18 and -10.26%), paths that end on an output rise, and lies within it at 9, 11, 13 and 15 stages (-9.96% at 15). Stage by stage (run 92), from the fourth stage on each stage of that chain whose output rises is timed 30.5 to 30.7 ps fast against 204.1 to 204.4 ps in ngspice, and each whose output falls 8.7 to 9.0 ps fast against 167.3 to 167.6 ps, so the error of a longer chain tends to -10.6 to -10.7%. nand3_1_B and nand3_1_C lie within 9.41 and 8.90%, the chain in turn within 9.52% and clkinv_8 within 1.57%.
 
 Mapping with Yosys
 ------------------
 
-Since lib/ was written again on the decision of run 89 (run 91), its written cells are nand3_1 and clkinv_8 at tt and clkinv_8 alone at ss and ff. At tt the design maps onto nand3_1, clkinv_8 and sdfxtp_1, ebufn_4 is dont_use, so the three-state buffer stays ``$_TBUF_`` and OpenSTA makes it a black box (warning 198), and sdfxtp_1 has no timing, so no path reaches the flop's D and q or the buffer's z. At ss and ff ABC stops with "Library with only 2 cell classes cannot be used". ``test_mapping.py::test_mapping_onto_the_committed_library`` keeps the three as listed misses. Run 52 ran ``uxmal-drift map`` (doc/method.rst, Mapping with Yosys) on the lib/ of straight ramps, and it failed at all three:
+Since lib/ was written again with the driver waveform (run 82), its written cells are clkinv_8 alone at every corner, and ABC stops at all three with "Library with only 2 cell classes cannot be used"; ``test_mapping.py::test_mapping_onto_the_committed_library`` keeps the three as listed misses. Run 52 ran ``uxmal-drift map`` (doc/method.rst, Mapping with Yosys) on the lib/ of straight ramps, and it failed at all three:
 
 * tt: the design maps onto nand3_1 (11, with the NAND2 helper's), clkinv_8 (9) and sdfxtp_1, with a221oi_1 and mux2i_2 dont_use. ebufn_4 is dont_use, so the three-state buffer stays ``$_TBUF_`` and OpenSTA makes it a black box (warning 198). The five combinational outputs have paths; the flop's D, q and z have none, as sdfxtp_1 has no timing yet.
 * ss: the written cells are nand3_1 alone, with no inverter among them, and ABC stops with status B, a segmentation fault in its mapper; since the repair of the hang (below) the fault reads "ABC: Segmentation fault" with return code 139 (run 67).

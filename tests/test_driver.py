@@ -87,13 +87,18 @@ def test_signoff_is_given_no_waveform_of_its_own():
     assert "waveform" not in config.get("models", {})
 
 
-def test_each_cell_and_corner_takes_its_listed_edge():
-    assert driver.shape_of("sky130_fd_sc_hd__nand3_1", "tt") is driver.RAMP
-    assert driver.declared_name("sky130_fd_sc_hd__nand3_1", "tt") == "ramp"
-    for cell, corner in (("sky130_fd_sc_hd__nand3_1", "ff"), ("sky130_fd_sc_hd__clkinv_8", "tt"),
-                         ("nokit_inv", "tt")):
+def test_every_cell_and_corner_takes_the_shape_and_a_listed_one_takes_the_ramp(monkeypatch):
+    # no cell and corner is listed now (doc/method.rst, Driver waveform)
+    assert driver.RAMP_CELLS == frozenset()
+    for cell, corner in (("sky130_fd_sc_hd__nand3_1", "tt"), ("sky130_fd_sc_hd__nand3_1", "ss"),
+                         ("sky130_fd_sc_hd__clkinv_8", "tt"), ("nokit_inv", "tt")):
         assert driver.shape_of(cell, corner) is driver.SHAPE
         assert driver.declared_name(cell, corner) is None
+    monkeypatch.setattr(driver, "RAMP_CELLS", frozenset({("nokit_inv", "tt")}))
+    assert driver.shape_of("nokit_inv", "tt") is driver.RAMP
+    assert driver.declared_name("nokit_inv", "tt") == "ramp"
+    assert driver.shape_of("nokit_inv", "ss") is driver.SHAPE
+    assert driver.shape_of("sky130_fd_sc_hd__nand3_1", "tt") is driver.SHAPE
 
 
 def test_the_written_driver_waveform_is_the_shape_at_both_ends_of_the_slews(tmp_path):
@@ -174,8 +179,10 @@ def test_a_pin_naming_an_unknown_waveform_or_an_output_naming_one_fails(tmp_path
         liberty.write_library(tmp_path / "bad.lib", "nokit_bad", header, cells, "a test")
 
 
-def test_only_the_timed_pins_of_a_ramp_cell_declare_the_ramp():
+def test_only_the_timed_pins_of_a_ramp_cell_declare_the_ramp(monkeypatch):
     from uxmal_drift import cli
+
+    monkeypatch.setattr(driver, "RAMP_CELLS", frozenset({("sky130_fd_sc_hd__nand3_1", "tt")}))
 
     def cells():
         timed = {"related_pin": "A", "timing_sense": "negative_unate", "tables": {}}
@@ -191,4 +198,8 @@ def test_only_the_timed_pins_of_a_ramp_cell_declare_the_ramp():
     assert "driver_waveform_rise" not in at_tt[1]["pins"]["A"]
     at_ss = cli.declare_driver_waveforms(cells(), "ss")
     assert not any(key.startswith("driver_waveform") for entry in at_ss for pin in entry["pins"].values()
+                   for key in pin)
+    monkeypatch.setattr(driver, "RAMP_CELLS", frozenset())
+    at_tt = cli.declare_driver_waveforms(cells(), "tt")
+    assert not any(key.startswith("driver_waveform") for entry in at_tt for pin in entry["pins"].values()
                    for key in pin)

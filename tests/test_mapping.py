@@ -139,12 +139,9 @@ def test_a_library_without_timing_leaves_every_endpoint_without_path(tmp_path):
 # guard among them, fails the test.
 
 LISTED_MISSES = {
-    "tt": ("ebufn_4 is dont_use, so the three-state buffer stays $_TBUF_ and no path reaches z, and sdfxtp_1 has "
-           "no timing, so none reaches the flop's D or q (run 91)",
-           ["\\$_TBUF_ is not one of our cells", "no path to q", "no path to z"]),
-    **{corner: (f"the written cells at {corner} in lib/ are clkinv_8 alone, and ABC stops: library with only 2 "
-                f"cell classes (run 82)", ["Yosys could not map: ABC: Library with only 2 cell classes cannot be used."])
-       for corner in ("ss", "ff")},
+    corner: (f"the written cells at {corner} in lib/ are clkinv_8 alone, and ABC stops: library with only 2 cell "
+             f"classes (run 82)", ["Yosys could not map: ABC: Library with only 2 cell classes cannot be used."])
+    for corner in ("tt", "ss", "ff")
 }
 
 

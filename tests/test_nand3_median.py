@@ -1,8 +1,8 @@
 """nand3_1's median against the kit's tables, on the tables that its chains are timed with.
 
 The row of doc/design_review.rst, K1: nand3_1 met the kit median at tt before the driver waveform
-and was written there, and is written there again, measured with the straight ramp.
-grids/timing_write.csv holds each cell's median from signoff's reference check on
+and was written there; with the driver waveform it misses at tt and ss, and no other input edge
+tried meets both the kit median and the path bound. grids/timing_write.csv holds each cell's median from signoff's reference check on
 build/lib/timing/, the library that ``uxmal-drift path --every-group`` times the chains with. At
 most 10% at tt and at ss (the reference requirement of the specification); a corner that misses
 stays a listed miss, with its median, and its pending row names the same figure.
@@ -18,9 +18,10 @@ ROOT = Path(__file__).parents[1]
 CELL = "sky130_fd_sc_hd__nand3_1"
 LIMIT = 10.0
 
-# corner: the median of grids/timing_write.csv that misses, and its run. At ss no edge tried meets
-# both the kit median and the path bound (doc/method.rst, Driver waveform)
+# corner: the median of grids/timing_write.csv that misses, and its run. At tt and ss no edge tried
+# meets both the kit median and the path bound (doc/method.rst, Driver waveform)
 LISTED_MISSES = {
+    "tt": ("11.97", "run 79"),
     "ss": ("11.21", "run 79"),
 }
 

@@ -5,12 +5,10 @@ matches every cell's timing groups against those of the first library. Where a c
 timing at one corner and none at another, it warns 1111 and times the cell at the corner without
 timing with another corner's tables. Our write rule decides each cell and corner on its own, so
 the cells that carry timing differ between corners; each corner is timed in an analysis of its
-own, as the ring and the mapping do. CI's libraries in lib/ give timing to clkinv_8 at every corner
-and to nand3_1 at tt alone, so they warn on nand3_1, as a full build's warn on a221oi_1, mux2i_2 and
-nand3_1 (signoff/pending).
+own, as the ring and the mapping do. CI's libraries in lib/ hold the timing of clkinv_8 alone,
+the same at every corner, and read with no warning; a full build's do not (signoff/pending).
 """
 
-import re
 from pathlib import Path
 
 import pytest
@@ -21,15 +19,9 @@ ROOT = Path(__file__).parents[1]
 CORNERS = ("tt", "ss", "ff")
 
 # The cells whose write decision in grids/timing_write.csv differs between corners, with the
-# corners where it is left out. lib/ builds a221oi_1 and mux2i_2 as the ring's arcs only, so in
-# CI's libraries the warnings name nand3_1 alone.
-DIFFERING = {"a221oi_1": ("ff",), "mux2i_2": ("ss",), "nand3_1": ("ss", "ff")}
-REASON = ("the write decisions differ between corners for a221oi_1 (left out at ff), mux2i_2 (at ss) and nand3_1 "
-          "(at ss and ff), so a cell has timing groups at one corner and none at another and OpenSTA warns 1111 "
-          "(in lib/ on nand3_1); each corner is timed on its own")
-
-# Warning 1111: cell uxmal_tt/CELL A -> Y timing group combinational not found in cell uxmal_ss/CELL.
-NOT_FOUND = re.compile(r"Warning 1111: cell uxmal_\w+/(\S+) .* timing group \w+ not found in cell uxmal_\w+/(\S+)\.$")
+# corners where it is left out. lib/ builds a221oi_1 and mux2i_2 as the ring's arcs only, so CI's
+# libraries give neither of them timing at any corner, and only a full build's libraries warn.
+DIFFERING = {"a221oi_1": ("ff",), "mux2i_2": ("ss",)}
 
 def differing_decisions():
     """{cell: corners where it is left out} of the cells whose decision differs between corners."""
@@ -66,13 +58,5 @@ def test_the_listed_cells_are_those_whose_decisions_differ():
         assert f"{cell} (left out at {' and '.join(corners)})" in row
 
 
-@pytest.mark.xfail(reason=REASON, strict=True, raises=AssertionError)
 def test_the_three_written_libraries_read_as_corners_of_one_analysis(tmp_path):
-    complaints = read_as_corners(tmp_path)
-    # the listed miss is warning 1111 on a cell whose decisions differ; anything else fails outright
-    other = [line for line in complaints
-             if not (match := NOT_FOUND.match(line))
-             or {kits.short_name(match.group(1)), kits.short_name(match.group(2))} - set(DIFFERING)]
-    if other:
-        pytest.fail("not the listed miss:\n" + "\n".join(other))
-    assert complaints == []
+    assert read_as_corners(tmp_path) == []

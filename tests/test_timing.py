@@ -120,21 +120,25 @@ cl y 0 {load}
 """
 
 
-@pytest.mark.parametrize("cell, corner, vdd, temp, ports, slew, load", [
-    (NAND3, "tt", 1.8, 25, "in vdd vdd 0 0 vdd vdd y", 0.122474e-9, 8.55846e-15),
+@pytest.mark.parametrize("cell, corner, vdd, temp, ports, slew, load, ramp", [
+    (NAND3, "tt", 1.8, 25, "in vdd vdd 0 0 vdd vdd y", 0.122474e-9, 8.55846e-15, False),
+    # the same point with nand3_1 at tt put on driver.RAMP_CELLS, which lists no cell now
+    (NAND3, "tt", 1.8, 25, "in vdd vdd 0 0 vdd vdd y", 0.122474e-9, 8.55846e-15, True),
     # an output edge of 16 ps, which 10 ps time steps put at 19.55 ps
-    ("sky130_fd_sc_hd__clkinv_8", "ff", 1.95, -40, "in 0 0 vdd vdd y", 0.0531329e-9, 0.5e-15),
+    ("sky130_fd_sc_hd__clkinv_8", "ff", 1.95, -40, "in 0 0 vdd vdd y", 0.0531329e-9, 0.5e-15, False),
 ])
-def test_one_point_against_ngspice_measures(tmp_path, cell, corner, vdd, temp, ports, slew, load):
+def test_one_point_against_ngspice_measures(monkeypatch, tmp_path, cell, corner, vdd, temp, ports, slew, load, ramp):
+    if ramp:
+        monkeypatch.setattr(driver, "RAMP_CELLS", frozenset({(cell, corner)}))
     view = cell_view(cell, tmp_path, corner)
     (arc,) = [arc for arc in timing.arcs(view) if arc.pin == "A"]
     point = timing.Point(slew, load)
     figures, _ = timing.run_state(view, arc, arc.states[0], [point], tmp_path / "bench")
 
-    # the cell's driver waveform at the corner (the straight ramp for nand3_1 at tt, the shape for
-    # clkinv_8 at ff), whose 20% and 80% points lie one slew apart; 0.1 ps steps
+    # the cell's driver waveform at the corner (the straight ramp where RAMP_CELLS lists it, else
+    # the shape), whose 20% and 80% points lie one slew apart; 0.1 ps steps
     shape = view.shape
-    assert shape is (driver.RAMP if (cell, corner) == (NAND3, "tt") else driver.SHAPE)
+    assert shape is (driver.RAMP if ramp else driver.SHAPE)
     unit = slew / (driver.time_at(shape, 0.8) - driver.time_at(shape, 0.2))
     edge = shape[-1][0] * unit
     window = timing.first_window(point)

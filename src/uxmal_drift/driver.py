@@ -28,9 +28,11 @@ RAMP = ((0.0, 0.0), (1.0, 1.0))
 RAMP_NAME = "ramp"
 
 # The cells and corners whose input pins declare RAMP (driver_waveform_rise and _fall) and whose
-# tables are measured with it; every other cell and corner takes SHAPE. nand3_1 at tt misses the
-# kit median with SHAPE and meets it and the path bound with RAMP (doc/method.rst, Driver waveform).
-RAMP_CELLS = frozenset({("sky130_fd_sc_hd__nand3_1", "tt")})
+# tables are measured with it; every other cell and corner takes SHAPE. A cell and corner belongs
+# here only where it misses the kit median with SHAPE and meets both the kit median and the path
+# bound with RAMP (doc/method.rst, Driver waveform). None does: nand3_1 at tt, the one that misses
+# the kit median with SHAPE alone, misses the path bound with RAMP on its chain driven on A.
+RAMP_CELLS = frozenset()
 
 
 def shape_of(cell, corner):

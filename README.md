@@ -13,7 +13,7 @@ This release characterises six cells with both ngspice integration methods, trap
 | sky130_fd_sc_hd__ebufn_4 | three-state buffer | A, TE_B, and the output Z with the driver off |
 | sky130_fd_sc_hd__sdfxtp_1 | scan flop | CLK, D, SCD, SCE |
 
-The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv, and those of single-stage pins are written into the timing groups of written cells as Liberty noise groups; the tables of multi-stage pins (mux2i_2 S, ebufn_4 A and TE_B, the four sdfxtp_1 pins) stay in vivo.csv only. The delay and transition tables of the combinational arcs are measured by `make timing` and written for each cell whose own median error against the kit's tables is at most 10% at that corner, as grids/timing_write.csv records. A cell above it is written without timing, marked dont_use, and stands in signoff/pending. CI builds a fixed sample of them (ci/sample.toml), and lib/ holds the library that CI writes. Each corner's library is timed in an analysis of its own: the decision differs between corners for some cells, and OpenSTA, reading the three as corners of one analysis, warns (1111) and times a cell left out at one corner with another corner's tables (`missed:sta:multi_corner` in signoff/pending). A ring oscillator of the five combinational cells is simulated in ngspice and predicted by OpenSTA from our Liberty and a SPEF of its wires, and fanout-of-4 chains of the written cells are timed by OpenSTA on the written library against ngspice. The timing tables are measured with a driver waveform, the edge of a real cell output, which the written library declares as its normalized_driver_waveform; nand3_1 at tt is measured with the kit's straight ramp, which its input pins declare (driver_waveform_rise and driver_waveform_fall). Every build is compared row by row with the stored baseline in baseline/, and the report says per pin what moved, for each corner and method. The written library is made from the trap build; gear's numbers are compared, with trap's and with the baseline, and never written. The flop and three-state arcs are not built yet, and stand as a row of signoff/pending.
+The VIVO tables are kept in build/results/CORNER-METHOD/vivo.csv, and those of single-stage pins are written into the timing groups of written cells as Liberty noise groups; the tables of multi-stage pins (mux2i_2 S, ebufn_4 A and TE_B, the four sdfxtp_1 pins) stay in vivo.csv only. The delay and transition tables of the combinational arcs are measured by `make timing` and written for each cell whose own median error against the kit's tables is at most 10% at that corner, as grids/timing_write.csv records. A cell above it is written without timing, marked dont_use, and stands in signoff/pending. CI builds a fixed sample of them (ci/sample.toml), and lib/ holds the library that CI writes. Each corner's library is timed in an analysis of its own: the decision differs between corners for some cells, and OpenSTA, reading the three as corners of one analysis, warns (1111) and times a cell left out at one corner with another corner's tables (`missed:sta:multi_corner` in signoff/pending). A ring oscillator of the five combinational cells is simulated in ngspice and predicted by OpenSTA from our Liberty and a SPEF of its wires, and fanout-of-4 chains of the written cells are timed by OpenSTA on the written library against ngspice. The timing tables are measured with a driver waveform, the edge of a real cell output, which the written library declares as its normalized_driver_waveform. A cell and corner may instead be measured with the kit's straight ramp, which its input pins would then declare (driver_waveform_rise and driver_waveform_fall), only where that meets both the kit median and the timed paths; none does now, and nand3_1 is left out at tt, as at ss and ff (doc/method.rst, Driver waveform). Every build is compared row by row with the stored baseline in baseline/, and the report says per pin what moved, for each corner and method. The written library is made from the trap build; gear's numbers are compared, with trap's and with the baseline, and never written. The flop and three-state arcs are not built yet, and stand as a row of signoff/pending.
 
 ## Commands
 
