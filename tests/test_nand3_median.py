@@ -2,10 +2,11 @@
 
 The row of doc/design_review.rst, K1: nand3_1 met the kit median at tt before the driver waveform
 and was written there; with the driver waveform it misses at tt and ss, and no other input edge
-tried meets both the kit median and the path bound. grids/timing_write.csv holds each cell's median from signoff's reference check on
-build/lib/timing/, the library that ``uxmal-drift path --every-group`` times the chains with. At
-most 10% at tt and at ss (the reference requirement of the specification); a corner that misses
-stays a listed miss, with its median, and its pending row names the same figure.
+tried meets both the kit median and the path bound. grids/timing_write.csv holds each cell's
+median from signoff's reference check on build/lib/timing/, the library that
+``uxmal-drift path --every-group`` times the chains with. At most 10% at tt and at ss (the
+reference requirement of the specification); a corner that misses stays a listed miss, with its
+median, and its pending row names the same figure.
 """
 
 from pathlib import Path

@@ -31,7 +31,8 @@ class Chain:
 
 NAND3_HELD = (("A", 1), ("B", 1), ("C", 1))
 # nand3_1 is chained with its pins in turn and on each pin alone: a chain in turn averages the
-# pins, and the stages driven on A are timed furthest from ngspice with straight-ramp tables
+# pins, and the stages driven on A were timed furthest from ngspice with straight-ramp tables
+# (doc/results.rst, run 95)
 CHAINS = (
     Chain("nand3_1", "sky130_fd_sc_hd__nand3_1", ("A", "B", "C"), ("A", "B", "C"), NAND3_HELD, "Y"),
     Chain("nand3_1_A", "sky130_fd_sc_hd__nand3_1", ("A",), ("A", "B", "C"), NAND3_HELD, "Y"),
@@ -147,7 +148,8 @@ def deck_text(chain, subckt, models, includes, temp, vdd, method, receiver_load,
     stop = edges(window, slew, thresholds, shape)[-1][2]
     nodes = ["in"] + [stage_net(stage) for stage in measured]
     return spice.render(spice.repo_root() / "decks" / "path.sp", {
-        "title": f"{chain.cell}, {stages} stages of fanout {FANOUT} on {', '.join(chain.pins)}", "models": models,
+        "title": f"{chain.cell}, {stages} stages of fanout {FANOUT} on {', '.join(chain.pins)}",
+        "models": models,
         "includes": "\n".join(f'.include "{path}"' for path in sorted(includes)), "temp": temp,
         "method": method, "options": f" {options}" if options else "", "vdd": spice.number(vdd),
         "pwl": pwl(window, slew, thresholds, vdd, shape), "instances": "\n".join(lines), "loads": "\n".join(loads),
