@@ -707,7 +707,7 @@ ss     Straight ramp                                    8.75         -10.33     
 ss     Fanout-of-4 edge of the kit's inv_1 at ss        10.58        -2.48      88
 ====== ================================================ ============ ========== ======
 
-With the straight ramp at tt, nand3_1's chain driven on A misses the path bound (Timed paths). Measured with the driver waveform on A alone, its A arcs move from 9.1 to 11.5% to 11.0 to 16.0% against the kit, by table, and its median from 9.51 to 10.58% (run 93); the B and C arcs are the same in both. At ss its A and B arcs are about 10% fast against the kit and its C arc 13% slow, so with the driver waveform its median is 11.2% while its signed median is -1.5%. The kit's own tables are measured with a straight ramp (its ``normalized_driver_waveform`` is named ``ramp``), so part of each median is the difference of the two input edges. Run 79 took 3,594 process-seconds over the 15 cells and corners, 927 s on six workers.
+With the straight ramp at tt, nand3_1's chain driven on A misses the path bound (Timed paths). Measured with the driver waveform on A alone, the medians of its four A tables against the kit's move from 9.1 to 11.5% to 11.0 to 16.0%, and the cell's median from 9.51 to 10.58% (run 93); the B and C tables are the same in both. At ss its A and B arcs are about 10% fast against the kit and its C arc 13% slow, so with the driver waveform its median is 11.2% while its signed median is -1.5%. The kit's own tables are measured with a straight ramp (its ``normalized_driver_waveform`` is named ``ramp``), so part of each median is the difference of the two input edges. Run 79 took 3,594 process-seconds over the 15 cells and corners, 927 s on six workers.
 
 The rest of this section and the next record the runs with straight ramps that came before, on their own grids.
 
